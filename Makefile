@@ -1,0 +1,40 @@
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CONFIG := signoff/kulsumref.toml
+LEAVES := ptat_core startup ntat_core sum_trim buffer
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists test typical signoff check clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+xschem/sum_trim.sch: xschem/gen_sum_trim.tcl
+	tclsh $<
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(abspath $(@D)) -N $(@F) $< >$(@D)/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete, see $(@D)/$*.xschem.log"; exit 1; }
+
+include mk/logic.mk
+
+test: all
+	tclsh tests/all.tcl
+
+# whole reference at the typical corner: trim at 27 C, then the settled supply current
+typical: all
+	signoff sim $(CONFIG) trim --corner tt
+	signoff sim $(CONFIG) idd --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: all
+	tclsh scripts/check.tcl
+
+clean:
+	rm -rf build

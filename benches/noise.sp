@@ -1,0 +1,32 @@
+kulsumref output noise, 10 Hz to 100 kHz, default code
+.include $ROOT/spice/kulsumref.spice
+
+vsupply supply 0 dc {vdd} ac 0
+rsupply supply vdd 1
+vground vss 0 dc 0
+cload vref vss 10p
+rtrim0 trim0 vss 1k
+rtrim1 trim1 vss 1k
+rtrim2 trim2 vss 1k
+rtrim3 trim3 vss 1k
+rtrim4 trim4 vss 1k
+rtrim_en trim_en vss 1k
+
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
+
+* one ladder unit on its own, to show that the rppd model makes thermal noise in this run
+vunit unit_drive 0 dc 0 ac 0
+xunit unit_drive unit vss rppd w=2e-6 l=7.4e-6 m=1 b=0
+
+.control
+noise v(vref) vsupply dec 20 10 100k
+setplot noise2
+let vrms_uv = onoise_total * 1e6
+print vrms_uv
+destroy all
+noise v(unit) vunit dec 20 10 100k
+setplot noise2
+let unit_uv = onoise_total * 1e6
+print unit_uv
+.endc
+.end

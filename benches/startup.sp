@@ -1,0 +1,52 @@
+kulsumref start-up after a 10 us supply ramp, trim pins valid through the ramp
+.include $ROOT/spice/kulsumref.spice
+
+.param bit0=1 bit1=0 bit2=0 bit3=0 bit4=0
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 1
+vground vss 0 dc 0
+cload vref vss 10p
+
+* trim pins follow the supply, so the code is valid from the start of the ramp
+etrim0 drive0 vss supply 0 {bit0}
+etrim1 drive1 vss supply 0 {bit1}
+etrim2 drive2 vss supply 0 {bit2}
+etrim3 drive3 vss supply 0 {bit3}
+etrim4 drive4 vss supply 0 {bit4}
+rtrim0 drive0 trim0 1k
+rtrim1 drive1 trim1 1k
+rtrim2 drive2 trim2 1k
+rtrim3 drive3 trim3 1k
+rtrim4 drive4 trim4 1k
+rtrim_en supply trim_en 1k
+
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
+
+.options method=gear
+.control
+save v(vref)
+set wr_singlescale
+
+* code 1
+tran 50n 60u
+wrdata startup_code1.txt v(vref)
+
+* code 14
+alterparam bit0=0
+alterparam bit1=1
+alterparam bit2=1
+alterparam bit3=1
+reset
+tran 50n 60u
+wrdata startup_code14.txt v(vref)
+
+* code 30
+alterparam bit1=1
+alterparam bit2=1
+alterparam bit3=1
+alterparam bit4=1
+reset
+tran 50n 60u
+wrdata startup_code30.txt v(vref)
+.endc
+.end

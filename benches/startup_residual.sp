@@ -1,0 +1,52 @@
+kulsumref start-up injection left flowing into d1 once the core runs
+* the leaves are wired as in the top level, with an ammeter in the injection path
+.include $ROOT/spice/kulsumref.spice
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 1
+vground vss 0 dc 0
+cload vref vss 10p
+
+xptat vdd vss pg ng d1 ptat_core
+xstart vdd vss pg inject startup
+vinject inject d1 dc 0
+xntat vdd vss pg png ng ntat_core
+
+* code 14 selects group 1, tap 6
+rcoarse0 c0 vss 1k
+rcoarse1 c1 vdd 1k
+rcoarse2 c2 vss 1k
+rcoarse3 c3 vss 1k
+rcoarse_n0 cn0 vdd 1k
+rcoarse_n1 cn1 vss 1k
+rcoarse_n2 cn2 vdd 1k
+rcoarse_n3 cn3 vdd 1k
+rfine0 f0 vss 1k
+rfine1 f1 vss 1k
+rfine2 f2 vss 1k
+rfine3 f3 vss 1k
+rfine4 f4 vss 1k
+rfine5 f5 vss 1k
+rfine6 f6 vdd 1k
+rfine7 f7 vss 1k
+rfine_n0 fn0 vdd 1k
+rfine_n1 fn1 vdd 1k
+rfine_n2 fn2 vdd 1k
+rfine_n3 fn3 vdd 1k
+rfine_n4 fn4 vdd 1k
+rfine_n5 fn5 vdd 1k
+rfine_n6 fn6 vss 1k
+rfine_n7 fn7 vdd 1k
+xsum vdd vss pg png c0 c1 c2 c3 cn0 cn1 cn2 cn3 f0 f1 f2 f3 f4 f5 f6 f7
++ fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 vtap sum_trim
+xbuffer vdd vss pg vtap vref vref buffer
+
+.options method=gear
+.control
+save i(vinject) v(vref)
+tran 100n 60u
+meas tran inject_end avg i(vinject) from=50u to=60u
+let residual_na = abs(inject_end) * 1e9
+print residual_na
+.endc
+.end

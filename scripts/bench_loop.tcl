@@ -1,0 +1,125 @@
+package require Tcl 8.6
+
+set script_dir [file dirname [file normalize [info script]]]
+source [file join $script_dir bench_trim.tcl]
+source [file join $script_dir dynamic.tcl]
+
+namespace eval ::loop {
+    # subckt, instance path from the bench, {terminal net} pairs that pick the
+    # instance line, and the terminal whose net is cut
+    variable loops {
+        ntat   {subckt ntat_core path xdut.xntat match {{1 png} {2 d5}} cut 2}
+        ptat   {subckt ptat_core path xdut.xptat match {{1 vdd} {2 d1}} cut 2}
+        buffer {subckt kulsumref path xdut match {{4 vtap} {5 vref}} cut 5}
+    }
+}
+
+# SPICE text as logical lines, continuations joined
+proc ::loop::logical_lines {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "+" && [llength $result] > 0} {
+            lset result end "[lindex $result end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# Cuts one terminal of one instance inside a subckt and closes the loop again
+# through 1 GH for DC, with the test signal on the cut side through 1 F.
+proc ::loop::cut {text subckt match terminal} {
+    set lines [logical_lines $text]
+    set inside 0
+    set found {}
+    set output {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $subckt]} {
+            set inside 1
+        } elseif {$inside && $first eq ".ends"} {
+            if {[llength $found] == 1} {
+                lassign [lindex $found 0] net
+                lappend output "lloop_break $net ${net}_loop 1e9" \
+                    "cloop_inject ${net}_loop ${net}_inject 1" \
+                    "vloop_inject ${net}_inject 0 dc 0 ac 1" \
+                    "eloop_probe ${net}_probe 0 $net 0 1"
+            }
+            set inside 0
+        } elseif {$inside && [string match -nocase x* $first]} {
+            set hit 1
+            foreach pair $match {
+                lassign $pair index net
+                if {![string equal -nocase [lindex $words $index] $net]} { set hit 0 }
+            }
+            if {$hit} {
+                set net [lindex $words $terminal]
+                lappend found [list $net [lindex $words 0]]
+                lset words $terminal ${net}_loop
+                set line [join $words " "]
+            }
+        }
+        lappend output $line
+    }
+    if {[llength $found] != 1} {
+        return -code error "subckt $subckt has [llength $found] instances matching $match, exactly 1 expected"
+    }
+    return [list [join $output \n] [lindex $found 0 0]]
+}
+
+proc ::loop::run {settings name} {
+    variable loops
+    if {![dict exists $loops $name]} {
+        return -code error "unknown loop \"$name\", one of [dict keys $loops] expected"
+    }
+    set spec [dict get $loops $name]
+    set dir [dict get $settings SIGNOFF_DIR]
+    ::bench::write_spiceinit $settings
+
+    set cells [::bench::read_file [dict get $settings SIGNOFF_NETLIST]]
+    set top [::bench::read_file $::bench::top]
+    set text "$cells\n$top"
+    lassign [cut $text [dict get $spec subckt] [dict get $spec match] [dict get $spec cut]] text net
+    ::bench::write_file [file join $dir loop_cells.spice] $text\n
+
+    set path [dict get $spec path]
+    set deck [join [list "kulsumref $name loop gain" \
+        ".include [dict get $settings SIGNOFF_HEADER]" \
+        ".include loop_cells.spice" \
+        "vsupply supply 0 dc {vdd}" \
+        "rsupply supply vdd 1" \
+        "vground vss 0 dc 0" \
+        "cload vref vss 10p" \
+        "rtrim0 trim0 0 1k" "rtrim1 trim1 0 1k" "rtrim2 trim2 0 1k" "rtrim3 trim3 0 1k" "rtrim4 trim4 0 1k" \
+        "rtrim_en trim_en 0 1k" \
+        "xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref" \
+        ".control" \
+        "op" \
+        "ac dec 40 1 1g" \
+        "let loop_gain = -v($path.${net}_probe) / v($path.${net}_loop)" \
+        "wrdata loop_gain.txt loop_gain" \
+        ".endc" ".end"] \n]
+    ::bench::run $settings loop_$name $deck {loop_gain.txt}
+
+    set rows [::bench::column_rows [file join $dir loop_gain.txt] {0 1 2}]
+    return [::measure::phase_margin $rows]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 1} {
+        puts stderr "usage: tclsh scripts/bench_loop.tcl ntat|ptat|buffer"
+        exit 1
+    }
+    if {[catch {
+        set settings [::bench::settings]
+        set result [::loop::run $settings [lindex $::argv 0]]
+    } message]} {
+        puts stderr "bench_loop: $message"
+        exit 1
+    }
+    puts [format "pm_deg = %.2f" [dict get $result pm_deg]]
+    puts [format "ugf_hz = %.4g" [dict get $result ugf_hz]]
+    puts [format "dc_gain_db = %.2f" [dict get $result dc_gain_db]]
+}

@@ -1,0 +1,212 @@
+package require Tcl 8.6
+
+set script_dir [file dirname [file normalize [info script]]]
+source [file join $script_dir ladder.tcl]
+source [file join $script_dir trim.tcl]
+source [file join $script_dir measure.tcl]
+
+namespace eval ::bench {
+    variable top [file join [pwd] spice kulsumref.spice]
+    variable pins {trim0 trim1 trim2 trim3 trim4}
+}
+
+proc ::bench::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        return -code error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc ::bench::settings {} {
+    variable top
+    set result [dict create]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
+        dict set result $name [file normalize [setting $name]]
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable [dict get $result $name]]} {
+            return -code error "$name points to [dict get $result $name], which cannot be read"
+        }
+    }
+    if {![file readable $top]} {
+        return -code error "the top level $top cannot be read"
+    }
+    file mkdir [dict get $result SIGNOFF_DIR]
+    return $result
+}
+
+proc ::bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::bench::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::bench::write_spiceinit {settings} {
+    set pdk_root [dict get $settings PDK_ROOT]
+    set kit_init [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $kit_init]} {
+        return -code error "the kit's ngspice start-up file $kit_init cannot be read"
+    }
+    set kit [file join $pdk_root ihp-sg13g2]
+    set text [string map [list {$PDK_ROOT/$PDK} $kit {$PDK_ROOT} $pdk_root] [read_file $kit_init]]
+    append text "set num_threads=1\n"
+    write_file [file join [dict get $settings SIGNOFF_DIR] .spiceinit] $text
+}
+
+# the header's .temp is overridden because the trim is always done at 27 C. plain newton from
+# zero does not find the operating point of the whole circuit, so noopiter goes straight to gmin
+# stepping, which cuts the run time to about a third.
+proc ::bench::netlist {settings title trim_levels enable_level} {
+    variable top
+    variable pins
+    set lines [list $title \
+        ".include [dict get $settings SIGNOFF_HEADER]" \
+        ".temp 27" \
+        ".options noopiter" \
+        ".include [dict get $settings SIGNOFF_NETLIST]" \
+        ".include $top" \
+        "" \
+        "vsupply supply 0 dc {vdd}" \
+        "rsupply supply vdd 1" \
+        "vground vss 0 dc 0" \
+        "cload vref vss 10p"]
+    foreach pin $pins level $trim_levels {
+        lappend lines "v$pin drive_$pin 0 dc $level" "r$pin drive_$pin $pin 1k"
+    }
+    lappend lines "vtrim_en drive_trim_en 0 dc $enable_level" "rtrim_en drive_trim_en trim_en 1k" \
+        "xdut vdd vss vref $pins trim_en kulsumref"
+    return [join $lines \n]
+}
+
+proc ::bench::levels {code} {
+    set result {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend result [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+    }
+    return $result
+}
+
+# plots are destroyed before every operating point so that a point that did not solve cannot
+# pass on the previous point's vref
+proc ::bench::trim_control {} {
+    variable pins
+    set lines [list .control "set wr_singlescale" "set appendwrite" "let high = @vsupply\[dc\]" \
+        op "wrdata trim_default.txt v(vref)" {alter vtrim_en dc = $&high}]
+    for {set code 0} {$code < $::ladder::codes} {incr code} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set level [expr {($code >> $bit) & 1 ? {$&high} : 0}]
+            lappend lines "alter v[lindex $pins $bit] dc = $level"
+        }
+        lappend lines "destroy all" op "let code = $code" "wrdata trim_codes.txt code v(vref)"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]
+}
+
+proc ::bench::run {settings name deck outputs} {
+    set dir [dict get $settings SIGNOFF_DIR]
+    foreach output $outputs {
+        file delete [file join $dir $output]
+    }
+    write_file [file join $dir $name.sp] $deck\n
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $name.sp >& $log} message]
+    cd $here
+    set text [expr {[file readable $log] ? [read_file $log] : ""}]
+    if {$status} {
+        return -code error "ngspice failed on $name.sp ($message), see $log"
+    }
+    set trouble [::measure::solver_trouble $text]
+    if {[llength $trouble] > 0} {
+        return -code error "ngspice did not solve every point of $name.sp, see $log\n[join $trouble \n]"
+    }
+    return $text
+}
+
+proc ::bench::column_rows {path columns} {
+    set rows {}
+    foreach row [::measure::read_rows $path [llength $columns]] {
+        set picked {}
+        foreach column $columns {
+            if {$column ne "-"} {
+                lappend picked [lindex $row $column]
+            }
+        }
+        lappend rows $picked
+    }
+    return $rows
+}
+
+proc ::bench::trim {settings} {
+    set dir [dict get $settings SIGNOFF_DIR]
+    write_spiceinit $settings
+    set deck [netlist $settings "kulsumref trim at 27 C" [levels 0] 0]\n[trim_control]
+    run $settings trim $deck {trim_default.txt trim_codes.txt}
+
+    set default_rows [column_rows [file join $dir trim_default.txt] {- 1}]
+    if {[llength $default_rows] != 1} {
+        return -code error "trim_default.txt holds [llength $default_rows] points, 1 expected"
+    }
+    set untrimmed_mv [expr {[lindex $default_rows 0 0] * 1000.0}]
+
+    set codes {}
+    foreach row [column_rows [file join $dir trim_codes.txt] {- 1 2}] {
+        lassign $row code volts
+        lappend codes [list [expr {int(round($code))}] [expr {$volts * 1000.0}]]
+    }
+    if {[llength $codes] != $::ladder::codes || [lindex $codes 0 0] != 0} {
+        return -code error "trim_codes.txt holds [llength $codes] codes from [lindex $codes 0 0],\
+            $::ladder::codes from 0 expected"
+    }
+    set step [::measure::step_max_pct $codes]
+
+    set result [dict create untrimmed_mv $untrimmed_mv codes $codes step_max_pct $step accepted 1 note ""]
+    if {[catch {::trim::choose [format %.4f $untrimmed_mv]} chosen]} {
+        dict set result accepted 0
+        dict set result note $chosen
+        set chosen [::trim::nearest [::trim::scaled_table $untrimmed_mv]]
+    }
+    set code [dict get $chosen code]
+    dict set result code $code
+    dict set result trimmed_mv [lindex $codes $code 1]
+    return $result
+}
+
+proc ::bench::report_trim {result} {
+    set code [dict get $result code]
+    if {![dict get $result accepted]} {
+        puts "[string map {= {}} [dict get $result note]], so the nearest code $code is reported"
+    }
+    set default_mv [lindex [dict get $result codes] $::ladder::default_code 1]
+    set difference [expr {abs([dict get $result untrimmed_mv] - $default_mv)}]
+    if {$difference > 0.1} {
+        puts [format "trim_en low and code %d high differ by %.3f mV" $::ladder::default_code $difference]
+    }
+    puts [format "error_pct = %.4f" [::measure::trimmed_error_pct [dict get $result trimmed_mv]]]
+    puts [format "untrimmed_pct = %.4f" [::measure::untrimmed_pct [dict get $result untrimmed_mv]]]
+    puts "headroom_codes = [::measure::headroom_codes $code]"
+    puts "code = $code"
+    puts [format "vref_untrimmed_mv = %.4f" [dict get $result untrimmed_mv]]
+    puts [format "vref_trimmed_mv = %.4f" [dict get $result trimmed_mv]]
+    puts [format "step_max_pct = %.4f" [dict get $result step_max_pct]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        set settings [::bench::settings]
+        set result [::bench::trim $settings]
+    } message]} {
+        puts stderr "bench_trim: $message"
+        exit 1
+    }
+    ::bench::report_trim $result
+}

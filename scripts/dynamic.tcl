@@ -1,0 +1,99 @@
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+# loop gain table rows: frequency, real part, imaginary part of T, with T
+# taken as the positive return ratio (a stable negative-feedback loop starts
+# near 0 deg at low frequency)
+proc ::measure::phase_margin {table} {
+    set rows [rows $table 3 3 "loop gain table"]
+    ascending $rows "loop gain table"
+    if {[lindex $rows 0 0] <= 0} {
+        return -code error -errorcode {MEASURE VALUE} "loop gain table starts at a frequency that is not positive"
+    }
+
+    set points {}
+    set unwrapped {}
+    foreach row $rows {
+        lassign $row frequency re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude == 0} {
+            return -code error -errorcode {MEASURE VALUE} "loop gain is zero at $frequency Hz"
+        }
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {$unwrapped ne ""} {
+            while {$phase - $unwrapped > 180.0} { set phase [expr {$phase - 360.0}] }
+            while {$phase - $unwrapped < -180.0} { set phase [expr {$phase + 360.0}] }
+        }
+        set unwrapped $phase
+        lappend points [list $frequency $magnitude $phase]
+    }
+
+    lassign [lindex $points 0] first_frequency first_magnitude first_phase
+    if {$first_magnitude <= 1.0} {
+        return -code error -errorcode {MEASURE VALUE} \
+            "loop gain is [format %.3g $first_magnitude] at $first_frequency Hz, below one from the start"
+    }
+    if {abs($first_phase) > 45.0} {
+        return -code error -errorcode {MEASURE SIGN} \
+            "loop gain starts at [format %.1f $first_phase] deg, so the loop is not negative feedback as measured"
+    }
+
+    set previous {}
+    foreach point $points {
+        lassign $point frequency magnitude phase
+        if {$previous ne "" && $magnitude <= 1.0} {
+            lassign $previous f0 m0 p0
+            set share [expr {log($m0) / (log($m0) - log($magnitude))}]
+            set crossing [expr {exp(log($f0) + $share * (log($frequency) - log($f0)))}]
+            set phase_at [expr {$p0 + $share * ($phase - $p0)}]
+            return [dict create pm_deg [expr {180.0 + $phase_at}] ugf_hz $crossing \
+                dc_gain_db [expr {20.0 * log10($first_magnitude)}]]
+        }
+        set previous $point
+    }
+    return -code error -errorcode {MEASURE VALUE} \
+        "loop gain stays above one up to [lindex $points end 0] Hz, no crossover"
+}
+
+# rows: time, value; the final value is the last sample
+proc ::measure::settle_time {table start tolerance} {
+    set rows [rows $table 2 3 "transient table"]
+    ascending $rows "transient table"
+    set start [number $start "settling start"]
+    set tolerance [number $tolerance "settling tolerance"]
+    if {$tolerance <= 0 || $tolerance >= 1} {
+        return -code error -errorcode {MEASURE VALUE} "settling tolerance $tolerance is not between 0 and 1"
+    }
+    set final [lindex $rows end 1]
+    if {$final == 0} {
+        return -code error -errorcode {MEASURE VALUE} "final value is zero, a relative band has no meaning"
+    }
+    if {[lindex $rows end 0] <= $start} {
+        return -code error -errorcode {MEASURE SHORT} "transient table ends before the settling start $start"
+    }
+    set band [expr {abs($final) * $tolerance}]
+
+    # last sample outside the band, then the crossing into it
+    set last_out -1
+    set index 0
+    foreach row $rows {
+        lassign $row time value
+        if {$time >= $start && abs($value - $final) > $band} {
+            set last_out $index
+        }
+        incr index
+    }
+    if {$last_out < 0} {
+        return 0.0
+    }
+    lassign [lindex $rows $last_out] t0 v0
+    lassign [lindex $rows [expr {$last_out + 1}]] t1 v1
+    set e0 [expr {abs($v0 - $final)}]
+    set e1 [expr {abs($v1 - $final)}]
+    set share [expr {$e0 == $e1 ? 1.0 : ($e0 - $band) / ($e0 - $e1)}]
+    set time [expr {$t0 + $share * ($t1 - $t0)}]
+    return [expr {max(0.0, $time - $start)}]
+}
+
+package provide dynamic 1.0

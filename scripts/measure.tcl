@@ -1,0 +1,226 @@
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] ladder.tcl]
+
+namespace eval ::measure {
+    variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # ngspice reports an operating point that it could not solve only as notes in its log
+    variable trouble {
+        {transient op}
+        {simulation(s) aborted}
+        {source stepping failed}
+        {timestep too small}
+        {no convergence}
+        {no such}
+        {unknown}
+        {error}
+    }
+}
+
+proc ::measure::number {value what} {
+    variable decimal
+    set text [string trim $value]
+    if {$text eq ""} {
+        return -code error -errorcode {MEASURE MISSING} "$what is missing"
+    }
+    if {[regexp -nocase {^[-+]?(inf|infinity|nan)$} $text]} {
+        return -code error -errorcode {MEASURE FINITE} "$what \"$value\" is not finite"
+    }
+    if {![regexp $decimal $text]} {
+        return -code error -errorcode {MEASURE NUMBER} "$what \"$value\" is not a number"
+    }
+    set x [expr {double($text)}]
+    if {abs($x) == Inf} {
+        return -code error -errorcode {MEASURE FINITE} "$what \"$value\" is not finite"
+    }
+    return $x
+}
+
+proc ::measure::rows {table columns minimum what} {
+    if {[catch {llength $table} count]} {
+        return -code error -errorcode {MEASURE TABLE} "$what is not a list of rows"
+    }
+    if {$count < $minimum} {
+        return -code error -errorcode {MEASURE SHORT} \
+            "$what has $count rows, at least $minimum are needed"
+    }
+    set result {}
+    set index 0
+    foreach row $table {
+        if {[catch {llength $row} width] || $width != $columns} {
+            return -code error -errorcode {MEASURE TABLE} \
+                "$what row $index \"$row\" does not have $columns columns"
+        }
+        set numbers {}
+        foreach cell $row {
+            lappend numbers [number $cell "$what row $index"]
+        }
+        lappend result $numbers
+        incr index
+    }
+    return $result
+}
+
+proc ::measure::ascending {rows what} {
+    set previous {}
+    foreach row $rows {
+        set x [lindex $row 0]
+        if {$previous ne ""} {
+            if {$x == $previous} {
+                return -code error -errorcode {MEASURE ORDER} "$what has the point $x twice"
+            }
+            if {$x < $previous} {
+                return -code error -errorcode {MEASURE ORDER} \
+                    "$what is not sorted ($x follows $previous)"
+            }
+        }
+        set previous $x
+    }
+}
+
+proc ::measure::column {rows index} {
+    set values {}
+    foreach row $rows {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+proc ::measure::mean {values} {
+    return [expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc ::measure::tc_ppm {table} {
+    set rows [rows $table 2 2 "temperature table"]
+    ascending $rows "temperature table"
+    set temps [column $rows 0]
+    set volts [column $rows 1]
+    set average [mean $volts]
+    if {$average <= 0} {
+        return -code error -errorcode {MEASURE VALUE} \
+            "temperature table has a mean output of $average, which is not positive"
+    }
+    set vspan [expr {[::tcl::mathfunc::max {*}$volts] - [::tcl::mathfunc::min {*}$volts]}]
+    set tspan [expr {[lindex $temps end] - [lindex $temps 0]}]
+    return [expr {$vspan / ($average * $tspan) * 1e6}]
+}
+
+proc ::measure::step_max_pct {table} {
+    set rows [rows $table 2 2 "code table"]
+    set previous {}
+    foreach row $rows {
+        lassign $row code volts
+        if {$code != round($code)} {
+            return -code error -errorcode {MEASURE VALUE} "code table has the code $code, not an integer"
+        }
+        if {$previous ne ""} {
+            lassign $previous last_code last_volts
+            if {$code != $last_code + 1} {
+                return -code error -errorcode {MEASURE ORDER} \
+                    "code table jumps from code $last_code to $code"
+            }
+            if {$last_volts <= 0} {
+                return -code error -errorcode {MEASURE VALUE} \
+                    "code table has $last_volts at code $last_code, which is not positive"
+            }
+            set step [expr {abs($volts - $last_volts) / $last_volts * 100.0}]
+            if {![info exists largest] || $step > $largest} {
+                set largest $step
+            }
+        }
+        set previous $row
+    }
+    return $largest
+}
+
+proc ::measure::line_mv_per_v {table} {
+    set rows [rows $table 2 2 "supply table"]
+    ascending $rows "supply table"
+    set supplies [column $rows 0]
+    set outputs [column $rows 1]
+    set span [expr {[lindex $supplies end] - [lindex $supplies 0]}]
+    set swing [expr {[::tcl::mathfunc::max {*}$outputs] - [::tcl::mathfunc::min {*}$outputs]}]
+    return [expr {$swing / $span}]
+}
+
+proc ::measure::trimmed_error_pct {vref_mv} {
+    set v [number $vref_mv "trimmed output"]
+    return [expr {abs($v - $::ladder::target_mv) / $::ladder::target_mv * 100.0}]
+}
+
+proc ::measure::untrimmed_pct {vref_mv} {
+    set v [number $vref_mv "untrimmed output"]
+    return [expr {($v - $::ladder::target_mv) / $::ladder::target_mv * 100.0}]
+}
+
+proc ::measure::headroom_codes {code} {
+    set k [number $code "trim code"]
+    set last [expr {$::ladder::codes - 1}]
+    if {$k != round($k) || $k < 0 || $k > $last} {
+        return -code error -errorcode {MEASURE VALUE} "trim code \"$code\" is not an integer from 0 to $last"
+    }
+    set k [expr {int(round($k))}]
+    return [expr {min($k, $last - $k)}]
+}
+
+proc ::measure::column_min {table index} {
+    if {![string is integer -strict $index] || $index < 0} {
+        return -code error -errorcode {MEASURE VALUE} "column \"$index\" is not a column number"
+    }
+    if {[catch {llength $table} count] || $count < 1} {
+        return -code error -errorcode {MEASURE SHORT} "table for the minimum of column $index is empty"
+    }
+    set values {}
+    set row_index 0
+    foreach row $table {
+        if {[catch {llength $row} width] || $width <= $index} {
+            return -code error -errorcode {MEASURE TABLE} "row $row_index \"$row\" has no column $index"
+        }
+        lappend values [number [lindex $row $index] "row $row_index column $index"]
+        incr row_index
+    }
+    return [::tcl::mathfunc::min {*}$values]
+}
+
+proc ::measure::read_rows {path columns} {
+    if {![file readable $path]} {
+        return -code error -errorcode {MEASURE MISSING} "table file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set table {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            return -code error -errorcode {MEASURE TABLE} \
+                "$path line $line_number has [llength $fields] fields, $columns expected"
+        }
+        lappend table $fields
+    }
+    return [rows $table $columns 1 $path]
+}
+
+proc ::measure::solver_trouble {text} {
+    variable trouble
+    set found {}
+    foreach line [split $text \n] {
+        set lower [string tolower $line]
+        foreach pattern $trouble {
+            if {[string first $pattern $lower] >= 0} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    return $found
+}
+
+package provide measure 1.0

@@ -1,0 +1,40 @@
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+proc fail {message} {
+    puts stderr "post_ladder: $message"
+    exit 1
+}
+
+if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+    fail "SIGNOFF_DIR is not set"
+}
+set dir $::env(SIGNOFF_DIR)
+
+set log [file join $dir run.log]
+if {![file readable $log]} {
+    fail "the deck's log $log is missing"
+}
+set channel [open $log r]
+set trouble [::measure::solver_trouble [read $channel]]
+close $channel
+if {[llength $trouble] > 0} {
+    fail "ngspice did not solve every code of the ladder\n[join $trouble \n]"
+}
+
+if {[catch {
+    set rows [::measure::read_rows [file join $dir ladder_table.txt] 3]
+    if {[llength $rows] != $::ladder::codes} {
+        error "ladder_table.txt holds [llength $rows] codes, $::ladder::codes expected"
+    }
+    set table [lmap row $rows {lrange $row 1 2}]
+    if {[lindex $table 0 0] != 0} {
+        error "ladder_table.txt starts at code [lindex $table 0 0], not 0"
+    }
+    set step [::measure::step_max_pct $table]
+} message]} {
+    fail $message
+}
+
+puts [format "step_max_pct = %.4f" $step]

@@ -1,0 +1,6 @@
+module tb_syntax_error;
+    initial begin
+        $display("failures = 0")
+        $finish;
+    end
+endmodule

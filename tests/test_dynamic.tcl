@@ -1,0 +1,123 @@
+package require tcltest
+namespace import ::tcltest::*
+
+namespace eval dynamic_tests {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root scripts dynamic.tcl]
+
+    # two real poles: T = gain / ((1 + jf/p1) (1 + jf/p2))
+    proc two_pole {gain p1 p2 {sign 1}} {
+        set rows {}
+        for {set decade 0} {$decade <= 160} {incr decade} {
+            set f [expr {10.0 ** ($decade / 20.0)}]
+            set a [expr {1.0 - ($f * $f) / ($p1 * $p2)}]
+            set b [expr {$f / $p1 + $f / $p2}]
+            set d [expr {$a * $a + $b * $b}]
+            lappend rows [list $f [expr {$sign * $gain * $a / $d}] [expr {-$sign * $gain * $b / $d}]]
+        }
+        return $rows
+    }
+
+    proc expected_margin {gain p1 p2} {
+        set low 1.0
+        set high 1e9
+        for {set i 0} {$i < 200} {incr i} {
+            set f [expr {sqrt($low * $high)}]
+            set m [expr {$gain / sqrt((1 + ($f / $p1) ** 2) * (1 + ($f / $p2) ** 2))}]
+            if {$m > 1} { set low $f } else { set high $f }
+        }
+        set pi [expr {acos(-1)}]
+        return [list [expr {180.0 - (atan($f / $p1) + atan($f / $p2)) * 180.0 / $pi}] $f]
+    }
+
+    proc failure {script} {
+        if {[catch {uplevel 1 $script} message options]} {
+            return [lindex [dict get $options -errorcode] 1]
+        }
+        return passed
+    }
+
+    proc table {name} {
+        variable root
+        return [::measure::read_rows [file join $root tests cases $name] 2]
+    }
+
+    test margin_two_pole {a two-pole loop gives its analytic margin} -body {
+        lassign [expected_margin 1000.0 1e3 1e6] margin crossing
+        set result [::measure::phase_margin [two_pole 1000.0 1e3 1e6]]
+        list [expr {abs([dict get $result pm_deg] - $margin) < 0.5}] \
+            [expr {abs([dict get $result ugf_hz] / $crossing - 1) < 0.03}] \
+            [expr {abs([dict get $result dc_gain_db] - 60.0) < 0.01}]
+    } -result {1 1 1}
+
+    test margin_second_pole_halved {halving the second pole moves the margin by more than 10 deg} -body {
+        set wide [dict get [::measure::phase_margin [two_pole 1000.0 1e3 1e6]] pm_deg]
+        set narrow [dict get [::measure::phase_margin [two_pole 1000.0 1e3 5e5]] pm_deg]
+        list [expr {$wide - $narrow > 10}] [expr {abs($narrow - [lindex [expected_margin 1000.0 1e3 5e5] 0]) < 0.5}]
+    } -result {1 1}
+
+    test margin_swapped_sign {an inverted return ratio is refused} -body {
+        failure { ::measure::phase_margin [two_pole 1000.0 1e3 1e6 -1] }
+    } -result SIGN
+
+    test margin_no_crossover {a loop that never falls below one is refused} -body {
+        failure { ::measure::phase_margin [lrange [two_pole 1000.0 1e3 1e6] 0 40] }
+    } -result VALUE
+
+    test margin_garbled {a garbled row is refused} -body {
+        set rows [two_pole 1000.0 1e3 1e6]
+        lset rows 10 1 abc
+        failure { ::measure::phase_margin $rows }
+    } -result NUMBER
+
+    test margin_missing {an empty table is refused} -body {
+        failure { ::measure::phase_margin {} }
+    } -result SHORT
+
+    test margin_reversed {frequencies out of order are refused} -body {
+        failure { ::measure::phase_margin [lreverse [two_pole 1000.0 1e3 1e6]] }
+    } -result ORDER
+
+    test settle_exponential {a first-order rise settles to 1 % in 4.6 time constants} -body {
+        set rows {}
+        for {set i 0} {$i <= 2000} {incr i} {
+            set t [expr {$i * 1e-8}]
+            lappend rows [list $t [expr {0.6 * (1.0 - exp(-$t / 1e-6))}]]
+        }
+        set settle [::measure::settle_time $rows 0 0.01]
+        expr {abs($settle / (1e-6 * log(100.0)) - 1) < 0.01}
+    } -result 1
+
+    test settle_from_ramp_end {the time counts from the given start} -body {
+        set rows {}
+        for {set i 0} {$i <= 2000} {incr i} {
+            set t [expr {$i * 1e-8}]
+            lappend rows [list $t [expr {0.6 * (1.0 - exp(-$t / 1e-6))}]]
+        }
+        set settle [::measure::settle_time $rows 2e-6 0.01]
+        expr {abs($settle - (1e-6 * log(100.0) - 2e-6)) < 3e-8}
+    } -result 1
+
+    test settle_last_excursion {the later excursion counts, whichever is larger} -body {
+        list [format %.2f [expr {[::measure::settle_time [table settle_two_excursions.txt] 0 0.01] * 1e6}]] \
+            [format %.2f [expr {[::measure::settle_time [table settle_two_excursions_swapped.txt] 0 0.01] * 1e6}]]
+    } -result {5.50 5.94}
+
+    test settle_already_settled {an output inside the band from the start settles at once} -body {
+        ::measure::settle_time {{0 0.6} {1e-6 0.601} {2e-6 0.6}} 0 0.01
+    } -result 0.0
+
+    test settle_garbled {a garbled sample is refused} -body {
+        failure { ::measure::settle_time {{0 0.6} {1e-6 x} {2e-6 0.6}} 0 0.01 }
+    } -result NUMBER
+
+    test settle_missing {an empty transient is refused} -body {
+        failure { ::measure::settle_time {} 0 0.01 }
+    } -result SHORT
+
+    test settle_ends_early {a transient that ends before the start is refused} -body {
+        failure { ::measure::settle_time {{0 0.1} {1e-6 0.5} {2e-6 0.6}} 5e-6 0.01 }
+    } -result SHORT
+
+    cleanupTests
+}

@@ -11,6 +11,7 @@ T {80 rppd units, i_n = vgs5 / 80 k} 500 -100 0 0 0.2 0.2 {}
 T {quarter-unit ptat floor keeps m6 alive when i_n falls hot, counted in the ptat weight} 240 -40 0 0 0.2 0.2 {}
 T {diode carrying i_n plus the floor} 240 -480 0 0 0.2 0.2 {}
 T {dominant pole of the ntat loop, sized at fast_hot} -400 -300 0 0 0.2 0.2 {}
+T {estimated wire loads} -440 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -500 -500 0 0 {name=p3 lab=pg}

@@ -6,6 +6,7 @@ S {}
 E {}
 T {sense copy of the core current pulls s to vdd once pg is up} -80 -320 0 0 0.2 0.2 {}
 T {weak pull-down, loses to mk at every corner, about 0.1 uA} -80 -100 0 0 0.2 0.2 {}
+T {estimated wire load} -240 -100 0 0 0.2 0.2 {}
 T {diode-connected injection path into d1} 240 -320 0 0 0.2 0.2 {}
 T {turn-off device, gate on s, vsg below zero once running} 240 -160 0 0 0.2 0.2 {}
 T {inject into d1, not ng: the cascode gate sits on d1, so a charged ng with d1 low can hold the core off} 240 -40 0 0 0.2 0.2 {}

@@ -223,4 +223,17 @@ proc ::measure::solver_trouble {text} {
     return $found
 }
 
+# a deck's run.log must exist and show no solver trouble
+proc ::measure::check_log {path what} {
+    if {![file readable $path]} {
+        return -code error -errorcode {MEASURE MISSING} "the log $path is missing"
+    }
+    set channel [open $path r]
+    set trouble [solver_trouble [read $channel]]
+    close $channel
+    if {[llength $trouble] > 0} {
+        return -code error -errorcode {MEASURE SOLVER} "ngspice did not solve every point of $what\n[join $trouble \n]"
+    }
+}
+
 package provide measure 1.0

@@ -12,18 +12,8 @@ if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
 }
 set dir $::env(SIGNOFF_DIR)
 
-set log [file join $dir run.log]
-if {![file readable $log]} {
-    fail "the deck's log $log is missing"
-}
-set channel [open $log r]
-set trouble [::measure::solver_trouble [read $channel]]
-close $channel
-if {[llength $trouble] > 0} {
-    fail "ngspice did not solve every code of the ladder\n[join $trouble \n]"
-}
-
 if {[catch {
+    ::measure::check_log [file join $dir run.log] "the ladder"
     set rows [::measure::read_rows [file join $dir ladder_table.txt] 3]
     if {[llength $rows] != $::ladder::codes} {
         error "ladder_table.txt holds [llength $rows] codes, $::ladder::codes expected"

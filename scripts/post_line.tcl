@@ -16,18 +16,8 @@ if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
 }
 set dir $::env(SIGNOFF_DIR)
 
-set log [file join $dir run.log]
-if {![file readable $log]} {
-    fail "the deck's log $log is missing"
-}
-set channel [open $log r]
-set trouble [::measure::solver_trouble [read $channel]]
-close $channel
-if {[llength $trouble] > 0} {
-    fail "ngspice did not solve every point of the supply sweep\n[join $trouble \n]"
-}
-
 if {[catch {
+    ::measure::check_log [file join $dir run.log] "the supply sweep"
     set rows [::measure::read_rows [file join $dir line_table.txt] 2]
     if {[llength $rows] != $points} {
         error "line_table.txt holds [llength $rows] supply points, $points expected"

@@ -10,6 +10,7 @@ if {[catch {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
         error "SIGNOFF_DIR is not set"
     }
+    ::measure::check_log [file join $::env(SIGNOFF_DIR) run.log] "the start-up transients"
     set worst {}
     set lines {}
     foreach code $codes {

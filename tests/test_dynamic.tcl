@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 namespace eval dynamic_tests {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root scripts dynamic.tcl]
+    source [file join $root tests support.tcl]
 
     # two real poles: T = gain / ((1 + jf/p1) (1 + jf/p2))
     proc two_pole {gain p1 p2 {sign 1}} {
@@ -30,12 +31,7 @@ namespace eval dynamic_tests {
         return [list [expr {180.0 - (atan($f / $p1) + atan($f / $p2)) * 180.0 / $pi}] $f]
     }
 
-    proc failure {script} {
-        if {[catch {uplevel 1 $script} message options]} {
-            return [lindex [dict get $options -errorcode] 1]
-        }
-        return passed
-    }
+    namespace import ::support::error_code
 
     proc table {name} {
         variable root
@@ -57,25 +53,25 @@ namespace eval dynamic_tests {
     } -result {1 1}
 
     test margin_swapped_sign {an inverted return ratio is refused} -body {
-        failure { ::measure::phase_margin [two_pole 1000.0 1e3 1e6 -1] }
+        error_code { ::measure::phase_margin [two_pole 1000.0 1e3 1e6 -1] }
     } -result SIGN
 
     test margin_no_crossover {a loop that never falls below one is refused} -body {
-        failure { ::measure::phase_margin [lrange [two_pole 1000.0 1e3 1e6] 0 40] }
+        error_code { ::measure::phase_margin [lrange [two_pole 1000.0 1e3 1e6] 0 40] }
     } -result VALUE
 
     test margin_garbled {a garbled row is refused} -body {
         set rows [two_pole 1000.0 1e3 1e6]
         lset rows 10 1 abc
-        failure { ::measure::phase_margin $rows }
+        error_code { ::measure::phase_margin $rows }
     } -result NUMBER
 
     test margin_missing {an empty table is refused} -body {
-        failure { ::measure::phase_margin {} }
+        error_code { ::measure::phase_margin {} }
     } -result SHORT
 
     test margin_reversed {frequencies out of order are refused} -body {
-        failure { ::measure::phase_margin [lreverse [two_pole 1000.0 1e3 1e6]] }
+        error_code { ::measure::phase_margin [lreverse [two_pole 1000.0 1e3 1e6]] }
     } -result ORDER
 
     test settle_exponential {a first-order rise settles to 1 % in 4.6 time constants} -body {
@@ -108,15 +104,15 @@ namespace eval dynamic_tests {
     } -result 0.0
 
     test settle_garbled {a garbled sample is refused} -body {
-        failure { ::measure::settle_time {{0 0.6} {1e-6 x} {2e-6 0.6}} 0 0.01 }
+        error_code { ::measure::settle_time {{0 0.6} {1e-6 x} {2e-6 0.6}} 0 0.01 }
     } -result NUMBER
 
     test settle_missing {an empty transient is refused} -body {
-        failure { ::measure::settle_time {} 0 0.01 }
+        error_code { ::measure::settle_time {} 0 0.01 }
     } -result SHORT
 
     test settle_ends_early {a transient that ends before the start is refused} -body {
-        failure { ::measure::settle_time {{0 0.1} {1e-6 0.5} {2e-6 0.6}} 5e-6 0.01 }
+        error_code { ::measure::settle_time {{0 0.1} {1e-6 0.5} {2e-6 0.6}} 5e-6 0.01 }
     } -result SHORT
 
     cleanupTests

@@ -5,32 +5,19 @@ namespace eval measure_tests {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $root tests cases]
     source [file join $root scripts measure.tcl]
+    source [file join $root tests support.tcl]
 
     # fields as written, so that the procs meet garbled values themselves
     proc raw {name} {
         variable cases
-        set channel [open [file join $cases $name] r]
-        set rows {}
-        foreach line [split [read $channel] \n] {
-            set line [string trim $line]
-            if {$line ne "" && [string index $line 0] ne "#"} {
-                lappend rows [regexp -all -inline {\S+} $line]
-            }
-        }
-        close $channel
-        return $rows
+        return [::support::case_rows [file join $cases $name]]
     }
 
     proc reversed {rows} {
         return [lreverse $rows]
     }
 
-    proc error_code {script} {
-        if {[catch {uplevel 1 $script} message options]} {
-            return [lindex [dict get $options -errorcode] 1]
-        }
-        return none
-    }
+    namespace import ::support::error_code
 
     proc rounded {value digits} {
         return [format %.${digits}f $value]
@@ -202,6 +189,21 @@ namespace eval measure_tests {
         close $channel
         ::measure::solver_trouble $text
     } -result {{Warning: source stepping failed} {Note: Transient op started} {Note: Transient op finished successfully}}
+
+    test check-log-clean {a clean log passes} -body {
+        variable cases
+        ::measure::check_log [file join $cases ngspice_log_clean.txt] "a sweep"
+    } -result {}
+
+    test check-log-fallback {a log with a transient operating point fails} -body {
+        variable cases
+        error_code { ::measure::check_log [file join $cases ngspice_log_fallback.txt] "a sweep" }
+    } -result SOLVER
+
+    test check-log-missing {a missing log fails} -body {
+        variable cases
+        error_code { ::measure::check_log [file join $cases no_such_log.txt] "a sweep" }
+    } -result MISSING
 }
 
 cleanupTests

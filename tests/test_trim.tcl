@@ -5,19 +5,11 @@ namespace eval trim_tests {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $root tests cases]
     source [file join $root scripts trim.tcl]
+    source [file join $root tests support.tcl]
 
     proc case_rows {name} {
         variable cases
-        set channel [open [file join $cases $name] r]
-        set rows {}
-        foreach line [split [read $channel] \n] {
-            set line [string trim $line]
-            if {$line ne "" && [string index $line 0] ne "#"} {
-                lappend rows [regexp -all -inline {\S+} $line]
-            }
-        }
-        close $channel
-        return $rows
+        return [::support::case_rows [file join $cases $name]]
     }
 
     proc case_table {name} {
@@ -32,12 +24,7 @@ namespace eval trim_tests {
         return $pairs
     }
 
-    proc error_code {script} {
-        if {[catch {uplevel 1 $script} message options]} {
-            return [lindex [dict get $options -errorcode] 1]
-        }
-        return none
-    }
+    namespace import ::support::error_code
 
     proc run_command {args} {
         variable root

@@ -1,0 +1,15 @@
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+# a deck whose figures come from ngspice itself still fails on a silent solver fallback
+if {[catch {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    ::measure::check_log [file join $::env(SIGNOFF_DIR) run.log] "the deck"
+} message]} {
+    puts stderr "post_log: $message"
+    exit 1
+}
+puts "the deck's log shows no solver trouble"

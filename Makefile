@@ -4,9 +4,10 @@ export PDK := ihp-sg13g2
 
 CONFIG := signoff/kulsumref.toml
 LEAVES := ptat_core startup ntat_core sum_trim buffer
+DRAWN := ptat_core startup ntat_core sum_trim
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists test typical signoff check clean
+.PHONY: all netlists test typical signoff check clean rules
 
 all: netlists logic
 
@@ -29,6 +30,20 @@ test: all
 typical: all
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) idd --corner tt
+
+# LU.b and wide-line spacing of every drawn block; fails on a violation or when no block is drawn
+rules:
+	@set -o pipefail; found=0; failed=0; \
+	for block in $(DRAWN); do \
+	    gds=build/layout/$$block.gds; \
+	    [ -f $$gds ] || continue; \
+	    found=1; \
+	    echo "$$block"; \
+	    tclsh layout/rules.tcl $$gds $$block | tee build/layout/$$block.rules.txt || exit 1; \
+	    grep -q '^rule_violations = 0$$' build/layout/$$block.rules.txt || failed=1; \
+	done; \
+	[ $$found = 1 ] || { echo "no drawn block in build/layout"; exit 1; }; \
+	exit $$failed
 
 signoff: all
 	signoff run $(CONFIG)

@@ -57,13 +57,14 @@ trim_en low is the measurement mode. The part is measured once at 27 C with trim
 ```
 make typical    # whole reference at tt: vref at code 14, the chosen code, the trimmed error and the supply current
 make check      # builds everything, runs the project's tests and signoff, prints signoff/pending
+make rules      # LU.b and wide-line spacing of every block drawn in build/layout
 ```
 
 `make check` is the test command that CI runs through `.ci/run`.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` prints one verdict as its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failed item is on the pending list.
+The project needs ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, tclsh 8.6 with tcllib, KLayout's Python module (`klayout.db`, in `$PYTHON_EXE` or `python3`), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` prints one verdict as its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failed item is on the pending list.
 
 ## Layout of the repository
 
@@ -74,6 +75,7 @@ The project needs ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, tcl
 | rtl, synth | trim_decode and its Yosys script |
 | benches | ngspice decks and the logic testbenches |
 | scripts | trim procedure, measurements and command benches in Tcl |
+| layout | the project's own measurement of two layout rules (doc/layout_rules.rst) |
 | signoff | configuration, the locked limits and the pending list |
 | tests | the project's own tests, cases and planted faults |
-| doc | design review and design notes |
+| doc | design review, design notes and the layout rule measurement |

@@ -24,9 +24,9 @@ Figure                    Meaning
 lub_violations            N+ areas outside a well with any part farther than 20 um from a substrate tie
 lub_far_um                largest distance from a point of such N+ to the nearest tie (0 without such N+)
 wide_space_violations     sum of the six wide-space counts below
-wide_space_metal1         places under M1.e or M1.f
-wide_space_metal2 to 5    places under Mn.e or Mn.f on that layer
-wide_space_topmetal2      places under TM2.bR
+wide_space_metal1         places that break M1.e or M1.f
+wide_space_metal2 to 5    places that break Mn.e or Mn.f on that layer
+wide_space_topmetal2      places that break TM2.bR
 rule_violations           lub_violations plus wide_space_violations
 ========================  =============================================================
 
@@ -59,7 +59,7 @@ The derived layers follow the layout rules' section "Special Layer Configuration
 Method
 ------
 
-For LU.b the ties are grown by a disk of 20 um (a 256-sided polygon with vertices on both axes, exact along x and y and short by under 0.01 % on a diagonal) and every N+ area left partly uncovered is a violation. The largest distance is found by bisection of that radius to one database unit.
+For LU.b the ties are cut into convex pieces, and each piece is grown by 20 um with square corners and then rounded with the same radius, which is its sum with a disk. Every N+ area left partly uncovered is a violation. The arcs have 256 points, so a distance along a diagonal comes out long by under 0.01 %. The largest distance is found by doubling the radius from 1 um and then by bisection to one database unit.
 
 For each wide-space rule the wide part of a layer is what survives shrinking by half the width limit and growing back, so a line of exactly the limit is not wide. The wide part is checked against the whole layer for a projected space below the limit over a parallel run longer than the run limit. Markers of TM2.bR wholly inside IND are dropped, as the rule's note requires. TopMetal1 has no wide-space rule. Bent (45 degree) lines get no rule of their own here (M1.i, Mn.i).
 

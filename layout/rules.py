@@ -1,4 +1,3 @@
-import math
 import sys
 
 import klayout.db as db
@@ -23,29 +22,34 @@ def shapes(layout, cell, layer, datatype):
     return db.Region(cell.begin_shapes_rec(index))
 
 
-def disk(radius):
-    # vertices on both axes, so the reach along x and y is exact and a diagonal falls short by under 0.01 %
-    count = 256
-    points = [db.Point(round(radius * math.cos(2 * math.pi * i / count)),
-                        round(radius * math.sin(2 * math.pi * i / count))) for i in range(count)]
-    return db.Polygon(points)
+def uncovered(nplus, pieces, radius):
+    # a convex piece grown with square corners and then rounded with the same radius is its sum with a disk.
+    # the arcs have 256 points, so a diagonal distance comes out under 0.01 % long
+    grown = db.Region()
+    for piece in pieces.interacting(nplus.sized(radius)).each():
+        grown.insert(piece.sized(radius).round_corners(0, radius, 256))
+    return nplus - grown
 
 
-def reach(ties, radius):
-    return ties.minkowski_sum(disk(radius)).merged()
-
-
-def farthest(nplus, ties, dbu):
-    box = (nplus + ties).bbox()
+def farthest(nplus, pieces):
+    # doubling, then bisection in database units. what one radius covers, every larger radius covers,
+    # so only the part left over is carried on, which keeps large radii cheap
     low = 0
-    high = math.ceil(1.001 * math.hypot(box.width(), box.height())) + 1
+    high = 1000
+    left = nplus
+    while True:
+        rest = uncovered(left, pieces, high)
+        if rest.is_empty():
+            break
+        low, high, left = high, 2 * high, rest
     while high - low > 1:
         middle = (low + high) // 2
-        if (nplus - reach(ties, middle)).is_empty():
+        rest = uncovered(left, pieces, middle)
+        if rest.is_empty():
             high = middle
         else:
-            low = middle
-    return high * dbu
+            low, left = middle, rest
+    return high
 
 
 def wide_space(metal, rules, dbu):
@@ -92,9 +96,10 @@ if nplus.is_empty():
 else:
     if ties.is_empty():
         sys.exit("%s has N+ Activ outside a well and no substrate tie" % top)
-    far = farthest(nplus, ties, dbu)
-    uncovered = nplus - reach(ties, round(LUB_DISTANCE_UM / dbu))
-    lub_violations = nplus.overlapping(uncovered).count()
+    pieces = ties.decompose_convex_to_region()
+    pieces.merged_semantics = False
+    far = farthest(nplus, pieces) * dbu
+    lub_violations = nplus.overlapping(uncovered(nplus, pieces, round(LUB_DISTANCE_UM / dbu))).count()
 
 print("lub_violations = %d" % lub_violations)
 print("lub_far_um = %.3f" % far)

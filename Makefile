@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists test typical signoff check clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete, see $(@D)/$*.xschem.log"; exit 1; }
 
 include mk/logic.mk
+include mk/layout.mk
 
 test: all
 	tclsh tests/all.tcl

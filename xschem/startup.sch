@@ -6,7 +6,6 @@ S {}
 E {}
 T {sense copy of the core current pulls s to vdd once pg is up} -80 -320 0 0 0.2 0.2 {}
 T {weak pull-down, loses to mk at every corner, about 0.1 uA} -80 -100 0 0 0.2 0.2 {}
-T {estimated wire load} -240 -100 0 0 0.2 0.2 {}
 T {diode-connected injection path into d1} 240 -320 0 0 0.2 0.2 {}
 T {turn-off device, gate on s, vsg below zero once running} 240 -160 0 0 0.2 0.2 {}
 T {inject into d1, not ng: the cascode gate sits on d1, so a charged ng with d1 low can hold the core off} 240 -40 0 0 0.2 0.2 {}
@@ -34,6 +33,3 @@ C {lab_pin.sym} 340 -90 0 1 {name=l13 lab=d1}
 C {lab_pin.sym} 300 -120 0 0 {name=l14 lab=s}
 C {lab_pin.sym} 340 -150 0 1 {name=l15 lab=a}
 C {lab_pin.sym} 340 -120 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} -200 -140 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -200 -170 0 0 {name=l17 lab=s}
-C {lab_pin.sym} -200 -110 0 0 {name=l18 lab=vss}

@@ -1,0 +1,88 @@
+Layout
+======
+
+Blocks 1 to 4 are drawn by one Magic Tcl script each, ``layout/<cell>.tcl``. A script places the kit's device generators (``magic::gencell sg13g2::sg13_lv_pmos``, ``sg13_lv_nmos``, ``rppd``), each with its own guard ring, and wires them with ``box`` and ``paint``. The device sizes sit in a short table at the top of the script, with the reason for each size as given in the schematic. Placement is computed from that table and from each generated cell's ``FIXED_BBOX``, and every wire starts from a terminal label of the generator (``goto mk/D``), so a change of size moves the wiring with the device. The buffer is not drawn and stays a schematic.
+
+Drawing
+-------
+
+Each device is generated at the origin, mirrored with ``sideways`` where its drain should face the other way, and moved so that its centre lands on the planned point. The generator draws a metal2 strap over every source, drain and gate contact. Nets are routed on metal3, with a single via2 on a strap and a 0.3 um metal3 pad around it. Metal2 is used where a net must pass under metal3. Sources and guard rings that share a net are joined by short metal1 straps.
+
+The generator's labels (D, S, G, B) sit inside the device subcells, so every port of the block is painted and labelled again on metal in the top cell (``label vdd c metal3`` followed by ``port make``). A port that has no label in the top cell is not seen by LVS.
+
+Magic is run in batch with stdin closed. A script that stops on a Tcl error leaves Magic reading stdin, so with stdin closed it exits, and since the script writes its GDS as its last step, a failed script leaves no GDS behind and ``make`` stops.
+
+Building
+--------
+
+``make layout`` builds ``build/layout/<cell>.gds`` for every drawn block, and ``make all`` includes it. The steps are:
+
+#. Magic runs ``layout/<cell>.tcl`` and writes ``build/layout/magic/<cell>.gds`` (about 0.5 s for the start-up block).
+#. ``scripts/gds_post.py`` runs in KLayout and writes ``build/layout/<cell>.gds`` (under 1 s).
+
+Magic writes rppd without EXTBlock (111/0), and when it reads the GDS back for extraction it takes an rppd without EXTBlock for plain poly, so LVS finds no resistor. The post-step covers the poly and PolyRes of every resistor by 0.18 um, merges the result, closes gaps under the 0.31 um EXTBlock space, and adds it to the top cell. A block without rppd passes through unchanged. ``tests/test_layout.tcl`` checks the post-step on rppd units drawn by the generator at test time.
+
+``make layout-png`` renders ``doc/layout_<cell>.png`` from the built GDS with ``scripts/layout_png.py``.
+
+Checking
+--------
+
+Each drawn block has a signoff configuration of kind analog of its own, ``signoff/<cell>.toml``, with the corners tt, slow_cold and fast_hot and one row on the block alone. It brings the kit's KLayout DRC, LVS by Magic extraction and netgen against ``build/netlist/<cell>.spice``, and capacitance extraction, and the row is simulated on the extracted netlist. A run takes about 15 s for the start-up block. Density and antenna rules are not run on a block.
+
+In ``signoff/kulsumref.toml`` the block's ``[[cell]]`` entry gets ``layout = "build/layout/<cell>.gds"``, and from then on every whole-circuit bench simulates the extracted block. The estimated wire loads (``cparasitic``) are removed from the block's schematic at the same time, because the extraction replaces them. A planted fault that edits a drawn block's schematic must make the same slip in its layout script and rebuild with ``make netlists layout``.
+
+The following rules needed care.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Where
+     - Fix
+   * - M1.b, Metal1 space 0.18 um
+     - a 0.15 um wide device with full-length gate straps
+     - ``polycov 50 viagate 50`` keeps the gate straps to the middle half
+   * - M1.d and M2.d, Metal1 and Metal2 area
+     - drain and source pads of a 0.15 um wide device
+     - metal1 and metal2 painted over the pads
+   * - M2.b, Metal2 notch
+     - a wire that overlaps a strap's edge by 5 nm
+     - wires on a strap start at the strap's centre line
+   * - V2 enclosure
+     - via2 on a 0.2 um strap
+     - via2 painted as a 0.2 um square centred on the strap
+   * - EXTBlock over rppd
+     - every rppd drawn by Magic
+     - added by ``scripts/gds_post.py``
+
+Start-up block
+--------------
+
+The start-up block is 1244 um2. MK (16/16 um) sits on the left with MD and MI (1/2 um) in a column to its right, and MB (0.15/40 um) runs along the bottom. The vdd and vss rails run along the top and bottom edges on metal3, pg leaves on metal2 at the left edge and d1 on metal3 at the right edge.
+
+.. image:: layout_startup.png
+
+``benches/startup_block.sp`` drives two copies of the block. In the first, pg sits on a diode-connected 16/16 um PMOS carrying 2 uA, as in the core, and d1 is held at 0.3 V, below its lowest running level, where MI leaks most. It prints the residual injection (``residual_na``). In the second, pg is pulled to vdd, as the core leaves it with no current, and d1 is held at 0 V. It prints the injection that starts the core (``inject_ua``). Note that pg at 0 V turns MK fully on and stops the injection, so the off state is pg at vdd.
+
+The results below come from ``signoff run signoff/startup.toml`` on the extracted block, at each corner at -40 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Result
+   * - DRC, kit deck
+     - 0 errors
+     - 0 errors
+   * - LVS against the schematic
+     - match
+     - match
+   * - Residual injection into d1, core running
+     - at most 10 nA
+     - 0.567 nA at fast_hot, 125 C
+   * - Injection into d1, core off
+     - reported
+     - 0.25 uA (slow_cold, -40 C) to 2.4 uA (fast_hot, -40 C)
+
+With the extracted block in the whole reference, the start-up row settled in 7.99 us at tt (-40 C, 1.08 V) against 7.96 us on the schematic, and the residual row gave 0.505 nA at fast_hot (125 C). The planted fault that ties MI's gate to vdd stretches start-up at tt and -40 C to 35 us, so the start-up row fails.

@@ -1,0 +1,86 @@
+package require tcltest
+namespace import ::tcltest::*
+
+namespace eval layout_tests {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable scratch [file join $root build layout tests]
+    file mkdir $scratch
+
+    proc run {args} {
+        variable root
+        set here [pwd]
+        cd $root
+        set status 0
+        if {[catch {exec {*}$args 2>@1} output options]} {
+            set code [dict get $options -errorcode]
+            set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        }
+        cd $here
+        return [list $status $output]
+    }
+
+    # test layouts, drawn by the kit's generators
+    run magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+        tests/cases/layout_resistors.tcl < /dev/null
+
+    proc post {name} {
+        variable scratch
+        set target [file join $scratch ${name}_post.gds]
+        file delete $target
+        lassign [run klayout -zz -rd source=[file join $scratch $name.gds] -rd target=$target \
+            -r scripts/gds_post.py] status output
+        return [list $status $output [file exists $target]]
+    }
+
+    proc shapes {name layer} {
+        variable scratch
+        lassign [run klayout -zz -rd gds=[file join $scratch $name.gds] -rd layer=$layer \
+            -r tests/gds_shapes.py] status output
+        if {$status != 0} {
+            error "cannot read $name.gds: $output"
+        }
+        return [split [string trim $output] \n]
+    }
+
+    # extblock over magic's rppd
+
+    test post-one-resistor {one unit gets one extblock, its poly and polyres grown by 0.18 um} -body {
+        lassign [post one] status - written
+        list $status $written [shapes one_post 111/0]
+    } -result {0 1 {{-0.180 -0.180 2.180 8.440}}}
+
+    test post-near-resistors {units 0.4 um apart share one extblock, with no gap under 0.31 um} -body {
+        lassign [post near] status - written
+        list $status $written [shapes near_post 111/0]
+    } -result {0 1 {{-0.180 -0.180 4.580 8.440}}}
+
+    test post-apart-resistors {units 3 um apart keep an extblock each} -body {
+        lassign [post apart] status - written
+        list $status $written [shapes apart_post 111/0]
+    } -result {0 1 {{-0.180 -0.180 2.180 8.440} {4.820 -0.180 7.180 8.440}}}
+
+    test post-no-resistor {a block without rppd is written back with no extblock and its own layers} -body {
+        lassign [post none] status - written
+        list $status $written [shapes none_post 111/0] [expr {[shapes none_post 5/0] eq [shapes none 5/0]}]
+    } -result {0 1 {} 1}
+
+    test post-missing-input {a missing gds fails and writes nothing} -body {
+        lassign [post absent] status output written
+        list $status [string match "*Unable to open file*absent.gds*" $output] $written
+    } -result {1 1 0}
+
+    test post-garbled-input {a file that is no gds fails and writes nothing} -body {
+        variable scratch
+        set channel [open [file join $scratch garbled.gds] w]
+        puts $channel "stream cut short"
+        close $channel
+        lassign [post garbled] status output written
+        list $status [string match "*unknown format*" $output] $written
+    } -result {1 1 0}
+}
+
+set layout_tests_failed $::tcltest::numTests(Failed)
+cleanupTests
+if {$layout_tests_failed > 0} {
+    exit 1
+}

@@ -63,7 +63,7 @@ make check      # builds everything, runs the project's tests and signoff, print
 
 ## Tools
 
-The project needs ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` prints one verdict as its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failed item is on the pending list.
+The project needs ngspice 45, xschem, Magic, KLayout, Yosys with read_slang, Icarus Verilog, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` prints one verdict as its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failed item is on the pending list.
 
 ## Layout of the repository
 
@@ -72,6 +72,7 @@ The project needs ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, tcl
 | xschem | leaf schematics (sum_trim.sch is written by gen_sum_trim.tcl) |
 | spice | the hand-written top level |
 | rtl, synth | trim_decode and its Yosys script |
+| layout | Magic scripts of the drawn blocks |
 | benches | ngspice decks and the logic testbenches |
 | scripts | trim procedure, measurements and command benches in Tcl |
 | signoff | configuration, the locked limits and the pending list |

@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists test typical signoff check clean rules
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete, see $(@D)/$*.xschem.log"; exit 1; }
 
 include mk/logic.mk
+include mk/layout.mk
 
 test: all
 	tclsh tests/all.tcl

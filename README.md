@@ -64,7 +64,7 @@ make rules      # LU.b and wide-line spacing of every block drawn in build/layou
 
 ## Tools
 
-The project needs ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, tclsh 8.6 with tcllib, KLayout's Python module (`klayout.db`, in `$PYTHON_EXE` or `python3`), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` prints one verdict as its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failed item is on the pending list.
+The project needs ngspice 45, xschem, Magic, KLayout with its Python module (`klayout.db`, in `$PYTHON_EXE` or `python3`), Yosys with read_slang, Icarus Verilog, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` prints one verdict as its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failed item is on the pending list.
 
 ## Layout of the repository
 
@@ -75,7 +75,7 @@ The project needs ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, tcl
 | rtl, synth | trim_decode and its Yosys script |
 | benches | ngspice decks and the logic testbenches |
 | scripts | trim procedure, measurements and command benches in Tcl |
-| layout | the project's own measurement of two layout rules (doc/layout_rules.rst) |
+| layout | Magic scripts of the drawn blocks and the project's own measurement of two layout rules |
 | signoff | configuration, the locked limits and the pending list |
 | tests | the project's own tests, cases and planted faults |
 | doc | design review, design notes and the layout rule measurement |

@@ -6,7 +6,7 @@ CONFIG := signoff/kulsumref.toml
 LEAVES := ptat_core startup ntat_core sum_trim buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists test typical signoff check clean
+.PHONY: all netlists test typical signoff check crossings clean
 
 all: netlists logic
 
@@ -35,6 +35,10 @@ signoff: all
 
 check: all
 	tclsh scripts/check.tcl
+
+# corners that the specification allows and CI does not run, recorded in build/crossings/crossings.txt
+crossings: all
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

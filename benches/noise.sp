@@ -19,8 +19,10 @@ vunit unit_drive 0 dc 0 ac 0
 xunit unit_drive unit vss rppd w=2e-6 l=7.4e-6 m=1 b=0
 
 .control
-noise v(vref) vsupply dec 20 10 100k
+* the last argument asks for each device's sources, written to a file to keep them out of the log
+noise v(vref) vsupply dec 20 10 100k 1
 setplot noise2
+print all > noise_sources.txt
 let vrms_uv = onoise_total * 1e6
 print vrms_uv
 destroy all

@@ -96,4 +96,44 @@ proc ::measure::settle_time {table start tolerance} {
     return [expr {max(0.0, $time - $start)}]
 }
 
+# rows: time, value; the final value is the last sample. excursions count from the first
+# sample at 90 % of the final value. a sample counts as a dip only once the output has
+# fallen from a higher value, so a clean rise through 90 % to the final value reads 0.
+proc ::measure::excursion {table} {
+    set rows [rows $table 2 3 "transient table"]
+    ascending $rows "transient table"
+    set final [lindex $rows end 1]
+    if {$final == 0} {
+        return -code error -errorcode {MEASURE VALUE} "final value is zero, a relative excursion has no meaning"
+    }
+
+    set last [expr {[llength $rows] - 1}]
+    set reach -1
+    for {set index 0} {$index < $last} {incr index} {
+        if {[lindex $rows $index 1] / $final >= 0.9} {
+            set reach $index
+            break
+        }
+    }
+    if {$reach < 0} {
+        return -code error -errorcode {MEASURE REACH} \
+            "the output reaches 90 % of its final value [format %.4g $final] only at the last sample"
+    }
+
+    set overshoot 0.0
+    set undershoot 0.0
+    set peak [expr {[lindex $rows $reach 1] / $final}]
+    foreach row [lrange $rows $reach end] {
+        set ratio [expr {[lindex $row 1] / $final}]
+        set overshoot [expr {max($overshoot, ($ratio - 1.0) * 100.0)}]
+        if {$ratio > $peak} {
+            set peak $ratio
+        } elseif {$ratio < $peak} {
+            set undershoot [expr {max($undershoot, (1.0 - $ratio) * 100.0)}]
+        }
+    }
+    return [dict create overshoot_pct $overshoot undershoot_pct $undershoot \
+        reach_s [lindex $rows $reach 0]]
+}
+
 package provide dynamic 1.0

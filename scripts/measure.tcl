@@ -236,4 +236,129 @@ proc ::measure::check_log {path what} {
     }
 }
 
+# name value ... -> {name value} pairs, largest first, equal values in name order
+proc ::measure::ranked {figures what} {
+    if {[catch {llength $figures} count] || $count % 2 != 0} {
+        return -code error -errorcode {MEASURE TABLE} "$what is not a list of names and values"
+    }
+    if {$count == 0} {
+        return -code error -errorcode {MEASURE SHORT} "$what is empty"
+    }
+    set pairs {}
+    set names {}
+    foreach {name value} $figures {
+        if {[dict exists $names $name]} {
+            return -code error -errorcode {MEASURE TABLE} "$what names $name twice"
+        }
+        dict set names $name 1
+        lappend pairs [list $name [number $value "$what $name"]]
+    }
+    return [lsort -real -decreasing -index 1 [lsort -dictionary -index 0 $pairs]]
+}
+
+# the noise2 plot as written by "print all": onoise_total and onoise_total_<source> lines
+proc ::measure::read_noise {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {MEASURE MISSING} "noise summary $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sources {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S.*?)\s+=\s+(\S+)$} $line -> name value]} {
+            return -code error -errorcode {MEASURE TABLE} "$path line $line_number is not \"name = value\""
+        }
+        if {[string match inoise_* $name]} {
+            continue
+        }
+        set value [number $value "$path line $line_number"]
+        if {$name eq "onoise_total"} {
+            set total $value
+        } elseif {[string match onoise_total_* $name]} {
+            lappend sources [list [string range $name 13 end] $value]
+        } else {
+            return -code error -errorcode {MEASURE TABLE} "$path line $line_number holds $name, not an output noise"
+        }
+    }
+    if {![info exists total]} {
+        return -code error -errorcode {MEASURE MISSING} "noise summary $path has no onoise_total"
+    }
+    if {[llength $sources] == 0} {
+        return -code error -errorcode {MEASURE SHORT} "noise summary $path lists no device"
+    }
+    return [dict create total $total sources $sources]
+}
+
+# schematic device of a flattened ngspice name: the type letter goes, an OSDI device (n) loses
+# the kit's inner instance, and the members of an instance array are taken together
+proc ::measure::device_name {name} {
+    set parts [split $name .]
+    if {[llength $parts] > 1 && [string length [lindex $parts 0]] == 1} {
+        set letter [string tolower [lindex $parts 0]]
+        set parts [lrange $parts 1 end]
+        if {$letter eq "n" && [llength $parts] > 1} {
+            set parts [lrange $parts 0 end-1]
+        }
+    }
+    return [regsub -all {\[[0-9]+\]} [join $parts .] {[*]}]
+}
+
+# integrated output noise of each device from its own sources. ngspice 45 fills the total of
+# an OSDI device with another vector's value, so its own total line is never used. the
+# sources must add up to ngspice's total, which also catches a total taken for a source.
+proc ::measure::noise_by_device {sources total} {
+    # PSP lists two sources under the name flicker, so a name may come twice
+    set names {}
+    foreach source $sources {
+        dict set names [lindex $source 0] {}
+    }
+
+    # a source belongs to the longest listed name that it extends by "_"
+    set owners {}
+    set owner_of {}
+    dict for {name -} $names {
+        set owner $name
+        foreach index [lreverse [lsearch -all [split $name ""] _]] {
+            set prefix [string range $name 0 [expr {$index - 1}]]
+            if {[dict exists $names $prefix]} {
+                set owner $prefix
+                dict set owners $prefix 1
+                break
+            }
+        }
+        dict set owner_of $name $owner
+    }
+
+    set power {}
+    set sum 0.0
+    foreach source $sources {
+        lassign $source name value
+        if {[dict exists $owners $name]} {
+            continue
+        }
+        set device [device_name [dict get $owner_of $name]]
+        if {![dict exists $power $device]} {
+            dict set power $device 0.0
+        }
+        dict set power $device [expr {[dict get $power $device] + $value * $value}]
+        set sum [expr {$sum + $value * $value}]
+    }
+    if {$total <= 0 || abs(sqrt($sum) / $total - 1.0) > 0.01} {
+        return -code error -errorcode {MEASURE VALUE} \
+            [format "device sources add up to %.4g V, ngspice's total is %.4g V" [expr {sqrt($sum)}] $total]
+    }
+    set result {}
+    dict for {device value} $power {
+        lappend result $device [expr {sqrt($value)}]
+    }
+    return $result
+}
+
 package provide measure 1.0

@@ -115,5 +115,75 @@ namespace eval dynamic_tests {
         error_code { ::measure::settle_time {{0 0.1} {1e-6 0.5} {2e-6 0.6}} 5e-6 0.01 }
     } -result SHORT
 
+    # underdamped second-order step: peaks at k pi / wd, each a factor m below the last
+    proc second_order {final zeta} {
+        set pi [expr {acos(-1)}]
+        set damped [expr {sqrt(1.0 - $zeta * $zeta)}]
+        set rows {}
+        for {set i 0} {$i <= 4000} {incr i} {
+            set x [expr {$i * 20.0 * $pi / 4000}]
+            set envelope [expr {exp(-$zeta * $x / $damped)}]
+            set y [expr {1.0 - $envelope * (cos($x) + $zeta / $damped * sin($x))}]
+            lappend rows [list [expr {$x * 1e-7}] [expr {$final * $y}]]
+        }
+        lset rows end 1 $final
+        return $rows
+    }
+
+    proc excursion_pair {rows} {
+        set result [::measure::excursion $rows]
+        return [list [format %.2f [dict get $result overshoot_pct]] [format %.2f [dict get $result undershoot_pct]]]
+    }
+
+    test excursion_second_order {overshoot m and first dip m squared of a second-order step} -body {
+        set zeta 0.456
+        set m [expr {exp(-acos(-1) * $zeta / sqrt(1.0 - $zeta * $zeta))}]
+        set result [::measure::excursion [second_order 0.6 $zeta]]
+        list [expr {abs([dict get $result overshoot_pct] - 100.0 * $m) < 0.01}] \
+            [expr {abs([dict get $result undershoot_pct] - 100.0 * $m * $m) < 0.01}] \
+            [expr {abs(100.0 * $m - 20.0) < 0.2}]
+    } -result {1 1 1}
+
+    test excursion_overshoot_first {a large overshoot then a smaller dip} -body {
+        excursion_pair [table excursion_overshoot_first.txt]
+    } -result {30.00 15.00}
+
+    test excursion_dip_first {a large dip then a smaller overshoot} -body {
+        excursion_pair [table excursion_dip_first.txt]
+    } -result {15.00 30.00}
+
+    test excursion_clean_rise {a monotonic rise through 90 % has no excursion} -body {
+        set rows {}
+        for {set i 0} {$i <= 2000} {incr i} {
+            set t [expr {$i * 1e-8}]
+            lappend rows [list $t [expr {0.6 * (1.0 - exp(-$t / 1e-6))}]]
+        }
+        lset rows end 1 0.6
+        excursion_pair $rows
+    } -result {0.00 0.00}
+
+    test excursion_before_reach {a peak and a dip below 90 % before the reach do not count} -body {
+        excursion_pair {{0 0} {1e-6 0.5} {2e-6 0.2} {3e-6 0.55} {4e-6 0.6} {5e-6 0.6}}
+    } -result {0.00 0.00}
+
+    test excursion_reach_time {the reach is the first sample at 90 %} -body {
+        expr {[dict get [::measure::excursion [table excursion_dip_first.txt]] reach_s] * 1e6}
+    } -result 2.0
+
+    test excursion_garbled {a garbled sample is refused} -body {
+        error_code { ::measure::excursion [::support::case_rows [file join $root tests cases excursion_garbled.txt]] }
+    } -result NUMBER
+
+    test excursion_no_reach {an output that reaches 90 % only at the last sample is refused} -body {
+        error_code { ::measure::excursion [table excursion_no_reach.txt] }
+    } -result REACH
+
+    test excursion_short_unsorted_zero {a short, unsorted or zero-final transient is refused} -body {
+        list [error_code { ::measure::excursion {{0 0} {1e-6 0.6}} }] \
+            [error_code { ::measure::excursion {{0 0} {2e-6 0.6} {1e-6 0.6}} }] \
+            [error_code { ::measure::excursion {{0 0} {1e-6 0.6} {2e-6 0}} }] \
+            [error_code { ::measure::excursion {{0 0} {1e-6 0.6} {2e-6}} }]
+    } -result {SHORT ORDER VALUE TABLE}
+
     cleanupTests
 }

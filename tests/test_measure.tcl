@@ -204,6 +204,68 @@ namespace eval measure_tests {
         variable cases
         error_code { ::measure::check_log [file join $cases no_such_log.txt] "a sweep" }
     } -result MISSING
+
+    # ranking and noise contributors
+
+    test ranked-both-orders {the largest comes first whatever the input order} -body {
+        list [::measure::ranked {code1 12.5 code14 30.25 code30 7.0} line] \
+            [::measure::ranked {code30 7.0 code14 30.25 code1 12.5} line] \
+            [::measure::ranked {code1 30.25 code14 12.5 code30 7.0} line]
+    } -result {{{code14 30.25} {code1 12.5} {code30 7.0}} {{code14 30.25} {code1 12.5} {code30 7.0}} {{code1 30.25} {code14 12.5} {code30 7.0}}}
+
+    test ranked-ties-negative {equal values go in name order, negative values rank below positive} -body {
+        ::measure::ranked {b 2 a 2 c -5 d 0.5} figures
+    } -result {{a 2.0} {b 2.0} {d 0.5} {c -5.0}}
+
+    test ranked-bad {an empty list, a lone name, a garbled value or a name twice fails} -body {
+        list [error_code {::measure::ranked {} line}] \
+            [error_code {::measure::ranked {code1} line}] \
+            [error_code {::measure::ranked {code1 12.5 code14 x} line}] \
+            [error_code {::measure::ranked {code1 12.5 code1 3} line}]
+    } -result {SHORT TABLE NUMBER TABLE}
+
+    test device-name {type letter, kit inner instance and array index are taken off} -body {
+        lmap name {n.xdut.xptat.xm4.nsg13_lv_pmos n.xdut.xptat.xr1[27].nr1 r.xdut.xbuffer.rz rtrim0 n1} {
+            ::measure::device_name $name
+        }
+    } -result {xdut.xptat.xm4 {xdut.xptat.xr1[*]} xdut.xbuffer.rz rtrim0 n1}
+
+    # noise_sources.txt: xm1 12 and 16 uV (20), two rppd units of 8 and 6 uV each (14.142),
+    # rload 12, xm2 9, rz and xm3 5 each, rtrim 2, rtrim_en 1; the device total of xm1 reads
+    # 990 uV as ngspice 45 writes it for an OSDI device
+    test noise-by-device {each device is summed from its own sources, largest first} -body {
+        variable cases
+        set summary [::measure::read_noise [file join $cases noise_sources.txt]]
+        set devices [::measure::noise_by_device [dict get $summary sources] [dict get $summary total]]
+        lmap pair [::measure::ranked $devices devices] {
+            list [lindex $pair 0] [rounded [expr {[lindex $pair 1] * 1e6}] 3]
+        }
+    } -result {{xdut.xa.xm1 20.000} {{xdut.xa.xr1[*]} 14.142} {rload 12.000} {xdut.xb.xm2 9.000} {xdut.xb.rz 5.000} {xdut.xb.xm3 5.000} {rtrim 2.000} {rtrim_en 1.000}}
+
+    test noise-total-disagrees {sources that do not add up to the total fail, twice or half} -body {
+        variable cases
+        set summary [::measure::read_noise [file join $cases noise_sources.txt]]
+        set sources [dict get $summary sources]
+        set total [dict get $summary total]
+        list [error_code {::measure::noise_by_device $sources [expr {$total * 2}]}] \
+            [error_code {::measure::noise_by_device $sources [expr {$total / 2}]}] \
+            [error_code {::measure::noise_by_device $sources 0}]
+    } -result {VALUE VALUE VALUE}
+
+    test noise-read-bad {a missing file, a line without a value, no total or a garbled value fails} -setup {
+        set garbled_value [makeFile "onoise_total = 1e-5\nonoise_total_r1 = 1e-5\nonoise_total_r1_thermal = 1e-5x\n" noise_value.txt]
+        set empty [makeFile "" noise_empty.txt]
+    } -body {
+        variable cases
+        list [error_code {::measure::read_noise [file join $cases no_such_noise.txt]}] \
+            [error_code {::measure::read_noise [file join $cases noise_garbled.txt]}] \
+            [error_code {::measure::read_noise [file join $cases noise_no_total.txt]}] \
+            [error_code {::measure::read_noise $garbled_value}] \
+            [error_code {::measure::read_noise $empty}]
+    } -cleanup {
+        removeFile noise_value.txt
+        removeFile noise_empty.txt
+    } -result {MISSING TABLE MISSING NUMBER MISSING}
 }
 
 cleanupTests

@@ -7,7 +7,7 @@ LEAVES := ptat_core startup ntat_core sum_trim buffer
 DRAWN := ptat_core startup ntat_core sum_trim
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists test typical signoff check clean rules
+.PHONY: all netlists test typical signoff check crossings clean rules
 
 all: netlists logic layout
 
@@ -51,6 +51,10 @@ signoff: all
 
 check: all
 	tclsh scripts/check.tcl
+
+# corners that the specification allows and CI does not run, recorded in build/crossings/crossings.txt
+crossings: all
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -34,7 +34,7 @@ proc ::trim::measurement {value} {
 }
 
 proc ::trim::scaled {mv code} {
-    return [expr {$mv * ($::ladder::base + $code) / double($::ladder::base + $::ladder::default_code)}]
+    return [expr {$mv * [::ladder::ratio $code]}]
 }
 
 proc ::trim::predict {measured_mv code} {

@@ -26,6 +26,11 @@ namespace eval trim_tests {
 
     namespace import ::support::error_code
 
+    # the hand-worked cases below use a uniform ladder of known taps; the tests at the end put
+    # back the ladder as built
+    variable built_taps $::ladder::taps
+    set ::ladder::taps [lmap row [case_rows trim_ladder_uniform.txt] {lindex $row 1}]
+
     proc run_command {args} {
         variable root
         set status 0
@@ -128,8 +133,43 @@ namespace eval trim_tests {
 
     # command line
 
+    # the ladder as built
+
+    test trim-built-taps {the built ladder lists 32 rising taps} -body {
+        variable built_taps
+        set rising 1
+        foreach lower [lrange $built_taps 0 end-1] upper [lrange $built_taps 1 end] {
+            if {$upper <= $lower} { set rising 0 }
+        }
+        list [llength $built_taps] $rising
+    } -result {32 1}
+
+    test trim-built-step {each step of the built ladder is 0.79 % of the tap below it, to 0.01 %} -body {
+        variable built_taps
+        set wrong {}
+        foreach lower [lrange $built_taps 0 end-1] upper [lrange $built_taps 1 end] {
+            set step [expr {($upper / $lower - 1.0) * 100.0}]
+            if {abs($step - 0.79) > 0.01} { lappend wrong [format %.4f $step] }
+        }
+        set wrong
+    } -result {}
+
+    test trim-built-prediction {on the built ladder a reading of 600 mV over the ratio of code 20 picks code 20} -setup {
+        variable built_taps
+        set saved $::ladder::taps
+        set ::ladder::taps $built_taps
+    } -body {
+        set result [::trim::choose [expr {600.0 / [::ladder::ratio 20]}]]
+        list [dict get $result code] [format %.3f [dict get $result predicted_mv]]
+    } -cleanup {
+        set ::ladder::taps $saved
+    } -result {20 600.000}
+
+    # command line, on the built ladder
+
     test trim-command-prints {the command prints code, prediction and error} -body {
-        run_command 576.4705882352941
+        variable built_taps
+        run_command [expr {600.0 * [lindex $built_taps 14] / [lindex $built_taps 20]}]
     } -result {0 {code = 20
 predicted_mv = 600.000
 error_pct = 0.0000}}
@@ -145,7 +185,7 @@ error_pct = 0.0000}}
     } -result {1 1}
 
     test trim-command-end-code {the command refuses a reading that needs code 31} -body {
-        lassign [run_command 537] status output
+        lassign [run_command 515] status output
         list [expr {$status != 0}] [string match "*code 31*" $output]
     } -result {1 1}
 }

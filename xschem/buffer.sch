@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {same unit as the core pmos mirror} -20 -580 0 0 0.2 0.2 {}
+T {quarter of the core mirror unit, 16 um over 4 fingers, l = 6 um} -20 -580 0 0 0.2 0.2 {}
 T {2 um fingers like tail and sink} 50 -130 0 0 0.2 0.2 {}
 T {w/l 1 for headroom, 36 um2 for offset} 240 -580 0 0 0.2 0.2 {}
 T {diode side, sized as m4} 560 -540 0 0 0.2 0.2 {}
@@ -83,9 +83,9 @@ C {ipin.sym} -400 -420 0 0 {name=p4 lab=inp}
 C {ipin.sym} -400 -380 0 0 {name=p5 lab=inn}
 C {opin.sym} -400 -320 0 0 {name=p6 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=M8
-l=4u
-w=4u
-ng=1
+l=6u
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

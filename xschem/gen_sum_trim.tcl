@@ -1,10 +1,46 @@
 #!/usr/bin/env tclsh
-# writes sum_trim.sch: summing copies, the 164-unit rppd ladder and the 36 tap switches
+# writes sum_trim.sch and ../scripts/ladder_taps.tcl (read by the trim procedure and the layout): summing copies, the rppd ladder and its 64
+# tap switches. The ladder steps by a constant ratio, so that the largest step is the same 0.79 %
+# at every code: a base of whole rppd units, one shorter unit for the fraction of the base, and
+# 31 segments cut to length, each 0.79 % of the tap below it.
 
-set base 133
+set base_units 117.78
+set ratio 1.0079
 set segments 31
-set units [expr {$base + $segments}]
+set unit_l 7.4
+# rppd, w = 2 um, 27 C, typical: R = slope * l + ends, read off the kit's model with ngspice
+# (lengths of 3, 5, 7.4 and 10 um, straight to 0.01 ohm); the ends hold about 35 ohm at every
+# resistor corner, so the ratios move by less than 0.001 % of a step from corner to corner
+set slope_ohm_per_um 129.22
+set ends_ohm 35.05
+set grid_um 0.005
 set out [file join [file dirname [info script]] sum_trim.sch]
+set taps_out [file join [file dirname [info script]] .. scripts ladder_taps.tcl]
+
+proc unit_ohm {} {
+    return [expr {$::slope_ohm_per_um * $::unit_l + $::ends_ohm}]
+}
+
+# length on the layout grid that gives a resistance of the given number of units
+proc cut_length {units} {
+    set l [expr {($units * [unit_ohm] - $::ends_ohm) / $::slope_ohm_per_um}]
+    return [format %.3f [expr {round($l / $::grid_um) * $::grid_um}]]
+}
+
+proc length_units {l} {
+    return [expr {($::slope_ohm_per_um * $l + $::ends_ohm) / [unit_ohm]}]
+}
+
+set whole [expr {int(floor($base_units))}]
+set fraction_l [cut_length [expr {$base_units - $whole}]]
+set taps [list [expr {$whole + [length_units $fraction_l]}]]
+set cut_lengths {}
+for {set k 1} {$k <= $segments} {incr k} {
+    set wanted [expr {$base_units * pow($ratio, $k)}]
+    set l [cut_length [expr {$wanted - [lindex $taps end]}]]
+    lappend cut_lengths $l
+    lappend taps [expr {[lindex $taps end] + [length_units $l]}]
+}
 
 proc repeat_list {items count} {
     set result {}
@@ -40,20 +76,31 @@ foreach port $ports {
 }
 
 # summing copies
-lappend lines "T {unit ptat copy, a = 1, l = 16 um for line regulation} -80 -660 0 0 0.2 0.2 {}"
-device sg13g2_pr/sg13_lv_pmos.sym 0 -560 "name=MA l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X" \
+lappend lines "T {unit ptat copy, a = 1, the mirror unit: 4 x 16 um, l = 24 um for line regulation} -80 -660 0 0 0.2 0.2 {}"
+device sg13g2_pr/sg13_lv_pmos.sym 0 -560 "name=MA l=24u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X" \
     {{20 30 1 top} {-20 0 0 pg} {20 -30 1 vdd} {20 0 1 vdd}}
-lappend lines "T {unit ntat copy, b = 1} 220 -660 0 0 0.2 0.2 {}"
-device sg13g2_pr/sg13_lv_pmos.sym 300 -560 "name=MBN l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X" \
+lappend lines "T {unit ntat copy, b = 1, same unit} 220 -660 0 0 0.2 0.2 {}"
+device sg13g2_pr/sg13_lv_pmos.sym 300 -560 "name=MBN l=24u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X" \
     {{20 30 1 top} {-20 0 0 png} {20 -30 1 vdd} {20 0 1 vdd}}
 
-# ladder, node l<j> sits j units above vss
-lappend lines "T {$units rppd units of about 1 kOhm, the same unit as r1 and r2 so the ratios track} -80 -400 0 0 0.2 0.2 {}"
-device sg13g2_pr/rppd.sym 0 -300 "name=R3\[[expr {$units - 1}]:0\] w=2e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1" \
-    [list [list 0 -30 0 "top,l\[[expr {$units - 1}]:1\]"] [list 0 30 0 "l\[[expr {$units - 1}]:1\],vss"]]
+# ladder: b<j> sits j + 1 whole units above vss, t<k> is tap k, tap 31 is the top
+lappend lines "T {$whole whole rppd units, the unit of r1 and r2, so that the ratios track} -80 -400 0 0 0.2 0.2 {}"
+device sg13g2_pr/rppd.sym 0 -300 "name=R3\[[expr {$whole - 1}]:0\] w=2e-6 l=${unit_l}e-6 model=rppd body=vss spiceprefix=X b=0 m=1" \
+    [list [list 0 -30 0 "b\[[expr {$whole - 1}]:0\]"] [list 0 30 0 "b\[[expr {$whole - 2}]:0\],vss"]]
+lappend lines "T {fraction of the base, one unit cut to [format %.3f $fraction_l] um} -80 -200 0 0 0.2 0.2 {}"
+device sg13g2_pr/rppd.sym 0 -150 "name=RF w=2e-6 l=${fraction_l}e-6 model=rppd body=vss spiceprefix=X b=0 m=1" \
+    [list {0 -30 0 t0} [list 0 30 0 "b\[[expr {$whole - 1}]\]"]]
+lappend lines "T {segments cut to length, each 0.79 % of the tap below it} -80 0 0 0 0.2 0.2 {}"
+for {set k 1} {$k <= $segments} {incr k} {
+    set upper [expr {$k == $segments ? "top" : "t$k"}]
+    device sg13g2_pr/rppd.sym [expr {($k - 1) * 60}] 100 \
+        "name=RS$k w=2e-6 l=[lindex $cut_lengths [expr {$k - 1}]]e-6 model=rppd body=vss spiceprefix=X b=0 m=1" \
+        [list [list 0 -30 0 $upper] [list 0 30 0 "t[expr {$k - 1}]"]]
+}
 
-# fine switches, tap k = base + k units, onto bus k / 8
-set taps "top,l\[[expr {$units - 1}]:$base\]"
+# fine switches, tap k onto bus k / 8
+set tap_nets top
+for {set k [expr {$segments - 1}]} {$k >= 0} {incr k -1} { lappend tap_nets t$k }
 set buses {}
 set fine {}
 set fine_n {}
@@ -64,9 +111,9 @@ for {set k $segments} {$k >= 0} {incr k -1} {
 }
 lappend lines "T {fine transmission gates, no dc current flows, so size only sets settling and leakage} 240 -400 0 0 0.2 0.2 {}"
 device sg13g2_pr/sg13_lv_nmos.sym 300 -300 "name=MNF\[$segments:0\] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X" \
-    [list [list 20 -30 1 $taps] [list -20 0 0 [join $fine ,]] [list 20 30 1 [join $buses ,]] {20 0 1 vss}]
+    [list [list 20 -30 1 [join $tap_nets ,]] [list -20 0 0 [join $fine ,]] [list 20 30 1 [join $buses ,]] {20 0 1 vss}]
 device sg13g2_pr/sg13_lv_pmos.sym 600 -300 "name=MPF\[$segments:0\] l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X" \
-    [list [list 20 -30 1 $taps] [list -20 0 0 [join $fine_n ,]] [list 20 30 1 [join $buses ,]] {20 0 1 vdd}]
+    [list [list 20 -30 1 [join $tap_nets ,]] [list -20 0 0 [join $fine_n ,]] [list 20 30 1 [join $buses ,]] {20 0 1 vdd}]
 
 # coarse switches onto vtap
 lappend lines "T {coarse transmission gates, one group bus onto vtap} 240 -200 0 0 0.2 0.2 {}"
@@ -86,4 +133,19 @@ foreach {net cap} {top 30f vtap 20f bus0 15f bus1 15f bus2 15f bus3 15f} {
 
 set handle [open $out w]
 puts $handle [join $lines \n]
+close $handle
+
+set handle [open $taps_out w]
+puts $handle "# generated by xschem/gen_sum_trim.tcl from the ladder it draws; edit the script and run it again"
+puts $handle "# tap k of the ladder in rppd units (w = 2 um, l = $unit_l um), from the cut lengths at 27 C, typical"
+puts $handle "namespace eval ::ladder {"
+puts $handle "    variable taps {"
+foreach tap $taps { puts $handle [format "        %.6f" $tap] }
+puts $handle "    }"
+puts $handle "    # as drawn: whole units of l = $unit_l um, then the fraction of the base, then segments 1 to $segments (um)"
+puts $handle "    variable whole_units $whole"
+puts $handle "    variable unit_l_um $unit_l"
+puts $handle "    variable fraction_l_um $fraction_l"
+puts $handle "    variable cut_lengths_um {$cut_lengths}"
+puts $handle "}"
 close $handle

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {widlar pair: m1 one unit, m2 eight units on r1, bulk on vss so v(r1) = ut ln 8} 0 -560 0 0 0.3 0.3 {}
-T {one unit, 40 um2 for matching, weak inversion at 2 uA} -80 -100 0 0 0.2 0.2 {}
-T {eight repeated units, no m= so each draws its own mismatch} 160 -100 0 0 0.2 0.2 {}
-T {28 rppd units, 53.8 mV / 28 k = 1.9 uA at 27 C} 420 -100 0 0 0.2 0.2 {}
-T {wide cascode, low vgs keeps vds2 above 4 ut when hot} 160 -300 0 0 0.2 0.2 {}
-T {l = 16 um, output resistance for line regulation} -80 -480 0 0 0.2 0.2 {}
-T {narrow long follower lifts vds1 to 4 ut at fast_hot} -340 -300 0 0 0.2 0.2 {}
+T {one unit, eight 10 um fingers, 640 um2: the pair sets the mismatch, 4x area halves it} -80 -100 0 0 0.2 0.2 {}
+T {eight repeated units, no m= so each draws its own mismatch, same 10 um fingers as m1} 160 -100 0 0 0.2 0.2 {}
+T {31 rppd units, 54 mV / 30.7 k = 1.75 uA at 27 C} 420 -100 0 0 0.2 0.2 {}
+T {wide cascode, low vgs keeps vds2 above 4 ut when hot, 10 um fingers} 160 -300 0 0 0.2 0.2 {}
+T {l = 24 um for line regulation, 16 um fingers: the kit models pmos fingers above 20 um wrongly} -80 -480 0 0 0.2 0.2 {}
+T {narrow long follower lifts vds1 to 4 ut at fast_hot, weak in the ss cold corner} -340 -300 0 0 0.2 0.2 {}
 T {quarter unit sink sets the follower current} -340 -100 0 0 0.2 0.2 {}
 T {dominant pole of the level-shifted diode loop} -600 -300 0 0 0.2 0.2 {}
 T {estimated wire loads} -600 -100 0 0 0.2 0.2 {}
@@ -19,35 +19,35 @@ C {iopin.sym} -700 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -700 -500 0 0 {name=p3 lab=pg}
 C {iopin.sym} -700 -470 0 0 {name=p4 lab=ng}
 C {iopin.sym} -700 -440 0 0 {name=p5 lab=d1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M1 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M1 l=8u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -20 -160 0 0 {name=l2 lab=ng}
 C {lab_pin.sym} 20 -130 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -160 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -160 0 0 {name=M2[7:0] l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -160 0 0 {name=M2[7:0] l=8u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -190 0 1 {name=l5 lab=d2}
 C {lab_pin.sym} 220 -160 0 0 {name=l6 lab=ng}
 C {lab_pin.sym} 260 -130 0 1 {name=l7 lab=s2}
 C {lab_pin.sym} 260 -160 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 480 -160 0 0 {name=R1[27:0] w=2e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 -190 0 0 {name=l9 lab=s2,r1n[26:0]}
-C {lab_pin.sym} 480 -130 0 0 {name=l10 lab=r1n[26:0],vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -360 0 0 {name=MC l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 480 -160 0 0 {name=R1[30:0] w=2e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 -190 0 0 {name=l9 lab=s2,r1n[29:0]}
+C {lab_pin.sym} 480 -130 0 0 {name=l10 lab=r1n[29:0],vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -360 0 0 {name=MC l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -390 0 1 {name=l11 lab=pg}
 C {lab_pin.sym} 220 -360 0 0 {name=l12 lab=d1}
 C {lab_pin.sym} 260 -330 0 1 {name=l13 lab=d2}
 C {lab_pin.sym} 260 -360 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -520 0 0 {name=M4 l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -520 0 0 {name=M4 l=24u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -490 0 1 {name=l15 lab=pg}
 C {lab_pin.sym} 220 -520 0 0 {name=l16 lab=pg}
 C {lab_pin.sym} 260 -550 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 260 -520 0 1 {name=l18 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -520 0 0 {name=M3 l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -520 0 0 {name=M3 l=24u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -490 0 1 {name=l19 lab=d1}
 C {lab_pin.sym} -20 -520 0 0 {name=l20 lab=pg}
 C {lab_pin.sym} 20 -550 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 -520 0 1 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 -360 0 0 {name=MF l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 -360 0 0 {name=MF l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -390 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} -260 -360 0 0 {name=l24 lab=d1}
 C {lab_pin.sym} -220 -330 0 1 {name=l25 lab=ng}

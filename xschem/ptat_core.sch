@@ -13,7 +13,6 @@ T {l = 24 um for line regulation, 16 um fingers: the kit models pmos fingers abo
 T {narrow long follower lifts vds1 to 4 ut at fast_hot, weak in the ss cold corner} -340 -300 0 0 0.2 0.2 {}
 T {quarter unit sink sets the follower current} -340 -100 0 0 0.2 0.2 {}
 T {dominant pole of the level-shifted diode loop} -600 -300 0 0 0.2 0.2 {}
-T {estimated wire loads} -600 -100 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -700 -500 0 0 {name=p3 lab=pg}
@@ -60,12 +59,3 @@ C {lab_pin.sym} -220 -160 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -520 -360 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -520 -390 0 0 {name=l31 lab=d1}
 C {lab_pin.sym} -520 -330 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -580 -160 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -580 -190 0 0 {name=l33 lab=ng}
-C {lab_pin.sym} -580 -130 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 -160 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -500 -190 0 0 {name=l35 lab=pg}
-C {lab_pin.sym} -500 -130 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -420 -160 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -420 -190 0 0 {name=l37 lab=d1}
-C {lab_pin.sym} -420 -130 0 0 {name=l38 lab=vss}

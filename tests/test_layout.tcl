@@ -77,6 +77,20 @@ namespace eval layout_tests {
         lassign [post garbled] status output written
         list $status [string match "*unknown format*" $output] $written
     } -result {1 1 0}
+
+    # the drawn ptat core, as make layout built it
+
+    proc devices {name} {
+        lassign [run klayout -zz -rd gds=build/layout/$name.gds -r tests/gds_devices.py] status output
+        if {$status != 0} {
+            error "cannot read build/layout/$name.gds: $output"
+        }
+        return [split [string trim $output] \n]
+    }
+
+    test ptat-core-devices {m1, m2, mc, mf and ms with 68 dummy fingers, m3 and m4 with 2, r1 with 4 dummy units, c1, and a label for each port} -body {
+        devices ptat_core
+    } -result {{nmos 146} {pmos 10} {rppd 35} {mim 1} {labels d1 ng pg vdd vss}}
 }
 
 set layout_tests_failed $::tcltest::numTests(Failed)

@@ -86,3 +86,83 @@ The results below come from ``signoff run signoff/startup.toml`` on the extracte
      - 0.25 uA (slow_cold, -40 C) to 2.4 uA (fast_hot, -40 C)
 
 With the extracted block in the whole reference, the start-up row settled in 7.99 us at tt (-40 C, 1.08 V) against 7.96 us on the schematic, and the residual row gave 0.505 nA at fast_hot (125 C). The planted fault that ties MI's gate to vdd stretches start-up at tt and -40 C to 35 us, so the start-up row fails.
+
+PTAT core
+---------
+
+The PTAT core is 32,089 um2, 255 by 126 um. The mirror row runs along the top, the Widlar array fills the middle, and R1, MC, MS, MF and C1 share the bottom row. Nets run on metal3 across and on metal4 down, and a channel of six metal3 tracks (d1, ng, d2, s2, pg, vdd) under the array carries them to the bottom row.
+
+.. image:: layout_ptat_core.png
+
+The Widlar pair is a 5 by 5 array of units on shared guard rings, every unit drawn in one orientation with eight 10 um fingers at 8 um length. M1 is the centre unit and M2's eight units surround it, so both have their centroid at the centre of the array. The outer ring of the array holds 16 dummies, full units above and below and two-finger units at the sides and corners, with their sources, drains and gates tied to their rings on metal1 and so to vss. Drains and sources of each row are collected on metal3 lines 2.5 um above and below the unit centres, and the gate straps of a row are joined on metal2 across the rings.
+
+The mirror row has ten 16/24 um fingers, each with its own ring, ordered dummy, M3, M4, M4, M3, M3, M4, M4, M3, dummy, so that M3 and M4 share their centroid. The dummies are tied to vdd. The vdd rail runs along the row's centre over every source, with pg above it and d1 below.
+
+R1 is one rppd array of 35 units. The 31 inner units are joined in series by metal1 links at alternate ends, and two dummy units at each end have both ends tied to the ring and so to vss. MC, MS and MF follow to its right. Their rings stand 1 um apart and are joined on metal1, because rings of unequal height would place their contacts off each other's grid (Cnt.b). C1 is one 36 by 36 um cap_cmim at the right edge. The kit's generator refuses sides over 30 um, so the script raises its limits to 36 um, within the kit's 5625 um2 (MIM.g).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vdd
+     - metal3
+     - rail along the centre of the mirror row
+   * - vss
+     - metal3
+     - rail along the bottom edge
+   * - pg, ng, d1
+     - metal3
+     - channel tracks at the left edge
+
+Besides the rules listed above, three more needed care in this block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Where
+     - Fix
+   * - M2.b, Metal2 space
+     - full-height source and drain straps under the joined gate straps of a multi-finger device
+     - ``viasrc 90 viadrn 90`` shortens the straps
+   * - M3.d, Metal3 area
+     - a metal3 pad that only joins a via2 to a via3
+     - 0.4 um pads in place of 0.3 um
+   * - M2.d, Metal2 area
+     - drain and source pads of MF, 0.5 um wide
+     - metal2 grown outward from each pad
+
+``benches/ptat_core_block.sp`` runs the core alone. A 1 uA current into d1 during the 10 us supply ramp starts it, and a copy of M3 loads pg and sinks into 0.6 V, the level of the ladder top. After 100 us it prints the copy's current (``ip_ua``), V(R1) and its ratio to UT ln 8 at the circuit temperature, and Vds1. The bounds of the row are the schematic's least and greatest currents over the three corners, widened by 5 %.
+
+The results below come from ``signoff run signoff/ptat_core.toml`` on the extracted block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Result
+   * - DRC, kit deck
+     - 0 errors
+     - 0 errors
+   * - LVS against the schematic
+     - match
+     - 46 devices and 5 ports match
+   * - Wiring capacitance
+     - reported
+     - 1879 fF
+   * - PTAT current into the copy
+     - 1.24 to 3.03 uA
+     - 1.306 uA (slow_cold), 1.892 uA (tt), 2.884 uA (fast_hot)
+   * - V(R1) over UT ln 8
+     - reported
+     - 1.046 (slow_cold), 1.081 (tt), 1.140 (fast_hot)
+   * - Vds1
+     - reported
+     - 566 mV (slow_cold), 485 mV (tt), 387 mV (fast_hot)
+
+``make rules`` gives no LU.b or wide-metal violation, with no N+ farther than 5.44 um from a substrate tie.
+
+In the whole reference at tt, with the core extracted and the other blocks as schematics, the PTAT loop's phase margin is 58.6 deg against 54.0 deg on the schematic, whose wire loads are gone, and tc_box is 31.5 ppm/C, as on the schematic. Magic extracts MF with its drain and source swapped, so ``scripts/bench_loop.tcl`` matches MF's vdd on either end.

@@ -5,10 +5,12 @@ source [file join $script_dir bench_trim.tcl]
 source [file join $script_dir dynamic.tcl]
 
 namespace eval ::loop {
-    # subckt, instance path from the bench, {terminal net} pairs that pick the
-    # instance line, and the terminal whose net is cut
+    # subckt, instance path from the bench, {terminals net} pairs that pick the
+    # instance line (any of the terminals may carry the net), and the terminal
+    # whose net is cut. an extracted mos may list its source first, so drain
+    # and source are both tried where the cut device comes from a layout
     variable loops {
-        ntat   {subckt ntat_core path xdut.xntat match {{1 png} {2 d5}} cut 2}
+        ntat   {subckt ntat_core path xdut.xntat match {{{1 3} png} {2 d5}} cut 2}
         ptat   {subckt ptat_core path xdut.xptat match {{1 vdd} {2 d1}} cut 2}
         buffer {subckt kulsumref path xdut match {{4 vtap} {5 vref}} cut 5}
     }
@@ -51,8 +53,12 @@ proc ::loop::cut {text subckt match terminal} {
         } elseif {$inside && [string match -nocase x* $first]} {
             set hit 1
             foreach pair $match {
-                lassign $pair index net
-                if {![string equal -nocase [lindex $words $index] $net]} { set hit 0 }
+                lassign $pair indices net
+                set carried 0
+                foreach index $indices {
+                    if {[string equal -nocase [lindex $words $index] $net]} { set carried 1 }
+                }
+                if {!$carried} { set hit 0 }
             }
             if {$hit} {
                 set net [lindex $words $terminal]

@@ -77,6 +77,41 @@ namespace eval layout_tests {
         lassign [post garbled] status output written
         list $status [string match "*unknown format*" $output] $written
     } -result {1 1 0}
+
+    # ntat core, as make layout builds it
+
+    proc built {name layer} {
+        variable root
+        lassign [run klayout -zz -rd gds=[file join $root build layout $name.gds] -rd layer=$layer \
+            -r tests/gds_shapes.py] status output
+        if {$status != 0} {
+            error "cannot read build/layout/$name.gds: $output"
+        }
+        return [lmap line [split [string trim $output] \n] {
+            lassign $line x1 y1 x2 y2
+            list $x1 $y1 [format %.3f [expr {$x2 - $x1}]] [format %.3f [expr {$y2 - $y1}]]
+        }]
+    }
+
+    test ntat-core-pmos-row {six fingers and two dummies of 24 um gates in one row at one pitch} -body {
+        set gates [lsearch -all -inline -index 2 [built ntat_core 5/0] 24.000]
+        set pitches {}
+        foreach left [lrange $gates 0 end-1] right [lrange $gates 1 end] {
+            lappend pitches [format %.3f [expr {[lindex $right 0] - [lindex $left 0]}]]
+        }
+        list [llength $gates] [llength [lsort -unique [lmap gate $gates {lindex $gate 1}]]] \
+            [llength [lsort -unique $pitches]]
+    } -result {8 1 1}
+
+    test ntat-core-r2 {r2 and its two dummies are 80 rppd units of 2 by 7.4 um in one row} -body {
+        set units [built ntat_core 128/0]
+        list [llength $units] [lsort -unique [lmap unit $units {lrange $unit 2 3}]] \
+            [llength [lsort -unique [lmap unit $units {lindex $unit 1}]]]
+    } -result {80 {{2.000 7.400}} 1}
+
+    test ntat-core-c1 {c1 is one mim of 36 by 36 um} -body {
+        lmap cap [built ntat_core 36/0] {lrange $cap 2 3}
+    } -result {{36.000 36.000}}
 }
 
 set layout_tests_failed $::tcltest::numTests(Failed)

@@ -11,7 +11,6 @@ T {78 rppd units, i_n = vgs5 / 77 k, sets the slope at tt} 500 -100 0 0 0.2 0.2 
 T {ptat floor keeps m6 alive when i_n falls hot, l = 4 um keeps it out of triode at vx = 80 mV} 240 -40 0 0 0.2 0.2 {}
 T {diode carrying i_n plus the floor, mirror unit: 4 x 16 um, l = 24 um} 240 -480 0 0 0.2 0.2 {}
 T {dominant pole of the ntat loop, sized at fast_hot} -400 -300 0 0 0.2 0.2 {}
-T {estimated wire loads} -440 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -500 -500 0 0 {name=p3 lab=pg}
@@ -48,9 +47,3 @@ C {lab_pin.sym} 340 -100 0 1 {name=l22 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -300 -260 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -290 0 0 {name=l23 lab=d5}
 C {lab_pin.sym} -300 -230 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 -100 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -400 -130 0 0 {name=l25 lab=x}
-C {lab_pin.sym} -400 -70 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -320 -100 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -320 -130 0 0 {name=l27 lab=png}
-C {lab_pin.sym} -320 -70 0 0 {name=l28 lab=vss}

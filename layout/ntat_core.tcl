@@ -1,0 +1,332 @@
+# device sizes (um) of one finger, as in the schematic
+set devices {
+    mb5 sg13_lv_pmos 16  24
+    mpn sg13_lv_pmos 16  24
+    m5  sg13_lv_nmos 8   2
+    m6  sg13_lv_nmos 1   1
+    mfl sg13_lv_nmos 10  4
+}
+# mb5  half-unit ptat copy that biases m5, two fingers of the mirror unit
+# mpn  diode carrying i_n plus the floor, four fingers of the mirror unit
+# m5   ntat device in weak inversion, gate on top of r2
+# m6   short narrow follower that drives x
+# mfl  ptat floor sink, keeps m6 alive when i_n falls hot
+
+# pmos row, mirror-symmetric, with a dummy at both ends
+set row {dummy mpn mb5 mpn mpn mb5 mpn dummy}
+
+# r2, 78 units in series from x to vss, and one dummy unit at each end
+set r2_units 78
+set r2_w 2
+set r2_l 7.4
+
+set c1_side 36
+
+set out build/layout/magic
+file mkdir $out
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# a straight line between two centres, ends squared off by half its width
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# one via2 cut on a device's metal2 strap, with its metal3 pad
+proc via2 {x y} {
+    cut via2 $x $y
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# a guard ring edge taken up to metal3, the via2 offset by half a micron
+# along dy (+1 or -1) from the via1 so that the two cuts do not stack
+proc ring_tie {x y dy} {
+    set up [expr {$y + 0.5 * $dy}]
+    rect metal1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4 * $dy}]
+    cut via1 $x [expr {$y + 0.2 * $dy}]
+    rect metal2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$up + 0.2 * $dy}]
+    cut via2 $x $up
+    rect metal3 [expr {$x - 0.2}] [expr {$up - 0.2}] [expr {$x + 0.2}] [expr {$up + 0.2}]
+}
+
+# a device terminal, where the generator put its label
+proc pin {name} {
+    goto $name
+    return [lrange [box values] 0 1]
+}
+
+# a generated device with its guard ring box's lower left corner on (x, y);
+# returns the ring box's width and height
+proc generate {name kind x y flip args} {
+    global size
+    lassign $size($kind) device w l
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$device $name w $w l $l nf 1 guard 1 {*}$args
+    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] llx lly urx ury
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+    return [list [expr {$urx - $llx}] [expr {$ury - $lly}]]
+}
+
+# moves a generated cell by (x, y); returns the box of the given size there
+proc shift {name x y width height} {
+    select cell $name
+    move e [um $x]
+    move n [um $y]
+    select clear
+    return [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
+}
+
+proc place {name kind x y flip} {
+    lassign [generate $name $kind $x $y $flip] width height
+    return [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+foreach {name device w l} $devices {
+    set size($name) [list $device $w $l]
+}
+set size(dummy) $size(mpn)
+
+load ntat_core -silent
+
+# pmos row
+# neighbours are mirrored, so that they share a ring column with the same
+# contact positions, and every source or drain faces the column it shares
+set x 0
+foreach kind $row {
+    set name ${kind}_[incr count($kind)]
+    set ring($name) [place $name $kind $x 0 [expr {[array size ring] % 2}]]
+    lappend fingers(all) $name
+    lappend fingers($kind) $name
+    set x [lindex $ring($name) 2]
+}
+lassign $ring([lindex $fingers(all) 0]) row_left row_bottom - row_top
+set row_right $x
+
+set left [expr {$row_left - 2.0}]
+set pg_y [expr {$row_top + 1.4}]
+set d5_y [expr {$row_top + 2.4}]
+set vdd_y [expr {$row_top + 3.8}]
+set png_y [expr {$row_bottom - 1.2}]
+set ng_y [expr {$row_bottom - 2.2}]
+set d5_x [expr {$row_right + 2.3}]
+
+# sources and dummies to the ring
+foreach name $fingers(all) {
+    lassign $ring($name) ring_left ring_bottom ring_right ring_top
+    set terminals S
+    if {[string match dummy* $name]} {
+        lappend terminals D
+    }
+    foreach terminal $terminals {
+        lassign [pin $name/$terminal] x y
+        set edge [expr {$x < ($ring_left + $ring_right) / 2.0 ? $ring_left : $ring_right}]
+        rect metal1 $edge [expr {$y - 0.1}] $x [expr {$y + 0.1}]
+    }
+}
+foreach name $fingers(dummy) {
+    lassign $ring($name) - ring_bottom - ring_top
+    lassign [pin $name/G] x gate_top
+    set gate_bottom [expr {$ring_top + $ring_bottom - $gate_top}]
+    rect metal1 [expr {$x - 0.3}] $gate_top [expr {$x + 0.3}] $ring_top
+    rect metal1 [expr {$x - 0.3}] $ring_bottom [expr {$x + 0.3}] $gate_bottom
+}
+
+# vdd
+foreach name [lrange $fingers(all) 0 1] {
+    set x [lindex $ring($name) 0]
+    ring_tie $x $row_top 1
+    wire metal3 0.3 $x [expr {$row_top + 0.5}] $x $vdd_y
+}
+
+# pg, from mb5's upper gate straps to the left edge on metal2
+foreach name $fingers(mb5) {
+    lassign [pin $name/G] x y
+    rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $pg_y
+}
+wire metal2 0.3 $left $pg_y $x $pg_y
+port_label pg metal2 $left [expr {$pg_y - 0.15}] [expr {$left + 0.6}] [expr {$pg_y + 0.15}]
+
+# d5, from mb5's drains up to a bus on metal3 that turns down at the right
+foreach name $fingers(mb5) {
+    lassign [pin $name/D] x -
+    set y [expr {$row_top - 1.0}]
+    via2 $x $y
+    wire metal3 0.3 $x $y $x $d5_y
+    lappend d5_drains $x
+}
+wire metal3 0.3 [lindex $d5_drains 0] $d5_y $d5_x $d5_y
+
+# png, mpn's drains and lower gate straps down to a bus on metal3
+foreach name $fingers(mpn) {
+    lassign [pin $name/D] x -
+    set y [expr {$row_bottom + 1.0}]
+    via2 $x $y
+    wire metal3 0.3 $x $y $x $png_y
+    lassign [pin $name/G] x y
+    set y [expr {$row_top + $row_bottom - $y}]
+    via2 $x $y
+    wire metal3 0.3 $x $y $x $png_y
+}
+
+# nmos devices, bottoms aligned under the channel, m5 at the right with its
+# drain towards the d5 line
+foreach {name flip} {mfl 0 m6 0 m5 1} {
+    set extent($name) [generate $name $name 0 0 $flip]
+}
+set nmos_bottom [expr {$ng_y - 1.2 - [lindex $extent(mfl) 1]}]
+set x [expr {$row_right + 0.3}]
+foreach name {m5 m6 mfl} {
+    set x [expr {$x - [lindex $extent($name) 0]}]
+    set ring($name) [shift $name $x $nmos_bottom {*}$extent($name)]
+    set x [expr {$x - 1.5}]
+}
+set x_y [expr {$nmos_bottom - 1.0}]
+
+# r2 array under the nmos devices, flush with m5 on the right
+box 0 0 0 0
+magic::gencell sg13g2::rppd r2 w $r2_w l $r2_l nx [expr {$r2_units + 2}] bar 0 guard 1
+lassign [cellname list property [instance list celldef r2] FIXED_BBOX] llx lly urx ury
+set r2_top [expr {$nmos_bottom - 2.0}]
+set ring(r2) [shift r2 [expr {[lindex $ring(m5) 2] - ($urx - $llx)}] [expr {$r2_top - ($ury - $lly)}] \
+    [expr {$urx - $llx}] [expr {$ury - $lly}]]
+lassign $ring(r2) - r2_bottom
+set vss_top [expr {$r2_bottom - 0.3}]
+set vss_bottom [expr {$vss_top - 1.2}]
+
+# r2 in series, joints alternating between the lower and upper heads
+for {set unit 1} {$unit < $r2_units} {incr unit} {
+    set head [expr {$unit % 2 ? "R2" : "R1"}]
+    lassign [pin r2/${head}_$unit] x1 y
+    lassign [pin r2/${head}_[expr {$unit + 1}]] x2 -
+    rect metal1 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+}
+
+# r2's far end and both dummy units to the ring, which is vss
+foreach unit [list 0 1 [expr {$r2_units + 1}]] {
+    lassign [pin r2/R1_$unit] x y
+    rect metal1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $r2_top
+}
+foreach unit [list 0 [expr {$r2_units + 1}]] {
+    lassign [pin r2/R2_$unit] x y
+    rect metal1 [expr {$x - 0.3}] $r2_bottom [expr {$x + 0.3}] $y
+}
+
+# nmos sources and rings to vss
+foreach name {mfl m5} {
+    lassign $ring($name) ring_left - ring_right -
+    lassign [pin $name/S] x y
+    set edge [expr {$x < ($ring_left + $ring_right) / 2.0 ? $ring_left : $ring_right}]
+    rect metal1 $edge [expr {$y - 0.1}] $x [expr {$y + 0.1}]
+}
+foreach name {mfl m6 m5} {
+    lassign $ring($name) ring_left - ring_right -
+    set x [expr {($ring_left + $ring_right) / 2.0}]
+    rect metal1 [expr {$x - 0.3}] $r2_top [expr {$x + 0.3}] $nmos_bottom
+}
+
+# x, r2's first unit to mfl's drain, m5's lower gate strap and m6's source
+lassign [pin r2/R1_$r2_units] head_x head_y
+wire metal2 0.3 $head_x $head_y $head_x $x_y
+via2 $head_x $x_y
+set taps [list $head_x]
+foreach terminal {mfl/D m6/S} {
+    lassign [pin $terminal] x y
+    via2 $x $y
+    wire metal3 0.3 $x $y $x $x_y
+    lappend taps $x
+}
+lassign [pin m5/G] x y
+set y [expr {2 * $nmos_bottom + [lindex $extent(m5) 1] - $y}]
+via2 $x $y
+wire metal3 0.3 $x $y $x $x_y
+lappend taps $x
+wire metal3 0.3 [tcl::mathfunc::min {*}$taps] $x_y [tcl::mathfunc::max {*}$taps] $x_y
+
+# d5, down the right-hand side to m5's drain and m6's upper gate strap
+lassign [pin m6/G] x y
+via2 $x $y
+wire metal3 0.3 $x $y $d5_x $y
+wire metal3 0.3 $d5_x $d5_y $d5_x $y
+lassign [pin m5/D] x y
+set y [expr {[lindex $ring(m5) 3] - 1.0}]
+via2 $x $y
+wire metal3 0.3 $x $y $d5_x $y
+
+# png, m6's drain up to the bus
+lassign [pin m6/D] x y
+via2 $x $y
+wire metal3 0.3 $x $y $x $png_y
+wire metal3 0.3 $left $png_y $x $png_y
+port_label png metal3 $left [expr {$png_y - 0.15}] [expr {$left + 0.6}] [expr {$png_y + 0.15}]
+
+# ng, mfl's upper gate strap to the left edge on metal2
+lassign [pin mfl/G] x y
+rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ng_y
+wire metal2 0.3 $left $ng_y $x $ng_y
+port_label ng metal2 $left [expr {$ng_y - 0.15}] [expr {$left + 0.6}] [expr {$ng_y + 0.15}]
+
+# c1 to the right, bottom plate on the vss rail
+# the generator clamps w and l to 30 um unless wmax and lmax are raised; the
+# layout rules allow 5625 um2 in one device
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim c1 w $c1_side l $c1_side wmax $c1_side lmax $c1_side
+lassign [cellname list property [instance list celldef c1] FIXED_BBOX] llx lly urx ury
+set cap_left [expr {$d5_x + 3.6}]
+set ring(c1) [shift c1 $cap_left [expr {$vss_bottom + 0.1}] [expr {$urx - $llx}] [expr {$ury - $lly}]]
+lassign $ring(c1) - cap_bottom cap_right cap_top
+set right [expr {$cap_right + 1.0}]
+
+# top plate to d5 through a metal5 island beside the bottom plate
+set y [expr {($cap_bottom + $cap_top) / 2.0}]
+cut via3 $d5_x $y
+rect metal4 [expr {$d5_x - 0.2}] [expr {$y - 0.2}] [expr {$d5_x + 1.0}] [expr {$y + 0.2}]
+cut via4 [expr {$d5_x + 0.8}] $y
+rect metal5 [expr {$d5_x + 0.5}] [expr {$y - 0.9}] [expr {$d5_x + 2.6}] [expr {$y + 0.9}]
+rect via5 [expr {$d5_x + 1.59}] [expr {$y - 0.31}] [expr {$d5_x + 2.21}] [expr {$y + 0.31}]
+rect metal6 [expr {$d5_x + 1.0}] [expr {$y - 0.9}] [expr {$cap_left + 2.0}] [expr {$y + 0.9}]
+
+# bottom plate to the vss rail, in its border outside the mim
+for {set x [expr {$cap_left + 2.0}]} {$x < $cap_right - 2.0} {set x [expr {$x + 8.0}]} {
+    set y [expr {$cap_bottom + 0.3}]
+    cut via4 $x $y
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.8}] [expr {$y + 0.2}]
+    cut via3 [expr {$x + 0.6}] $y
+}
+
+# supply rails
+rect metal3 $left $vdd_y $right [expr {$vdd_y + 1.2}]
+rect metal3 $left $vss_bottom $right $vss_top
+for {set x [expr {[lindex $ring(r2) 0] + 10.0}]} {$x < [lindex $ring(r2) 2]} {set x [expr {$x + 30.0}]} {
+    ring_tie $x $r2_bottom -1
+}
+
+port_label vdd metal3 $left $vdd_y $right [expr {$vdd_y + 1.2}]
+port_label vss metal3 $left $vss_bottom $right $vss_top
+
+select top cell
+gds write $out/ntat_core.gds
+quit -noprompt

@@ -52,15 +52,15 @@ proc via2 {x y} {
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
-# a guard ring edge taken up to metal3, the via2 offset by half a micron
-# along dy (+1 or -1) from the via1 so that the two cuts do not stack
-proc ring_tie {x y dy} {
-    set up [expr {$y + 0.5 * $dy}]
-    rect metal1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4 * $dy}]
-    cut via1 $x [expr {$y + 0.2 * $dy}]
-    rect metal2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$up + 0.2 * $dy}]
-    cut via2 $x $up
-    rect metal3 [expr {$x - 0.2}] [expr {$up - 0.2}] [expr {$x + 0.2}] [expr {$up + 0.2}]
+# a guard ring edge taken to a via2 at height to, through a via1 just
+# outside the edge and metal2, so that the two cuts do not stack
+proc ring_tie {x y to} {
+    set side [expr {$to > $y ? 1 : -1}]
+    rect metal1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4 * $side}]
+    cut via1 $x [expr {$y + 0.2 * $side}]
+    rect metal2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$to + 0.2 * $side}]
+    cut via2 $x $to
+    rect metal3 [expr {$x - 0.2}] [expr {$to - 0.2}] [expr {$x + 0.2}] [expr {$to + 0.2}]
 }
 
 # a device terminal, where the generator put its label
@@ -132,7 +132,6 @@ set d5_y [expr {$row_top + 2.4}]
 set vdd_y [expr {$row_top + 3.8}]
 set png_y [expr {$row_bottom - 1.2}]
 set ng_y [expr {$row_bottom - 2.2}]
-set d5_x [expr {$row_right + 2.3}]
 
 # sources and dummies to the ring
 foreach name $fingers(all) {
@@ -158,7 +157,7 @@ foreach name $fingers(dummy) {
 # vdd
 foreach name [lrange $fingers(all) 0 1] {
     set x [lindex $ring($name) 0]
-    ring_tie $x $row_top 1
+    ring_tie $x $row_top [expr {$row_top + 0.5}]
     wire metal3 0.3 $x [expr {$row_top + 0.5}] $x $vdd_y
 }
 
@@ -170,7 +169,7 @@ foreach name $fingers(mb5) {
 wire metal2 0.3 $left $pg_y $x $pg_y
 port_label pg metal2 $left [expr {$pg_y - 0.15}] [expr {$left + 0.6}] [expr {$pg_y + 0.15}]
 
-# d5, from mb5's drains up to a bus on metal3 that turns down at the right
+# d5, from mb5's drains up to a bus on metal3
 foreach name $fingers(mb5) {
     lassign [pin $name/D] x -
     set y [expr {$row_top - 1.0}]
@@ -178,7 +177,6 @@ foreach name $fingers(mb5) {
     wire metal3 0.3 $x $y $x $d5_y
     lappend d5_drains $x
 }
-wire metal3 0.3 [lindex $d5_drains 0] $d5_y $d5_x $d5_y
 
 # png, mpn's drains and lower gate straps down to a bus on metal3
 foreach name $fingers(mpn) {
@@ -192,32 +190,35 @@ foreach name $fingers(mpn) {
     wire metal3 0.3 $x $y $x $png_y
 }
 
-# nmos devices, bottoms aligned under the channel, m5 at the right with its
-# drain towards the d5 line
-foreach {name flip} {mfl 0 m6 0 m5 1} {
-    set extent($name) [generate $name $name 0 0 $flip]
-}
-set nmos_bottom [expr {$ng_y - 1.2 - [lindex $extent(mfl) 1]}]
-set x [expr {$row_right + 0.3}]
-foreach name {m5 m6 mfl} {
-    set x [expr {$x - [lindex $extent($name) 0]}]
-    set ring($name) [shift $name $x $nmos_bottom {*}$extent($name)]
-    set x [expr {$x - 1.5}]
-}
-set x_y [expr {$nmos_bottom - 1.0}]
-
-# r2 array under the nmos devices, flush with m5 on the right
+# lower band: r2 under the row, turned upside down so that both ends of the
+# chain face the x line below, then mfl, m6 and m5 to its right
 box 0 0 0 0
 magic::gencell sg13g2::rppd r2 w $r2_w l $r2_l nx [expr {$r2_units + 2}] bar 0 guard 1
 lassign [cellname list property [instance list celldef r2] FIXED_BBOX] llx lly urx ury
-set r2_top [expr {$nmos_bottom - 2.0}]
-set ring(r2) [shift r2 [expr {[lindex $ring(m5) 2] - ($urx - $llx)}] [expr {$r2_top - ($ury - $lly)}] \
-    [expr {$urx - $llx}] [expr {$ury - $lly}]]
-lassign $ring(r2) - r2_bottom
-set vss_top [expr {$r2_bottom - 0.3}]
+select cell r2
+upsidedown
+select clear
+set extent(r2) [list [expr {$urx - $llx}] [expr {$ury - $lly}]]
+foreach {name flip} {mfl 0 m6 0 m5 1} {
+    set extent($name) [generate $name $name 0 0 $flip]
+}
+set band [list r2 mfl m6 m5]
+set height 0
+foreach name $band {
+    set height [expr {max($height, [lindex $extent($name) 1])}]
+}
+set band_bottom [expr {$ng_y - 1.2 - $height}]
+set x $row_left
+foreach name $band {
+    set ring($name) [shift $name $x $band_bottom {*}$extent($name)]
+    set x [expr {[lindex $ring($name) 2] + 1.5}]
+}
+set d5_x [expr {$x + 0.3}]
+set x_y [expr {$band_bottom - 1.0}]
+set vss_top [expr {$band_bottom - 1.5}]
 set vss_bottom [expr {$vss_top - 1.2}]
 
-# r2 in series, joints alternating between the lower and upper heads
+# r2 in series, joints alternating between the two rows of heads
 for {set unit 1} {$unit < $r2_units} {incr unit} {
     set head [expr {$unit % 2 ? "R2" : "R1"}]
     lassign [pin r2/${head}_$unit] x1 y
@@ -226,55 +227,53 @@ for {set unit 1} {$unit < $r2_units} {incr unit} {
 }
 
 # r2's far end and both dummy units to the ring, which is vss
-foreach unit [list 0 1 [expr {$r2_units + 1}]] {
-    lassign [pin r2/R1_$unit] x y
-    rect metal1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $r2_top
-}
-foreach unit [list 0 [expr {$r2_units + 1}]] {
-    lassign [pin r2/R2_$unit] x y
-    rect metal1 [expr {$x - 0.3}] $r2_bottom [expr {$x + 0.3}] $y
+lassign $ring(r2) - ring_bottom - ring_top
+set terminals [list R1_0 R2_0 R1_1 R1_[expr {$r2_units + 1}] R2_[expr {$r2_units + 1}]]
+foreach terminal $terminals {
+    lassign [pin r2/$terminal] x y
+    set edge [expr {$y < ($ring_bottom + $ring_top) / 2.0 ? $ring_bottom : $ring_top}]
+    rect metal1 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] $y
 }
 
-# nmos sources and rings to vss
+# nmos sources to their rings, and every ring of the band joined on metal1
 foreach name {mfl m5} {
     lassign $ring($name) ring_left - ring_right -
     lassign [pin $name/S] x y
     set edge [expr {$x < ($ring_left + $ring_right) / 2.0 ? $ring_left : $ring_right}]
     rect metal1 $edge [expr {$y - 0.1}] $x [expr {$y + 0.1}]
 }
-foreach name {mfl m6 m5} {
-    lassign $ring($name) ring_left - ring_right -
-    set x [expr {($ring_left + $ring_right) / 2.0}]
-    rect metal1 [expr {$x - 0.3}] $r2_top [expr {$x + 0.3}] $nmos_bottom
+foreach first [lrange $band 0 end-1] second [lrange $band 1 end] {
+    set y [expr {$band_bottom + 1.0}]
+    rect metal1 [lindex $ring($first) 2] [expr {$y - 0.15}] [lindex $ring($second) 0] [expr {$y + 0.15}]
 }
 
-# x, r2's first unit to mfl's drain, m5's lower gate strap and m6's source
-lassign [pin r2/R1_$r2_units] head_x head_y
-wire metal2 0.3 $head_x $head_y $head_x $x_y
-via2 $head_x $x_y
-set taps [list $head_x]
-foreach terminal {mfl/D m6/S} {
-    lassign [pin $terminal] x y
-    via2 $x $y
-    wire metal3 0.3 $x $y $x $x_y
-    lappend taps $x
-}
-lassign [pin m5/G] x y
-set y [expr {2 * $nmos_bottom + [lindex $extent(m5) 1] - $y}]
+# x, r2's first unit to mfl's drain, m6's source and m5's lower gate strap
+lassign [pin r2/R1_$r2_units] x y
+wire metal2 0.3 $x $y $x $x_y
+via2 $x $x_y
+set x_left $x
+lassign [pin mfl/D] x -
+set y [expr {$band_bottom + 1.0}]
 via2 $x $y
 wire metal3 0.3 $x $y $x $x_y
-lappend taps $x
-wire metal3 0.3 [tcl::mathfunc::min {*}$taps] $x_y [tcl::mathfunc::max {*}$taps] $x_y
+lassign [pin m6/S] x y
+via2 $x $y
+wire metal3 0.3 $x $y $x $x_y
+lassign [pin m5/G] x y
+set y [expr {2 * $band_bottom + [lindex $extent(m5) 1] - $y}]
+via2 $x $y
+wire metal3 0.3 $x $y $x $x_y
+wire metal3 0.3 $x_left $x_y $x $x_y
 
-# d5, down the right-hand side to m5's drain and m6's upper gate strap
+# d5, the bus over the row turns down at the right to m6's upper gate strap
+# and m5's drain
+wire metal3 0.3 [lindex $d5_drains 0] $d5_y $d5_x $d5_y
 lassign [pin m6/G] x y
 via2 $x $y
 wire metal3 0.3 $x $y $d5_x $y
 wire metal3 0.3 $d5_x $d5_y $d5_x $y
-lassign [pin m5/D] x y
-set y [expr {[lindex $ring(m5) 3] - 1.0}]
+lassign [pin m5/D] x -
 via2 $x $y
-wire metal3 0.3 $x $y $d5_x $y
 
 # png, m6's drain up to the bus
 lassign [pin m6/D] x y
@@ -317,11 +316,12 @@ for {set x [expr {$cap_left + 2.0}]} {$x < $cap_right - 2.0} {set x [expr {$x + 
     cut via3 [expr {$x + 0.6}] $y
 }
 
-# supply rails
+# supply rails, r2's ring taken down to vss clear of the x line
 rect metal3 $left $vdd_y $right [expr {$vdd_y + 1.2}]
 rect metal3 $left $vss_bottom $right $vss_top
-for {set x [expr {[lindex $ring(r2) 0] + 10.0}]} {$x < [lindex $ring(r2) 2]} {set x [expr {$x + 30.0}]} {
-    ring_tie $x $r2_bottom -1
+lassign $ring(r2) r2_left r2_bottom r2_right
+for {set x [expr {$r2_left + 10.0}]} {$x < $x_left - 5.0} {set x [expr {$x + 30.0}]} {
+    ring_tie $x $r2_bottom [expr {($vss_bottom + $vss_top) / 2.0}]
 }
 
 port_label vdd metal3 $left $vdd_y $right [expr {$vdd_y + 1.2}]

@@ -86,3 +86,60 @@ The results below come from ``signoff run signoff/startup.toml`` on the extracte
      - 0.25 uA (slow_cold, -40 C) to 2.4 uA (fast_hot, -40 C)
 
 With the extracted block in the whole reference, the start-up row settled in 7.99 us at tt (-40 C, 1.08 V) against 7.96 us on the schematic, and the residual row gave 0.505 nA at fast_hot (125 C). The planted fault that ties MI's gate to vdd stretches start-up at tt and -40 C to 35 us, so the start-up row fails.
+
+NTAT generator
+--------------
+
+The NTAT generator is 260.5 um by 39.5 um, 10279 um2. MB5 and MPN share one PMOS row of eight 16/24 um fingers, with a dummy at each end and the six active fingers in the order MPN, MB5, MPN, MPN, MB5, MPN, so that the row is mirror-symmetric and both devices have their centroid at its middle. Neighbouring fingers are mirrored and overlap on a shared guard ring column, every source is strapped to the ring beside it, and the dummies have gate, drain and source on vdd. R2 is one rppd array of 80 units of 2 by 7.4 um under the row, of which the outer two are dummies with both heads on vss and the 78 inner ones are joined in series on metal1, the joints alternating between the two rows of heads. The array is turned upside down so that both ends of the chain face the x line below it. MFL, M6 and M5 sit to the right of the array in the same band, each in its own guard ring, and every ring of the band is joined to the array's ring, which is vss. C1 (36 by 36 um) sits at the right end with its bottom plate on the vss rail.
+
+.. image:: layout_ntat_core.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - vdd
+     - metal3
+     - rail along the top edge
+   * - vss
+     - metal3
+     - rail along the bottom edge
+   * - pg
+     - metal2
+     - left edge, above the row
+   * - png
+     - metal3
+     - left edge, below the row
+   * - ng
+     - metal2
+     - left edge, below png
+
+The pg and d5 buses run over the row and the png bus under it. The d5 bus turns down at the right to M6's gate and M5's drain, and reaches C1's top plate through a metal5 island beside the bottom plate and a TopVia1. Note that the kit's MIM generator clamps w and l to 30 um unless ``wmax`` and ``lmax`` are raised with them. Magic's extraction with the kit's rules counts each gate's area once more as poly over the well (87 aF/um2), which puts about 34 fF between gate and well on every 16/24 um finger, so png carries 239 fF of extracted capacitance and pg 119 fF. The estimated wire loads of 10 fF on x and 20 fF on png were removed from the schematic.
+
+``benches/ntat_block.sp`` biases the block as the PTAT core does. pg sits on a copy of the core's mirror diode (64/24 um, four fingers) and ng on a copy of a Widlar unit (80/8 um, eight fingers), each fed 1.75 uA at 27 C in proportion to absolute temperature. png drives one summing copy whose drain is held at 0.65 V. The bench prints the copied current (``in_ua``), Vgs5 (``vgs5_mv``) and Vds5 (``vds5_mv``). The results below come from ``signoff run signoff/ntat_core.toml`` on the extracted block, at each corner at -40, 27 and 125 C, and agree with the schematic to four digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Result
+   * - DRC, kit deck
+     - 0 errors
+     - 0 errors
+   * - LVS against the schematic
+     - match
+     - match
+   * - Copied NTAT current
+     - 1.5 to 3.6 uA
+     - 1.691 uA (fast_hot, 125 C) to 3.295 uA (slow_cold, -40 C)
+   * - Vgs5
+     - reported
+     - 81.3 mV (fast_hot, 125 C) to 262.1 mV (slow_cold, -40 C)
+   * - Vds5
+     - reported
+     - 311 mV (fast_hot, 125 C) to 762 mV (slow_cold, -40 C)
+
+With the extracted block in the whole reference and the other blocks as schematics, the NTAT loop's phase margin at tt was 90.58 deg at 1.255 MHz, against 90.77 deg at 1.28 MHz on the schematic with its estimated wire loads, and the drift at tt was 31.45 ppm/C, as on the schematic.

@@ -2,7 +2,8 @@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-DRAWN := startup ntat_core
+DRAWN := startup
+DRAWN += ntat_core
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

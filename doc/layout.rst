@@ -99,6 +99,12 @@ The Widlar pair is a 5 by 5 array of units on shared guard rings, every unit dra
 The mirror row has ten 16/24 um fingers, each with its own ring, ordered dummy, M3, M4, M4, M3, M3, M4, M4, M3, dummy, so that M3 and M4 share their centroid. The dummies are tied to vdd. The vdd rail runs along the row's centre over every source, with pg above it and d1 below.
 
 R1 is one rppd array of 35 units. The 31 inner units are joined in series by metal1 links at alternate ends, and two dummy units at each end have both ends tied to the ring and so to vss. MC, MS and MF follow to its right. Their rings stand 1 um apart and are joined on metal1, because rings of unequal height would place their contacts off each other's grid (Cnt.b). C1 is one 36 by 36 um cap_cmim at the right edge. The kit's generator refuses sides over 30 um, so the script raises its limits to 36 um, within the kit's 5625 um2 (MIM.g).
+NTAT generator
+--------------
+
+The NTAT generator is 260.5 um by 39.5 um, 10279 um2. MB5 and MPN share one PMOS row of eight 16/24 um fingers, with a dummy at each end and the six active fingers in the order MPN, MB5, MPN, MPN, MB5, MPN, so that the row is mirror-symmetric and both devices have their centroid at its middle. Neighbouring fingers are mirrored and overlap on a shared guard ring column, every source is strapped to the ring beside it, and the dummies have gate, drain and source on vdd. R2 is one rppd array of 80 units of 2 by 7.4 um under the row, of which the outer two are dummies with both heads on vss and the 78 inner ones are joined in series on metal1, the joints alternating between the two rows of heads. The array is turned upside down so that both ends of the chain face the x line below it. MFL, M6 and M5 sit to the right of the array in the same band, each in its own guard ring, and every ring of the band is joined to the array's ring, which is vss. C1 (36 by 36 um) sits at the right end with its bottom plate on the vss rail.
+
+.. image:: layout_ntat_core.png
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +143,26 @@ Besides the rules listed above, three more needed care in this block.
 ``benches/ptat_core_block.sp`` runs the core alone. A 1 uA current into d1 during the 10 us supply ramp starts it, and a copy of M3 loads pg and sinks into 0.6 V, the level of the ladder top. After 100 us it prints the copy's current (``ip_ua``), V(R1) and its ratio to UT ln 8 at the circuit temperature, and Vds1. The bounds of the row are the schematic's least and greatest currents over the three corners, widened by 5 %.
 
 The results below come from ``signoff run signoff/ptat_core.toml`` on the extracted block.
+     - Place
+   * - vdd
+     - metal3
+     - rail along the top edge
+   * - vss
+     - metal3
+     - rail along the bottom edge
+   * - pg
+     - metal2
+     - left edge, above the row
+   * - png
+     - metal3
+     - left edge, below the row
+   * - ng
+     - metal2
+     - left edge, below png
+
+The pg and d5 buses run over the row and the png bus under it. The d5 bus turns down at the right to M6's gate and M5's drain, and reaches C1's top plate through a metal5 island beside the bottom plate and a TopVia1. Note that the kit's MIM generator clamps w and l to 30 um unless ``wmax`` and ``lmax`` are raised with them. Magic's extraction with the kit's rules counts each gate's area once more as poly over the well (87 aF/um2), which puts about 34 fF between gate and well on every 16/24 um finger, so png carries 239 fF of extracted capacitance and pg 119 fF. The estimated wire loads of 10 fF on x and 20 fF on png were removed from the schematic.
+
+``benches/ntat_block.sp`` biases the block as the PTAT core does. pg sits on a copy of the core's mirror diode (64/24 um, four fingers) and ng on a copy of a Widlar unit (80/8 um, eight fingers), each fed 1.75 uA at 27 C in proportion to absolute temperature. png drives one summing copy whose drain is held at 0.65 V. The bench prints the copied current (``in_ua``), Vgs5 (``vgs5_mv``) and Vds5 (``vds5_mv``). The results below come from ``signoff run signoff/ntat_core.toml`` on the extracted block, at each corner at -40, 27 and 125 C, and agree with the schematic to four digits.
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +192,15 @@ The results below come from ``signoff run signoff/ptat_core.toml`` on the extrac
 ``make rules`` gives no LU.b or wide-metal violation, with no N+ farther than 5.44 um from a substrate tie.
 
 In the whole reference at tt, with the core extracted and the other blocks as schematics, the PTAT loop's phase margin is 58.6 deg against 54.0 deg on the schematic, whose wire loads are gone, and tc_box is 31.5 ppm/C, as on the schematic. Magic extracts MF with its drain and source swapped, so ``scripts/bench_loop.tcl`` matches MF's vdd on either end.
+     - match
+   * - Copied NTAT current
+     - 1.5 to 3.6 uA
+     - 1.691 uA (fast_hot, 125 C) to 3.295 uA (slow_cold, -40 C)
+   * - Vgs5
+     - reported
+     - 81.3 mV (fast_hot, 125 C) to 262.1 mV (slow_cold, -40 C)
+   * - Vds5
+     - reported
+     - 311 mV (fast_hot, 125 C) to 762 mV (slow_cold, -40 C)
+
+With the extracted block in the whole reference and the other blocks as schematics, the NTAT loop's phase margin at tt was 90.58 deg at 1.255 MHz, against 90.77 deg at 1.28 MHz on the schematic with its estimated wire loads, and the drift at tt was 31.45 ppm/C, as on the schematic.

@@ -6,10 +6,11 @@ source [file join $script_dir dynamic.tcl]
 
 namespace eval ::loop {
     # subckt, instance path from the bench, {terminals net} pairs that pick the
-    # instance line (the net on any one of the terminals), and the terminal whose net is cut
-    # mf is matched on either end, because Magic may extract its drain and source swapped
+    # instance line (any of the terminals may carry the net), and the terminal
+    # whose net is cut. an extracted mos may list its source first, so drain
+    # and source are both tried where the cut device comes from a layout
     variable loops {
-        ntat   {subckt ntat_core path xdut.xntat match {{1 png} {2 d5}} cut 2}
+        ntat   {subckt ntat_core path xdut.xntat match {{{1 3} png} {2 d5}} cut 2}
         ptat   {subckt ptat_core path xdut.xptat match {{{1 3} vdd} {2 d1}} cut 2}
         buffer {subckt kulsumref path xdut match {{4 vtap} {5 vref}} cut 5}
     }
@@ -53,7 +54,11 @@ proc ::loop::cut {text subckt match terminal} {
             set hit 1
             foreach pair $match {
                 lassign $pair indices net
-                if {[lsearch -nocase -exact [lmap index $indices {lindex $words $index}] $net] < 0} { set hit 0 }
+                set carried 0
+                foreach index $indices {
+                    if {[string equal -nocase [lindex $words $index] $net]} { set carried 1 }
+                }
+                if {!$carried} { set hit 0 }
             }
             if {$hit} {
                 set net [lindex $words $terminal]

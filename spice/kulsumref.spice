@@ -2,12 +2,12 @@
 
 .subckt kulsumref vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en
 
-* ptat core and its start-up
+* ptat core and its start-up, which also starts the ntat core and holds the buffer off
 xptat vdd vss pg ng d1 ptat_core
-xstart vdd vss pg d1 startup
+xstart vdd vss pg d1 d5 s startup
 
 * ntat core, biased from the ptat mirror
-xntat vdd vss pg png ng ntat_core
+xntat vdd vss pg png ng d5 ntat_core
 
 * trim decode, kit cells
 xdecode vdd vss trim_en trim0 trim1 trim2 trim3 trim4
@@ -26,6 +26,6 @@ xsum vdd vss pg png
 + vtap sum_trim
 
 * unity-gain buffer
-xbuffer vdd vss pg vtap vref vref buffer
+xbuffer vdd vss pg vtap vref vref s buffer
 
 .ends kulsumref

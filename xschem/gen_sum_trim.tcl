@@ -4,7 +4,7 @@
 # at every code: a base of whole rppd units, one shorter unit for the fraction of the base, and
 # 31 segments cut to length, each 0.79 % of the tap below it.
 
-set base_units 117.78
+set base_units 117.6
 set ratio 1.0079
 set segments 31
 set unit_l 7.4
@@ -76,11 +76,11 @@ foreach port $ports {
 }
 
 # summing copies
-lappend lines "T {unit ptat copy, a = 1, the mirror unit: 4 x 16 um, l = 24 um for line regulation} -80 -660 0 0 0.2 0.2 {}"
-device sg13g2_pr/sg13_lv_pmos.sym 0 -560 "name=MA l=24u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X" \
+lappend lines "T {unit ptat copy, a = 1, the mirror unit: 2 x 16 um, l = 16 um} -80 -660 0 0 0.2 0.2 {}"
+device sg13g2_pr/sg13_lv_pmos.sym 0 -560 "name=MA l=16u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X" \
     {{20 30 1 top} {-20 0 0 pg} {20 -30 1 vdd} {20 0 1 vdd}}
 lappend lines "T {unit ntat copy, b = 1, same unit} 220 -660 0 0 0.2 0.2 {}"
-device sg13g2_pr/sg13_lv_pmos.sym 300 -560 "name=MBN l=24u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X" \
+device sg13g2_pr/sg13_lv_pmos.sym 300 -560 "name=MBN l=16u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X" \
     {{20 30 1 top} {-20 0 0 png} {20 -30 1 vdd} {20 0 1 vdd}}
 
 # ladder: b<j> sits j + 1 whole units above vss, t<k> is tap k, tap 31 is the top

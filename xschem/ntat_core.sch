@@ -4,19 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {half-unit ptat copy biases m5, two 16 um fingers of the mirror unit} -80 -480 0 0 0.2 0.2 {}
+T {half-unit ptat copy biases m5, one 16 um finger of the mirror unit} -80 -480 0 0 0.2 0.2 {}
 T {weak inversion, short: its floor-driven vgs stays above 80 mV at fast_hot} -80 -100 0 0 0.2 0.2 {}
 T {short narrow follower drives x, vds5 = vgs5 + vgs6} 240 -300 0 0 0.2 0.2 {}
 T {78 rppd units, i_n = vgs5 / 77 k, sets the slope at tt} 500 -100 0 0 0.2 0.2 {}
 T {ptat floor keeps m6 alive when i_n falls hot, l = 4 um keeps it out of triode at vx = 80 mV} 240 -40 0 0 0.2 0.2 {}
-T {diode carrying i_n plus the floor, mirror unit: 4 x 16 um, l = 24 um} 240 -480 0 0 0.2 0.2 {}
+T {diode carrying i_n plus the floor, mirror unit: 2 x 16 um, l = 16 um} 240 -480 0 0 0.2 0.2 {}
 T {dominant pole of the ntat loop, sized at fast_hot} -400 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -500 -500 0 0 {name=p3 lab=pg}
 C {iopin.sym} -500 -470 0 0 {name=p4 lab=png}
 C {iopin.sym} -500 -440 0 0 {name=p5 lab=ng}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=MB5 l=24u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {iopin.sym} -500 -410 0 0 {name=p6 lab=d5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=MB5 l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -410 0 1 {name=l1 lab=d5}
 C {lab_pin.sym} -20 -440 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 -470 0 1 {name=l3 lab=vdd}
@@ -31,7 +32,7 @@ C {lab_pin.sym} 340 -290 0 1 {name=l9 lab=png}
 C {lab_pin.sym} 300 -260 0 0 {name=l10 lab=d5}
 C {lab_pin.sym} 340 -230 0 1 {name=l11 lab=x}
 C {lab_pin.sym} 340 -260 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -440 0 0 {name=MPN l=24u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -440 0 0 {name=MPN l=16u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -410 0 1 {name=l13 lab=png}
 C {lab_pin.sym} 300 -440 0 0 {name=l14 lab=png}
 C {lab_pin.sym} 340 -470 0 1 {name=l15 lab=vdd}

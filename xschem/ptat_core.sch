@@ -9,10 +9,10 @@ T {one unit, eight 10 um fingers, 640 um2: the pair sets the mismatch, 4x area h
 T {eight repeated units, no m= so each draws its own mismatch, same 10 um fingers as m1} 160 -100 0 0 0.2 0.2 {}
 T {31 rppd units, 54 mV / 30.7 k = 1.75 uA at 27 C} 420 -100 0 0 0.2 0.2 {}
 T {wide cascode, low vgs keeps vds2 above 4 ut when hot, 10 um fingers} 160 -300 0 0 0.2 0.2 {}
-T {l = 24 um for line regulation, 16 um fingers: the kit models pmos fingers above 20 um wrongly} -80 -480 0 0 0.2 0.2 {}
+T {mirror unit: two 16 um fingers, l = 16 um; the kit models pmos fingers above 20 um wrongly, and more gate area slows start-up} -80 -480 0 0 0.2 0.2 {}
 T {narrow long follower lifts vds1 to 4 ut at fast_hot, weak in the ss cold corner} -340 -300 0 0 0.2 0.2 {}
 T {quarter unit sink sets the follower current} -340 -100 0 0 0.2 0.2 {}
-T {dominant pole of the level-shifted diode loop} -600 -300 0 0 0.2 0.2 {}
+T {small: the gate area on pg and ng sets the dominant pole, so more capacitance on d1 lowers the margin} -600 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -700 -500 0 0 {name=p3 lab=pg}
@@ -36,12 +36,12 @@ C {lab_pin.sym} 260 -390 0 1 {name=l11 lab=pg}
 C {lab_pin.sym} 220 -360 0 0 {name=l12 lab=d1}
 C {lab_pin.sym} 260 -330 0 1 {name=l13 lab=d2}
 C {lab_pin.sym} 260 -360 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -520 0 0 {name=M4 l=24u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -520 0 0 {name=M4 l=16u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -490 0 1 {name=l15 lab=pg}
 C {lab_pin.sym} 220 -520 0 0 {name=l16 lab=pg}
 C {lab_pin.sym} 260 -550 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 260 -520 0 1 {name=l18 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -520 0 0 {name=M3 l=24u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -520 0 0 {name=M3 l=16u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -490 0 1 {name=l19 lab=d1}
 C {lab_pin.sym} -20 -520 0 0 {name=l20 lab=pg}
 C {lab_pin.sym} 20 -550 0 1 {name=l21 lab=vdd}
@@ -56,6 +56,6 @@ C {lab_pin.sym} -220 -190 0 1 {name=l27 lab=ng}
 C {lab_pin.sym} -260 -160 0 0 {name=l28 lab=ng}
 C {lab_pin.sym} -220 -130 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} -220 -160 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -520 -360 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -520 -360 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -520 -390 0 0 {name=l31 lab=d1}
 C {lab_pin.sym} -520 -330 0 0 {name=l32 lab=vss}

@@ -3,6 +3,7 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 DRAWN := startup
+DRAWN += sum_trim
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -18,6 +19,8 @@ build/layout/%.gds: build/layout/magic/%.gds scripts/gds_post.py
 	klayout -zz -rd source=$< -rd target=$@ -r scripts/gds_post.py
 
 .PRECIOUS: build/layout/magic/%.gds
+
+build/layout/magic/sum_trim.gds: scripts/ladder_taps.tcl
 
 layout-png: $(DRAWN:%=doc/layout_%.png)
 

@@ -122,15 +122,6 @@ device sg13g2_pr/sg13_lv_nmos.sym 300 -100 "name=MNC\[3:0\] l=0.5u w=1u ng=1 m=1
 device sg13g2_pr/sg13_lv_pmos.sym 600 -100 "name=MPC\[3:0\] l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X" \
     {{20 -30 1 bus3,bus2,bus1,bus0} {-20 0 0 sel_coarse_n3,sel_coarse_n2,sel_coarse_n1,sel_coarse_n0} {20 30 1 vtap} {20 0 1 vdd}}
 
-# estimated wire loads
-lappend lines "T {estimated wire loads} 800 -400 0 0 0.2 0.2 {}"
-set x 800
-foreach {net cap} {top 30f vtap 20f bus0 15f bus1 15f bus2 15f bus3 15f} {
-    device sg13g2_pr/cap_cpara.sym $x -300 "name=C$net model=cparasitic C=$cap spiceprefix=X" \
-        [list [list 0 -30 0 $net] {0 30 0 vss}]
-    incr x 80
-}
-
 set handle [open $out w]
 puts $handle [join $lines \n]
 close $handle

@@ -1,0 +1,471 @@
+source [file join [file dirname [file normalize [info script]]] .. scripts ladder_taps.tcl]
+
+# device sizes (um), as in the schematic
+set mirror {w 16 l 24}
+set switch_n {w 1 l 0.5}
+set switch_p {w 2 l 0.5}
+set unit_w 2
+# ma and mbn, four fingers each, interleaved between two dummy fingers
+set fingers {dummy a b b a a b b a dummy}
+set whole_rows 3
+
+# spacing (um)
+set ring_side 0.8
+set ring_end 1.2
+set column_pitch 3.0
+set track_pitch 0.5
+
+set out build/layout/magic
+file mkdir $out
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# a straight line between two centres, ends squared off by half its width
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# one 0.2 um cut; the wires through it give the enclosure
+proc via {cut x y} {
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# a device terminal, where the generator put its label
+proc pin {name} {
+    box -1000um -1000um -1000um -1000um
+    goto $name
+    lassign [box values] x y
+    if {$x == -1000} {
+        error "no label $name"
+    }
+    return [list $x $y]
+}
+
+proc shift {name dx dy} {
+    select cell $name
+    move e [um $dx]
+    move n [um $dy]
+    select clear
+}
+
+proc extent {name} {
+    select cell $name
+    set bbox [select bbox]
+    select clear
+    return $bbox
+}
+
+# a generated device centred on (x, y); returns its guard ring centre line
+proc place {name device w l x y flip args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name w $w l $l guard 1 {*}$args
+    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] llx lly urx ury
+    select cell $name
+    if {$flip} {
+        sideways
+    }
+    move e [um [expr {$x + $llx}]]
+    move n [um [expr {$y + $lly}]]
+    select clear
+    return [list [expr {$x + $llx}] [expr {$y + $lly}] [expr {$x + $urx}] [expr {$y + $ury}]]
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# a metal2 bar between two resistor ends, inside their contact pads
+proc bar {end1 end2} {
+    lassign $end1 x1 y1
+    lassign $end2 x2 y2
+    rect metal2 [expr {min($x1, $x2) - 0.14}] [expr {min($y1, $y2) - 0.14}] \
+        [expr {max($x1, $x2) + 0.14}] [expr {max($y1, $y2) + 0.14}]
+}
+
+# a vertical metal3 line from a via at (x, y) to its net's track
+proc drop {net x y} {
+    global track reach
+    set level [dict get $track $net]
+    set side [expr {$level < $y ? -0.15 : 0.15}]
+    rect metal3 [expr {$x - 0.1}] [expr {$y - $side}] [expr {$x + 0.1}] [expr {$level + $side}]
+    via via3 $x $level
+    dict lappend reach $net $x
+}
+
+lassign $mirror - mirror_w - mirror_l
+lassign $switch_n - switch_n_w - switch_n_l
+lassign $switch_p - switch_p_w - switch_p_l
+set segments [llength $::ladder::cut_lengths_um]
+set unit_l $::ladder::unit_l_um
+set per_row [expr {$::ladder::whole_units / $whole_rows}]
+if {$per_row * $whole_rows != $::ladder::whole_units || $per_row % 2 == 0} {
+    error "$::ladder::whole_units whole units do not fill $whole_rows rows of an odd count"
+}
+if {$segments + 1 > $per_row} {
+    error "$segments segments and the fraction do not fit in a row of $per_row"
+}
+set right [expr {$per_row + 1}]
+
+load sum_trim -silent
+
+# whole rows
+box 0 0 0 0
+magic::gencell sg13g2::rppd whole w $unit_w l $unit_l nx [expr {$per_row + 2}] m $whole_rows bar 0 guard 0
+proc whole_top {column row} {
+    return [pin whole/R1_${column}_$row]
+}
+proc whole_bottom {column row} {
+    return [pin whole/R2_${column}_$row]
+}
+set top_row [expr {$whole_rows - 1}]
+lassign [whole_top 0 0] x0 top0
+lassign [whole_bottom 0 0] - bottom0
+lassign [whole_top 1 0] x1 -
+lassign [whole_bottom 0 1] - bottom1
+set pitch [expr {$x1 - $x0}]
+proc column_x {column} {
+    return [expr {$::x0 + $column * $::pitch}]
+}
+set label_offset [expr {($top0 - $bottom0 - $unit_l) / 2.0}]
+set label_gap [expr {$bottom1 - $top0}]
+
+# cut row
+# dummy, fillers, segment 31 down to 1 and the fraction from left to right, lower ends aligned
+set lengths [dict create 0 $unit_l $right $unit_l $per_row $::ladder::fraction_l_um]
+for {set k 1} {$k <= $segments} {incr k} {
+    dict set lengths [expr {$per_row - $k}] [lindex $::ladder::cut_lengths_um [expr {$k - 1}]]
+}
+set first_segment [expr {$per_row - $segments}]
+for {set column 1} {$column < $first_segment} {incr column} {
+    dict set lengths $column $unit_l
+}
+set longest [tcl::mathfunc::max {*}[dict values $lengths]]
+set cut_base [expr {$bottom0 - $label_gap - $label_offset - $longest}]
+
+# the generator centres a body on its origin and rounds each half to the 5 nm grid, so
+# a length that is an odd multiple of 5 nm is drawn 5 nm short and its upper half stretched
+set drawn {}
+dict for {column l} $lengths {
+    set name cut$column
+    set steps [expr {round($l / 0.005)}]
+    set short [expr {$steps % 2}]
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $unit_w l [expr {($steps - $short) * 0.005}] nx 1 bar 0 guard 0
+    set cell [instance list celldef $name]
+    if {[dict exists $drawn $cell]} {
+        if {[dict get $drawn $cell] != $l} {
+            error "$cell is shared by lengths [dict get $drawn $cell] and $l"
+        }
+    } elseif {$short} {
+        load $cell
+        box -5um 0 5um 10um
+        select area
+        stretch n 0.005um
+        select clear
+        load sum_trim
+    }
+    dict set drawn $cell $l
+    lassign [pin $name/R2] x y
+    shift $name [expr {[column_x $column] - $x}] [expr {$cut_base - $label_offset - $y}]
+}
+proc cut_top {column} {
+    return [pin cut$column/R1]
+}
+proc cut_bottom {column} {
+    return [pin cut$column/R2]
+}
+
+# serpentine from vss
+set row $top_row
+set column 1
+set step 1
+bar [whole_top 0 $row] [whole_top 1 $row]
+for {set unit 0} {$unit < $::ladder::whole_units} {incr unit} {
+    set index [expr {$unit % $per_row}]
+    set next [expr {$column + $step}]
+    if {$index == $per_row - 1} {
+        if {$row > 0} {
+            bar [whole_bottom $column $row] [whole_top $column [expr {$row - 1}]]
+            incr row -1
+            set step [expr {-$step}]
+        }
+        continue
+    }
+    if {$index % 2 == 0} {
+        bar [whole_bottom $column $row] [whole_bottom $next $row]
+    } else {
+        bar [whole_top $column $row] [whole_top $next $row]
+    }
+    set column $next
+}
+bar [whole_bottom $per_row 0] [cut_top $per_row]
+
+# taps
+set taps {}
+for {set k 0} {$k < $segments} {incr k} {
+    set column [expr {$per_row - $k}]
+    if {$k % 2 == 0} {
+        set ends [list [cut_bottom $column] [cut_bottom [expr {$column - 1}]]]
+    } else {
+        set ends [list [cut_top $column] [cut_top [expr {$column - 1}]]]
+    }
+    bar {*}$ends
+    lappend taps [list [expr {[column_x $column] - $pitch / 2.0}] [lindex $ends 0 1]]
+}
+lassign [cut_top $first_segment] x y
+set x [expr {$x - $pitch / 2.0}]
+bar [list [expr {$x - 0.06}] $y] [cut_top $first_segment]
+lappend taps [list $x $y]
+
+# dummies and fillers
+foreach end {cut_top cut_bottom} {
+    bar [$end 0] [$end [expr {$first_segment - 1}]]
+}
+
+# substrate ring around the array, its lower side under the vss rail
+set ring_left [expr {[column_x 0] - $unit_w / 2.0 - $ring_side}]
+set ring_right [expr {[column_x $right] + $unit_w / 2.0 + $ring_side}]
+set ring_bottom [expr {$cut_base - $ring_end}]
+lassign [whole_top 0 $top_row] - y
+set ring_top [expr {$y - $label_offset + $ring_end}]
+box [um $ring_left] [um $ring_bottom] [um $ring_right] [um $ring_top]
+sg13g2::subconn_guard_draw
+set left_edge [expr {$ring_left - 0.15}]
+set vss_y $ring_bottom
+set rail_top [expr {$vss_y + 0.5}]
+foreach x [list [expr {$ring_left + 0.6}] [expr {$ring_right - 0.6}]] {
+    rect metal1 [expr {$x - 0.2}] [expr {$vss_y - 0.2}] [expr {$x + 0.2}] [expr {$vss_y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$vss_y - 0.2}] [expr {$x + 0.2}] [expr {$vss_y + 0.2}]
+    via via1 $x $vss_y
+    via via2 $x $vss_y
+}
+foreach column [list 0 $right] {
+    set x [column_x $column]
+    lassign [whole_top $column $top_row] - y
+    wire metal2 0.3 $x $y $x $vss_y
+    via via2 $x $vss_y
+}
+
+# switch columns
+# each column is one transmission gate, pmos above nmos, with a line on the left (a),
+# the gate lines in the middle and a line on the right (b), all on metal3
+set columns {}
+for {set group 0} {$group < 4} {incr group} {
+    for {set fine 0} {$fine < 8} {incr fine} {
+        lappend columns [list fine [expr {8 * $group + $fine}]]
+    }
+    lappend columns [list coarse $group]
+}
+set last [expr {[llength $columns] - 1}]
+set first_x [expr {$ring_right + 4.0}]
+proc switch_x {index} {
+    return [expr {$::first_x + $index * $::column_pitch}]
+}
+
+# tracks on metal4, below the nmos, above the pmos and, highest, one for each tap
+set low {vtap bus sel_coarse0 sel_coarse1 sel_coarse2 sel_coarse3}
+set high {}
+for {set j 0} {$j < 8} {incr j} {
+    lappend low sel_fine$j
+    lappend high sel_fine_n$j
+}
+lappend high sel_coarse_n0 sel_coarse_n1 sel_coarse_n2 sel_coarse_n3
+set y [expr {$rail_top + 0.7}]
+foreach net $low {
+    dict set track $net $y
+    set y [expr {$y + $track_pitch}]
+}
+set nmos_y [expr {$y + 1.5}]
+set pmos_y [expr {$nmos_y + 4.2}]
+set y [expr {$pmos_y + 2.6}]
+foreach net $high {
+    dict set track $net $y
+    set y [expr {$y + $track_pitch}]
+}
+for {set k 0} {$k <= $segments} {incr k} {
+    dict set track tap$k $y
+    set y [expr {$y + $track_pitch}]
+}
+set switch_top $y
+for {set group 0} {$group < 4} {incr group} {
+    dict set track bus$group [dict get $track bus]
+}
+dict unset track bus
+
+set index 0
+foreach column $columns {
+    lassign $column kind number
+    set x [switch_x $index]
+    set ring(n$index) [place n$index sg13_lv_nmos $switch_n_w $switch_n_l $x $nmos_y 0]
+    set ring(p$index) [place p$index sg13_lv_pmos $switch_p_w $switch_p_l $x $pmos_y 1]
+    lassign [pin n$index/D] a_x -
+    lassign [pin n$index/S] b_x -
+    lassign [pin n$index/G] gate_x n_top
+    lassign [pin p$index/G] - p_top
+    set n_bottom [expr {2 * $nmos_y - $n_top}]
+    set p_bottom [expr {2 * $pmos_y - $p_top}]
+    foreach line_x [list $a_x $b_x] {
+        via via2 $line_x $nmos_y
+        via via2 $line_x $pmos_y
+        rect metal3 [expr {$line_x - 0.1}] [expr {$nmos_y - 0.15}] [expr {$line_x + 0.1}] [expr {$pmos_y + 0.15}]
+    }
+    via via2 $gate_x $n_bottom
+    via via2 $gate_x $p_top
+
+    # the gate contacts are under the metal2 minimum area, so each grows away from the channel
+    foreach y [list $n_top $p_top] {
+        rect metal2 [expr {$gate_x - 0.14}] [expr {$y - 0.145}] [expr {$gate_x + 0.14}] [expr {$y + 0.45}]
+    }
+    foreach y [list $n_bottom $p_bottom] {
+        rect metal2 [expr {$gate_x - 0.14}] [expr {$y + 0.145}] [expr {$gate_x + 0.14}] [expr {$y - 0.45}]
+    }
+
+    if {$kind eq "fine"} {
+        drop tap$number $a_x $pmos_y
+        drop bus[expr {$number / 8}] $b_x $nmos_y
+        drop sel_fine[expr {$number % 8}] $gate_x $n_bottom
+        drop sel_fine_n[expr {$number % 8}] $gate_x $p_top
+    } else {
+        drop bus$number $a_x $nmos_y
+        drop vtap $b_x $nmos_y
+        drop sel_coarse$number $gate_x $n_bottom
+        drop sel_coarse_n$number $gate_x $p_top
+    }
+    incr index
+}
+
+# body ties
+# the nmos rings are strapped to each other and to vss, the pmos rings to vdd, and
+# the pmos share one nwell
+set vss_x [expr {[switch_x 0] - $column_pitch}]
+set vdd_x [expr {[switch_x $last] + $column_pitch}]
+foreach {device y} [list n $nmos_y p $pmos_y] {
+    for {set index 0} {$index < $last} {incr index} {
+        lassign $ring($device$index) - - from -
+        lassign $ring($device[expr {$index + 1}]) to - - -
+        rect metal1 $from [expr {$y - 0.15}] $to [expr {$y + 0.15}]
+    }
+}
+lassign $ring(n0) to - - -
+rect metal1 [expr {$vss_x - 0.15}] [expr {$nmos_y - 0.15}] $to [expr {$nmos_y + 0.15}]
+wire metal1 0.3 $vss_x $nmos_y $vss_x $vss_y
+rect metal2 [expr {$vss_x - 0.2}] [expr {$vss_y - 0.2}] [expr {$vss_x + 0.2}] [expr {$vss_y + 0.2}]
+via via1 $vss_x $vss_y
+via via2 $vss_x $vss_y
+lassign $ring(p$last) - - from -
+rect metal1 $from [expr {$pmos_y - 0.15}] [expr {$vdd_x + 0.15}] [expr {$pmos_y + 0.15}]
+lassign [extent p0] well_left well_bottom - well_top
+lassign [extent p$last] - - well_right -
+rect nwell $well_left $well_bottom $well_right $well_top
+
+# summing mirrors
+lassign [place mirror sg13_lv_pmos $mirror_w $mirror_l 0 0 0 nf [llength $fingers] conn_gates 0] \
+    mirror_ring_left mirror_ring_bottom - -
+lassign [extent mirror] mirror_left mirror_bottom - -
+set dx [expr {$left_edge - $mirror_left}]
+set dy [expr {max($ring_top, $switch_top) + 1.5 - $mirror_bottom}]
+shift mirror $dx $dy
+set mirror_y $dy
+lassign [extent mirror] - mirror_bottom right_edge -
+set right_edge [expr {max($right_edge, $vdd_x + 1.0)}]
+
+set gates {}
+for {set finger 0} {$finger < [llength $fingers]} {incr finger} {
+    lappend gates [lindex [pin mirror/G$finger] 0]
+}
+lassign [pin mirror/G0] - gate_top
+set gate_bottom [expr {2 * $mirror_y - $gate_top}]
+set half [expr {([lindex $gates 1] - [lindex $gates 0]) / 2.0}]
+set diffusions [lmap x $gates {expr {$x - $half}}]
+lappend diffusions [expr {[lindex $gates end] + $half}]
+
+# drains are the even diffusions between two active fingers, the rest are on vdd
+set vdd_y [expr {$mirror_y + 4.0}]
+set top_y [expr {$mirror_y - 4.0}]
+set drains {}
+set index 0
+foreach x $diffusions {
+    set before [lindex $fingers [expr {$index - 1}]]
+    set after [lindex $fingers $index]
+    if {$index % 2 == 0 && $index > 0 && $before ne "dummy" && $after ne "dummy"} {
+        via via2 $x $top_y
+        lappend drains $x
+    } else {
+        via via2 $x $vdd_y
+    }
+    incr index
+}
+wire metal3 0.3 [lindex $diffusions 0] $vdd_y [lindex $diffusions end] $vdd_y
+
+# dummy gates onto the outer diffusions, the ring onto the first
+foreach end {0 end} side {1 -1} {
+    set x [lindex $diffusions $end]
+    rect metal2 [expr {$x - 0.1 * $side}] [expr {$gate_top - 0.42}] [expr {$x + 0.5 * $side}] [expr {$gate_top + 0.145}]
+}
+rect metal1 [expr {$mirror_ring_left + $dx}] [expr {$mirror_y - 0.15}] [lindex $diffusions 0] [expr {$mirror_y + 0.15}]
+
+# pg on the upper gate contacts of a, png on the lower ones of b
+foreach name {a b} net {pg png} y [list $gate_top $gate_bottom] {
+    foreach x $gates kind $fingers {
+        if {$kind eq $name} {
+            via via2 $x $y
+            set reached $x
+        }
+    }
+    wire metal3 0.3 $left_edge $y $reached $y
+    port_label $net metal3 $left_edge [expr {$y - 0.15}] [expr {$left_edge + 0.6}] [expr {$y + 0.15}]
+}
+
+# switch nwell onto the mirror ring
+rect metal1 [expr {$vdd_x - 0.15}] $pmos_y [expr {$vdd_x + 0.15}] [expr {$mirror_ring_bottom + $dy + 0.08}]
+
+# rails
+set vdd_bottom [expr {$gate_top + 0.6}]
+port_label vdd metal3 $left_edge $vdd_bottom $right_edge [expr {$vdd_bottom + 1.0}]
+port_label vss metal3 $left_edge [expr {$rail_top - 1.0}] $right_edge $rail_top
+set x [lindex $diffusions end]
+wire metal3 0.3 $x $vdd_y $x [expr {$vdd_bottom + 0.5}]
+
+# taps up to their tracks, and top on to the drains
+set k 0
+foreach tap $taps {
+    lassign $tap x y
+    via via2 $x $y
+    drop tap$k $x $y
+    incr k
+}
+set level [dict get $track tap$segments]
+set turn [expr {$mirror_bottom - 0.5}]
+rect metal3 [expr {$x - 0.1}] $level [expr {$x + 0.1}] [expr {$turn + 0.15}]
+via via3 $x $turn
+rect metal4 [expr {$x - 0.1}] [expr {$turn - 0.15}] [expr {$x + 0.1}] [expr {$top_y + 0.15}]
+via via3 $x $top_y
+wire metal3 0.3 $x $top_y [lindex $drains end] $top_y
+
+# tracks, with the selects and vtap out to the right edge
+dict for {net level} $track {
+    set xs [dict get $reach $net]
+    set from [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set to [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    if {![string match tap* $net] && ![string match bus* $net]} {
+        set to $right_edge
+        port_label $net metal4 [expr {$to - 0.6}] [expr {$level - 0.1}] $to [expr {$level + 0.1}]
+    }
+    rect metal4 $from [expr {$level - 0.1}] $to [expr {$level + 0.1}]
+}
+
+select top cell
+gds write $out/sum_trim.gds
+quit -noprompt

@@ -86,3 +86,46 @@ The results below come from ``signoff run signoff/startup.toml`` on the extracte
      - 0.25 uA (slow_cold, -40 C) to 2.4 uA (fast_hot, -40 C)
 
 With the extracted block in the whole reference, the start-up row settled in 7.99 us at tt (-40 C, 1.08 V) against 7.96 us on the schematic, and the residual row gave 0.505 nA at fast_hot (125 C). The planted fault that ties MI's gate to vdd stretches start-up at tt and -40 C to 35 us, so the start-up row fails.
+
+Sum and trim block
+------------------
+
+The sum and trim block is 245.9 um wide and 59.4 um high (14598 um2). The summing mirrors MA and MBN (16/24 um fingers) form one row of ten fingers along the top, in the order dummy, A B B A, A B B A, dummy, so that both copies have one centroid. The sources, the dummy fingers and their gates are on vdd, and the four diffusions between two active fingers are the drains, on the net top. pg reaches the upper gate contacts of MA and png the lower ones of MBN, and both leave on metal3 at the left edge.
+
+The ladder is one array of 2/7.4 um rppd units below the mirrors on the left. Three rows of 39 whole units run as a serpentine from vss, and a fourth row below them holds the fraction of the base and the 31 cut segments, with their lower ends on one line. A dummy column stands at each side of the array, and the seven places of the cut row that are left over hold whole dummy units. Every dummy has both ends on vss. A substrate ring surrounds the array, and its lower side lies under the vss rail. The lengths are read from ``scripts/ladder_taps.tcl`` when the script runs, so the layout follows the ladder that ``xschem/gen_sum_trim.tcl`` writes into the schematic.
+
+The generator centres a resistor body on its origin and rounds each half to the 5 nm grid, so a length that is an odd multiple of 5 nm would come out 5 nm long (13 of the 31 segments). Such a segment is generated 5 nm short, and the upper half of its cell is stretched by 5 nm. ``tests/test_layout.tcl`` compares every drawn body with the ladder's lengths.
+
+The 36 transmission gates stand to the right of the ladder in columns of 3 um, PMOS above NMOS, in four groups of eight fine gates, each followed by its coarse gate. Each tap rises on metal3 between two columns of the array and runs to its gate on a metal4 track above the switches. The selects and vtap run on metal4 tracks to the right edge, those of the NMOS below the switches and those of the PMOS above them. The NMOS rings are strapped to vss. The PMOS share one nwell, and their rings are strapped to the mirror's ring on vdd. The gate contacts of the switches are under the Metal2 minimum area (M2.d) and are grown away from the channel.
+
+.. image:: layout_sum_trim.png
+
+``benches/sum_trim_block.sp`` holds pg and png on diodes of the mirrors' size, each fed 2 uA by an ideal source, and drives the selects of each code through 1 kOhm. It writes the tap voltage at all 32 codes, and ``scripts/post_ladder.tcl`` prints the largest step between adjacent codes (``step_max_pct``).
+
+The results below come from ``signoff run signoff/sum_trim.toml`` on the extracted block, and from ``make rules``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Result
+   * - DRC, kit deck
+     - 0 errors
+     - 0 errors
+   * - LVS against the schematic
+     - match
+     - match, 135 devices and 65 nets after merging
+   * - Area
+     - reported
+     - 14598 um2
+   * - Largest step between adjacent taps
+     - at most 0.8 %
+     - 0.7957 % at fast_hot, 0.7905 % at tt, 0.7904 % at slow_cold
+   * - LU.b and wide-line spacing, own measurement
+     - 0 violations
+     - 0 violations, farthest N+ 0.8 um from a tie
+
+At fast_hot the largest steps lie across the group boundaries (codes 7 to 8, 15 to 16 and 23 to 24), where the leakage of the seven fine gates that are off on the selected bus pulls the tap towards the rest of its group. The schematic gives 0.7958 % there.
+
+With the extracted block in the whole reference, ``signoff sim signoff/kulsumref.toml ladder --corner tt`` gave a largest step of 0.7903 % and vref of 594.36 mV at code 14, and ``line`` gave 15.28 mV/V at code 30 (12.16 at code 1 and 13.47 at code 14). These runs simulate the start-up block's layout as well. With ``--schematic`` the same runs gave 0.7904 %, 594.17 mV and 15.10 mV/V, and with the start-up block alone left as a schematic they gave 0.7904 %, 594.17 mV and 15.09 mV/V.

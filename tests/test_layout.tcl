@@ -79,6 +79,63 @@ namespace eval layout_tests {
     } -result {1 1 0}
 }
 
+namespace eval layout_tests {
+    # the sum and trim block as built, against the ladder it was drawn from
+
+    proc body_lengths {gds} {
+        variable root
+        lassign [run klayout -zz -rd gds=$gds -rd layer=128/0 -r tests/gds_shapes.py] status output
+        if {$status != 0} {
+            error "cannot read $gds: $output"
+        }
+        return [lmap shape [split [string trim $output] \n] {
+            lassign $shape - bottom - top
+            format %.3f [expr {$top - $bottom}]
+        }]
+    }
+
+    test sum_trim-lengths {the fraction and every segment are drawn at their length, beside at least the whole units} -body {
+        variable root
+        source [file join $root scripts ladder_taps.tcl]
+        set unit [format %.3f $::ladder::unit_l_um]
+        set units 0
+        set cut {}
+        foreach length [body_lengths build/layout/sum_trim.gds] {
+            if {$length eq $unit} {
+                incr units
+            } else {
+                lappend cut $length
+            }
+        }
+        set expected [lmap length [list $::ladder::fraction_l_um {*}$::ladder::cut_lengths_um] {format %.3f $length}]
+        list [expr {$units >= $::ladder::whole_units}] [expr {[lsort -real $cut] eq [lsort -real $expected]}]
+    } -result {1 1}
+
+    test sum_trim-ladder-misfit {a ladder whose whole units do not fill three odd rows stops the script and leaves no gds} -body {
+        variable root
+        variable scratch
+        set tree [file join $scratch misfit]
+        file delete -force $tree
+        file mkdir [file join $tree layout] [file join $tree scripts]
+        file copy [file join $root layout sum_trim.tcl] [file join $tree layout]
+        set channel [open [file join $tree scripts ladder_taps.tcl] w]
+        puts $channel "namespace eval ::ladder {
+            variable whole_units 118
+            variable unit_l_um 7.4
+            variable fraction_l_um 5.710
+            variable cut_lengths_um {6.870 6.920}
+        }"
+        close $channel
+        set here [pwd]
+        cd $tree
+        catch {exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+            layout/sum_trim.tcl < /dev/null 2>@1} output
+        cd $here
+        list [string match "*118 whole units do not fill 3 rows*" $output] \
+            [file exists [file join $tree build layout magic sum_trim.gds]]
+    } -result {1 0}
+}
+
 set layout_tests_failed $::tcltest::numTests(Failed)
 cleanupTests
 if {$layout_tests_failed > 0} {

@@ -9,7 +9,7 @@ set unit_w 2
 set fingers {dummy a b b a a b b a dummy}
 set whole_rows 3
 
-# spacing (um)
+# spacing (um) of the substrate ring from the resistor bodies, of the switch columns and of the tracks
 set ring_side 0.8
 set ring_end 1.2
 set column_pitch 3.0
@@ -224,6 +224,7 @@ for {set k 0} {$k < $segments} {incr k} {
     bar {*}$ends
     lappend taps [list [expr {[column_x $column] - $pitch / 2.0}] [lindex $ends 0 1]]
 }
+# top, from the upper end of the last segment out over the gap beside it
 lassign [cut_top $first_segment] x y
 set x [expr {$x - $pitch / 2.0}]
 bar [list [expr {$x - 0.06}] $y] [cut_top $first_segment]

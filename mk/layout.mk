@@ -5,6 +5,7 @@ LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 DRAWN := startup
 DRAWN += ptat_core
 DRAWN += ntat_core
+DRAWN += sum_trim
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -20,6 +21,8 @@ build/layout/%.gds: build/layout/magic/%.gds scripts/gds_post.py
 	klayout -zz -rd source=$< -rd target=$@ -r scripts/gds_post.py
 
 .PRECIOUS: build/layout/magic/%.gds
+
+build/layout/magic/sum_trim.gds: scripts/ladder_taps.tcl
 
 layout-png: $(DRAWN:%=doc/layout_%.png)
 

@@ -112,14 +112,14 @@ for {set k $segments} {$k >= 0} {incr k -1} {
 lappend lines "T {fine transmission gates, no dc current flows, so size only sets settling and leakage} 240 -400 0 0 0.2 0.2 {}"
 device sg13g2_pr/sg13_lv_nmos.sym 300 -300 "name=MNF\[$segments:0\] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X" \
     [list [list 20 -30 1 [join $tap_nets ,]] [list -20 0 0 [join $fine ,]] [list 20 30 1 [join $buses ,]] {20 0 1 vss}]
-device sg13g2_pr/sg13_lv_pmos.sym 600 -300 "name=MPF\[$segments:0\] l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X" \
+device sg13g2_pr/sg13_lv_pmos.sym 600 -300 "name=MPF\[$segments:0\] l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X" \
     [list [list 20 -30 1 [join $tap_nets ,]] [list -20 0 0 [join $fine_n ,]] [list 20 30 1 [join $buses ,]] {20 0 1 vdd}]
 
 # coarse switches onto vtap
 lappend lines "T {coarse transmission gates, one group bus onto vtap} 240 -200 0 0 0.2 0.2 {}"
 device sg13g2_pr/sg13_lv_nmos.sym 300 -100 "name=MNC\[3:0\] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X" \
     {{20 -30 1 bus3,bus2,bus1,bus0} {-20 0 0 sel_coarse3,sel_coarse2,sel_coarse1,sel_coarse0} {20 30 1 vtap} {20 0 1 vss}}
-device sg13g2_pr/sg13_lv_pmos.sym 600 -100 "name=MPC\[3:0\] l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X" \
+device sg13g2_pr/sg13_lv_pmos.sym 600 -100 "name=MPC\[3:0\] l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X" \
     {{20 -30 1 bus3,bus2,bus1,bus0} {-20 0 0 sel_coarse_n3,sel_coarse_n2,sel_coarse_n1,sel_coarse_n0} {20 30 1 vtap} {20 0 1 vdd}}
 
 set handle [open $out w]

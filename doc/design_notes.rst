@@ -57,3 +57,48 @@ A failed operating point passes unseen
 --------------------------------------
 
 When ngspice cannot solve an operating point it falls back to a transient one and goes on, and a run that did so is still accepted by signoff. The command benches and the post-scripts of the line and ladder decks scan the ngspice log and fail on that fallback and on other solver trouble.
+
+The first trim range fell short at the crossings
+------------------------------------------------
+
+With a uniform ladder of 133 whole units and one unit a code, the largest step sat at code 0 and set the range. Across the five corners and both supply ends the untrimmed output spanned a ratio of 1.24 (ss with bcs passives at 1.32 V to ff with wcs passives at 1.08 V), and 3 sigma of mismatch added about 2.6 %, while the uniform ladder with a step no larger than 0.8 % reaches at most 1.237 from code 1 to code 30. The ladder now steps by a constant ratio of 1.0079. It has 117 whole units, one unit cut to the fraction of its 117.6-unit base and 31 segments cut to length, each 0.79 % of the tap below it. Code 30 then lies 1.0079^30 = 1.266 above code 0. ``xschem/gen_sum_trim.tcl`` draws the ladder and writes the tap of every code into ``scripts/ladder_taps.tcl``, and the trim procedure takes its ratios from that table. The rppd end resistance is about 35 Ohm at every resistor corner, so a cut segment keeps its ratio to a whole unit to better than 0.001 % of a step.
+
+PMOS fingers wider than 20 um are modelled wrongly
+--------------------------------------------------
+
+A candidate with every mirror PMOS drawn as one 64 um finger seemed to meet every row with room. On the kit's lv PMOS model at 27 C, Vgs 0.65 V and Vds 0.6 V, the drain current per micron of one finger is 0.235 uA at 16 um, 0.231 uA at 20 um, 0.194 uA at 32 um and 0.107 uA at 64 um, while four fingers of 16 um carry 0.235 uA per micron. The wide single finger therefore copied at about half its drawn width, and the good figures came from that. Every PMOS of the mirrors, the sense device and the summing copies now uses 16 um fingers. The lv NMOS has the opposite trend in weak inversion (0.71 uA per micron at 1 um fingers to 1.26 at 64 um at Vgs 0.45 V), so the Widlar pair, the cascode and the floor sink keep one finger width each.
+
+A larger Widlar pair and mirror slowed start-up past its limit
+--------------------------------------------------------------
+
+The Widlar pair was made four times larger (units of eight 10 um fingers at 8 um) to take the mismatch from 0.41 % to 0.30 % at tt, and the mirror unit was drawn as four 16 um fingers at 24 um for line regulation. Together they put about 45 pF of gate on ng and 50 pF on pg, which the core charges with its own 1 to 2 uA. Start-up then took 19 to 28 us at the corners against 20 us, and the PTAT loop fell to 53.9 deg at tt. The mirror unit is now two 16 um fingers at 16 um, about a third of that gate area, which brings start-up under 11 us in a scratch transient of the schematic at eleven corner and supply cases. The larger pair stays. The price is line regulation, whose worst case at slow_hot_fastres and code 30 rose from 24.0 to 28.7 mV/V, because the summing copies run closer to the edge of saturation with 0.33 V across them at 1.08 V. The 25 mV/V aimed for as room below the 30 mV/V limit is therefore not reached, and the figure is held by the line bench on the extracted blocks.
+
+The dominant pole of the PTAT loop moved
+----------------------------------------
+
+With the larger gate area on pg and ng, a larger capacitor on d1 lowered the phase margin of the PTAT loop instead of raising it: 36 by 36 um gave 54.6 deg at slow_cold and 44 by 44 um gave 52.6 deg. The gate area now sets the dominant pole, and the capacitor on d1 adds a second one. C1 is now 12 by 12 um, which gives 67.8 to 74.2 deg over the five corners on the schematic.
+
+The start-up output followed the supply ramp
+--------------------------------------------
+
+During the ramp the buffer has no bias, because its bias mirror hangs from pg, and its output PMOS pulled vref up with the supply to 130 to 140 % of its final value. When the bias arrived the output fell to 42 to 70 % before it settled. A small PMOS MH now holds the first-stage output at vdd, and so the output stage off, until the start-up's sense node s rises. The start-up block exports s for it.
+
+The NTAT core started last
+--------------------------
+
+With the injection into d1 alone, the NTAT core only began once the PTAT mirror was up, and its own loop then took 5 to 6 us more at slow_cold. A second injector MI2 from the same diode now charges d5 while s is low.
+
+One long pull-down lost to the sense copy when fast and cold
+------------------------------------------------------------
+
+With a single 0.15/40 um pull-down on s, the pull-down at ff, -40 C and 1.32 V carried about as much as the sense copy of the running core, so s sat at mid-supply and the injector stayed partly on. Line regulation in that case read 120 to 150 mV/V. Two pull-downs in series halve its current, and line regulation there reads 15.1 mV/V.
+
+Start-up ideas that were dropped
+--------------------------------
+
+Three further changes were tried in scratch transients and dropped. A pull-down on pg, driven from the injector through a small mirror, sped up the core at slow_cold but its off-state leakage at 125 C (the lv NMOS leaks about 48 nA per micron at ff and 125 C) raised the output by 1 to 2.6 %, and by pulling pg away from vdd it turned the sense copy on during the ramp. An inverter pair behind s removed a slow middle state at slow_cold, but at fast_hot the sense trips on leakage during the ramp, the buffer is released early and the output dipped by 73 %. A capacitor on s held the injector on at the hot corners but left the core in a wrong state at -40 C and 1.32 V.
+
+Tap switch leakage widened the steps at the group boundaries
+------------------------------------------------------------
+
+At fast_hot the steps that cross a coarse group (codes 7 to 8, 15 to 16 and 23 to 24) read 0.7958 %, against 0.789 % elsewhere, with 2 um PMOS and 1 um NMOS switches. The off switches' leakage pulls the bus of the selected group. Switches of 1 um on both sides bring the worst step to 0.7939 %. Switches at 1 um length did worse, at 0.798 %.

@@ -1,5 +1,5 @@
-kulsumref start-up injection left flowing into d1 once the core runs
-* the leaves are wired as in the top level, with an ammeter in the injection path
+kulsumref start-up injection left flowing into d1 and d5 once the core runs
+* the leaves are wired as in the top level, with an ammeter in each injection path
 .include $ROOT/spice/kulsumref.spice
 
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -8,9 +8,10 @@ vground vss 0 dc 0
 cload vref vss 10p
 
 xptat vdd vss pg ng d1 ptat_core
-xstart vdd vss pg inject startup
+xstart vdd vss pg inject inject5 s startup
 vinject inject d1 dc 0
-xntat vdd vss pg png ng ntat_core
+vinject5 inject5 d5 dc 0
+xntat vdd vss pg png ng d5 ntat_core
 
 * code 14 selects group 1, tap 6
 rcoarse0 c0 vss 1k
@@ -39,14 +40,17 @@ rfine_n6 fn6 vss 1k
 rfine_n7 fn7 vdd 1k
 xsum vdd vss pg png c0 c1 c2 c3 cn0 cn1 cn2 cn3 f0 f1 f2 f3 f4 f5 f6 f7
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 vtap sum_trim
-xbuffer vdd vss pg vtap vref vref buffer
+xbuffer vdd vss pg vtap vref vref s buffer
 
 .options method=gear
 .control
-save i(vinject) v(vref)
+save i(vinject) i(vinject5) v(vref)
 tran 100n 60u
 meas tran inject_end avg i(vinject) from=50u to=60u
-let residual_na = abs(inject_end) * 1e9
-print residual_na
+meas tran inject5_end avg i(vinject5) from=50u to=60u
+let residual_d1_na = abs(inject_end) * 1e9
+let residual_d5_na = abs(inject5_end) * 1e9
+let residual_na = residual_d1_na + residual_d5_na
+print residual_d1_na residual_d5_na residual_na
 .endc
 .end

@@ -87,3 +87,98 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - trim_en low is the measurement mode only. In operation trim_en is high and the trim pins are valid through the ramp.
      - ``startup`` runs with trim_en high at codes 1, 14 and 30
+
+Review of the first cut at the crossings
+----------------------------------------
+
+The first cut that met its rows at tt, slow_cold and fast_hot was then run, unchanged, at corners outside its own three: sf and fs at 27 C, ss at 125 C with bcs passives at both supply ends, and ff at 1.08 V with wcs passives at both temperature ends. The later rows come from a reading of the next two work orders against the specification, the plan and the lock. Each row gives what the design does now and the run that covers it. Figures in the fix column are from ``signoff sim`` on the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The untrimmed spread exceeds the trim range. With ss and bcs passives at 27 C the output read +10.7 % at 1.08 V and +11.8 % at 1.32 V, so the procedure refused, and ff with wcs passives read -9.7 % with one code spare. Resistor corners move the output by about 3 % at ss, because Vgs5 follows its bias current.
+     - serious
+     - The ladder steps by a constant 0.79 % (1.0079 a code, 1.266 from code 0 to code 30), the Widlar pair is four times larger for a mismatch of 0.39 % (1 sigma, 40 seeds at tt in a scratch run), and the ladder base puts the spread's centre near code 15.5. The spread of the five corners at both supply ends is a ratio of 1.234.
+     - ``trim`` (trim_range, untrimmed_spread) in 20 samples at all five corners and both supply ends
+   * - 17
+     - Line regulation fails slow and hot: 32.5 mV/V at ss and 125 C with wcs passives and 43.2 mV/V with bcs passives, with the output rising 2.3 mV in the first 30 mV above 1.08 V.
+     - serious
+     - The mirror unit is two 16 um fingers at 16 um for a lower saturation voltage, and the start-up pull-down no longer fights the sense copy. The worst case is now 28.7 mV/V at slow_hot_fastres and code 30, where the summing copies have 0.33 V across them at 1.08 V.
+     - ``line`` at codes 1, 14 and 30 at every corner, on the extracted blocks
+   * - 18
+     - Drift sits on its limit at ff with slow resistors: 196 ppm/C at 1.08 V, with Vgs5 down to 39 mV at 125 C.
+     - serious
+     - M5 is 8/2 um and the floor sink 10/4 um, which keeps Vgs5 at 81.8 mV or more (fast_hot_lowsupply_slowres, 125 C). Drift is 27 to 105 ppm/C over the five corners.
+     - ``tc`` at every corner, on the extracted blocks
+   * - 19
+     - The start-up output follows the supply ramp to 130 to 140 % of its final value and then falls to 42 to 70 % of it, and the start-up row passes on time alone.
+     - serious
+     - A PMOS holds the buffer's first stage at vdd until the start-up releases s, and a second injector starts the NTAT core. The largest excursion at slow_cold is 0.13 % and the settling time 16.4 us.
+     - ``startup_excursion`` and ``startup`` at every corner, both temperature ends and both supply ends
+   * - 20
+     - The mismatch rows ran at tt alone while the README said "at each corner".
+     - minor
+     - The range and the spread run in samples at every corner, and the README says where each mismatch figure is run.
+     - ``trim`` (trim_range, untrimmed_spread)
+   * - 21
+     - Line was measured at code 14 only.
+     - minor
+     - The line bench measures codes 1, 14 and 30 and prints the worst.
+     - ``line``
+   * - 22
+     - Supply current rises 35 % slow and hot (32.3 uA at ss, 125 C with bcs passives against 23.9 uA at tt), and the row holds at tt only.
+     - minor
+     - The supply current is printed at every corner for the datasheet, and the row stays at tt.
+     - ``idd`` at every corner
+   * - 23
+     - The worst spread case, ss with bcs passives at 1.32 V, was never run in CI.
+     - serious
+     - The range and the spread run at both supply ends of every corner.
+     - ``trim`` (trim_range, untrimmed_spread)
+   * - 24
+     - Slow and cold ran at one supply: start-up at ss, -40 C and 1.32 V and line at ss, -40 C with bcs passives were in no run.
+     - serious
+     - Start-up runs at both supply ends of every corner, and ss at -40 C with bcs passives is one of the crossings.
+     - ``startup``, ``make crossings``
+   * - 25
+     - The flow's slack cannot fail, because trim_decode has no clock and a flow that times nothing reports no negative slack.
+     - serious
+     - Not built yet. The flow is listed in ``signoff/pending``.
+     - flow_setup_slack, flow_hold_slack (pending)
+   * - 26
+     - A signoff block configuration was proposed for the flow.
+     - not adopted
+     - The logic gets no configuration of kind block. The flow's report reader is the project's own measurement, with tests.
+     - flow bench tests (pending)
+   * - 27
+     - A schematic-only fault stops moving anything once its block is drawn, because the models configuration simulates the extracted block.
+     - serious
+     - The start-up fault patches the layout script as well as the schematic.
+     - every ``[[fault]]`` in ``signoff run``
+   * - 28
+     - A new ladder law breaks the trim prediction: with constant 0.8 % steps, code 30 sits 13.6 % above code 14, not 10.9 %.
+     - minor
+     - The trim procedure and its tests take the ratios from ``scripts/ladder_taps.tcl``, which the ladder's generator writes from the lengths it draws.
+     - trim tests, ``trim``
+   * - 29
+     - A full 0.8 % step leaves little trim margin: half a step, the buffer offset and the ratio error come to 0.48 % against 0.5 %.
+     - minor
+     - The step is 0.79 %, with 0.794 % at the group boundaries at fast_hot from switch leakage. The trim error over 20 samples reads 0.38 to 0.40 % at the corners.
+     - trim_mismatch, trim_step, trim_range
+   * - 30
+     - Out of reach needs analysis as well as attempts.
+     - minor
+     - A row left unmet carries its analysis and three recorded attempts in these notes.
+     - ``signoff/pending``
+   * - 31
+     - The overshoot measurement had no tests.
+     - minor
+     - ``::measure::excursion`` has a known-answer waveform, unequal overshoot and dip in both orders and a garbled waveform among its tests.
+     - ``tests/test_dynamic.tcl``

@@ -4,7 +4,6 @@ export PDK := ihp-sg13g2
 
 CONFIG := signoff/kulsumref.toml
 LEAVES := ptat_core startup ntat_core sum_trim buffer
-DRAWN := ptat_core startup ntat_core sum_trim
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists test typical signoff check crossings clean rules
@@ -32,24 +31,22 @@ typical: all
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) idd --corner tt
 
-# LU.b and wide-line spacing of every drawn block; fails on a violation or when no block is drawn
-rules:
-	@set -o pipefail; found=0; failed=0; \
+# LU.b and wide-line spacing of every drawn block; fails on a violation or a missing layout
+rules: layout
+	@set -o pipefail; failed=0; \
 	for block in $(DRAWN); do \
 	    gds=build/layout/$$block.gds; \
-	    [ -f $$gds ] || continue; \
-	    found=1; \
+	    [ -f $$gds ] || { echo "$$block: no layout in $$gds"; exit 1; }; \
 	    echo "$$block"; \
 	    tclsh layout/rules.tcl $$gds $$block | tee build/layout/$$block.rules.txt || exit 1; \
 	    grep -q '^rule_violations = 0$$' build/layout/$$block.rules.txt || failed=1; \
 	done; \
-	[ $$found = 1 ] || { echo "no drawn block in build/layout"; exit 1; }; \
 	exit $$failed
 
 signoff: all
 	signoff run $(CONFIG)
 
-check: all
+check: all rules
 	tclsh scripts/check.tcl
 
 # corners that the specification allows and CI does not run, recorded in build/crossings/crossings.txt

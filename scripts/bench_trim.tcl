@@ -95,18 +95,16 @@ proc ::bench::levels {code} {
 
 # plots are destroyed before every operating point so that a point that did not solve cannot
 # pass on the previous point's vref
-proc ::bench::trim_control {} {
+# the default code with trim_en low, then code 14 with trim_en high
+proc ::bench::default_control {} {
     variable pins
-    set lines [list .control "set wr_singlescale" "set appendwrite" "let high = @vsupply\[dc\]" \
+    set lines [list .control "set wr_singlescale" "let high = @vsupply\[dc\]" \
         op "wrdata trim_default.txt v(vref)" {alter vtrim_en dc = $&high}]
-    for {set code 0} {$code < $::ladder::codes} {incr code} {
-        for {set bit 0} {$bit < 5} {incr bit} {
-            set level [expr {($code >> $bit) & 1 ? {$&high} : 0}]
-            lappend lines "alter v[lindex $pins $bit] dc = $level"
-        }
-        lappend lines "destroy all" op "let code = $code" "wrdata trim_codes.txt code v(vref)"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {($::ladder::default_code >> $bit) & 1 ? {$&high} : 0}]
+        lappend lines "alter v[lindex $pins $bit] dc = $level"
     }
-    lappend lines .endc .end
+    lappend lines "destroy all" op "wrdata trim_code$::ladder::default_code.txt v(vref)" .endc .end
     return [join $lines \n]
 }
 
@@ -146,30 +144,25 @@ proc ::bench::column_rows {path columns} {
     return $rows
 }
 
+proc ::bench::single_row {path} {
+    set rows [column_rows $path {- 1}]
+    if {[llength $rows] != 1} {
+        return -code error "[file tail $path] holds [llength $rows] points, 1 expected"
+    }
+    return [expr {[lindex $rows 0 0] * 1000.0}]
+}
+
+# two runs: the untrimmed reading, then the output at the code that the trim procedure picks
+# from it, so that a sample solves three operating points and not one for every code
 proc ::bench::trim {settings} {
     set dir [dict get $settings SIGNOFF_DIR]
     write_spiceinit $settings
-    set deck [netlist $settings "kulsumref trim at 27 C" [levels 0] 0]\n[trim_control]
-    run $settings trim $deck {trim_default.txt trim_codes.txt}
+    set deck [netlist $settings "kulsumref untrimmed at 27 C" [levels 0] 0]\n[default_control]
+    run $settings trim $deck [list trim_default.txt trim_code$::ladder::default_code.txt]
+    set untrimmed_mv [single_row [file join $dir trim_default.txt]]
+    set default_mv [single_row [file join $dir trim_code$::ladder::default_code.txt]]
 
-    set default_rows [column_rows [file join $dir trim_default.txt] {- 1}]
-    if {[llength $default_rows] != 1} {
-        return -code error "trim_default.txt holds [llength $default_rows] points, 1 expected"
-    }
-    set untrimmed_mv [expr {[lindex $default_rows 0 0] * 1000.0}]
-
-    set codes {}
-    foreach row [column_rows [file join $dir trim_codes.txt] {- 1 2}] {
-        lassign $row code volts
-        lappend codes [list [expr {int(round($code))}] [expr {$volts * 1000.0}]]
-    }
-    if {[llength $codes] != $::ladder::codes || [lindex $codes 0 0] != 0} {
-        return -code error "trim_codes.txt holds [llength $codes] codes from [lindex $codes 0 0],\
-            $::ladder::codes from 0 expected"
-    }
-    set step [::measure::step_max_pct $codes]
-
-    set result [dict create untrimmed_mv $untrimmed_mv codes $codes step_max_pct $step accepted 1 note ""]
+    set result [dict create untrimmed_mv $untrimmed_mv default_mv $default_mv accepted 1 note ""]
     if {[catch {::trim::choose [format %.4f $untrimmed_mv]} chosen]} {
         dict set result accepted 0
         dict set result note $chosen
@@ -177,7 +170,11 @@ proc ::bench::trim {settings} {
     }
     set code [dict get $chosen code]
     dict set result code $code
-    dict set result trimmed_mv [lindex $codes $code 1]
+
+    set deck [netlist $settings "kulsumref at the trimmed code, 27 C" [levels $code] "{vdd}"]
+    append deck \n[join [list .control "set wr_singlescale" op "wrdata trim_chosen.txt v(vref)" .endc .end] \n]
+    run $settings trim_chosen $deck {trim_chosen.txt}
+    dict set result trimmed_mv [single_row [file join $dir trim_chosen.txt]]
     return $result
 }
 
@@ -186,8 +183,7 @@ proc ::bench::report_trim {result} {
     if {![dict get $result accepted]} {
         puts "[string map {= {}} [dict get $result note]], so the nearest code $code is reported"
     }
-    set default_mv [lindex [dict get $result codes] $::ladder::default_code 1]
-    set difference [expr {abs([dict get $result untrimmed_mv] - $default_mv)}]
+    set difference [expr {abs([dict get $result untrimmed_mv] - [dict get $result default_mv])}]
     if {$difference > 0.1} {
         puts [format "trim_en low and code %d high differ by %.3f mV" $::ladder::default_code $difference]
     }
@@ -197,7 +193,6 @@ proc ::bench::report_trim {result} {
     puts "code = $code"
     puts [format "vref_untrimmed_mv = %.4f" [dict get $result untrimmed_mv]]
     puts [format "vref_trimmed_mv = %.4f" [dict get $result trimmed_mv]]
-    puts [format "step_max_pct = %.4f" [dict get $result step_max_pct]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -8,7 +8,7 @@ ikick vdd d1 pwl(0 0 1u 1u 10u 1u 11u 0)
 
 xdut vdd vss pg ng d1 ptat_core
 
-xcopy copy pg vdd vdd sg13_lv_pmos w=64u l=24u ng=4 m=1
+xcopy copy pg vdd vdd sg13_lv_pmos w=32u l=16u ng=2 m=1
 vcopy copy level dc 0
 vlevel level vss dc 0.6
 

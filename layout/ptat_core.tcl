@@ -1,15 +1,15 @@
 # device sizes (um), as in the schematic, w per finger
 set unit   {sg13_lv_nmos w 10 l 8 nf 8}
-set mirror {sg13_lv_pmos w 16 l 24 nf 1}
+set mirror {sg13_lv_pmos w 16 l 16 nf 1}
 set mc     {sg13_lv_nmos w 10 l 4 nf 4}
 set mf     {sg13_lv_nmos w 0.5 l 16 nf 1}
 set ms     {sg13_lv_nmos w 5 l 2 nf 1}
 set r1     {rppd w 2 l 7.4}
-set c1     {cap_cmim w 36 l 36}
+set c1     {cap_cmim w 12 l 12}
 set r1_units 31
 set r1_dummies 2
 # unit    m1 is one unit and m2 eight, each unit eight 10 um fingers
-# mirror  one finger of m3 or m4, four each
+# mirror  one finger of m3 or m4, two each
 # r1      31 units in series, 54 mV / 30.7 k
 
 set out build/layout/magic
@@ -151,17 +151,19 @@ foreach row {0 1 2 3 4} {
 }
 
 # mirror row
-# m3 (a) and m4 (b) fingers as abba abba, a dummy finger at each end
+# m3 (a) and m4 (b) fingers as abba, a dummy finger at each end
+set roles {dummy a b b a dummy}
+set last [expr {[llength $roles] - 1}]
 lassign [half_size [place mirror_dummy_0 0 0 $mirror guard 1]] mirror_x mirror_half_y
 set mirror_y [expr {$array_top + 3.0 + $mirror_half_y}]
-set mirror_left [expr {-10 * $mirror_x}]
-set mirror_right [expr {10 * $mirror_x}]
-shift mirror_dummy_0 [expr {-9 * $mirror_x}] $mirror_y
+set mirror_left [expr {-($last + 1) * $mirror_x}]
+set mirror_right [expr {($last + 1) * $mirror_x}]
+shift mirror_dummy_0 [expr {-$last * $mirror_x}] $mirror_y
 set mirror_fingers {}
 set index 0
-foreach role {dummy a b b a a b b a dummy} {
+foreach role $roles {
     set name [dict get {dummy mirror_dummy_ a m3_ b m4_} $role]$index
-    set x [expr {(2 * $index - 9) * $mirror_x}]
+    set x [expr {(2 * $index - $last) * $mirror_x}]
     if {$index > 0} {
         place $name $x $mirror_y $mirror guard 1
     }
@@ -181,10 +183,11 @@ foreach net {d1 ng d2 s2 pg vdd} {
 # rings of unequal height put their contacts off each other's grid (Cnt.b), so
 # they stand 1 um apart and are joined on metal1
 set ring [place r1 0 0 $r1 nx [expr {$r1_units + 2 * $r1_dummies}] bar 0 guard 1]
-lassign [half_size $ring] r1_x
+lassign [half_size $ring] r1_x r1_half_y
 lassign [half_size [place mc 0 0 $mc {*}$nmos]] mc_x mc_half_y
-lassign [half_size [place ms 0 0 $ms guard 1]] ms_x
-lassign [half_size [place mf 0 0 $mf guard 1]] mf_x
+lassign [half_size [place ms 0 0 $ms guard 1]] ms_x ms_half_y
+lassign [half_size [place mf 0 0 $mf guard 1]] mf_x mf_half_y
+set bottom_half [expr {max($r1_half_y, $mc_half_y, $ms_half_y, $mf_half_y)}]
 set bottom_y [expr {$track(vdd) - 1.5 - $mc_half_y}]
 set x $array_left
 foreach {name half} [list r1 $r1_x mc $mc_x ms $ms_x mf $mf_x] {
@@ -197,16 +200,15 @@ foreach {name half} [list r1 $r1_x mc $mc_x ms $ms_x mf $mf_x] {
     set x [expr {$x + 2 * $half}]
 }
 
-# the generator stops at 30 um, while the kit's rules allow up to 5625 um2 (MIM.g)
 set island_y [expr {$track(vdd) - 2.0}]
-lassign [half_size [place c1 0 0 $c1 wmax 36 lmax 36]] c1_half
+lassign [half_size [place c1 0 0 $c1]] c1_half
 set c1_x [expr {$array_right - $c1_half}]
 set c1_y [expr {$island_y - 1.6 - $c1_half}]
 shift c1 $c1_x $c1_y
 
 set left [expr {min($mirror_left, $array_left - 3.0)}]
-set right $mirror_right
-set vss_y [expr {$c1_y - $c1_half - 1.5}]
+set right [expr {max($mirror_right, $array_right)}]
+set vss_y [expr {min($c1_y - $c1_half, $bottom_y - $bottom_half) - 1.5}]
 set vss_x [expr {$array_left - 1.5}]
 
 # supply rails

@@ -6,14 +6,14 @@ kulsumref ntat generator alone, biased from ideal ptat currents
 vsupply vdd 0 dc {vdd}
 vground vss 0 dc 0
 
-xpg pg pg vdd vdd sg13_lv_pmos w=64u l=24u ng=4 m=1
+xpg pg pg vdd vdd sg13_lv_pmos w=32u l=16u ng=2 m=1
 bpg pg vss i = 1.75u * (temper + 273.15) / 300.15
 xng ng ng vss vss sg13_lv_nmos w=80u l=8u ng=8 m=1
 bng vdd ng i = 1.75u * (temper + 273.15) / 300.15
 
-xdut vdd vss pg png ng ntat_core
+xdut vdd vss pg png ng d5 ntat_core
 
-xcopy top png vdd vdd sg13_lv_pmos w=64u l=24u ng=4 m=1
+xcopy top png vdd vdd sg13_lv_pmos w=32u l=16u ng=2 m=1
 vtop top level dc 0
 vlevel level vss dc 0.65
 
@@ -21,7 +21,7 @@ vlevel level vss dc 0.65
 op
 let in_ua = i(vtop) * 1e6
 let vgs5_mv = v(xdut.x) * 1000
-let vds5_mv = v(xdut.d5) * 1000
+let vds5_mv = v(d5) * 1000
 print in_ua vgs5_mv vds5_mv
 .endc
 .end

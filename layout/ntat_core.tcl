@@ -1,19 +1,19 @@
 # device sizes (um) of one finger, as in the schematic
 set devices {
-    mb5 sg13_lv_pmos 16  24
-    mpn sg13_lv_pmos 16  24
+    mb5 sg13_lv_pmos 16  16
+    mpn sg13_lv_pmos 16  16
     m5  sg13_lv_nmos 8   2
     m6  sg13_lv_nmos 1   1
     mfl sg13_lv_nmos 10  4
 }
-# mb5  half-unit ptat copy that biases m5, two fingers of the mirror unit
-# mpn  diode carrying i_n plus the floor, four fingers of the mirror unit
+# mb5  half-unit ptat copy that biases m5, one finger of the mirror unit
+# mpn  diode carrying i_n plus the floor, two fingers of the mirror unit
 # m5   ntat device in weak inversion, gate on top of r2
 # m6   short narrow follower that drives x
 # mfl  ptat floor sink, keeps m6 alive when i_n falls hot
 
 # pmos row, mirror-symmetric, with a dummy at both ends
-set row {dummy mpn mb5 mpn mpn mb5 mpn dummy}
+set row {dummy mpn mb5 mpn dummy}
 
 # r2, 78 units in series from x to vss, and one dummy unit at each end
 set r2_units 78
@@ -298,6 +298,10 @@ set cap_left [expr {$d5_x + 3.6}]
 set ring(c1) [shift c1 $cap_left [expr {$vss_bottom + 0.1}] [expr {$urx - $llx}] [expr {$ury - $lly}]]
 lassign $ring(c1) - cap_bottom cap_right cap_top
 set right [expr {$cap_right + 1.0}]
+
+# d5 on to the right edge, over c1
+wire metal3 0.3 $d5_x $d5_y $right $d5_y
+port_label d5 metal3 [expr {$right - 0.6}] [expr {$d5_y - 0.15}] $right [expr {$d5_y + 0.15}]
 
 # top plate to d5 through a metal5 island beside the bottom plate
 set y [expr {($cap_bottom + $cap_top) / 2.0}]

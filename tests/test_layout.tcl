@@ -88,11 +88,6 @@ namespace eval layout_tests {
         return [split [string trim $output] \n]
     }
 
-    test ptat-core-devices {m1, m2, mc, mf and ms with 68 dummy fingers, m3 and m4 with 2, r1 with 4 dummy units, c1, and a label for each port} -body {
-        devices ptat_core
-    } -result {{nmos 146} {pmos 10} {rppd 35} {mim 1} {labels d1 ng pg vdd vss}}
-    # ntat core, as make layout builds it
-
     proc built {name layer} {
         variable root
         lassign [run klayout -zz -rd gds=[file join $root build layout $name.gds] -rd layer=$layer \
@@ -106,15 +101,44 @@ namespace eval layout_tests {
         }]
     }
 
-    test ntat-core-pmos-row {six fingers and two dummies of 24 um gates in one row at one pitch} -body {
-        set gates [lsearch -all -inline -index 2 [built ntat_core 5/0] 24.000]
+    test ptat-core-devices {m1, m2, mc, mf and ms with 68 dummy fingers, m3 and m4 with 2, r1 with 4 dummy units, c1, and a label for each port} -body {
+        devices ptat_core
+    } -result {{nmos 146} {pmos 6} {rppd 35} {mim 1} {labels d1 ng pg vdd vss}}
+
+    test ptat-core-mirror-row {two fingers each of m3 and m4 and two dummies, 16 by 16 um, in one row at one pitch} -body {
+        set gates {}
+        foreach gate [lsearch -all -inline -index 2 [built ptat_core 5/0] 16.000] {
+            if {[lindex $gate 3] > 16.0} {
+                lappend gates $gate
+            }
+        }
         set pitches {}
         foreach left [lrange $gates 0 end-1] right [lrange $gates 1 end] {
             lappend pitches [format %.3f [expr {[lindex $right 0] - [lindex $left 0]}]]
         }
         list [llength $gates] [llength [lsort -unique [lmap gate $gates {lindex $gate 1}]]] \
             [llength [lsort -unique $pitches]]
-    } -result {8 1 1}
+    } -result {6 1 1}
+
+    test ptat-core-c1 {c1 is one mim of 12 by 12 um} -body {
+        lmap cap [built ptat_core 36/0] {lrange $cap 2 3}
+    } -result {{12.000 12.000}}
+
+    # ntat core, as make layout builds it
+
+    test ntat-core-devices {m5, m6 and mfl, the pmos row, r2 with its dummies, c1, and a label for each port, d5 among them} -body {
+        devices ntat_core
+    } -result {{nmos 3} {pmos 5} {rppd 80} {mim 1} {labels d5 ng pg png vdd vss}}
+
+    test ntat-core-pmos-row {two fingers of mpn, one of mb5 and two dummies of 16 um gates in one row at one pitch} -body {
+        set gates [lsearch -all -inline -index 2 [built ntat_core 5/0] 16.000]
+        set pitches {}
+        foreach left [lrange $gates 0 end-1] right [lrange $gates 1 end] {
+            lappend pitches [format %.3f [expr {[lindex $right 0] - [lindex $left 0]}]]
+        }
+        list [llength $gates] [llength [lsort -unique [lmap gate $gates {lindex $gate 1}]]] \
+            [llength [lsort -unique $pitches]]
+    } -result {5 1 1}
 
     test ntat-core-r2 {r2 and its two dummies are 80 rppd units of 2 by 7.4 um in one row} -body {
         set units [built ntat_core 128/0]

@@ -90,21 +90,15 @@ With the extracted block in the whole reference, the start-up row settled in 7.9
 PTAT core
 ---------
 
-The PTAT core is 32,089 um2, 255 by 126 um. The mirror row runs along the top, the Widlar array fills the middle, and R1, MC, MS, MF and C1 share the bottom row. Nets run on metal3 across and on metal4 down, and a channel of six metal3 tracks (d1, ng, d2, s2, pg, vdd) under the array carries them to the bottom row.
+The PTAT core is 24,822 um2, 243.7 by 101.8 um. The mirror row runs along the top, the Widlar array fills the middle, and R1, MC, MS, MF and C1 share the bottom row. The Widlar array sets the width of the block. Nets run on metal3 across and on metal4 down, and a channel of six metal3 tracks (d1, ng, d2, s2, pg, vdd) under the array carries them to the bottom row.
 
 .. image:: layout_ptat_core.png
 
 The Widlar pair is a 5 by 5 array of units on shared guard rings, every unit drawn in one orientation with eight 10 um fingers at 8 um length. M1 is the centre unit and M2's eight units surround it, so both have their centroid at the centre of the array. The outer ring of the array holds 16 dummies, full units above and below and two-finger units at the sides and corners, with their sources, drains and gates tied to their rings on metal1 and so to vss. Drains and sources of each row are collected on metal3 lines 2.5 um above and below the unit centres, and the gate straps of a row are joined on metal2 across the rings.
 
-The mirror row has ten 16/24 um fingers, each with its own ring, ordered dummy, M3, M4, M4, M3, M3, M4, M4, M3, dummy, so that M3 and M4 share their centroid. The dummies are tied to vdd. The vdd rail runs along the row's centre over every source, with pg above it and d1 below.
+The mirror row has six 16/16 um fingers, each with its own ring, ordered dummy, M3, M4, M4, M3, dummy, so that M3 and M4 share their centroid. It is centred over the array. The dummies are tied to vdd. The vdd rail runs along the row's centre over every source and on across the full width of the block, with pg above it and d1 below.
 
-R1 is one rppd array of 35 units. The 31 inner units are joined in series by metal1 links at alternate ends, and two dummy units at each end have both ends tied to the ring and so to vss. MC, MS and MF follow to its right. Their rings stand 1 um apart and are joined on metal1, because rings of unequal height would place their contacts off each other's grid (Cnt.b). C1 is one 36 by 36 um cap_cmim at the right edge. The kit's generator refuses sides over 30 um, so the script raises its limits to 36 um, within the kit's 5625 um2 (MIM.g).
-NTAT generator
---------------
-
-The NTAT generator is 260.5 um by 39.5 um, 10279 um2. MB5 and MPN share one PMOS row of eight 16/24 um fingers, with a dummy at each end and the six active fingers in the order MPN, MB5, MPN, MPN, MB5, MPN, so that the row is mirror-symmetric and both devices have their centroid at its middle. Neighbouring fingers are mirrored and overlap on a shared guard ring column, every source is strapped to the ring beside it, and the dummies have gate, drain and source on vdd. R2 is one rppd array of 80 units of 2 by 7.4 um under the row, of which the outer two are dummies with both heads on vss and the 78 inner ones are joined in series on metal1, the joints alternating between the two rows of heads. The array is turned upside down so that both ends of the chain face the x line below it. MFL, M6 and M5 sit to the right of the array in the same band, each in its own guard ring, and every ring of the band is joined to the array's ring, which is vss. C1 (36 by 36 um) sits at the right end with its bottom plate on the vss rail.
-
-.. image:: layout_ntat_core.png
+R1 is one rppd array of 35 units. The 31 inner units are joined in series by metal1 links at alternate ends, and two dummy units at each end have both ends tied to the ring and so to vss. MC, MS and MF follow to its right. Their rings stand 1 um apart and are joined on metal1, because rings of unequal height would place their contacts off each other's grid (Cnt.b). C1 is one 12 by 12 um cap_cmim at the right edge, below the channel. The vss rail is placed 1.5 um below the lowest of C1 and the bottom row's rings.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +108,7 @@ The NTAT generator is 260.5 um by 39.5 um, 10279 um2. MB5 and MPN share one PMOS
      - Where
    * - vdd
      - metal3
-     - rail along the centre of the mirror row
+     - rail along the centre of the mirror row, full width
    * - vss
      - metal3
      - rail along the bottom edge
@@ -140,9 +134,55 @@ Besides the rules listed above, three more needed care in this block.
      - drain and source pads of MF, 0.5 um wide
      - metal2 grown outward from each pad
 
-``benches/ptat_core_block.sp`` runs the core alone. A 1 uA current into d1 during the 10 us supply ramp starts it, and a copy of M3 loads pg and sinks into 0.6 V, the level of the ladder top. After 100 us it prints the copy's current (``ip_ua``), V(R1) and its ratio to UT ln 8 at the circuit temperature, and Vds1. The bounds of the row are the schematic's least and greatest currents over the three corners, widened by 5 %.
+``benches/ptat_core_block.sp`` runs the core alone. A 1 uA current into d1 during the 10 us supply ramp starts it, and a copy of M3 (32/16 um, two fingers) loads pg and sinks into 0.6 V, the level of the ladder top. After 100 us it prints the copy's current (``ip_ua``), V(R1) and its ratio to UT ln 8 at the circuit temperature, and Vds1. The bounds of the row were set from the schematic's least and greatest currents over the three corners with the earlier 24 um mirror length (1.306 and 2.884 uA), widened by 5 %. The schematic with the present mirror gives 1.305 uA at slow_cold and 2.892 uA at fast_hot in ``signoff sim --schematic``, inside those bounds, so they were kept.
 
-The results below come from ``signoff run signoff/ptat_core.toml`` on the extracted block.
+The results below come from ``signoff run signoff/ptat_core.toml`` on the extracted block, and from ``make rules``. The currents agree with the schematic to four digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Result
+   * - DRC, kit deck
+     - 0 errors
+     - 0 errors
+   * - LVS against the schematic
+     - match
+     - 46 devices and 5 ports match
+   * - Area
+     - reported
+     - 24822 um2
+   * - Wiring capacitance
+     - reported
+     - 1573 fF
+   * - PTAT current into the copy
+     - 1.24 to 3.03 uA
+     - 1.305 uA (slow_cold), 1.894 uA (tt), 2.892 uA (fast_hot)
+   * - V(R1) over UT ln 8
+     - reported
+     - 1.046 (slow_cold), 1.081 (tt), 1.141 (fast_hot)
+   * - Vds1
+     - reported
+     - 566 mV (slow_cold), 485 mV (tt), 388 mV (fast_hot)
+   * - LU.b and wide-line spacing, own measurement
+     - 0 violations
+     - 0 violations, farthest N+ 5.44 um from a tie
+
+The whole reference was simulated at tt by ``signoff sim`` with the PTAT core and the NTAT generator extracted and the other blocks as schematics, from a copy of ``signoff/kulsumref.toml`` that lists the layouts of these two blocks alone. The PTAT loop's phase margin was 71.2 deg at 333 kHz, against 67.8 deg at 414 kHz with ``--schematic``, and tc_box was 26.93 ppm/C, against 26.90 ppm/C. Magic extracts MF with its drain and source swapped, so ``scripts/bench_loop.tcl`` matches MF's vdd on either end.
+
+NTAT generator
+--------------
+
+The NTAT generator is 260.6 um by 39.5 um, 10285 um2. MB5 and MPN share one PMOS row of five 16/16 um fingers, ordered dummy, MPN, MB5, MPN, dummy, so that the row is mirror-symmetric and both devices have their centroid at its middle. Neighbouring fingers are mirrored and overlap on a shared guard ring column, every source is strapped to the ring beside it, and the dummies have gate, drain and source on vdd. R2 is one rppd array of 80 units of 2 by 7.4 um under the row, of which the outer two are dummies with both heads on vss and the 78 inner ones are joined in series on metal1, the joints alternating between the two rows of heads. The array is turned upside down so that both ends of the chain face the x line below it. R2 sets the width of the block, and the PMOS row stands over its left part. MFL, M6 and M5 sit to the right of the array in the same band, each in its own guard ring, and every ring of the band is joined to the array's ring, which is vss. C1 (36 by 36 um) sits at the right end with its bottom plate on the vss rail.
+
+.. image:: layout_ntat_core.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
      - Place
    * - vdd
      - metal3
@@ -159,10 +199,47 @@ The results below come from ``signoff run signoff/ptat_core.toml`` on the extrac
    * - ng
      - metal2
      - left edge, below png
+   * - d5
+     - metal3
+     - right edge, below the vdd rail
 
-The pg and d5 buses run over the row and the png bus under it. The d5 bus turns down at the right to M6's gate and M5's drain, and reaches C1's top plate through a metal5 island beside the bottom plate and a TopVia1. Note that the kit's MIM generator clamps w and l to 30 um unless ``wmax`` and ``lmax`` are raised with them. Magic's extraction with the kit's rules counts each gate's area once more as poly over the well (87 aF/um2), which puts about 34 fF between gate and well on every 16/24 um finger, so png carries 239 fF of extracted capacitance and pg 119 fF. The estimated wire loads of 10 fF on x and 20 fF on png were removed from the schematic.
+The pg and d5 buses run over the row and the png bus under it. The d5 bus turns down at the right to M6's gate and M5's drain, reaches C1's top plate through a metal5 island beside the bottom plate and a TopVia1, and runs on over C1 to the right edge, where the start-up block injects into it. Note that the kit's MIM generator clamps w and l to 30 um unless ``wmax`` and ``lmax`` are raised with them. Magic's extraction with the kit's rules counts each gate's area once more as poly over the well, so png carries 95 fF of extracted capacitance and pg 41 fF, most of it to vdd. The estimated wire loads of 10 fF on x and 20 fF on png were removed from the schematic.
 
-``benches/ntat_block.sp`` biases the block as the PTAT core does. pg sits on a copy of the core's mirror diode (64/24 um, four fingers) and ng on a copy of a Widlar unit (80/8 um, eight fingers), each fed 1.75 uA at 27 C in proportion to absolute temperature. png drives one summing copy whose drain is held at 0.65 V. The bench prints the copied current (``in_ua``), Vgs5 (``vgs5_mv``) and Vds5 (``vds5_mv``). The results below come from ``signoff run signoff/ntat_core.toml`` on the extracted block, at each corner at -40, 27 and 125 C, and agree with the schematic to four digits.
+``benches/ntat_block.sp`` biases the block as the PTAT core does. pg sits on a copy of the core's mirror diode (32/16 um, two fingers) and ng on a copy of a Widlar unit (80/8 um, eight fingers), each fed 1.75 uA at 27 C in proportion to absolute temperature. png drives one summing copy of the same 32/16 um unit, whose drain is held at 0.65 V, and d5 is left open. The bench prints the copied current (``in_ua``), Vgs5 (``vgs5_mv``) and Vds5 (``vds5_mv``). The results below come from ``signoff run signoff/ntat_core.toml`` on the extracted block, at each corner at -40, 27 and 125 C, and from ``make rules``. The currents agree with ``signoff sim --schematic`` to four digits and lie inside the row's bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Result
+   * - DRC, kit deck
+     - 0 errors
+     - 0 errors
+   * - LVS against the schematic
+     - match
+     - 84 devices and 6 ports match
+   * - Area
+     - reported
+     - 10285 um2
+   * - Wiring capacitance
+     - reported
+     - 451 fF
+   * - Copied NTAT current
+     - 1.5 to 3.6 uA
+     - 1.693 uA (fast_hot, 125 C) to 3.292 uA (slow_cold, -40 C)
+   * - Vgs5
+     - reported
+     - 81.3 mV (fast_hot, 125 C) to 262.0 mV (slow_cold, -40 C)
+   * - Vds5
+     - reported
+     - 312 mV (fast_hot, 125 C) to 763 mV (slow_cold, -40 C)
+   * - LU.b and wide-line spacing, own measurement
+     - 0 violations
+     - 0 violations, farthest N+ 2.55 um from a tie
+
+In the same whole-reference run at tt as for the PTAT core, the NTAT loop's phase margin was 90.71 deg at 1.26 MHz, against 90.99 deg at 1.28 MHz with ``--schematic``.
+
 Sum and trim block
 ------------------
 
@@ -191,35 +268,6 @@ The results below come from ``signoff run signoff/sum_trim.toml`` on the extract
      - 0 errors
    * - LVS against the schematic
      - match
-     - 46 devices and 5 ports match
-   * - Wiring capacitance
-     - reported
-     - 1879 fF
-   * - PTAT current into the copy
-     - 1.24 to 3.03 uA
-     - 1.306 uA (slow_cold), 1.892 uA (tt), 2.884 uA (fast_hot)
-   * - V(R1) over UT ln 8
-     - reported
-     - 1.046 (slow_cold), 1.081 (tt), 1.140 (fast_hot)
-   * - Vds1
-     - reported
-     - 566 mV (slow_cold), 485 mV (tt), 387 mV (fast_hot)
-
-``make rules`` gives no LU.b or wide-metal violation, with no N+ farther than 5.44 um from a substrate tie.
-
-In the whole reference at tt, with the core extracted and the other blocks as schematics, the PTAT loop's phase margin is 58.6 deg against 54.0 deg on the schematic, whose wire loads are gone, and tc_box is 31.5 ppm/C, as on the schematic. Magic extracts MF with its drain and source swapped, so ``scripts/bench_loop.tcl`` matches MF's vdd on either end.
-     - match
-   * - Copied NTAT current
-     - 1.5 to 3.6 uA
-     - 1.691 uA (fast_hot, 125 C) to 3.295 uA (slow_cold, -40 C)
-   * - Vgs5
-     - reported
-     - 81.3 mV (fast_hot, 125 C) to 262.1 mV (slow_cold, -40 C)
-   * - Vds5
-     - reported
-     - 311 mV (fast_hot, 125 C) to 762 mV (slow_cold, -40 C)
-
-With the extracted block in the whole reference and the other blocks as schematics, the NTAT loop's phase margin at tt was 90.58 deg at 1.255 MHz, against 90.77 deg at 1.28 MHz on the schematic with its estimated wire loads, and the drift at tt was 31.45 ppm/C, as on the schematic.
      - match, 135 devices and 65 nets after merging
    * - Area
      - reported

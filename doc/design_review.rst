@@ -182,3 +182,73 @@ The first cut that met its rows at tt, slow_cold and fast_hot was then run, unch
      - minor
      - ``::measure::excursion`` has a known-answer waveform, unequal overshoot and dip in both orders and a garbled waveform among its tests.
      - ``tests/test_dynamic.tcl``
+
+Review of the revised plan
+--------------------------
+
+After the ladder law, the start-up and the sizes changed, the revised plan was reviewed against the specification by a reviewer who saw only those two documents. The reviewer checked device facts against the kit's models with single-device ngspice runs and ran no circuit simulation, so several of the circuit figures below are estimates built from single devices. The response column gives what the circuit simulations of the design show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Finding
+     - Severity
+     - Response
+     - Covered by
+   * - 32
+     - The trim range may not cover the spread. From single-device solutions the reviewer estimated a spread of 1.25 at 27 C over the MOS and resistor corners, and 1.30 to 1.32 with 3 sigma and the supply ends, against 1.266 from code 0 to code 30.
+     - serious
+     - The whole-circuit operating points give a nominal spread of 1.234 over the five corners at both supply ends, and the 20-sample trim runs leave at least 1 code at either end at every corner (slow_hot_fastres at 1.32 V and fast_hot_lowsupply_slowres at 1.08 V leave exactly 1). With the 0.39 % sigma of 40 tt samples, 1.234 x 1.0117^2 = 1.263 needs the range almost in full, so the design sits at the edge that the 0.8 % step allows.
+     - ``trim`` (trim_range) in 20 samples at every corner and both supply ends
+   * - 33
+     - The local loop through d1, the follower and ng could have almost no phase margin if ng's gate capacitance is a second pole (a two-node estimate gave 12 to 17 deg).
+     - serious
+     - The loop-gain bench breaks the follower's gate and so takes in this loop and the mirror loop together. It gives 67.8 to 74.2 deg over the five corners on the schematic and 71.2 deg at tt with the PTAT core extracted, and no ringing shows in the start-up transients.
+     - ``ptat_loop`` at every corner
+   * - 34
+     - Holding the buffer's first stage at vdd adds dead time to start-up, and 8 pF of Miller capacitance would break 20 us.
+     - serious
+     - The Miller capacitor is 45 by 45 um (about 3 pF). The start-up row with the hold in place reads 16.4 us at worst (slow_cold, -40 C, 1.32 V) over the five corners and both temperature and supply ends.
+     - ``startup`` at every corner
+   * - 35
+     - The 0.8 % step has about 2.7 sigma of margin against the mismatch of the cut segments.
+     - serious if judged in samples
+     - The step row is held at the nominal corners, as the lock sets it, where it reads 0.789 to 0.794 %. Mismatch of the segments enters the trimmed error, which the 20-sample trim runs hold at 0.5 %.
+     - ``ladder`` (trim_step), ``trim`` (trim_mismatch)
+   * - 36
+     - The Widlar pair runs in moderate inversion, so I_P is 13 to 17 % above VT ln N / R1 and curves with temperature.
+     - minor
+     - R1 and R2 are set from whole-circuit simulation (R2 for the least drift at tt), not from VT ln N / R1. Drift reads 27 to 105 ppm/C over the five corners.
+     - ``tc`` at every corner
+   * - 37
+     - Several budget figures were not recomputed for the new ladder (tap 14 at 131.3 units, the top at 150.1 units, 0.32 V of headroom at code 1, a worst quantisation of 0.394 %).
+     - minor
+     - The datasheet takes its figures from the runs. The trim procedure refuses a reading whose predicted error exceeds 0.5 %, and the trimmed error measured over 20 samples at every corner is 0.37 to 0.40 %.
+     - ``trim``
+   * - 38
+     - M5 rather than the Widlar pair may dominate the mismatch (0.27 % from M5 estimated from the kit's A_vt).
+     - minor
+     - In 40-seed runs at tt, quadrupling the Widlar pair took the sigma from 0.41 % to 0.30 %, while M5 at 16/4 um in place of 8/2 um left it at 0.30 %. The pair is therefore the larger term in the circuit.
+     - ``trim`` (untrimmed_spread) in 20 samples
+   * - 39
+     - At ff, -40 C and 1.32 V with wcs passives the sense copy leads the pull-down by only 1.26 times, and s could stall at mid-supply and hold the output at 0 V.
+     - minor
+     - That case is one of the crossings, with line regulation and start-up run there.
+     - ``make crossings``
+   * - 40
+     - At 125 C the core starts from its own leakage and the hold does not engage, so the overshoot guard is not exercised hot.
+     - minor
+     - The excursion row runs at 125 C at every corner and reads at most 1.71 % over all cases.
+     - ``startup_excursion``
+   * - 41
+     - Off-switch junction leakage lifts the output by about 0.1 % when hot.
+     - minor
+     - It is part of every simulated figure at 125 C, including drift.
+     - ``tc``, ``ladder``
+   * - 42
+     - The trim table must not drift away from the drawn ladder.
+     - minor
+     - One generator writes the schematic and the table, and the layout script reads its lengths from the table, so the three cannot disagree. LVS compares the drawn lengths with the schematic.
+     - ``signoff run signoff/sum_trim.toml`` (LVS)

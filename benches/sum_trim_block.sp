@@ -5,9 +5,9 @@ kulsumref sum and trim block alone, tap voltage at each of the 32 codes
 vsupply vdd 0 dc {vdd}
 vground vss 0 dc 0
 
-xdiode_p pg pg vdd vdd sg13_lv_pmos w=64u l=24u ng=4 m=1
+xdiode_p pg pg vdd vdd sg13_lv_pmos w=32u l=16u ng=2 m=1
 ibias_p pg vss dc 2u
-xdiode_n png png vdd vdd sg13_lv_pmos w=64u l=24u ng=4 m=1
+xdiode_n png png vdd vdd sg13_lv_pmos w=32u l=16u ng=2 m=1
 ibias_n png vss dc 2u
 
 vcoarse0 drive_coarse0 0 dc 0

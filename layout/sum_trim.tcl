@@ -1,12 +1,12 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts ladder_taps.tcl]
 
 # device sizes (um), as in the schematic
-set mirror {w 16 l 24}
+set mirror {w 16 l 16}
 set switch_n {w 1 l 0.5}
-set switch_p {w 2 l 0.5}
+set switch_p {w 1 l 0.5}
 set unit_w 2
-# ma and mbn, four fingers each, interleaved between two dummy fingers
-set fingers {dummy a b b a a b b a dummy}
+# ma and mbn, two fingers each, interleaved between two dummy fingers
+set fingers {dummy a b b a dummy}
 set whole_rows 3
 
 # spacing (um) of the substrate ring from the resistor bodies, of the switch columns and of the tracks
@@ -260,8 +260,10 @@ foreach column [list 0 $right] {
 }
 
 # switch columns
-# each column is one transmission gate, pmos above nmos, with a line on the left (a),
-# the gate lines in the middle and a line on the right (b), all on metal3
+# each column is one transmission gate with a line on the left (a), the gate lines in the middle
+# and a line on the right (b), all on metal3
+# groups 0 and 1 form the lower bank with pmos above nmos, and groups 2 and 3 the upper bank with
+# nmos above pmos, so that the pmos of both banks face the tracks they share
 set columns {}
 for {set group 0} {$group < 4} {incr group} {
     for {set fine 0} {$fine < 8} {incr fine} {
@@ -269,61 +271,75 @@ for {set group 0} {$group < 4} {incr group} {
     }
     lappend columns [list coarse $group]
 }
-set last [expr {[llength $columns] - 1}]
+set per_bank [expr {[llength $columns] / 2}]
+set last [expr {$per_bank - 1}]
 set first_x [expr {$ring_right + 4.0}]
 proc switch_x {index} {
-    return [expr {$::first_x + $index * $::column_pitch}]
+    return [expr {$::first_x + ($index % $::per_bank) * $::column_pitch}]
 }
 
-# tracks on metal4, below the nmos, above the pmos and, highest, one for each tap
-set low {vtap bus sel_coarse0 sel_coarse1 sel_coarse2 sel_coarse3}
-set high {}
+# tracks on metal4, the lower bank's selects below it, the upper bank's above it, and between
+# the banks the pmos selects that both share and one track for each tap
+set below {vtap bus sel_coarse0 sel_coarse1}
+set between {sel_coarse_n0 sel_coarse_n1}
+set above {}
 for {set j 0} {$j < 8} {incr j} {
-    lappend low sel_fine$j
-    lappend high sel_fine_n$j
+    lappend below sel_fine$j
+    lappend between sel_fine_n$j
+    lappend above sel_fine$j/upper
 }
-lappend high sel_coarse_n0 sel_coarse_n1 sel_coarse_n2 sel_coarse_n3
-set y [expr {$rail_top + 0.7}]
-foreach net $low {
-    dict set track $net $y
-    set y [expr {$y + $track_pitch}]
-}
-set nmos_y [expr {$y + 1.5}]
-set pmos_y [expr {$nmos_y + 4.2}]
-set y [expr {$pmos_y + 2.6}]
-foreach net $high {
-    dict set track $net $y
-    set y [expr {$y + $track_pitch}]
-}
+lappend between sel_coarse_n2 sel_coarse_n3
 for {set k 0} {$k <= $segments} {incr k} {
-    dict set track tap$k $y
+    lappend between tap$k
+}
+lappend above sel_coarse2 sel_coarse3 bus/upper vtap/upper
+
+set y [expr {$rail_top + 0.7}]
+foreach net $below {
+    dict set track $net $y
     set y [expr {$y + $track_pitch}]
 }
-set switch_top $y
-for {set group 0} {$group < 4} {incr group} {
-    dict set track bus$group [dict get $track bus]
+set nmos_y(lower) [expr {$y + 1.5}]
+set pmos_y(lower) [expr {$nmos_y(lower) + 4.2}]
+set y [expr {$pmos_y(lower) + 2.6}]
+foreach net $between {
+    dict set track $net $y
+    set y [expr {$y + $track_pitch}]
+}
+set pmos_y(upper) [expr {$y - $track_pitch + 2.6}]
+set nmos_y(upper) [expr {$pmos_y(upper) + 4.2}]
+set y [expr {$nmos_y(upper) + 2.0}]
+foreach net $above {
+    dict set track $net $y
+    set y [expr {$y + $track_pitch}]
+}
+foreach group {0 1 2 3} {
+    dict set track bus$group [dict get $track [expr {$group < 2 ? "bus" : "bus/upper"}]]
 }
 dict unset track bus
+dict unset track bus/upper
 
 set index 0
 foreach column $columns {
     lassign $column kind number
+    set bank [expr {$index < $per_bank ? "lower" : "upper"}]
     set x [switch_x $index]
-    set ring(n$index) [place n$index sg13_lv_nmos $switch_n_w $switch_n_l $x $nmos_y 0]
-    set ring(p$index) [place p$index sg13_lv_pmos $switch_p_w $switch_p_l $x $pmos_y 1]
+    set nmos $nmos_y($bank)
+    set pmos $pmos_y($bank)
+    set ring(n$index) [place n$index sg13_lv_nmos $switch_n_w $switch_n_l $x $nmos 0]
+    set ring(p$index) [place p$index sg13_lv_pmos $switch_p_w $switch_p_l $x $pmos 1]
     lassign [pin n$index/D] a_x -
     lassign [pin n$index/S] b_x -
     lassign [pin n$index/G] gate_x n_top
     lassign [pin p$index/G] - p_top
-    set n_bottom [expr {2 * $nmos_y - $n_top}]
-    set p_bottom [expr {2 * $pmos_y - $p_top}]
+    set n_bottom [expr {2 * $nmos - $n_top}]
+    set p_bottom [expr {2 * $pmos - $p_top}]
     foreach line_x [list $a_x $b_x] {
-        via via2 $line_x $nmos_y
-        via via2 $line_x $pmos_y
-        rect metal3 [expr {$line_x - 0.1}] [expr {$nmos_y - 0.15}] [expr {$line_x + 0.1}] [expr {$pmos_y + 0.15}]
+        via via2 $line_x $nmos
+        via via2 $line_x $pmos
+        rect metal3 [expr {$line_x - 0.1}] [expr {min($nmos, $pmos) - 0.15}] \
+            [expr {$line_x + 0.1}] [expr {max($nmos, $pmos) + 0.15}]
     }
-    via via2 $gate_x $n_bottom
-    via via2 $gate_x $p_top
 
     # the gate contacts are under the metal2 minimum area, so each grows away from the channel
     foreach y [list $n_top $p_top] {
@@ -333,50 +349,64 @@ foreach column $columns {
         rect metal2 [expr {$gate_x - 0.14}] [expr {$y + 0.145}] [expr {$gate_x + 0.14}] [expr {$y - 0.45}]
     }
 
-    if {$kind eq "fine"} {
-        drop tap$number $a_x $pmos_y
-        drop bus[expr {$number / 8}] $b_x $nmos_y
-        drop sel_fine[expr {$number % 8}] $gate_x $n_bottom
-        drop sel_fine_n[expr {$number % 8}] $gate_x $p_top
+    if {$bank eq "lower"} {
+        set n_gate $n_bottom
+        set p_gate $p_top
+        set copy ""
     } else {
-        drop bus$number $a_x $nmos_y
-        drop vtap $b_x $nmos_y
-        drop sel_coarse$number $gate_x $n_bottom
-        drop sel_coarse_n$number $gate_x $p_top
+        set n_gate $n_top
+        set p_gate $p_bottom
+        set copy /upper
+    }
+    via via2 $gate_x $n_gate
+    via via2 $gate_x $p_gate
+    if {$kind eq "fine"} {
+        drop tap$number $a_x $pmos
+        drop bus[expr {$number / 8}] $b_x $nmos
+        drop sel_fine[expr {$number % 8}]$copy $gate_x $n_gate
+        drop sel_fine_n[expr {$number % 8}] $gate_x $p_gate
+    } else {
+        drop bus$number $a_x $nmos
+        drop vtap$copy $b_x $nmos
+        drop sel_coarse$number $gate_x $n_gate
+        drop sel_coarse_n$number $gate_x $p_gate
     }
     incr index
 }
 
 # body ties
-# the nmos rings are strapped to each other and to vss, the pmos rings to vdd, and
-# the pmos share one nwell
+# the nmos rings of each bank are strapped to each other and to vss, the pmos rings to vdd,
+# and the pmos of a bank share one nwell
 set vss_x [expr {[switch_x 0] - $column_pitch}]
 set vdd_x [expr {[switch_x $last] + $column_pitch}]
-foreach {device y} [list n $nmos_y p $pmos_y] {
-    for {set index 0} {$index < $last} {incr index} {
-        lassign $ring($device$index) - - from -
-        lassign $ring($device[expr {$index + 1}]) to - - -
-        rect metal1 $from [expr {$y - 0.15}] $to [expr {$y + 0.15}]
+foreach start [list 0 $per_bank] bank {lower upper} {
+    set end [expr {$start + $last}]
+    foreach device {n p} y [list $nmos_y($bank) $pmos_y($bank)] {
+        for {set index $start} {$index < $end} {incr index} {
+            lassign $ring($device$index) - - from -
+            lassign $ring($device[expr {$index + 1}]) to - - -
+            rect metal1 $from [expr {$y - 0.15}] $to [expr {$y + 0.15}]
+        }
     }
+    lassign $ring(n$start) to - - -
+    rect metal1 [expr {$vss_x - 0.15}] [expr {$nmos_y($bank) - 0.15}] $to [expr {$nmos_y($bank) + 0.15}]
+    lassign $ring(p$end) - - from -
+    rect metal1 $from [expr {$pmos_y($bank) - 0.15}] [expr {$vdd_x + 0.15}] [expr {$pmos_y($bank) + 0.15}]
+    lassign [extent p$start] well_left well_bottom - well_top
+    lassign [extent p$end] - - well_right -
+    rect nwell $well_left $well_bottom $well_right $well_top
 }
-lassign $ring(n0) to - - -
-rect metal1 [expr {$vss_x - 0.15}] [expr {$nmos_y - 0.15}] $to [expr {$nmos_y + 0.15}]
-wire metal1 0.3 $vss_x $nmos_y $vss_x $vss_y
+wire metal1 0.3 $vss_x $nmos_y(upper) $vss_x $vss_y
 rect metal2 [expr {$vss_x - 0.2}] [expr {$vss_y - 0.2}] [expr {$vss_x + 0.2}] [expr {$vss_y + 0.2}]
 via via1 $vss_x $vss_y
 via via2 $vss_x $vss_y
-lassign $ring(p$last) - - from -
-rect metal1 $from [expr {$pmos_y - 0.15}] [expr {$vdd_x + 0.15}] [expr {$pmos_y + 0.15}]
-lassign [extent p0] well_left well_bottom - well_top
-lassign [extent p$last] - - well_right -
-rect nwell $well_left $well_bottom $well_right $well_top
 
 # summing mirrors
 lassign [place mirror sg13_lv_pmos $mirror_w $mirror_l 0 0 0 nf [llength $fingers] conn_gates 0] \
     mirror_ring_left mirror_ring_bottom - -
 lassign [extent mirror] mirror_left mirror_bottom - -
 set dx [expr {$left_edge - $mirror_left}]
-set dy [expr {max($ring_top, $switch_top) + 1.5 - $mirror_bottom}]
+set dy [expr {$ring_top + 1.5 - $mirror_bottom}]
 shift mirror $dx $dy
 set mirror_y $dy
 lassign [extent mirror] - mirror_bottom right_edge -
@@ -429,15 +459,17 @@ foreach name {a b} net {pg png} y [list $gate_top $gate_bottom] {
     port_label $net metal3 $left_edge [expr {$y - 0.15}] [expr {$left_edge + 0.6}] [expr {$y + 0.15}]
 }
 
-# switch nwell onto the mirror ring
-rect metal1 [expr {$vdd_x - 0.15}] $pmos_y [expr {$vdd_x + 0.15}] [expr {$mirror_ring_bottom + $dy + 0.08}]
-
 # rails
 set vdd_bottom [expr {$gate_top + 0.6}]
 port_label vdd metal3 $left_edge $vdd_bottom $right_edge [expr {$vdd_bottom + 1.0}]
 port_label vss metal3 $left_edge [expr {$rail_top - 1.0}] $right_edge $rail_top
 set x [lindex $diffusions end]
 wire metal3 0.3 $x $vdd_y $x [expr {$vdd_bottom + 0.5}]
+set y [expr {$vdd_bottom + 0.5}]
+wire metal1 0.3 $vdd_x $pmos_y(lower) $vdd_x $y
+rect metal2 [expr {$vdd_x - 0.2}] [expr {$y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$y + 0.2}]
+via via1 $vdd_x $y
+via via2 $vdd_x $y
 
 # taps up to their tracks, and top on to the drains
 set k 0
@@ -455,16 +487,32 @@ rect metal4 [expr {$x - 0.1}] [expr {$turn - 0.15}] [expr {$x + 0.1}] [expr {$to
 via via3 $x $top_y
 wire metal3 0.3 $x $top_y [lindex $drains end] $top_y
 
+# upper copies of the fine selects and vtap, joined to the labelled tracks on metal5
+set joins {}
+foreach name [dict keys $track */upper] {
+    set net [lindex [split $name /] 0]
+    set x [expr {[tcl::mathfunc::max {*}[dict get $reach $name]] + 0.6}]
+    dict lappend reach $name $x
+    dict lappend reach $net $x
+    lappend joins [list $x [dict get $track $net] [dict get $track $name]]
+}
+
 # tracks, with the selects and vtap out to the right edge
-dict for {net level} $track {
-    set xs [dict get $reach $net]
+dict for {name level} $track {
+    set xs [dict get $reach $name]
     set from [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
     set to [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-    if {![string match tap* $net] && ![string match bus* $net]} {
+    if {![string match tap* $name] && ![string match bus* $name] && ![string match */upper $name]} {
         set to $right_edge
-        port_label $net metal4 [expr {$to - 0.6}] [expr {$level - 0.1}] $to [expr {$level + 0.1}]
+        port_label $name metal4 [expr {$to - 0.6}] [expr {$level - 0.1}] $to [expr {$level + 0.1}]
     }
     rect metal4 $from [expr {$level - 0.1}] $to [expr {$level + 0.1}]
+}
+foreach join $joins {
+    lassign $join x low high
+    via via4 $x $low
+    via via4 $x $high
+    rect metal5 [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {$high + 0.15}]
 }
 
 select top cell

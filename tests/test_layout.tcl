@@ -159,6 +159,30 @@ namespace eval layout_tests {
         list [expr {$units >= $::ladder::whole_units}] [expr {[lsort -real $cut] eq [lsort -real $expected]}]
     } -result {1 1}
 
+    test sum_trim-devices {36 nmos and 36 pmos switches, ma and mbn with two dummy fingers, 164 rppd units and a label for each port} -body {
+        devices sum_trim
+    } -result {{nmos 36} {pmos 42} {rppd 164} {mim 0} {labels pg png sel_coarse0 sel_coarse1 sel_coarse2 sel_coarse3 sel_coarse_n0 sel_coarse_n1 sel_coarse_n2 sel_coarse_n3 sel_fine0 sel_fine1 sel_fine2 sel_fine3 sel_fine4 sel_fine5 sel_fine6 sel_fine7 sel_fine_n0 sel_fine_n1 sel_fine_n2 sel_fine_n3 sel_fine_n4 sel_fine_n5 sel_fine_n6 sel_fine_n7 vdd vss vtap}}
+
+    test sum_trim-mirror-row {six fingers of 16 um gates in one row at one pitch} -body {
+        set gates [lsearch -all -inline -index 2 [built sum_trim 5/0] 16.000]
+        set pitches {}
+        foreach left [lrange $gates 0 end-1] right [lrange $gates 1 end] {
+            lappend pitches [format %.3f [expr {[lindex $right 0] - [lindex $left 0]}]]
+        }
+        list [llength $gates] [llength [lsort -unique [lmap gate $gates {lindex $gate 1}]]] \
+            [llength [lsort -unique $pitches]]
+    } -result {6 1 1}
+
+    test sum_trim-switch-banks {the 72 switch gates are 0.5 um long and of one width, in four rows of 18} -body {
+        set gates [lsearch -all -inline -index 2 [built sum_trim 5/0] 0.500]
+        set rows [dict create]
+        foreach gate $gates {
+            dict incr rows [lindex $gate 1]
+        }
+        list [llength $gates] [lsort -unique [lmap gate $gates {lrange $gate 2 3}]] [lsort -unique [dict values $rows]] \
+            [dict size $rows]
+    } -result {72 {{0.500 1.740}} 18 4}
+
     test sum_trim-ladder-misfit {a ladder whose whole units do not fill three odd rows stops the script and leaves no gds} -body {
         variable root
         variable scratch

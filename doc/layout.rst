@@ -243,17 +243,44 @@ In the same whole-reference run at tt as for the PTAT core, the NTAT loop's phas
 Sum and trim block
 ------------------
 
-The sum and trim block is 245.9 um wide and 59.4 um high (14598 um2). The summing mirrors MA and MBN (16/24 um fingers) form one row of ten fingers along the top, in the order dummy, A B B A, A B B A, dummy, so that both copies have one centroid. The sources, the dummy fingers and their gates are on vdd, and the four diffusions between two active fingers are the drains, on the net top. pg reaches the upper gate contacts of MA and png the lower ones of MBN, and both leave on metal3 at the left edge.
+The sum and trim block is 162.1 um wide and 58.4 um high (9460 um2). The ladder fills the lower left of the block, the summing mirrors stand over it, and the 36 tap switches take the right part in two banks, one over the other.
 
-The ladder is one array of 2/7.4 um rppd units below the mirrors on the left. Three rows of 39 whole units run as a serpentine from vss, and a fourth row below them holds the fraction of the base and the 31 cut segments, with their lower ends on one line. A dummy column stands at each side of the array, and the seven places of the cut row that are left over hold whole dummy units. Every dummy has both ends on vss. A substrate ring surrounds the array, and its lower side lies under the vss rail. The lengths are read from ``scripts/ladder_taps.tcl`` when the script runs, so the layout follows the ladder that ``xschem/gen_sum_trim.tcl`` writes into the schematic.
+The summing mirrors MA and MBN (32/16 um each, two 16 um fingers) form one row of six fingers, ordered dummy, MA, MBN, MBN, MA, dummy, so that both copies have one centroid. The sources, the dummy fingers and their gates are on vdd, and the two diffusions between MA and MBN are the drains, on the net top. pg reaches the upper gate contacts of MA and png the lower ones of MBN, and both leave on metal3 at the left edge. The row is 100.2 um long, about the width of the ladder, so the switch banks stand to the right of both.
 
-The generator centres a resistor body on its origin and rounds each half to the 5 nm grid, so a length that is an odd multiple of 5 nm would come out 5 nm long (13 of the 31 segments). Such a segment is generated 5 nm short, and the upper half of its cell is stretched by 5 nm. ``tests/test_layout.tcl`` compares every drawn body with the ladder's lengths.
+The ladder is one array of 2/7.4 um rppd units. Three rows of 39 whole units run as a serpentine from vss, and a fourth row below them holds the fraction of the base and the 31 cut segments, with their lower ends on one line. A dummy column stands at each side of the array, and the seven places of the cut row that are left over hold whole dummy units. Every dummy has both ends on vss. A substrate ring surrounds the array, and its lower side lies under the vss rail. The lengths are read from ``scripts/ladder_taps.tcl`` when the script runs, so the layout follows the ladder that ``xschem/gen_sum_trim.tcl`` writes into the schematic. For the base of 117.6 units the fraction is 4.33 um long and the segments run from 6.855 to 8.75 um.
 
-The 36 transmission gates stand to the right of the ladder in columns of 3 um, PMOS above NMOS, in four groups of eight fine gates, each followed by its coarse gate. Each tap rises on metal3 between two columns of the array and runs to its gate on a metal4 track above the switches. The selects and vtap run on metal4 tracks to the right edge, those of the NMOS below the switches and those of the PMOS above them. The NMOS rings are strapped to vss. The PMOS share one nwell, and their rings are strapped to the mirror's ring on vdd. The gate contacts of the switches are under the Metal2 minimum area (M2.d) and are grown away from the channel.
+The generator centres a resistor body on its origin and rounds each half to the 5 nm grid, so a length that is an odd multiple of 5 nm would come out 5 nm long (12 of the 31 segments). Such a segment is generated 5 nm short, and the upper half of its cell is stretched by 5 nm. ``tests/test_layout.tcl`` compares every drawn body with the ladder's lengths.
+
+Each transmission gate (NMOS and PMOS of 1/0.5 um) is one column of 3 um, and each bank holds two groups of eight fine gates, each group followed by its coarse gate. The lower bank holds groups 0 and 1 with the PMOS above the NMOS, and the upper bank holds groups 2 and 3 with the NMOS above the PMOS, so that the PMOS of both banks face the tracks between the banks. There the PMOS selects, which both banks share, run on metal4 together with one track for each tap. Each tap rises on metal3 between two columns of the array to its track. The NMOS selects, the group buses and vtap run on metal4 below the lower bank and above the upper bank. The upper bank's fine selects and vtap are joined to the lower bank's tracks by metal5 lines at the right, and only the lower bank's tracks carry port labels. The NMOS rings of each bank are strapped to vss at the left. The PMOS of each bank share one nwell, and their rings are strapped on metal1 at the right to the vdd rail. The gate contacts of the switches are under the Metal2 minimum area (M2.d) and are grown away from the channel.
 
 .. image:: layout_sum_trim.png
 
-``benches/sum_trim_block.sp`` holds pg and png on diodes of the mirrors' size, each fed 2 uA by an ideal source, and drives the selects of each code through 1 kOhm. It writes the tap voltage at all 32 codes, and ``scripts/post_ladder.tcl`` prints the largest step between adjacent codes (``step_max_pct``).
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - vdd
+     - metal3
+     - rail along the top edge
+   * - vss
+     - metal3
+     - rail along the bottom edge
+   * - pg, png
+     - metal3
+     - left edge, pg above png on the mirror row
+   * - sel_fine0 to sel_fine7, sel_coarse0, sel_coarse1, vtap
+     - metal4
+     - right edge, below the lower bank
+   * - sel_fine_n0 to sel_fine_n7, sel_coarse_n0 to sel_coarse_n3
+     - metal4
+     - right edge, between the banks
+   * - sel_coarse2, sel_coarse3
+     - metal4
+     - right edge, above the upper bank
+
+``benches/sum_trim_block.sp`` holds pg and png on diodes of the mirror unit (32/16 um, two fingers), each fed 2 uA by an ideal source, and drives the selects of each code through 1 kOhm. It writes the tap voltage at all 32 codes, and ``scripts/post_ladder.tcl`` prints the largest step between adjacent codes (``step_max_pct``).
 
 The results below come from ``signoff run signoff/sum_trim.toml`` on the extracted block, and from ``make rules``.
 
@@ -268,17 +295,20 @@ The results below come from ``signoff run signoff/sum_trim.toml`` on the extract
      - 0 errors
    * - LVS against the schematic
      - match
-     - match, 135 devices and 65 nets after merging
+     - 223 devices and 29 ports match
    * - Area
      - reported
-     - 14598 um2
+     - 9460 um2
+   * - Wiring capacitance
+     - reported
+     - 1480 fF
    * - Largest step between adjacent taps
      - at most 0.8 %
-     - 0.7957 % at fast_hot, 0.7905 % at tt, 0.7904 % at slow_cold
+     - 0.7947 % at fast_hot, 0.7904 % at tt, 0.7905 % at slow_cold
    * - LU.b and wide-line spacing, own measurement
      - 0 violations
      - 0 violations, farthest N+ 0.8 um from a tie
 
-At fast_hot the largest steps lie across the group boundaries (codes 7 to 8, 15 to 16 and 23 to 24), where the leakage of the seven fine gates that are off on the selected bus pulls the tap towards the rest of its group. The schematic gives 0.7958 % there.
+At fast_hot the largest steps lie across the group boundaries (codes 7 to 8, 15 to 16 and 23 to 24), where the leakage of the seven fine gates that are off on the selected bus pulls the tap towards the rest of its group. ``signoff sim --schematic`` gives 0.7948 % there.
 
-With the extracted block in the whole reference, ``signoff sim signoff/kulsumref.toml ladder --corner tt`` gave a largest step of 0.7903 % and vref of 594.36 mV at code 14, and ``line`` gave 15.28 mV/V at code 30 (12.16 at code 1 and 13.47 at code 14). These runs simulate the start-up block's layout as well. With ``--schematic`` the same runs gave 0.7904 %, 594.17 mV and 15.10 mV/V, and with the start-up block alone left as a schematic they gave 0.7904 %, 594.17 mV and 15.09 mV/V.
+The whole reference was simulated at tt by ``signoff sim`` with the PTAT core, the NTAT generator and this block extracted and the other blocks as schematics, from a copy of ``signoff/kulsumref.toml`` that lists the layouts of these three blocks alone. The start-up block was left as a schematic because its layout did not yet match the present schematic. ``ladder`` gave a largest step of 0.7904 % and vref of 594.00 mV at code 14, and ``line`` gave 17.91 mV/V at code 30 (14.25 at code 1 and 15.78 at code 14). With ``--schematic`` the same runs gave 0.7904 %, 594.00 mV and 17.92 mV/V (14.26 and 15.79).

@@ -1,15 +1,17 @@
 # device sizes (um, finger width and fingers), as in the schematic
 set devices {
-    mk  sg13_lv_pmos 16   24 2
+    mk  sg13_lv_pmos 16   16 1
     mb  sg13_lv_nmos 0.15 40 1
     mb0 sg13_lv_nmos 0.15 40 1
-    md  sg13_lv_pmos 1    2  1
-    mi  sg13_lv_pmos 1    2  1
+    md  sg13_lv_pmos 4    1  1
+    mi  sg13_lv_pmos 4    1  1
+    mi2 sg13_lv_pmos 2    1  1
 }
 # mk  sense copy, half the core mirror unit, pulls s to vdd once pg is up
 # mb  weak pull-down from s, in series with mb0 to vss
-# md  diode-connected injection path into d1
-# mi  turn-off device, gate on s, vsg below zero once running
+# md  diode-connected injection path, w/l 4 so that d1 and d5 charge within a microsecond
+# mi  turn-off device into d1, gate on s, vsg below zero once running
+# mi2 second injection into the ntat core's d5, off with mi
 
 set out build/layout/magic
 file mkdir $out
@@ -37,15 +39,6 @@ proc via2 {x y} {
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
-# via1 and a via2 half a micron above it, from metal1 up to a metal3 pad; magic does not
-# stack the two cuts in one place
-proc via12 {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.75}]
-    via2 $x [expr {$y + 0.5}]
-}
-
 # a device terminal, where the generator put its label
 proc pin {name} {
     goto $name
@@ -69,6 +62,23 @@ proc place {name x y flip args} {
     return [list [expr {$x + $llx}] [expr {$y + $lly}] [expr {$x + $urx}] [expr {$y + $ury}]]
 }
 
+# the gate strap opposite the labelled one, mirrored about the centre of the device's ring
+proc lower_gate {name ring} {
+    lassign [pin $name/G] x y
+    lassign $ring - bottom - top
+    return [list $x [expr {$bottom + $top - $y}]]
+}
+
+# moves a placed device and returns its ring, moved with it
+proc slide {name ring dx dy} {
+    select cell $name
+    move e [um $dx]
+    move n [um $dy]
+    select clear
+    lassign $ring x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
 proc port_label {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -82,20 +92,30 @@ foreach {name device w l fingers} $devices {
 load startup -silent
 
 # placement
-# mk, mi and mb are mirrored so that the s and d1 straps face the right-hand side
+# mk, mi, mi2, mb and mb0 are mirrored so that their drains face the right-hand side, and the
+# column of md, mi and mi2 spans mk's height
 set mk [place mk 0 0 1]
 lassign $mk mk_left mk_bottom mk_right mk_top
-lassign $size(md) - md_w md_l
-set column [expr {$mk_right + 5.0 + $md_l / 2.0}]
-set row [expr {$md_w / 2.0 + 3.0}]
-set md [place md $column $row 0]
-set mi [place mi $column [expr {-$row}] 1]
+set column [expr {$mk_right + 4.2}]
+set y $mk_top
+foreach {name flip} {md 0 mi 1 mi2 1} {
+    set ring [place $name $column 0 $flip]
+    set $name [slide $name $ring 0 [expr {$y - [lindex $ring 3]}]]
+    set y [expr {[lindex [set $name] 1] - 2.0}]
+}
 lassign $size(mb) - mb_w
 # mb's gate straps cover the middle half only, because full-length straps come
 # within 0.16 um of the drain and source metal1 on a 0.15 um device (M1.b)
 set mb [place mb 0 [expr {$mk_bottom - 4.5 - $mb_w / 2.0}] 1 polycov 50 viagate 50]
 lassign $mb mb_left mb_bottom mb_right mb_top
 set mb0 [place mb0 0 [expr {$mb_bottom - 2.5 - $mb_w / 2.0}] 1 polycov 50 viagate 50]
+
+# both pull-down devices slide right until their rings line up with mk's
+set dx [expr {$mk_left - $mb_left}]
+foreach name {mb mb0} {
+    set $name [slide $name [set $name] $dx 0]
+}
+lassign $mb mb_left - mb_right -
 lassign $mb0 - mb_bottom - -
 
 set left [expr {min($mb_left, $mk_left) - 1.0}]
@@ -111,17 +131,19 @@ set vdd_y [expr {$top + 0.5}]
 set vss_y [expr {$bottom - 0.5}]
 
 # body ties
-# each source is strapped to its own guard ring on metal1, and md's ring to
-# mi's, so that every nwell sits on vdd and mb's ring on vss
-foreach {name ring} [list md $md mb0 $mb0] {
+# each source is strapped to its own guard ring on metal1, and md's ring to mi's and
+# mi's to mi2's, so that every nwell sits on vdd and mb's ring on vss
+foreach {name ring} [list mk $mk md $md mb0 $mb0] {
     lassign [pin $name/S] x y
     lassign $ring ring_left - ring_right -
     set edge [expr {$x < ($ring_left + $ring_right) / 2.0 ? $ring_left : $ring_right}]
     rect metal1 $edge [expr {$y - 0.1}] $x [expr {$y + 0.1}]
 }
-lassign [pin md/B] x y
-lassign $mi - - - mi_top
-rect metal1 [expr {$x - 0.15}] $mi_top [expr {$x + 0.15}] $y
+foreach {upper lower} [list md $mi mi $mi2] {
+    lassign [pin $upper/B] x y
+    lassign $lower - - - lower_top
+    rect metal1 [expr {$x - 0.15}] $lower_top [expr {$x + 0.15}] $y
+}
 
 # mb's drain and source pads are under the metal1 and metal2 minimum areas
 foreach terminal {mb/D mb/S mb0/D mb0/S} {
@@ -131,12 +153,7 @@ foreach terminal {mb/D mb/S mb0/D mb0/S} {
 }
 
 # vdd
-# mk's two fingers share the centre source, with a drain at each end, so its ring is tied
-# to vdd from the left edge through a via stack
-set ring_x $mk_left
-via12 $ring_x 0
-wire metal3 0.3 $ring_x 0.5 $ring_x $vdd_y
-foreach terminal {mk/S1 md/S} {
+foreach terminal {mk/S md/S} {
     lassign [pin $terminal] x y
     via2 $x $y
     wire metal3 0.3 $x $y $x $vdd_y
@@ -169,52 +186,50 @@ lassign [pin mb/G] x y
 lassign [pin mb0/G] gate_x gate_y
 wire metal2 0.3 $x $y $gate_x $gate_y
 
-# mk's two gate straps joined below the device on metal3, clear of the vdd drop above the source
-lassign [pin mk/G0] x y
-set y [expr {-$y}]
-via2 $x $y
-via2 [expr {-$x}] $y
-wire metal3 0.3 $x $y [expr {-$x}] $y
-
 # pg, from mk's lower gate strap to the left edge on metal2
 # the strap drop starts at the strap's centre to avoid a 5 nm notch (M2.b)
-lassign [pin mk/G0] x y
-set y [expr {-$y}]
+lassign [lower_gate mk $mk] x y
 rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $channel
 wire metal2 0.3 $left $channel $x $channel
 port_label pg metal2 $left [expr {$channel - 0.15}] [expr {$left + 0.6}] [expr {$channel + 0.15}]
 
-# s, from mk's drain to mi's lower gate strap and to mb's drain
-lassign [pin mk/D0] x -
-lassign [pin mi/G] gate_x gate_y
-set gate_y [expr {-2 * $row - $gate_y}]
-via2 $x $gate_y
+# s, from mk's drain down the channel to mb's drain and the right edge, and across to
+# the lower gate straps of mi2 and mi
+lassign [pin mk/D] x y
+lassign [lower_gate mi2 $mi2] gate_x gate_y
+lassign [lower_gate mi $mi] - mi_gate_y
+via2 $x $y
 via2 $gate_x $gate_y
+via2 $gate_x $mi_gate_y
+wire metal3 0.3 $x $y $x $channel
 wire metal3 0.3 $x $gate_y $gate_x $gate_y
+wire metal3 0.3 $gate_x $gate_y $gate_x $mi_gate_y
+wire metal3 0.3 $x $channel $right $channel
 lassign [pin mb/D] drain_x drain_y
-wire metal3 0.3 $x $gate_y $x $channel
-wire metal3 0.3 [expr {-$x}] $channel [expr {max($x, $drain_x)}] $channel
-via2 [expr {-$x}] $gate_y
-wire metal3 0.3 [expr {-$x}] $gate_y [expr {-$x}] $channel
 via2 $drain_x $drain_y
 wire metal3 0.3 $drain_x $channel $drain_x $drain_y
+port_label s metal3 [expr {$right - 0.6}] [expr {$channel - 0.15}] $right [expr {$channel + 0.15}]
 
-# a, md's diode and mi's source
+# a, md's diode and the sources of mi and mi2
 lassign [pin md/D] drain_x drain_y
 lassign [pin md/G] gate_x gate_y
-lassign [pin mi/S] source_x source_y
 via2 $drain_x $drain_y
 via2 $gate_x $gate_y
-via2 $source_x $source_y
 wire metal3 0.3 $drain_x $drain_y $drain_x $gate_y
 wire metal3 0.3 $drain_x $gate_y $gate_x $gate_y
-wire metal3 0.3 $drain_x $drain_y $source_x $source_y
+foreach name {mi mi2} {
+    lassign [pin $name/S] source_x source_y
+    via2 $source_x $source_y
+    wire metal3 0.3 $drain_x $drain_y $source_x $source_y
+}
 
-# d1, from mi's drain to the right edge
-lassign [pin mi/D] x y
-via2 $x $y
-wire metal3 0.3 $x $y $right $y
-port_label d1 metal3 [expr {$right - 0.6}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+# d1 and d5, from the drains of mi and mi2 to the right edge
+foreach {name port} {mi d1 mi2 d5} {
+    lassign [pin $name/D] x y
+    via2 $x $y
+    wire metal3 0.3 $x $y $right $y
+    port_label $port metal3 [expr {$right - 0.6}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+}
 
 port_label vdd metal3 $left $top $right [expr {$top + 1.0}]
 port_label vss metal3 $left [expr {$bottom - 1.0}] $right $bottom

@@ -91,6 +91,10 @@ namespace eval layout_tests {
     test ptat-core-devices {m1, m2, mc, mf and ms with 68 dummy fingers, m3 and m4 with 2, r1 with 4 dummy units, c1, and a label for each port} -body {
         devices ptat_core
     } -result {{nmos 146} {pmos 10} {rppd 35} {mim 1} {labels d1 ng pg vdd vss}}
+
+    test startup-devices {mk, md, mi and mi2 in the nwell, the two mb devices outside it, and a label for each port} -body {
+        devices startup
+    } -result {{nmos 2} {pmos 4} {rppd 0} {mim 0} {labels d1 d5 pg s vdd vss}}
     # ntat core, as make layout builds it
 
     proc built {name layer} {

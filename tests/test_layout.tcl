@@ -88,6 +88,10 @@ namespace eval layout_tests {
         return [split [string trim $output] \n]
     }
 
+    test startup-devices {mk, md, mi and mi2 in the nwell, the two mb devices outside it, and a label for each port} -body {
+        devices startup
+    } -result {{nmos 2} {pmos 4} {rppd 0} {mim 0} {labels d1 d5 pg s vdd vss}}
+
     proc built {name layer} {
         variable root
         lassign [run klayout -zz -rd gds=[file join $root build layout $name.gds] -rd layer=$layer \

@@ -31,6 +31,8 @@ Each drawn block has a signoff configuration of kind analog of its own, ``signof
 
 In ``signoff/kulsumref.toml`` the block's ``[[cell]]`` entry gets ``layout = "build/layout/<cell>.gds"``, and from then on every whole-circuit bench simulates the extracted block. The estimated wire loads (``cparasitic``) are removed from the block's schematic at the same time, because the extraction replaces them. A planted fault that edits a drawn block's schematic must make the same slip in its layout script and rebuild with ``make netlists layout``.
 
+The planted layout fault, ``tests/faults/ptat_r1_one_unit_short.patch``, is an off-by-one in the PTAT core's script that ends R1's series chain one unit early and ties the last unit to the ring like a dummy. The PTAT current would rise by 31/30, and the PTAT core's own ``signoff run`` catches the slip in LVS, where 30 drawn units no longer match 31 in the schematic. The project's own rule measurement runs in ``make check`` through ``make rules``, which fails on any violation. It is not a row of a block configuration, because signoff accepts a command bench's figures only when the command reads the simulated netlist, and the measurement reads the GDS.
+
 The following rules needed care.
 
 .. list-table::

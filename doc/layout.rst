@@ -17,7 +17,7 @@ Building
 
 ``make layout`` builds ``build/layout/<cell>.gds`` for every drawn block, and ``make all`` includes it. The steps are:
 
-#. Magic runs ``layout/<cell>.tcl`` and writes ``build/layout/magic/<cell>.gds`` (about 0.5 s for the start-up block).
+#. Magic runs ``layout/<cell>.tcl`` and writes ``build/layout/magic/<cell>.gds`` (about 0.4 s for the start-up block).
 #. ``scripts/gds_post.py`` runs in KLayout and writes ``build/layout/<cell>.gds`` (under 1 s).
 
 Magic writes rppd without EXTBlock (111/0), and when it reads the GDS back for extraction it takes an rppd without EXTBlock for plain poly, so LVS finds no resistor. The post-step covers the poly and PolyRes of every resistor by 0.18 um, merges the result, closes gaps under the 0.31 um EXTBlock space, and adds it to the top cell. A block without rppd passes through unchanged. ``tests/test_layout.tcl`` checks the post-step on rppd units drawn by the generator at test time.
@@ -27,7 +27,7 @@ Magic writes rppd without EXTBlock (111/0), and when it reads the GDS back for e
 Checking
 --------
 
-Each drawn block has a signoff configuration of kind analog of its own, ``signoff/<cell>.toml``, with the corners tt, slow_cold and fast_hot and one row on the block alone. It brings the kit's KLayout DRC, LVS by Magic extraction and netgen against ``build/netlist/<cell>.spice``, and capacitance extraction, and the row is simulated on the extracted netlist. A run takes about 15 s for the start-up block. Density and antenna rules are not run on a block.
+Each drawn block has a signoff configuration of kind analog of its own, ``signoff/<cell>.toml``, with the corners tt, slow_cold and fast_hot and one row on the block alone. It brings the kit's KLayout DRC, LVS by Magic extraction and netgen against ``build/netlist/<cell>.spice``, and capacitance extraction, and the row is simulated on the extracted netlist. A run takes about 8 s for the start-up block. Density and antenna rules are not run on a block.
 
 In ``signoff/kulsumref.toml`` the block's ``[[cell]]`` entry gets ``layout = "build/layout/<cell>.gds"``, and from then on every whole-circuit bench simulates the extracted block. The estimated wire loads (``cparasitic``) are removed from the block's schematic at the same time, because the extraction replaces them. A planted fault that edits a drawn block's schematic must make the same slip in its layout script and rebuild with ``make netlists layout``.
 
@@ -58,13 +58,34 @@ The following rules needed care.
 Start-up block
 --------------
 
-The start-up block is 1244 um2. MK (16/16 um) sits on the left with MD and MI (1/2 um) in a column to its right, and MB (0.15/40 um) runs along the bottom. The vdd and vss rails run along the top and bottom edges on metal3, pg leaves on metal2 at the left edge and d1 on metal3 at the right edge.
+The start-up block is 43.8 um wide and 31.7 um high (1386 um2). MK (16/16 um, one finger) sits on the left, and MD, MI (4/1 um each) and MI2 (2/1 um) stand in a column to its right, each in its own guard ring, the column as high as MK. The two series MB devices (0.15/40 um) run one above the other along the bottom, with the left sides of their rings lined up with MK's. MK, MI, MI2 and both MB devices are mirrored so that their drains face right.
 
 .. image:: layout_startup.png
 
-``benches/startup_block.sp`` drives two copies of the block. In the first, pg sits on a diode-connected 16/16 um PMOS carrying 2 uA, as in the core, and d1 is held at 0.3 V, below its lowest running level, where MI leaks most. It prints the residual injection (``residual_na``). In the second, pg is pulled to vdd, as the core leaves it with no current, and d1 is held at 0 V. It prints the injection that starts the core (``inject_ua``). Note that pg at 0 V turns MK fully on and stops the injection, so the off state is pg at vdd.
+.. list-table::
+   :header-rows: 1
 
-The results below come from ``signoff run signoff/startup.toml`` on the extracted block, at each corner at -40 and 125 C.
+   * - Port
+     - Layer
+     - Edge
+   * - vdd
+     - metal3 rail
+     - top
+   * - vss
+     - metal3 rail
+     - bottom
+   * - pg
+     - metal2
+     - left
+   * - d1, d5, s
+     - metal3
+     - right
+
+s runs from MK's drain down to a channel under MK, which carries it to MB[1]'s drain and to the right edge. A branch crosses to MI2's lower gate strap and rises between MI2 and MI to MI's lower gate strap. a runs down the left side of the column from MD's drain and gate to the sources of MI and MI2. MB[1]'s gate reaches vdd on metal4 over the channel, and MB[0]'s gate is joined to it on metal2. sb joins the two MB devices on metal3 between them. The sources of MK, MD and MB[0] are strapped to their own rings on metal1, and the rings of MD, MI and MI2 are joined on metal1, so every nwell sits on vdd.
+
+``benches/startup_block.sp`` drives two copies of the block. In the first, pg sits on a diode-connected copy of the core's mirror unit (32/16 um, two fingers) carrying 2 uA, and d1 and d5 are both held at 0.3 V, where MI and MI2 leak most. That is below their lowest running levels, which were 0.388 V on d1 and 0.330 V on d5 at fast_hot and 125 C, 50 us after the end of the supply ramp, in a transient of the whole reference on the schematic. The copy prints the residual injection into d1 (``residual_d1_na``), into d5 (``residual_d5_na``) and their sum (``residual_na``). The row holds the sum, because both currents flow into the core once it runs. In the second copy, pg is pulled to vdd, as the core leaves it with no current, and d1 and d5 are held at 0 V. It prints the injection that starts each core (``inject_ua`` into d1, ``inject_d5_ua`` into d5). Note that pg at 0 V turns MK fully on and stops the injection, so the off state is pg at vdd. s is left open in both copies, and its level is printed as ``sense_run_v`` and ``sense_off_v``.
+
+The results below come from ``signoff run signoff/startup.toml -j 2`` on the extracted block, at each corner at -40 and 125 C, and from ``make rules``.
 
 .. list-table::
    :header-rows: 1
@@ -78,14 +99,25 @@ The results below come from ``signoff run signoff/startup.toml`` on the extracte
    * - LVS against the schematic
      - match
      - match
-   * - Residual injection into d1, core running
+   * - LU.b and wide-metal spacing
+     - 0 violations
+     - 0 violations, every N+ area within 0.525 um of a tie
+   * - Residual injection into d1 and d5, core running
      - at most 10 nA
-     - 0.567 nA at fast_hot, 125 C
+     - 3.79 nA at fast_hot, 125 C (2.47 nA into d1, 1.32 nA into d5)
    * - Injection into d1, core off
      - reported
-     - 0.25 uA (slow_cold, -40 C) to 2.4 uA (fast_hot, -40 C)
+     - 1.27 uA (slow_cold, -40 C) to 12.2 uA (fast_hot, -40 C)
+   * - Injection into d5, core off
+     - reported
+     - 0.67 uA (slow_cold, -40 C) to 6.45 uA (fast_hot, -40 C)
+   * - s, core running
+     - reported
+     - within 44 mV of vdd (fast_hot, -40 C)
 
-With the extracted block in the whole reference, the start-up row settled in 7.99 us at tt (-40 C, 1.08 V) against 7.96 us on the schematic, and the residual row gave 0.505 nA at fast_hot (125 C). The planted fault that ties MI's gate to vdd stretches start-up at tt and -40 C to 35 us, so the start-up row fails.
+With the extracted block in the whole reference and the other blocks as schematics, the start-up row settled within 16.5 us (slow_cold, -40 C, 1.32 V) at 18 of its 20 points. These figures come from the clean run inside ``signoff run signoff/kulsumref.toml --only faults -j 2`` on a copy whose configuration gives a layout for the start-up block alone. That run reached its 60 minute limit before the other two points.
+
+The planted fault that ties MI's gate to vdd is no longer caught by the start-up row. MI2 still starts the NTAT core, but at -40 C the PTAT core stays off and the output sits at 296 to 420 mV from the end of the ramp, which the row reads as settled at once. At 125 C the core starts all the same, within 13.2 us, under the 20 us limit. The row measures settling against the output's own level at the end of the run, so an output that never starts is not seen. The fault is listed as open.
 
 PTAT core
 ---------

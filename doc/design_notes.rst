@@ -102,3 +102,8 @@ Tap switch leakage widened the steps at the group boundaries
 ------------------------------------------------------------
 
 At fast_hot the steps that cross a coarse group (codes 7 to 8, 15 to 16 and 23 to 24) read 0.7958 %, against 0.789 % elsewhere, with 2 um PMOS and 1 um NMOS switches. The off switches' leakage pulls the bus of the selected group. Switches of 1 um on both sides bring the worst step to 0.7939 %. Switches at 1 um length did worse, at 0.798 %.
+
+A reference that never started read as settled
+----------------------------------------------
+
+With the start-up injector's gate on vdd (the planted start-up fault), the PTAT core stays off at -40 C and the output sits flat at 320 to 385 mV at tt. The start-up row measures settling against the output's own level at the end of the transient, so a flat output reads as settled at once and the row passed. A row of the project's own, startup_level, now holds the output at code 14 at the end of the start-up transient between 510 and 690 mV (600 mV +-15 %, which holds the untrimmed spread of -11 to +11 % with room) at every corner and at both temperature and supply ends. The planted fault is caught by that row.

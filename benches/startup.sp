@@ -23,12 +23,14 @@ rtrim_en supply trim_en 1k
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
 
 .options method=gear
+* the 200 ns step also bounds the internal step; at 50 ns the extracted blocks took twice as
+* long for the same settling time to 0.02 us
 .control
 save v(vref)
 set wr_singlescale
 
 * code 1
-tran 50n 60u
+tran 200n 60u
 wrdata startup_code1.txt v(vref)
 
 * code 14
@@ -37,7 +39,7 @@ alterparam bit1=1
 alterparam bit2=1
 alterparam bit3=1
 reset
-tran 50n 60u
+tran 200n 60u
 wrdata startup_code14.txt v(vref)
 
 * code 30
@@ -46,7 +48,7 @@ alterparam bit2=1
 alterparam bit3=1
 alterparam bit4=1
 reset
-tran 50n 60u
+tran 200n 60u
 wrdata startup_code30.txt v(vref)
 .endc
 .end

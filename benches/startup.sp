@@ -30,7 +30,7 @@ save v(vref)
 set wr_singlescale
 
 * code 1
-tran 200n 60u
+tran 200n 50u
 wrdata startup_code1.txt v(vref)
 
 * code 14
@@ -39,7 +39,7 @@ alterparam bit1=1
 alterparam bit2=1
 alterparam bit3=1
 reset
-tran 200n 60u
+tran 200n 50u
 wrdata startup_code14.txt v(vref)
 
 * code 30
@@ -48,7 +48,7 @@ alterparam bit2=1
 alterparam bit3=1
 alterparam bit4=1
 reset
-tran 200n 60u
+tran 200n 50u
 wrdata startup_code30.txt v(vref)
 .endc
 .end

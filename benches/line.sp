@@ -25,7 +25,9 @@ xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
 * a dc sweep starts every sweep from zero, and at ss, -40 C with bcs passives no solver finds
 * code 30 from there. each point is an operating point that starts from the last one instead,
 * and the code is walked up one step at a time as in the trim bench.
-.options noopiter
+* with the extracted blocks at slow_cold a few points failed gmin and source stepping; 1 TOhm
+* from every node to ground (0.6 pA at the output) lets gmin stepping finish
+.options noopiter rshunt=1e12
 
 * plots are destroyed before every point so that a point that did not solve cannot pass on
 * the previous point's vref

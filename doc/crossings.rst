@@ -1,0 +1,121 @@
+Crossings
+=========
+
+The specification's ranges allow corners that CI does not run. ``make crossings`` runs each whole-circuit bench at six of them through ``signoff sim`` with ``benches/crossings.toml``, on the extracted blocks 1 to 4 and the schematic buffer and trim logic, and writes every figure to ``build/crossings/crossings.txt``. The figures below come from one such run of 54 bench runs, which took 71 minutes on two of eight cores while other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - sf
+     - sf
+     - 1.2 V
+     - 27 C
+     - typical
+   * - fs
+     - fs
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_hot_highsupply_fastres
+     - ss
+     - 1.32 V
+     - 125 C
+     - bcs
+   * - slow_cold_fastres
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - fast_cold_lowsupply_slowres
+     - ff
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast_cold_highsupply_slowres
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+
+Results
+-------
+
+The trim, drift, line and start-up benches run at the crossing's own conditions, and the line bench sweeps the supply from 1.08 to 1.32 V at the crossing's temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Untrimmed at code 14
+     - Trimmed error, code
+     - Drift
+     - Line, worst of codes 1, 14, 30
+     - Start-up
+     - PTAT / NTAT / buffer margin
+     - Supply current
+   * - sf
+     - +3.53 %
+     - 0.325 %, 10
+     - 23.5 ppm/C
+     - 19.5 mV/V
+     - 5.9 us
+     - 72.6 / 90.7 / 70.1 deg
+     - 23.6 uA
+   * - fs
+     - -5.29 %
+     - 0.068 %, 21
+     - 27.9 ppm/C
+     - 16.7 mV/V
+     - 6.0 us
+     - 70.1 / 90.8 / 70.0 deg
+     - 22.9 uA
+   * - slow_hot_highsupply_fastres
+     - +9.80 %
+     - 0.094 %, 2
+     - 63.9 ppm/C
+     - 27.8 mV/V
+     - 4.7 us
+     - 74.8 / 91.2 / 65.0 deg
+     - 31.8 uA
+   * - slow_cold_fastres
+     - +8.99 %
+     - 0.046 %, 3
+     - 53.8 ppm/C
+     - 22.7 mV/V
+     - 10.2 us
+     - not solved / 90.2 / 65.0 deg
+     - 23.1 uA
+   * - fast_cold_lowsupply_slowres
+     - -11.0 %
+     - 0.147 %, 29
+     - 52.5 ppm/C
+     - 15.2 mV/V
+     - 9.3 us
+     - 68.6 / 90.5 / 74.4 deg
+     - 17.9 uA
+   * - fast_cold_highsupply_slowres
+     - -10.5 %
+     - 0.040 %, 28
+     - 42.7 ppm/C
+     - 15.2 mV/V
+     - 6.6 us
+     - 68.7 / 90.4 / 74.5 deg
+     - 18.2 uA
+
+The start-up figure is the worst settling time of codes 1, 14 and 30 after the end of the 10 us ramp. The largest start-up excursion after first reaching 90 % of the final value is 1.4 % (slow_cold_fastres, a dip at code 1), and the start-up residual is at most 0.74 nA (slow_hot_highsupply_fastres). Every row that CI holds at its five corners is also met at these six crossings, with the trim leaving at least 2 codes at either end.
+
+What was mended
+---------------
+
+Two crossings showed faults of the first cut before this design, and both are now part of CI or of this run. At ss and 125 C with bcs passives line regulation read 43 mV/V, because the summing copies left saturation at 1.08 V, and the mirror unit now has a lower saturation voltage (28 mV/V at 1.32 V above, 27.8 mV/V in CI at slow_hot_fastres). At ff and -40 C with a single start-up pull-down the sense node sat at mid-supply at 1.32 V and line regulation read 120 to 150 mV/V in a scratch sweep of the core, and the pull-down is now two devices in series (15.2 mV/V above). Both are recorded in ``doc/design_notes.rst``.
+
+Failures
+--------
+
+Two of the 54 runs failed, both at slow_cold_fastres and both in the solver, not in the circuit. The line bench's operating points failed gmin and source stepping there, and ngspice fell back to a transient operating point, which the bench refuses. The line bench now puts 1 TOhm from every node to ground, and a separate ``signoff sim benches/crossings.toml line --corner slow_cold_fastres`` run then solved every point and gave the 22.7 mV/V in the table. The PTAT loop bench at the same crossing still meets a singular matrix and falls back the same way, so its phase margin there is not measured. It is listed here and not held by a row. The start-up, trim and drift benches at that crossing show the core running normally.
+

@@ -107,7 +107,7 @@ The trim, drift, line and start-up benches run at the crossing's own conditions,
      - 68.7 / 90.4 / 74.5 deg
      - 18.2 uA
 
-The start-up figure is the worst settling time of codes 1, 14 and 30 after the end of the 10 us ramp. The largest start-up excursion after first reaching 90 % of the final value is 1.4 % (slow_cold_fastres, a dip at code 1), and the start-up residual is at most 0.74 nA (slow_hot_highsupply_fastres). Every row that CI holds at its five corners is also met at these six crossings, with the trim leaving at least 2 codes at either end.
+The start-up figure is the worst settling time of codes 1, 14 and 30 after the end of the 10 us ramp. The largest start-up excursion after first reaching 90 % of the final value is 1.4 % (slow_cold_fastres, a dip at code 1), and the start-up residual is at most 0.74 nA (slow_hot_highsupply_fastres). Every row that CI holds at its five corners is also met at these six crossings wherever its bench ran, with the trim leaving at least 2 codes at either end.
 
 What was mended
 ---------------

@@ -62,14 +62,15 @@ proc ::bench::write_spiceinit {settings} {
 
 # the header's .temp is overridden because the trim is always done at 27 C. plain newton from
 # zero does not find the operating point of the whole circuit, so noopiter goes straight to gmin
-# stepping, which cuts the run time to about a third.
+# stepping, which cuts the run time to about a third. 1 TOhm from every node to ground lets gmin
+# stepping finish where the extracted blocks left a temperature sweep in source stepping.
 proc ::bench::netlist {settings title trim_levels enable_level} {
     variable top
     variable pins
     set lines [list $title \
         ".include [dict get $settings SIGNOFF_HEADER]" \
         ".temp 27" \
-        ".options noopiter" \
+        ".options noopiter rshunt=1e12" \
         ".include [dict get $settings SIGNOFF_NETLIST]" \
         ".include $top" \
         "" \

@@ -12,29 +12,11 @@ set r1_dummies 2
 # mirror  one finger of m3 or m4, two each
 # r1      31 units in series, 54 mV / 30.7 k
 
-set out build/layout/magic
-file mkdir $out
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 proc square {layer x y side} {
     set half [expr {$side / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# a straight line between two centres, ends squared off by half its width
-proc wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 # one via cut with pads on the metals above and below

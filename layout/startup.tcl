@@ -13,25 +13,7 @@ set devices {
 # mi  turn-off device into d1, gate on s, vsg below zero once running
 # mi2 second injection into the ntat core's d5, off with mi
 
-set out build/layout/magic
-file mkdir $out
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# a straight line between two centres, ends squared off by half its width
-proc wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # one via2 cut on a device's metal2 strap, with its metal3 pad
 proc via2 {x y} {

@@ -11,7 +11,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 # magic reads its script from stdin once the script ends or stops on an error,
 # so stdin is closed, and only a finished script leaves a gds behind
-build/layout/magic/%.gds: layout/%.tcl
+build/layout/magic/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.magic.log 2>&1

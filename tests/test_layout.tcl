@@ -218,6 +218,7 @@ namespace eval layout_tests {
         file delete -force $tree
         file mkdir [file join $tree layout] [file join $tree scripts]
         file copy [file join $root layout sum_trim.tcl] [file join $tree layout]
+        file copy [file join $root layout draw.tcl] [file join $tree layout]
         set channel [open [file join $tree scripts ladder_taps.tcl] w]
         puts $channel "namespace eval ::ladder {
             variable whole_units 118

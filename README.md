@@ -13,23 +13,23 @@ kulsumref is a 600 mV current-mode voltage reference for the 1.2 V core domain o
 
 ## Results
 
-The figures below come from `signoff run signoff/kulsumref.toml` as `make check` runs it, with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). No figure comes from the model yet.
+The figures below come from `signoff run signoff/kulsumref.toml` as `make check` runs it in `.ci/run` (about 20 minutes on 8 cores for the whole check), with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). No figure comes from the model yet.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Temperature coefficient, box, -40 to 125 C, after trim | at most 200 ppm/C | 104.8 ppm/C | fast_hot | extracted | met |
 | Temperature coefficient, stretch | at most 100 ppm/C | 104.8 ppm/C | fast_hot | extracted | missed (stretch) |
-| Line regulation, 1.08 to 1.32 V, codes 1, 14 and 30 | at most 30 mV/V | LINE_WORST | LINE_WHERE | extracted | met |
-| Output after trim at 27 C, typical | within 0.5 % | 0.218 % | tt | extracted | met |
-| Output after trim at 27 C, every corner | within 0.5 % | 0.236 % | slow_cold | extracted | met |
-| Output after trim, 20 mismatch samples | within 0.5 % | 0.383 % | tt, sample 10 | extracted, with mismatch | met |
-| Untrimmed deviation at code 14, 20 samples at every corner and both supply ends | reported | -12.35 % to +11.04 % | fast_hot_lowsupply_slowres, slow_hot_fastres | extracted, with mismatch | reported |
+| Line regulation, 1.08 to 1.32 V, codes 1, 14 and 30 | at most 30 mV/V | 27.8 mV/V | slow_hot_fastres, code 30 | extracted | met |
+| Output after trim at 27 C, typical | within 0.5 % | 0.220 % | tt | extracted | met |
+| Output after trim at 27 C, every corner | within 0.5 % | 0.238 % | slow_cold | extracted | met |
+| Output after trim, 20 mismatch samples | within 0.5 % | 0.384 % | tt, sample 10 | extracted, with mismatch | met |
+| Untrimmed deviation at code 14, 3 sigma about the mean of 20 samples, every corner and both supply ends | reported | -12.35 % to +11.03 % | fast_hot_lowsupply_slowres at 1.08 V, slow_hot_fastres | extracted, with mismatch | reported |
 | Trim codes to spare at either end, 20 samples at every corner and both supply ends | at least 1 | 1 | slow_hot_fastres, 1.32 V | extracted, with mismatch | met |
 | Largest trim step | at most 0.8 % | 0.794 % | fast_hot | extracted | met |
 | Supply current | at most 30 uA | 23.2 uA | tt | extracted | met |
-| Start-up after a 10 us ramp, codes 1, 14 and 30 | at most 20 us | STARTUP_WORST | STARTUP_WHERE | extracted | met |
-| Start-up excursion after first reaching 90 % | at most 10 % (project row) | EXC_WORST | EXC_WHERE | extracted | met |
-| Output at code 14 after start-up | 510 to 690 mV (project row) | LEVEL_RANGE | every corner | extracted | met |
+| Start-up after a 10 us ramp, codes 1, 14 and 30 | at most 20 us | 15.6 us | slow_cold, -40 C, 1.32 V | extracted | met |
+| Start-up excursion after first reaching 90 % | at most 10 % (project row) | 2.9 % | fast_hot, -40 C, 1.08 V | extracted | met |
+| Output at code 14 after start-up | 510 to 690 mV (project row) | 531 to 665 mV | every corner | extracted | met |
 | Buffer phase margin into 10 pF | at least 55 deg | 65.1 deg | fast_hot | schematic buffer | met |
 | NTAT loop phase margin | at least 55 deg | 90.5 deg | slow_cold | extracted | met |
 | PTAT core loop phase margin | at least 55 deg | 71.2 deg | tt | extracted | met |

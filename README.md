@@ -13,7 +13,7 @@ kulsumref is a 600 mV current-mode voltage reference for the 1.2 V core domain o
 
 ## Results
 
-The figures below come from `signoff run signoff/kulsumref.toml` as `make check` runs it in `.ci/run` (about 20 minutes on 8 cores for the whole check), with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). No figure comes from the model yet.
+The figures below come from `signoff run signoff/kulsumref.toml` as `make check` runs it in `.ci/run` (28 minutes on 8 cores for the whole check, the planted faults included), with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). No figure comes from the model yet.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|

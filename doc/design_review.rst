@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 Review of the first cut at the crossings
 ----------------------------------------
 
-The first cut that met its rows at tt, slow_cold and fast_hot was then run, unchanged, at corners outside its own three: sf and fs at 27 C, ss at 125 C with bcs passives at both supply ends, and ff at 1.08 V with wcs passives at both temperature ends. The later rows come from a reading of the next two work orders against the specification, the plan and the lock. Each row gives what the design does now and the run that covers it. Figures in the fix column are from ``signoff sim`` on the schematic unless a row says otherwise.
+The first cut that met its rows at tt, slow_cold and fast_hot was then run, unchanged, at corners outside its own three: sf and fs at 27 C, ss at 125 C with bcs passives at both supply ends, and ff at 1.08 V with wcs passives at both temperature ends. The later rows come from a reading of the plans for the layout, the model, the flow and the datasheet against the specification and the lock. Each row gives what the design does now and the run that covers it. Figures in the fix column are from ``signoff sim`` on the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {quarter of the core mirror unit, two 4 um fingers, l = 4 um} -20 -580 0 0 0.2 0.2 {}
+T {w/l of the core mirror unit, so about one unit of ptat current, in two 4 um fingers at l = 4 um} -20 -580 0 0 0.2 0.2 {}
 T {2 um fingers like tail and sink} 50 -130 0 0 0.2 0.2 {}
 T {w/l 1 for headroom, 36 um2 for offset} 240 -580 0 0 0.2 0.2 {}
 T {diode side, sized as m4} 560 -540 0 0 0.2 0.2 {}

@@ -109,7 +109,7 @@ for {set k $segments} {$k >= 0} {incr k -1} {
     lappend fine sel_fine[expr {$k % 8}]
     lappend fine_n sel_fine_n[expr {$k % 8}]
 }
-lappend lines "T {fine transmission gates, no dc current flows, so size only sets settling and leakage} 240 -400 0 0 0.2 0.2 {}"
+lappend lines "T {fine transmission gates, no dc current flows, so size only sets settling and leakage; 1 um on both sides so that the off-state leakage balances at fast_hot} 240 -400 0 0 0.2 0.2 {}"
 device sg13g2_pr/sg13_lv_nmos.sym 300 -300 "name=MNF\[$segments:0\] l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X" \
     [list [list 20 -30 1 [join $tap_nets ,]] [list -20 0 0 [join $fine ,]] [list 20 30 1 [join $buses ,]] {20 0 1 vss}]
 device sg13g2_pr/sg13_lv_pmos.sym 600 -300 "name=MPF\[$segments:0\] l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X" \

@@ -7,11 +7,11 @@ E {}
 T {widlar pair: m1 one unit, m2 eight units on r1, bulk on vss so v(r1) = ut ln 8} 0 -560 0 0 0.3 0.3 {}
 T {one unit, eight 10 um fingers, 640 um2: the pair sets the mismatch, 4x area halves it} -80 -100 0 0 0.2 0.2 {}
 T {eight repeated units, no m= so each draws its own mismatch, same 10 um fingers as m1} 160 -100 0 0 0.2 0.2 {}
-T {31 rppd units, 54 mV / 30.7 k = 1.75 uA at 27 C} 420 -100 0 0 0.2 0.2 {}
+T {31 rppd units: 54 mV / 30.7 k = 1.75 uA in weak inversion, 1.9 uA simulated at 27 C, set with r2 for the least drift at tt} 420 -100 0 0 0.2 0.2 {}
 T {wide cascode, low vgs keeps vds2 above 4 ut when hot, 10 um fingers} 160 -300 0 0 0.2 0.2 {}
 T {mirror unit: two 16 um fingers, l = 16 um; the kit models pmos fingers above 20 um wrongly, and more gate area slows start-up} -80 -480 0 0 0.2 0.2 {}
 T {narrow long follower lifts vds1 to 4 ut at fast_hot, weak in the ss cold corner} -340 -300 0 0 0.2 0.2 {}
-T {quarter unit sink sets the follower current} -340 -100 0 0 0.2 0.2 {}
+T {sink at a quarter of a widlar unit w/l sets the follower current} -340 -100 0 0 0.2 0.2 {}
 T {small: the gate area on pg and ng sets the dominant pole, so more capacitance on d1 lowers the margin} -600 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -530 0 0 {name=p2 lab=vss}

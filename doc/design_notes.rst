@@ -61,7 +61,7 @@ When ngspice cannot solve an operating point it falls back to a transient one an
 The first trim range fell short at the crossings
 ------------------------------------------------
 
-With a uniform ladder of 133 whole units and one unit a code, the largest step sat at code 0 and set the range. Across the five corners and both supply ends the untrimmed output spanned a ratio of 1.24 (ss with bcs passives at 1.32 V to ff with wcs passives at 1.08 V), and 3 sigma of mismatch added about 2.6 %, while the uniform ladder with a step no larger than 0.8 % reaches at most 1.237 from code 1 to code 30. The ladder now steps by a constant ratio of 1.0079. It has 117 whole units, one unit cut to the fraction of its 117.6-unit base and 31 segments cut to length, each 0.79 % of the tap below it. Code 30 then lies 1.0079^30 = 1.266 above code 0. ``xschem/gen_sum_trim.tcl`` draws the ladder and writes the tap of every code into ``scripts/ladder_taps.tcl``, and the trim procedure takes its ratios from that table. The rppd end resistance is about 35 Ohm at every resistor corner, so a cut segment keeps its ratio to a whole unit to better than 0.001 % of a step.
+With a uniform ladder of 133 whole units and one unit a code, the largest step sat at code 0 and set the range. Across the five corners and both supply ends the untrimmed output spanned a ratio of 1.24 (ss with bcs passives at 1.32 V to ff with wcs passives at 1.08 V), and 3 sigma of mismatch added about 2.6 %, while the uniform ladder with a step no larger than 0.8 % reaches at most 1.237 from code 1 to code 30. The ladder now steps by a constant ratio of 1.0079. It has 117 whole units, one unit cut to the fraction of its 117.6-unit base and 31 segments cut to length, each 0.79 % of the tap below it. Code 30 then lies 1.0079^30 = 1.266 above code 0. ``xschem/gen_sum_trim.tcl`` draws the ladder and writes the tap of every code into ``trim/ladder_taps.tcl``, and the trim procedure takes its ratios from that table. The rppd end resistance is about 35 Ohm at every resistor corner, so a cut segment keeps its ratio to a whole unit to better than 0.001 % of a step.
 
 PMOS fingers wider than 20 um are modelled wrongly
 --------------------------------------------------

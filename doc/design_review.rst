@@ -165,7 +165,7 @@ The first cut that met its rows at tt, slow_cold and fast_hot was then run, unch
    * - 28
      - A new ladder law breaks the trim prediction: with constant 0.8 % steps, code 30 sits 13.6 % above code 14, not 10.9 %.
      - minor
-     - The trim procedure and its tests take the ratios from ``scripts/ladder_taps.tcl``, which the ladder's generator writes from the lengths it draws.
+     - The trim procedure and its tests take the ratios from ``trim/ladder_taps.tcl``, which the ladder's generator writes from the lengths it draws.
      - trim tests, ``trim``
    * - 29
      - A full 0.8 % step leaves little trim margin: half a step, the buffer offset and the ratio error come to 0.48 % against 0.5 %.

@@ -203,7 +203,7 @@ The results below come from ``signoff run signoff/ptat_core.toml`` on the extrac
      - 0 violations
      - 0 violations, farthest N+ 5.44 um from a tie
 
-The whole reference was simulated at tt by ``signoff sim`` with the PTAT core and the NTAT generator extracted and the other blocks as schematics, from a copy of ``signoff/kulsumref.toml`` that lists the layouts of these two blocks alone. The PTAT loop's phase margin was 71.2 deg at 333 kHz, against 67.8 deg at 414 kHz with ``--schematic``, and tc_box was 26.93 ppm/C, against 26.90 ppm/C. Magic extracts MF with its drain and source swapped, so ``scripts/bench_loop.tcl`` matches MF's vdd on either end.
+The whole reference was simulated at tt by ``signoff sim`` with the PTAT core and the NTAT generator extracted and the other blocks as schematics, from a copy of ``signoff/kulsumref.toml`` that lists the layouts of these two blocks alone. The PTAT loop's phase margin was 71.2 deg at 333 kHz, against 67.8 deg at 414 kHz with ``--schematic``, and tc_box was 26.93 ppm/C, against 26.90 ppm/C. Magic extracts MF with its drain and source swapped, so ``benches/loop.tcl`` matches MF's vdd on either end.
 
 NTAT generator
 --------------
@@ -281,7 +281,7 @@ The sum and trim block is 162.1 um wide and 58.4 um high (9460 um2). The ladder 
 
 The summing mirrors MA and MBN (32/16 um each, two 16 um fingers) form one row of six fingers, ordered dummy, MA, MBN, MBN, MA, dummy, so that both copies have one centroid. The sources, the dummy fingers and their gates are on vdd, and the two diffusions between MA and MBN are the drains, on the net top. pg reaches the upper gate contacts of MA and png the lower ones of MBN, and both leave on metal3 at the left edge. The row is 100.2 um long, about the width of the ladder, so the switch banks stand to the right of both.
 
-The ladder is one array of 2/7.4 um rppd units. Three rows of 39 whole units run as a serpentine from vss, and a fourth row below them holds the fraction of the base and the 31 cut segments, with their lower ends on one line. A dummy column stands at each side of the array, and the seven places of the cut row that are left over hold whole dummy units. Every dummy has both ends on vss. A substrate ring surrounds the array, and its lower side lies under the vss rail. The lengths are read from ``scripts/ladder_taps.tcl`` when the script runs, so the layout follows the ladder that ``xschem/gen_sum_trim.tcl`` writes into the schematic. For the base of 117.6 units the fraction is 4.33 um long and the segments run from 6.855 to 8.75 um.
+The ladder is one array of 2/7.4 um rppd units. Three rows of 39 whole units run as a serpentine from vss, and a fourth row below them holds the fraction of the base and the 31 cut segments, with their lower ends on one line. A dummy column stands at each side of the array, and the seven places of the cut row that are left over hold whole dummy units. Every dummy has both ends on vss. A substrate ring surrounds the array, and its lower side lies under the vss rail. The lengths are read from ``trim/ladder_taps.tcl`` when the script runs, so the layout follows the ladder that ``xschem/gen_sum_trim.tcl`` writes into the schematic. For the base of 117.6 units the fraction is 4.33 um long and the segments run from 6.855 to 8.75 um.
 
 The generator centres a resistor body on its origin and rounds each half to the 5 nm grid, so a length that is an odd multiple of 5 nm would come out 5 nm long (12 of the 31 segments). Such a segment is generated 5 nm short, and the upper half of its cell is stretched by 5 nm. ``tests/test_layout.tcl`` compares every drawn body with the ladder's lengths.
 
@@ -314,7 +314,7 @@ Each transmission gate (NMOS and PMOS of 1/0.5 um) is one column of 3 um, and ea
      - metal4
      - right edge, above the upper bank
 
-``benches/sum_trim_block.sp`` holds pg and png on diodes of the mirror unit (32/16 um, two fingers), each fed 2 uA by an ideal source, and drives the selects of each code through 1 kOhm. It writes the tap voltage at all 32 codes, and ``scripts/post_ladder.tcl`` prints the largest step between adjacent codes (``step_max_pct``).
+``benches/sum_trim_block.sp`` holds pg and png on diodes of the mirror unit (32/16 um, two fingers), each fed 2 uA by an ideal source, and drives the selects of each code through 1 kOhm. It writes the tap voltage at all 32 codes, and ``benches/post_ladder.tcl`` prints the largest step between adjacent codes (``step_max_pct``).
 
 The results below come from ``signoff run signoff/sum_trim.toml`` on the extracted block, and from ``make rules``.
 

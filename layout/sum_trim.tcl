@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] .. scripts ladder_taps.tcl]
+source [file join [file dirname [file normalize [info script]]] .. trim ladder_taps.tcl]
 
 # device sizes (um), as in the schematic
 set mirror {w 16 l 16}

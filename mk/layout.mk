@@ -22,7 +22,7 @@ build/layout/%.gds: build/layout/magic/%.gds scripts/gds_post.py
 
 .PRECIOUS: build/layout/magic/%.gds
 
-build/layout/magic/sum_trim.gds: scripts/ladder_taps.tcl
+build/layout/magic/sum_trim.gds: trim/ladder_taps.tcl
 
 layout-png: $(DRAWN:%=doc/layout_%.png)
 

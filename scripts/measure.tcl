@@ -1,6 +1,6 @@
 package require Tcl 8.6
 
-source [file join [file dirname [file normalize [info script]]] ladder.tcl]
+source [file join [file dirname [file normalize [info script]]] .. trim ladder.tcl]
 
 namespace eval ::measure {
     variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}

@@ -172,7 +172,7 @@ namespace eval layout_tests {
 
     test sum_trim-lengths {the fraction and every segment are drawn at their length, beside at least the whole units} -body {
         variable root
-        source [file join $root scripts ladder_taps.tcl]
+        source [file join $root trim ladder_taps.tcl]
         set unit [format %.3f $::ladder::unit_l_um]
         set units 0
         set cut {}
@@ -216,10 +216,10 @@ namespace eval layout_tests {
         variable scratch
         set tree [file join $scratch misfit]
         file delete -force $tree
-        file mkdir [file join $tree layout] [file join $tree scripts]
+        file mkdir [file join $tree layout] [file join $tree trim]
         file copy [file join $root layout sum_trim.tcl] [file join $tree layout]
         file copy [file join $root layout draw.tcl] [file join $tree layout]
-        set channel [open [file join $tree scripts ladder_taps.tcl] w]
+        set channel [open [file join $tree trim ladder_taps.tcl] w]
         puts $channel "namespace eval ::ladder {
             variable whole_units 118
             variable unit_l_um 7.4

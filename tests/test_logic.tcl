@@ -72,33 +72,33 @@ namespace eval logic_tests {
     # logic runner
 
     test runner-passes-count {the figure is passed on unchanged and other '=' lines become text} -body {
-        lassign [run scripts/run_logic.tcl -rtl -testbench tests/cases/tb_three_failures.sv bench] status output
+        lassign [run benches/logic/run.tcl -rtl -testbench tests/cases/tb_three_failures.sv bench] status output
         set lines [split $output \n]
         list $status [lindex $lines end] [llength [lsearch -all -regexp $lines {=}]]
     } -result {0 {failures = 3} 1}
 
     test runner-no-figure {a bench that prints no figure line fails} -body {
-        run scripts/run_logic.tcl -rtl -testbench tests/cases/tb_silent.sv bench
+        run benches/logic/run.tcl -rtl -testbench tests/cases/tb_silent.sv bench
     } -match glob -result {1 {*printed no 'failures = N' line*}}
 
     test runner-wrong-figure {a bench that prints another figure than the one asked for fails} -body {
-        run scripts/run_logic.tcl -rtl -testbench tests/cases/tb_three_failures.sv reset
+        run benches/logic/run.tcl -rtl -testbench tests/cases/tb_three_failures.sv reset
     } -match glob -result {1 {*printed no 'unknown_outputs = N' line*}}
 
     test runner-garbled-figure {a figure that is not a count fails} -body {
-        run scripts/run_logic.tcl -rtl -testbench tests/cases/tb_garbled_figure.sv bench
+        run benches/logic/run.tcl -rtl -testbench tests/cases/tb_garbled_figure.sv bench
     } -match glob -result {1 {*not a count*}}
 
     test runner-compile-error {a bench that does not compile fails} -body {
-        run scripts/run_logic.tcl -rtl -testbench tests/cases/tb_syntax_error.sv bench
+        run benches/logic/run.tcl -rtl -testbench tests/cases/tb_syntax_error.sv bench
     } -match glob -result {1 {*iverilog failed*}}
 
     test runner-bad-argument {an unknown bench name fails} -body {
-        run scripts/run_logic.tcl logic
+        run benches/logic/run.tcl logic
     } -match glob -result {1 {*usage*}}
 
     test runner-netlist-count {the reset bench counts the unknown outputs of a netlist with ungated pins} -body {
-        lindex [split [lindex [run scripts/run_logic.tcl -netlist tests/cases/trim_decode_pins_only.spice reset] 1] \n] end
+        lindex [split [lindex [run benches/logic/run.tcl -netlist tests/cases/trim_decode_pins_only.spice reset] 1] \n] end
     } -result {unknown_outputs = 64}
 
     test runner-netlist-device {a netlist with a bare device inside trim_decode fails} -body {
@@ -109,16 +109,16 @@ namespace eval logic_tests {
         set channel [open $broken w]
         puts $channel [string map {".ends" "R1 trim0 trim1 1k\n.ends"} $text]
         close $channel
-        run scripts/run_logic.tcl -netlist $broken reset
+        run benches/logic/run.tcl -netlist $broken reset
     } -match glob -result {1 {*R1 in trim_decode is not a cell instance*}}
 
     test runner-netlist-missing-block {a netlist without trim_decode fails} -body {
-        run scripts/run_logic.tcl -netlist tests/cases/gates_tiny.spice bench
+        run benches/logic/run.tcl -netlist tests/cases/gates_tiny.spice bench
     } -match glob -result {1 {*no complete .subckt trim_decode*}}
 
     # These two read the netlist that make logic builds.
     test runner-built-netlist {the built spice netlist passes the bench} -body {
-        run scripts/run_logic.tcl -netlist build/netlist/trim_decode.spice bench
+        run benches/logic/run.tcl -netlist build/netlist/trim_decode.spice bench
     } -match glob -result {0 {*failures = 0}}
 
     test runner-swapped-outputs {fine outputs 6 and 7 swapped in the built netlist give 16 failures} -body {
@@ -129,11 +129,11 @@ namespace eval logic_tests {
         set channel [open $swapped w]
         puts $channel [regsub {sel_fine6 sel_fine7} $text {sel_fine7 sel_fine6}]
         close $channel
-        lindex [split [lindex [run scripts/run_logic.tcl -netlist $swapped bench] 1] \n] end
+        lindex [split [lindex [run benches/logic/run.tcl -netlist $swapped bench] 1] \n] end
     } -result {failures = 16}
 
     test runner-rtl-bench {the decoder RTL passes its own bench} -body {
-        lindex [split [lindex [run scripts/run_logic.tcl -rtl bench] 1] \n] end
+        lindex [split [lindex [run benches/logic/run.tcl -rtl bench] 1] \n] end
     } -result {failures = 0}
 }
 

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 namespace eval trim_tests {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $root tests cases]
-    source [file join $root scripts trim.tcl]
+    source [file join $root trim trim.tcl]
     source [file join $root tests support.tcl]
 
     proc case_rows {name} {
@@ -34,7 +34,7 @@ namespace eval trim_tests {
     proc run_command {args} {
         variable root
         set status 0
-        if {[catch {exec [info nameofexecutable] [file join $root scripts trim.tcl] {*}$args 2>@1} output options]} {
+        if {[catch {exec [info nameofexecutable] [file join $root trim trim.tcl] {*}$args 2>@1} output options]} {
             set code [dict get $options -errorcode]
             set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
         }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# writes sum_trim.sch and ../scripts/ladder_taps.tcl (read by the trim procedure and the layout): summing copies, the rppd ladder and its 64
+# writes sum_trim.sch and ../trim/ladder_taps.tcl (read by the trim procedure and the layout): summing copies, the rppd ladder and its 64
 # tap switches. The ladder steps by a constant ratio, so that the largest step is the same 0.79 %
 # at every code: a base of whole rppd units, one shorter unit for the fraction of the base, and
 # 31 segments cut to length, each 0.79 % of the tap below it.
@@ -15,7 +15,7 @@ set slope_ohm_per_um 129.22
 set ends_ohm 35.05
 set grid_um 0.005
 set out [file join [file dirname [info script]] sum_trim.sch]
-set taps_out [file join [file dirname [info script]] .. scripts ladder_taps.tcl]
+set taps_out [file join [file dirname [info script]] .. trim ladder_taps.tcl]
 
 proc unit_ohm {} {
     return [expr {$::slope_ohm_per_um * $::unit_l + $::ends_ohm}]

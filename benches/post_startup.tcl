@@ -1,6 +1,6 @@
 package require Tcl 8.6
 
-source [file join [file dirname [file normalize [info script]]] dynamic.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts dynamic.tcl]
 
 set ramp_end 10e-6
 set tolerance 0.01

@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
 
 proc fail {message} {
-    puts stderr "run_logic: $message"
+    puts stderr "logic: $message"
     exit 1
 }
 
 proc usage {} {
-    fail "usage: tclsh scripts/run_logic.tcl ?-rtl | -netlist FILE.spice? ?-testbench FILE? bench|reset"
+    fail "usage: tclsh benches/logic/run.tcl ?-rtl | -netlist FILE.spice? ?-testbench FILE? bench|reset"
 }
 
 proc read_text {path} {

@@ -1,6 +1,6 @@
 package require Tcl 8.6
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 
 set count 5
 

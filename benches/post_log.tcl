@@ -1,6 +1,6 @@
 package require Tcl 8.6
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 
 # a deck whose figures come from ngspice itself still fails on a silent solver fallback
 if {[catch {

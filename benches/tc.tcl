@@ -1,6 +1,6 @@
 package require Tcl 8.6
 
-source [file join [file dirname [file normalize [info script]]] bench_trim.tcl]
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
 namespace eval ::bench {
     variable sweep_first -40
@@ -121,7 +121,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set trim_result [::bench::trim $settings]
         set result [::bench::tc $settings $trim_result]
     } message]} {
-        puts stderr "bench_tc: $message"
+        puts stderr "tc: $message"
         exit 1
     }
     if {![dict get $trim_result accepted]} {

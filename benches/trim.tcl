@@ -1,9 +1,9 @@
 package require Tcl 8.6
 
 set script_dir [file dirname [file normalize [info script]]]
-source [file join $script_dir ladder.tcl]
-source [file join $script_dir trim.tcl]
-source [file join $script_dir measure.tcl]
+source [file join $script_dir .. trim ladder.tcl]
+source [file join $script_dir .. trim trim.tcl]
+source [file join $script_dir .. scripts measure.tcl]
 
 namespace eval ::bench {
     variable top [file join [pwd] spice kulsumref.spice]
@@ -201,7 +201,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set settings [::bench::settings]
         set result [::bench::trim $settings]
     } message]} {
-        puts stderr "bench_trim: $message"
+        puts stderr "trim: $message"
         exit 1
     }
     ::bench::report_trim $result

@@ -104,7 +104,7 @@ package provide trim 1.0
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] > 1} {
-        puts stderr "usage: tclsh scripts/trim.tcl MEASURED_MV"
+        puts stderr "usage: tclsh trim/trim.tcl MEASURED_MV"
         exit 2
     }
     if {[catch {::trim::choose [lindex $::argv 0]} result]} {

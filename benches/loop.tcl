@@ -1,8 +1,8 @@
 package require Tcl 8.6
 
 set script_dir [file dirname [file normalize [info script]]]
-source [file join $script_dir bench_trim.tcl]
-source [file join $script_dir dynamic.tcl]
+source [file join $script_dir trim.tcl]
+source [file join $script_dir .. scripts dynamic.tcl]
 
 namespace eval ::loop {
     # subckt, instance path from the bench, {terminals net} pairs that pick the
@@ -115,14 +115,14 @@ proc ::loop::run {settings name} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] != 1} {
-        puts stderr "usage: tclsh scripts/bench_loop.tcl ntat|ptat|buffer"
+        puts stderr "usage: tclsh benches/loop.tcl ntat|ptat|buffer"
         exit 1
     }
     if {[catch {
         set settings [::bench::settings]
         set result [::loop::run $settings [lindex $::argv 0]]
     } message]} {
-        puts stderr "bench_loop: $message"
+        puts stderr "loop: $message"
         exit 1
     }
     puts [format "pm_deg = %.2f" [dict get $result pm_deg]]

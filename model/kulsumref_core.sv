@@ -1,0 +1,110 @@
+`timescale 1ns/1ps
+
+module kulsumref_core (
+    input  real        vdd,
+    input  real        temperature,
+    input  logic [3:0] sel_coarse,
+    input  logic [3:0] sel_coarse_n,
+    input  logic [7:0] sel_fine,
+    input  logic [7:0] sel_fine_n,
+    output real        vref
+);
+
+    // fitted coefficients and the ladder as built, from model/fit.tcl
+    `include "kulsumref_fit.svh"
+
+    localparam real BOLTZMANN = 1.380649e-23;
+    localparam real CHARGE = 1.602176634e-19;
+    localparam real STEP_NS = 20.0;
+
+    logic powered = 1'b0;
+    real powered_at_ns = 0.0;
+    int tap;
+    real settled;
+
+    // rppd unit, both resistors and the ladder track it
+    function automatic real unit_ohm(input real dt);
+        return RU_OHM * (1.0 + RU_TC1 * dt + RU_TC2 * dt * dt);
+    endfunction
+
+    // widlar: I_P = n VT ln(N) / R1
+    function automatic real ptat_current(input real celsius);
+        real dt, vt, slope;
+        dt = celsius - T0_C;
+        vt = BOLTZMANN * (celsius + 273.15) / CHARGE;
+        slope = SLOPE_N0 + SLOPE_N1 * dt + SLOPE_N2 * dt * dt;
+        return MIRROR_P * slope * vt * $ln(WIDLAR_N) / (R1_UNITS * unit_ohm(dt));
+    endfunction
+
+    // M5's gate-source voltage, linear with a curvature term
+    function automatic real vgs5(input real celsius);
+        real dt;
+        dt = celsius - T0_C;
+        return VGS5_V0 + VGS5_S1 * dt + VGS5_S2 * dt * dt;
+    endfunction
+
+    // I_N = Vgs5 / R2, plus the follower's sink, a share of I_P
+    function automatic real ntat_current(input real celsius);
+        return R2_SCALE * vgs5(celsius) / (R2_UNITS * unit_ohm(celsius - T0_C)) + SINK_F * ptat_current(celsius);
+    endfunction
+
+    // V(k) = (a I_P + b I_N) RU tap(k), the buffer's offset and the line term
+    function automatic real output_voltage(input real supply, input real celsius, input int code);
+        real dt, current;
+        dt = celsius - T0_C;
+        current = A_COPY * ptat_current(celsius) + B_COPY * ntat_current(celsius);
+        return current * unit_ohm(dt) * tap_units(code) + OFFSET_V0 + OFFSET_S1 * dt
+            + LINE_V_PER_V * (supply - VDD_FIT);
+    endfunction
+
+    // each switch is a transmission gate, so a tap is selected only where both of its gates close;
+    // anything but one coarse and one fine switch selects none
+    function automatic int selected_tap(input logic [3:0] coarse, input logic [3:0] coarse_n,
+                                        input logic [7:0] fine, input logic [7:0] fine_n);
+        int group, position;
+        group = -1;
+        position = -1;
+        if ((^{coarse, coarse_n, fine, fine_n}) === 1'bx || coarse_n !== ~coarse || fine_n !== ~fine)
+            return -1;
+        if ($countones(coarse) != 1 || $countones(fine) != 1)
+            return -1;
+        for (int i = 0; i < 4; i++)
+            if (coarse[i]) group = i;
+        for (int i = 0; i < 8; i++)
+            if (fine[i]) position = i;
+        return 8 * group + position;
+    endfunction
+
+    // supply detector
+    always @(vdd) begin
+        if (vdd >= VDD_ON && !powered) begin
+            powered = 1'b1;
+            powered_at_ns = $realtime;
+        end else if (vdd < VDD_ON) begin
+            powered = 1'b0;
+        end
+    end
+
+    // first-order rise after the start-up delay
+    function automatic real started(input real target);
+        real since_s;
+        since_s = ($realtime - powered_at_ns) * 1e-9 - STARTUP_DELAY_S;
+        if (!powered || since_s <= 0.0)
+            return 0.0;
+        return target * (1.0 - $exp(-since_s / STARTUP_TAU_S));
+    endfunction
+
+    task automatic update();
+        tap = selected_tap(sel_coarse, sel_coarse_n, sel_fine, sel_fine_n);
+        settled = (tap < 0) ? 0.0 : output_voltage(vdd, temperature, tap);
+        vref = started(settled);
+    endtask
+
+    always @(vdd or temperature or sel_coarse or sel_coarse_n or sel_fine or sel_fine_n) update();
+
+    initial forever begin
+        #(STEP_NS);
+        update();
+    end
+
+endmodule

@@ -22,6 +22,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/plots.mk
 
 test: all
 	tclsh tests/all.tcl

@@ -1,0 +1,20 @@
+.PHONY: plots
+
+RUN ?= build/signoff/kulsumref
+LABEL ?=
+
+# every plot is doc/NAME.png, drawn by doc/plots/NAME.tcl and NAME.gp from the folder in PLOT_INPUT
+SIGNOFF_PLOTS := vref_temperature vref_supply trim_transfer startup buffer_loop untrimmed_spread trimmed_error
+PLOTS := $(SIGNOFF_PLOTS)
+PLOT_PNGS = $(PLOTS:%=doc/%.png)
+
+$(SIGNOFF_PLOTS:%=doc/%.png): PLOT_INPUT = $(RUN)
+
+plots: $(PLOT_PNGS)
+
+# the run folder is no prerequisite, so the plots are always drawn again
+.PHONY: $(PLOT_PNGS)
+$(PLOT_PNGS): export PLOT_LABEL = $(LABEL)
+$(PLOT_PNGS): doc/%.png:
+	$(if $(strip $(LABEL)),,$(error LABEL is empty, it must name the run that the plots come from, as in make plots LABEL="signoff run, extracted blocks 1-4, ..."))
+	tclsh doc/plots/$*.tcl $(PLOT_INPUT) $@

@@ -64,13 +64,16 @@ make check      # builds everything, runs the project's tests and signoff, print
 make layout     # the GDS of blocks 1 to 4 from their Magic scripts (layout-png redraws the pictures in doc/)
 make rules      # LU.b and wide-line spacing of every drawn block
 make crossings  # the corners outside CI, recorded in doc/crossings.rst
+make plots LABEL="..."  # the datasheet plots in doc/ from the signoff run in RUN (build/signoff/kulsumref)
 ```
+
+`make plots` stops if LABEL is empty, because every plot prints it to name the run that it comes from.
 
 `make check` is the test command that CI runs through `.ci/run`.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic, KLayout with its Python module (`klayout.db`, in `$PYTHON_EXE` or `python3`), Yosys with read_slang, Icarus Verilog, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` prints one verdict as its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failed item is on the pending list.
+The project needs ngspice 45, xschem, Magic, KLayout with its Python module (`klayout.db`, in `$PYTHON_EXE` or `python3`), Yosys with read_slang, Icarus Verilog, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `make plots` also needs gnuplot (Debian package gnuplot-nox), which CI does not use. `signoff run` prints one verdict as its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failed item is on the pending list.
 
 ## Layout of the repository
 
@@ -84,4 +87,4 @@ The project needs ngspice 45, xschem, Magic, KLayout with its Python module (`kl
 | layout | Magic scripts of the drawn blocks and the project's own measurement of two layout rules |
 | signoff | configuration, the locked limits and the pending list |
 | tests | the project's own tests, cases and planted faults |
-| doc | design review, design notes, layout notes and pictures, the layout rule measurement and the crossings |
+| doc | design review, design notes, layout notes and pictures, the layout rule measurement, the crossings and the plot generators (doc/plots) |

@@ -3,12 +3,14 @@ Layout
 
 Blocks 1 to 4 are drawn by one Magic Tcl script each, ``layout/<cell>.tcl``. A script places the kit's device generators (``magic::gencell sg13g2::sg13_lv_pmos``, ``sg13_lv_nmos``, ``rppd``), each with its own guard ring, and wires them with ``box`` and ``paint``. The device sizes sit in a short table at the top of the script, with the reason for each size as given in the schematic. Placement is computed from that table and from each generated cell's ``FIXED_BBOX``, and every wire starts from a terminal label of the generator (``goto mk/D``), so a change of size moves the wiring with the device. The buffer is not drawn and stays a schematic.
 
+The helpers that more than one script needs are kept in ``layout/draw.tcl``, which every script sources. They cover painting (``rect``, ``wire``, ``square``), cuts and vias (``cut``, ``via``), terminal lookup (``pin``), device generation and placement (``generate``, ``place``, ``shift``), the metal1 strap from a terminal to its guard ring (``ring_strap``) and the port label (``port_label``). A block script keeps only the helpers of its own routing.
+
 Drawing
 -------
 
 Each device is generated at the origin, mirrored with ``sideways`` where its drain should face the other way, and moved so that its centre lands on the planned point. The generator draws a metal2 strap over every source, drain and gate contact. Nets are routed on metal3, with a single via2 on a strap and a 0.3 um metal3 pad around it. Metal2 is used where a net must pass under metal3. Sources and guard rings that share a net are joined by short metal1 straps.
 
-The generator's labels (D, S, G, B) sit inside the device subcells, so every port of the block is painted and labelled again on metal in the top cell (``label vdd c metal3`` followed by ``port make``). A port that has no label in the top cell is not seen by LVS.
+The generator's labels (D, S, G, B) sit inside the device subcells, so every port of the block is painted and labelled again on metal in the top cell (``label vdd c metal3`` followed by ``port make``). A port that has no label in the top cell is not seen by LVS. A terminal that the generator did not label stops the script with an error in ``pin``.
 
 Magic is run in batch with stdin closed. A script that stops on a Tcl error leaves Magic reading stdin, so with stdin closed it exits, and since the script writes its GDS as its last step, a failed script leaves no GDS behind and ``make`` stops.
 

@@ -24,16 +24,6 @@ set c1_side 36
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# one via2 cut on a device's metal2 strap, with its metal3 pad
-proc via2 {x y} {
-    cut via2 $x $y
-    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
 # a guard ring edge taken to a via2 at height to, through a via1 just
 # outside the edge and metal2, so that the two cuts do not stack
 proc ring_tie {x y to} {
@@ -45,50 +35,28 @@ proc ring_tie {x y to} {
     rect metal3 [expr {$x - 0.2}] [expr {$to - 0.2}] [expr {$x + 0.2}] [expr {$to + 0.2}]
 }
 
-# a device terminal, where the generator put its label
-proc pin {name} {
-    goto $name
-    return [lrange [box values] 0 1]
-}
-
-# a generated device with its guard ring box's lower left corner on (x, y);
+# a device of the size table with its guard ring box's lower left corner on (x, y);
 # returns the ring box's width and height
-proc generate {name kind x y flip args} {
+proc generate_at {name kind x y flip} {
     global size
-    lassign $size($kind) device w l
     box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sg13g2::$device $name w $w l $l nf 1 guard 1 {*}$args
-    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] llx lly urx ury
-    if {$flip} {
-        select cell $name
-        sideways
-        select clear
-    }
+    lassign [generate $name $flip $size($kind)] llx lly urx ury
     return [list [expr {$urx - $llx}] [expr {$ury - $lly}]]
 }
 
 # moves a generated cell by (x, y); returns the box of the given size there
-proc shift {name x y width height} {
-    select cell $name
-    move e [um $x]
-    move n [um $y]
-    select clear
+proc shift_box {name x y width height} {
+    shift $name $x $y
     return [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
 }
 
-proc place {name kind x y flip} {
-    lassign [generate $name $kind $x $y $flip] width height
+proc place_at {name kind x y flip} {
+    lassign [generate_at $name $kind $x $y $flip] width height
     return [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 foreach {name device w l} $devices {
-    set size($name) [list $device $w $l]
+    set size($name) [list $device w $w l $l nf 1 guard 1]
 }
 set size(dummy) $size(mpn)
 
@@ -100,7 +68,7 @@ load ntat_core -silent
 set x 0
 foreach kind $row {
     set name ${kind}_[incr count($kind)]
-    set ring($name) [place $name $kind $x 0 [expr {[array size ring] % 2}]]
+    set ring($name) [place_at $name $kind $x 0 [expr {[array size ring] % 2}]]
     lappend fingers(all) $name
     lappend fingers($kind) $name
     set x [lindex $ring($name) 2]
@@ -117,15 +85,12 @@ set ng_y [expr {$row_bottom - 2.2}]
 
 # sources and dummies to the ring
 foreach name $fingers(all) {
-    lassign $ring($name) ring_left ring_bottom ring_right ring_top
     set terminals S
     if {[string match dummy* $name]} {
         lappend terminals D
     }
     foreach terminal $terminals {
-        lassign [pin $name/$terminal] x y
-        set edge [expr {$x < ($ring_left + $ring_right) / 2.0 ? $ring_left : $ring_right}]
-        rect metal1 $edge [expr {$y - 0.1}] $x [expr {$y + 0.1}]
+        ring_strap $name/$terminal $ring($name)
     }
 }
 foreach name $fingers(dummy) {
@@ -155,7 +120,7 @@ port_label pg metal2 $left [expr {$pg_y - 0.15}] [expr {$left + 0.6}] [expr {$pg
 foreach name $fingers(mb5) {
     lassign [pin $name/D] x -
     set y [expr {$row_top - 1.0}]
-    via2 $x $y
+    via via2 $x $y
     wire metal3 0.3 $x $y $x $d5_y
     lappend d5_drains $x
 }
@@ -164,25 +129,24 @@ foreach name $fingers(mb5) {
 foreach name $fingers(mpn) {
     lassign [pin $name/D] x -
     set y [expr {$row_bottom + 1.0}]
-    via2 $x $y
+    via via2 $x $y
     wire metal3 0.3 $x $y $x $png_y
     lassign [pin $name/G] x y
     set y [expr {$row_top + $row_bottom - $y}]
-    via2 $x $y
+    via via2 $x $y
     wire metal3 0.3 $x $y $x $png_y
 }
 
 # lower band: r2 under the row, turned upside down so that both ends of the
 # chain face the x line below, then mfl, m6 and m5 to its right
 box 0 0 0 0
-magic::gencell sg13g2::rppd r2 w $r2_w l $r2_l nx [expr {$r2_units + 2}] bar 0 guard 1
-lassign [cellname list property [instance list celldef r2] FIXED_BBOX] llx lly urx ury
+lassign [generate r2 0 [list rppd w $r2_w l $r2_l nx [expr {$r2_units + 2}] bar 0 guard 1]] llx lly urx ury
 select cell r2
 upsidedown
 select clear
 set extent(r2) [list [expr {$urx - $llx}] [expr {$ury - $lly}]]
 foreach {name flip} {mfl 0 m6 0 m5 1} {
-    set extent($name) [generate $name $name 0 0 $flip]
+    set extent($name) [generate_at $name $name 0 0 $flip]
 }
 set band [list r2 mfl m6 m5]
 set height 0
@@ -192,7 +156,7 @@ foreach name $band {
 set band_bottom [expr {$ng_y - 1.2 - $height}]
 set x $row_left
 foreach name $band {
-    set ring($name) [shift $name $x $band_bottom {*}$extent($name)]
+    set ring($name) [shift_box $name $x $band_bottom {*}$extent($name)]
     set x [expr {[lindex $ring($name) 2] + 1.5}]
 }
 set d5_x [expr {$x + 0.3}]
@@ -219,10 +183,7 @@ foreach terminal $terminals {
 
 # nmos sources to their rings, and every ring of the band joined on metal1
 foreach name {mfl m5} {
-    lassign $ring($name) ring_left - ring_right -
-    lassign [pin $name/S] x y
-    set edge [expr {$x < ($ring_left + $ring_right) / 2.0 ? $ring_left : $ring_right}]
-    rect metal1 $edge [expr {$y - 0.1}] $x [expr {$y + 0.1}]
+    ring_strap $name/S $ring($name)
 }
 foreach first [lrange $band 0 end-1] second [lrange $band 1 end] {
     set y [expr {$band_bottom + 1.0}]
@@ -232,18 +193,18 @@ foreach first [lrange $band 0 end-1] second [lrange $band 1 end] {
 # x, r2's first unit to mfl's drain, m6's source and m5's lower gate strap
 lassign [pin r2/R1_$r2_units] x y
 wire metal2 0.3 $x $y $x $x_y
-via2 $x $x_y
+via via2 $x $x_y
 set x_left $x
 lassign [pin mfl/D] x -
 set y [expr {$band_bottom + 1.0}]
-via2 $x $y
+via via2 $x $y
 wire metal3 0.3 $x $y $x $x_y
 lassign [pin m6/S] x y
-via2 $x $y
+via via2 $x $y
 wire metal3 0.3 $x $y $x $x_y
 lassign [pin m5/G] x y
 set y [expr {2 * $band_bottom + [lindex $extent(m5) 1] - $y}]
-via2 $x $y
+via via2 $x $y
 wire metal3 0.3 $x $y $x $x_y
 wire metal3 0.3 $x_left $x_y $x $x_y
 
@@ -251,15 +212,15 @@ wire metal3 0.3 $x_left $x_y $x $x_y
 # and m5's drain
 wire metal3 0.3 [lindex $d5_drains 0] $d5_y $d5_x $d5_y
 lassign [pin m6/G] x y
-via2 $x $y
+via via2 $x $y
 wire metal3 0.3 $x $y $d5_x $y
 wire metal3 0.3 $d5_x $d5_y $d5_x $y
 lassign [pin m5/D] x -
-via2 $x $y
+via via2 $x $y
 
 # png, m6's drain up to the bus
 lassign [pin m6/D] x y
-via2 $x $y
+via via2 $x $y
 wire metal3 0.3 $x $y $x $png_y
 wire metal3 0.3 $left $png_y $x $png_y
 port_label png metal3 $left [expr {$png_y - 0.15}] [expr {$left + 0.6}] [expr {$png_y + 0.15}]
@@ -274,10 +235,9 @@ port_label ng metal2 $left [expr {$ng_y - 0.15}] [expr {$left + 0.6}] [expr {$ng
 # the generator clamps w and l to 30 um unless wmax and lmax are raised; the
 # layout rules allow 5625 um2 in one device
 box 0 0 0 0
-magic::gencell sg13g2::cap_cmim c1 w $c1_side l $c1_side wmax $c1_side lmax $c1_side
-lassign [cellname list property [instance list celldef c1] FIXED_BBOX] llx lly urx ury
+lassign [generate c1 0 [list cap_cmim w $c1_side l $c1_side wmax $c1_side lmax $c1_side]] llx lly urx ury
 set cap_left [expr {$d5_x + 3.6}]
-set ring(c1) [shift c1 $cap_left [expr {$vss_bottom + 0.1}] [expr {$urx - $llx}] [expr {$ury - $lly}]]
+set ring(c1) [shift_box c1 $cap_left [expr {$vss_bottom + 0.1}] [expr {$urx - $llx}] [expr {$ury - $lly}]]
 lassign $ring(c1) - cap_bottom cap_right cap_top
 set right [expr {$cap_right + 1.0}]
 

@@ -14,41 +14,6 @@ set r1_dummies 2
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-proc square {layer x y side} {
-    set half [expr {$side / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# one via cut with pads on the metals above and below
-proc via {cut x y {pad 0.3}} {
-    set metals {via2 metal3 via3 {metal3 metal4} via4 {metal4 metal5}}
-    square $cut $x $y 0.2
-    foreach metal [dict get $metals $cut] {
-        square $metal $x $y $pad
-    }
-}
-
-proc pin {name} {
-    goto $name
-    return [lrange [box values] 0 1]
-}
-
-proc shift {name dx dy} {
-    select cell $name
-    move e [um $dx]
-    move n [um $dy]
-    select clear
-}
-
-# a generated device centred on (x, y); returns its guard ring centre line
-proc place {name x y generator args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::[lindex $generator 0] $name {*}[lrange $generator 1 end] {*}$args
-    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] llx lly urx ury
-    shift $name [expr {$x + $llx}] [expr {$y + $lly}]
-    return [list [expr {$x + $llx}] [expr {$y + $lly}] [expr {$x + $urx}] [expr {$y + $ury}]]
-}
-
 proc half_size {ring} {
     lassign $ring left bottom right top
     return [list [expr {($right - $left) / 2.0}] [expr {($top - $bottom) / 2.0}]]
@@ -60,12 +25,6 @@ proc strips {x fingers pitch parity} {
         lappend result [expr {$x + ($k - $fingers / 2.0) * $pitch}]
     }
     return $result
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # a metal4 line between two metal3 points
@@ -97,7 +56,7 @@ set nmos {guard 1 conn_gates 1 viasrc 90 viadrn 90}
 # widlar array
 # m1 in the centre of m2's eight units, full dummy units above and below,
 # two-finger dummies at the sides, all in one orientation on shared rings
-lassign [half_size [place m1 0 0 $unit {*}$nmos]] unit_x unit_y
+lassign [half_size [place m1 0 0 0 $unit {*}$nmos]] unit_x unit_y
 set pitch [expr {[lindex [pin m1/S1] 0] - [lindex [pin m1/D0] 0]}]
 set gate_y [lindex [pin m1/G] 1]
 set side_x [expr {$unit_x - 3 * $pitch}]
@@ -118,7 +77,7 @@ foreach row {0 1 2 3 4} {
         if {$row == 2 && $column == 2} {
             continue
         } elseif {$row % 4 == 0 || $column % 4 == 0} {
-            place dummy_${row}_$column $x $y $unit {*}$nmos nf $fingers
+            place dummy_${row}_$column $x $y 0 $unit {*}$nmos nf $fingers
 
             # sources, drains and gates to the ring on metal1
             foreach strip [concat [strips $x $fingers $pitch 0] [strips $x $fingers $pitch 1]] {
@@ -126,7 +85,7 @@ foreach row {0 1 2 3 4} {
                     [expr {$strip + 0.15}] [expr {$y + $unit_y}]
             }
         } else {
-            place m2_$count $x $y $unit {*}$nmos
+            place m2_$count $x $y 0 $unit {*}$nmos
             incr count
         }
     }
@@ -136,7 +95,7 @@ foreach row {0 1 2 3 4} {
 # m3 (a) and m4 (b) fingers as abba, a dummy finger at each end
 set roles {dummy a b b a dummy}
 set last [expr {[llength $roles] - 1}]
-lassign [half_size [place mirror_dummy_0 0 0 $mirror guard 1]] mirror_x mirror_half_y
+lassign [half_size [place mirror_dummy_0 0 0 0 $mirror guard 1]] mirror_x mirror_half_y
 set mirror_y [expr {$array_top + 3.0 + $mirror_half_y}]
 set mirror_left [expr {-($last + 1) * $mirror_x}]
 set mirror_right [expr {($last + 1) * $mirror_x}]
@@ -147,7 +106,7 @@ foreach role $roles {
     set name [dict get {dummy mirror_dummy_ a m3_ b m4_} $role]$index
     set x [expr {(2 * $index - $last) * $mirror_x}]
     if {$index > 0} {
-        place $name $x $mirror_y $mirror guard 1
+        place $name $x $mirror_y 0 $mirror guard 1
     }
     lappend mirror_fingers $name $role $x
     incr index
@@ -164,11 +123,11 @@ foreach net {d1 ng d2 s2 pg vdd} {
 # r1, mc, ms and mf from the left, c1 at the right
 # rings of unequal height put their contacts off each other's grid (Cnt.b), so
 # they stand 1 um apart and are joined on metal1
-set ring [place r1 0 0 $r1 nx [expr {$r1_units + 2 * $r1_dummies}] bar 0 guard 1]
+set ring [place r1 0 0 0 $r1 nx [expr {$r1_units + 2 * $r1_dummies}] bar 0 guard 1]
 lassign [half_size $ring] r1_x r1_half_y
-lassign [half_size [place mc 0 0 $mc {*}$nmos]] mc_x mc_half_y
-lassign [half_size [place ms 0 0 $ms guard 1]] ms_x ms_half_y
-lassign [half_size [place mf 0 0 $mf guard 1]] mf_x mf_half_y
+lassign [half_size [place mc 0 0 0 $mc {*}$nmos]] mc_x mc_half_y
+lassign [half_size [place ms 0 0 0 $ms guard 1]] ms_x ms_half_y
+lassign [half_size [place mf 0 0 0 $mf guard 1]] mf_x mf_half_y
 set bottom_half [expr {max($r1_half_y, $mc_half_y, $ms_half_y, $mf_half_y)}]
 set bottom_y [expr {$track(vdd) - 1.5 - $mc_half_y}]
 set x $array_left
@@ -183,7 +142,7 @@ foreach {name half} [list r1 $r1_x mc $mc_x ms $ms_x mf $mf_x] {
 }
 
 set island_y [expr {$track(vdd) - 2.0}]
-lassign [half_size [place c1 0 0 $c1]] c1_half
+lassign [half_size [place c1 0 0 0 $c1]] c1_half
 set c1_x [expr {$array_right - $c1_half}]
 set c1_y [expr {$island_y - 1.6 - $c1_half}]
 shift c1 $c1_x $c1_y

@@ -15,35 +15,6 @@ set devices {
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# one via2 cut on a device's metal2 strap, with its metal3 pad
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-# a device terminal, where the generator put its label
-proc pin {name} {
-    goto $name
-    return [lrange [box values] 0 1]
-}
-
-# a generated device centred on (x, y); returns its guard ring centre line
-proc place {name x y flip args} {
-    global size
-    lassign $size($name) device w l fingers
-    box 0 0 0 0
-    magic::gencell sg13g2::$device $name w $w l $l nf $fingers guard 1 {*}$args
-    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] llx lly urx ury
-    select cell $name
-    if {$flip} {
-        sideways
-    }
-    move e [um [expr {$x + $llx}]]
-    move n [um [expr {$y + $lly}]]
-    select clear
-    return [list [expr {$x + $llx}] [expr {$y + $lly}] [expr {$x + $urx}] [expr {$y + $ury}]]
-}
-
 # the gate strap opposite the labelled one, mirrored about the centre of the device's ring
 proc lower_gate {name ring} {
     lassign [pin $name/G] x y
@@ -53,22 +24,13 @@ proc lower_gate {name ring} {
 
 # moves a placed device and returns its ring, moved with it
 proc slide {name ring dx dy} {
-    select cell $name
-    move e [um $dx]
-    move n [um $dy]
-    select clear
+    shift $name $dx $dy
     lassign $ring x1 y1 x2 y2
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
-proc port_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
 foreach {name device w l fingers} $devices {
-    set size($name) [list $device $w $l $fingers]
+    set size($name) [list $device w $w l $l nf $fingers guard 1]
 }
 
 load startup -silent
@@ -76,21 +38,21 @@ load startup -silent
 # placement
 # mk, mi, mi2, mb and mb0 are mirrored so that their drains face the right-hand side, and the
 # column of md, mi and mi2 spans mk's height
-set mk [place mk 0 0 1]
+set mk [place mk 0 0 1 $size(mk)]
 lassign $mk mk_left mk_bottom mk_right mk_top
 set column [expr {$mk_right + 4.2}]
 set y $mk_top
 foreach {name flip} {md 0 mi 1 mi2 1} {
-    set ring [place $name $column 0 $flip]
+    set ring [place $name $column 0 $flip $size($name)]
     set $name [slide $name $ring 0 [expr {$y - [lindex $ring 3]}]]
     set y [expr {[lindex [set $name] 1] - 2.0}]
 }
-lassign $size(mb) - mb_w
+lassign $size(mb) - - mb_w
 # mb's gate straps cover the middle half only, because full-length straps come
 # within 0.16 um of the drain and source metal1 on a 0.15 um device (M1.b)
-set mb [place mb 0 [expr {$mk_bottom - 4.5 - $mb_w / 2.0}] 1 polycov 50 viagate 50]
+set mb [place mb 0 [expr {$mk_bottom - 4.5 - $mb_w / 2.0}] 1 $size(mb) polycov 50 viagate 50]
 lassign $mb mb_left mb_bottom mb_right mb_top
-set mb0 [place mb0 0 [expr {$mb_bottom - 2.5 - $mb_w / 2.0}] 1 polycov 50 viagate 50]
+set mb0 [place mb0 0 [expr {$mb_bottom - 2.5 - $mb_w / 2.0}] 1 $size(mb0) polycov 50 viagate 50]
 
 # both pull-down devices slide right until their rings line up with mk's
 set dx [expr {$mk_left - $mb_left}]
@@ -116,10 +78,7 @@ set vss_y [expr {$bottom - 0.5}]
 # each source is strapped to its own guard ring on metal1, and md's ring to mi's and
 # mi's to mi2's, so that every nwell sits on vdd and mb's ring on vss
 foreach {name ring} [list mk $mk md $md mb0 $mb0] {
-    lassign [pin $name/S] x y
-    lassign $ring ring_left - ring_right -
-    set edge [expr {$x < ($ring_left + $ring_right) / 2.0 ? $ring_left : $ring_right}]
-    rect metal1 $edge [expr {$y - 0.1}] $x [expr {$y + 0.1}]
+    ring_strap $name/S $ring
 }
 foreach {upper lower} [list md $mi mi $mi2] {
     lassign [pin $upper/B] x y
@@ -137,29 +96,29 @@ foreach terminal {mb/D mb/S mb0/D mb0/S} {
 # vdd
 foreach terminal {mk/S md/S} {
     lassign [pin $terminal] x y
-    via2 $x $y
+    via via2 $x $y
     wire metal3 0.3 $x $y $x $vdd_y
 }
 
 # mb's gate goes up to vdd on metal4, over the s channel
 lassign [pin mb/G] x y
 set x [expr {$x - 5.0}]
-via2 $x $y
+via via2 $x $y
 rect metal3 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
-rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-rect via3 [expr {$x - 0.1}] [expr {$vdd_y - 0.1}] [expr {$x + 0.1}] [expr {$vdd_y + 0.1}]
+cut via3 $x $y
+cut via3 $x $vdd_y
 wire metal4 0.3 $x [expr {$y - 0.15}] $x [expr {$vdd_y + 0.15}]
 
 # vss
 lassign [pin mb0/S] x y
-via2 $x $y
+via via2 $x $y
 wire metal3 0.3 $x $y $x $vss_y
 
 # sb, between the two pull-down devices, and mb0's gate up to mb's on metal2
 lassign [pin mb/S] x y
 lassign [pin mb0/D] drain_x drain_y
-via2 $x $y
-via2 $drain_x $drain_y
+via via2 $x $y
+via via2 $drain_x $drain_y
 set middle [expr {($y + $drain_y) / 2.0}]
 wire metal3 0.3 $x $y $x $middle
 wire metal3 0.3 $x $middle $drain_x $middle
@@ -180,35 +139,35 @@ port_label pg metal2 $left [expr {$channel - 0.15}] [expr {$left + 0.6}] [expr {
 lassign [pin mk/D] x y
 lassign [lower_gate mi2 $mi2] gate_x gate_y
 lassign [lower_gate mi $mi] - mi_gate_y
-via2 $x $y
-via2 $gate_x $gate_y
-via2 $gate_x $mi_gate_y
+via via2 $x $y
+via via2 $gate_x $gate_y
+via via2 $gate_x $mi_gate_y
 wire metal3 0.3 $x $y $x $channel
 wire metal3 0.3 $x $gate_y $gate_x $gate_y
 wire metal3 0.3 $gate_x $gate_y $gate_x $mi_gate_y
 wire metal3 0.3 $x $channel $right $channel
 lassign [pin mb/D] drain_x drain_y
-via2 $drain_x $drain_y
+via via2 $drain_x $drain_y
 wire metal3 0.3 $drain_x $channel $drain_x $drain_y
 port_label s metal3 [expr {$right - 0.6}] [expr {$channel - 0.15}] $right [expr {$channel + 0.15}]
 
 # a, md's diode and the sources of mi and mi2
 lassign [pin md/D] drain_x drain_y
 lassign [pin md/G] gate_x gate_y
-via2 $drain_x $drain_y
-via2 $gate_x $gate_y
+via via2 $drain_x $drain_y
+via via2 $gate_x $gate_y
 wire metal3 0.3 $drain_x $drain_y $drain_x $gate_y
 wire metal3 0.3 $drain_x $gate_y $gate_x $gate_y
 foreach name {mi mi2} {
     lassign [pin $name/S] source_x source_y
-    via2 $source_x $source_y
+    via via2 $source_x $source_y
     wire metal3 0.3 $drain_x $drain_y $source_x $source_y
 }
 
 # d1 and d5, from the drains of mi and mi2 to the right edge
 foreach {name port} {mi d1 mi2 d5} {
     lassign [pin $name/D] x y
-    via2 $x $y
+    via via2 $x $y
     wire metal3 0.3 $x $y $right $y
     port_label $port metal3 [expr {$right - 0.6}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
 }

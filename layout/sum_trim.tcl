@@ -1,9 +1,9 @@
 source [file join [file dirname [file normalize [info script]]] .. trim ladder_taps.tcl]
 
 # device sizes (um), as in the schematic
-set mirror {w 16 l 16}
-set switch_n {w 1 l 0.5}
-set switch_p {w 1 l 0.5}
+set mirror {sg13_lv_pmos w 16 l 16}
+set switch_n {sg13_lv_nmos w 1 l 0.5}
+set switch_p {sg13_lv_pmos w 1 l 0.5}
 set unit_w 2
 # ma and mbn, two fingers each, interleaved between two dummy fingers
 set fingers {dummy a b b a dummy}
@@ -17,55 +17,11 @@ set track_pitch 0.5
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# one 0.2 um cut; the wires through it give the enclosure
-proc via {cut x y} {
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# a device terminal, where the generator put its label
-proc pin {name} {
-    box -1000um -1000um -1000um -1000um
-    goto $name
-    lassign [box values] x y
-    if {$x == -1000} {
-        error "no label $name"
-    }
-    return [list $x $y]
-}
-
-proc shift {name dx dy} {
-    select cell $name
-    move e [um $dx]
-    move n [um $dy]
-    select clear
-}
-
 proc extent {name} {
     select cell $name
     set bbox [select bbox]
     select clear
     return $bbox
-}
-
-# a generated device centred on (x, y); returns its guard ring centre line
-proc place {name device w l x y flip args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$device $name w $w l $l guard 1 {*}$args
-    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] llx lly urx ury
-    select cell $name
-    if {$flip} {
-        sideways
-    }
-    move e [um [expr {$x + $llx}]]
-    move n [um [expr {$y + $lly}]]
-    select clear
-    return [list [expr {$x + $llx}] [expr {$y + $lly}] [expr {$x + $urx}] [expr {$y + $ury}]]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # a metal2 bar between two resistor ends, inside their contact pads
@@ -82,13 +38,10 @@ proc drop {net x y} {
     set level [dict get $track $net]
     set side [expr {$level < $y ? -0.15 : 0.15}]
     rect metal3 [expr {$x - 0.1}] [expr {$y - $side}] [expr {$x + 0.1}] [expr {$level + $side}]
-    via via3 $x $level
+    cut via3 $x $level
     dict lappend reach $net $x
 }
 
-lassign $mirror - mirror_w - mirror_l
-lassign $switch_n - switch_n_w - switch_n_l
-lassign $switch_p - switch_p_w - switch_p_l
 set segments [llength $::ladder::cut_lengths_um]
 set unit_l $::ladder::unit_l_um
 set per_row [expr {$::ladder::whole_units / $whole_rows}]
@@ -231,14 +184,14 @@ set rail_top [expr {$vss_y + 0.5}]
 foreach x [list [expr {$ring_left + 0.6}] [expr {$ring_right - 0.6}]] {
     rect metal1 [expr {$x - 0.2}] [expr {$vss_y - 0.2}] [expr {$x + 0.2}] [expr {$vss_y + 0.2}]
     rect metal2 [expr {$x - 0.2}] [expr {$vss_y - 0.2}] [expr {$x + 0.2}] [expr {$vss_y + 0.2}]
-    via via1 $x $vss_y
-    via via2 $x $vss_y
+    cut via1 $x $vss_y
+    cut via2 $x $vss_y
 }
 foreach column [list 0 $right] {
     set x [column_x $column]
     lassign [whole_top $column $top_row] - y
     wire metal2 0.3 $x $y $x $vss_y
-    via via2 $x $vss_y
+    cut via2 $x $vss_y
 }
 
 # switch columns
@@ -308,8 +261,8 @@ foreach column $columns {
     set x [switch_x $index]
     set nmos $nmos_y($bank)
     set pmos $pmos_y($bank)
-    set ring(n$index) [place n$index sg13_lv_nmos $switch_n_w $switch_n_l $x $nmos 0]
-    set ring(p$index) [place p$index sg13_lv_pmos $switch_p_w $switch_p_l $x $pmos 1]
+    set ring(n$index) [place n$index $x $nmos 0 $switch_n guard 1]
+    set ring(p$index) [place p$index $x $pmos 1 $switch_p guard 1]
     lassign [pin n$index/D] a_x -
     lassign [pin n$index/S] b_x -
     lassign [pin n$index/G] gate_x n_top
@@ -317,8 +270,8 @@ foreach column $columns {
     set n_bottom [expr {2 * $nmos - $n_top}]
     set p_bottom [expr {2 * $pmos - $p_top}]
     foreach line_x [list $a_x $b_x] {
-        via via2 $line_x $nmos
-        via via2 $line_x $pmos
+        cut via2 $line_x $nmos
+        cut via2 $line_x $pmos
         rect metal3 [expr {$line_x - 0.1}] [expr {min($nmos, $pmos) - 0.15}] \
             [expr {$line_x + 0.1}] [expr {max($nmos, $pmos) + 0.15}]
     }
@@ -340,8 +293,8 @@ foreach column $columns {
         set p_gate $p_bottom
         set copy /upper
     }
-    via via2 $gate_x $n_gate
-    via via2 $gate_x $p_gate
+    cut via2 $gate_x $n_gate
+    cut via2 $gate_x $p_gate
     if {$kind eq "fine"} {
         drop tap$number $a_x $pmos
         drop bus[expr {$number / 8}] $b_x $nmos
@@ -380,11 +333,11 @@ foreach start [list 0 $per_bank] bank {lower upper} {
 }
 wire metal1 0.3 $vss_x $nmos_y(upper) $vss_x $vss_y
 rect metal2 [expr {$vss_x - 0.2}] [expr {$vss_y - 0.2}] [expr {$vss_x + 0.2}] [expr {$vss_y + 0.2}]
-via via1 $vss_x $vss_y
-via via2 $vss_x $vss_y
+cut via1 $vss_x $vss_y
+cut via2 $vss_x $vss_y
 
 # summing mirrors
-lassign [place mirror sg13_lv_pmos $mirror_w $mirror_l 0 0 0 nf [llength $fingers] conn_gates 0] \
+lassign [place mirror 0 0 0 $mirror guard 1 nf [llength $fingers] conn_gates 0] \
     mirror_ring_left mirror_ring_bottom - -
 lassign [extent mirror] mirror_left mirror_bottom - -
 set dx [expr {$left_edge - $mirror_left}]
@@ -413,10 +366,10 @@ foreach x $diffusions {
     set before [lindex $fingers [expr {$index - 1}]]
     set after [lindex $fingers $index]
     if {$index % 2 == 0 && $index > 0 && $before ne "dummy" && $after ne "dummy"} {
-        via via2 $x $top_y
+        cut via2 $x $top_y
         lappend drains $x
     } else {
-        via via2 $x $vdd_y
+        cut via2 $x $vdd_y
     }
     incr index
 }
@@ -433,7 +386,7 @@ rect metal1 [expr {$mirror_ring_left + $dx}] [expr {$mirror_y - 0.15}] [lindex $
 foreach name {a b} net {pg png} y [list $gate_top $gate_bottom] {
     foreach x $gates kind $fingers {
         if {$kind eq $name} {
-            via via2 $x $y
+            cut via2 $x $y
             set reached $x
         }
     }
@@ -450,23 +403,23 @@ wire metal3 0.3 $x $vdd_y $x [expr {$vdd_bottom + 0.5}]
 set y [expr {$vdd_bottom + 0.5}]
 wire metal1 0.3 $vdd_x $pmos_y(lower) $vdd_x $y
 rect metal2 [expr {$vdd_x - 0.2}] [expr {$y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$y + 0.2}]
-via via1 $vdd_x $y
-via via2 $vdd_x $y
+cut via1 $vdd_x $y
+cut via2 $vdd_x $y
 
 # taps up to their tracks, and top on to the drains
 set k 0
 foreach tap $taps {
     lassign $tap x y
-    via via2 $x $y
+    cut via2 $x $y
     drop tap$k $x $y
     incr k
 }
 set level [dict get $track tap$segments]
 set turn [expr {$mirror_bottom - 0.5}]
 rect metal3 [expr {$x - 0.1}] $level [expr {$x + 0.1}] [expr {$turn + 0.15}]
-via via3 $x $turn
+cut via3 $x $turn
 rect metal4 [expr {$x - 0.1}] [expr {$turn - 0.15}] [expr {$x + 0.1}] [expr {$top_y + 0.15}]
-via via3 $x $top_y
+cut via3 $x $top_y
 wire metal3 0.3 $x $top_y [lindex $drains end] $top_y
 
 # upper copies of the fine selects and vtap, joined to the labelled tracks on metal5
@@ -492,8 +445,8 @@ dict for {name level} $track {
 }
 foreach join $joins {
     lassign $join x low high
-    via via4 $x $low
-    via via4 $x $high
+    cut via4 $x $low
+    cut via4 $x $high
     rect metal5 [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {$high + 0.15}]
 }
 

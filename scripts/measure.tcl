@@ -183,21 +183,33 @@ proc ::measure::column_min {table index} {
     return [::tcl::mathfunc::min {*}$values]
 }
 
-proc ::measure::read_rows {path columns} {
+proc ::measure::read_text {path what} {
     if {![file readable $path]} {
-        return -code error -errorcode {MEASURE MISSING} "table file $path is missing"
+        return -code error -errorcode {MEASURE MISSING} "$what $path is missing"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set table {}
+    return $text
+}
+
+# line number and text of every line that is neither blank nor a comment
+proc ::measure::read_lines {path what} {
+    set lines {}
     set line_number 0
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path $what] \n] {
         incr line_number
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $line_number $line
         }
+    }
+    return $lines
+}
+
+proc ::measure::read_rows {path columns} {
+    set table {}
+    foreach {line_number line} [read_lines $path "table file"] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != $columns} {
             return -code error -errorcode {MEASURE TABLE} \
@@ -225,12 +237,7 @@ proc ::measure::solver_trouble {text} {
 
 # a deck's run.log must exist and show no solver trouble
 proc ::measure::check_log {path what} {
-    if {![file readable $path]} {
-        return -code error -errorcode {MEASURE MISSING} "the log $path is missing"
-    }
-    set channel [open $path r]
-    set trouble [solver_trouble [read $channel]]
-    close $channel
+    set trouble [solver_trouble [read_text $path "the log"]]
     if {[llength $trouble] > 0} {
         return -code error -errorcode {MEASURE SOLVER} "ngspice did not solve every point of $what\n[join $trouble \n]"
     }
@@ -258,20 +265,8 @@ proc ::measure::ranked {figures what} {
 
 # the noise2 plot as written by "print all": onoise_total and onoise_total_<source> lines
 proc ::measure::read_noise {path} {
-    if {![file readable $path]} {
-        return -code error -errorcode {MEASURE MISSING} "noise summary $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set sources {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {line_number line} [read_lines $path "noise summary"] {
         if {![regexp {^(\S.*?)\s+=\s+(\S+)$} $line -> name value]} {
             return -code error -errorcode {MEASURE TABLE} "$path line $line_number is not \"name = value\""
         }

@@ -105,23 +105,33 @@ namespace eval layout_tests {
         }]
     }
 
-    test ptat-core-devices {m1, m2, mc, mf and ms with 68 dummy fingers, m3 and m4 with 2, r1 with 4 dummy units, c1, and a label for each port} -body {
-        devices ptat_core
-    } -result {{nmos 146} {pmos 6} {rppd 35} {mim 1} {labels d1 ng pg vdd vss}}
+    # gate poly of one length in a built block
+    proc gates_of {name length} {
+        return [lsearch -all -inline -index 2 [built $name 5/0] $length]
+    }
 
-    test ptat-core-mirror-row {two fingers each of m3 and m4 and two dummies, 16 by 16 um, in one row at one pitch} -body {
-        set gates {}
-        foreach gate [lsearch -all -inline -index 2 [built ptat_core 5/0] 16.000] {
-            if {[lindex $gate 3] > 16.0} {
-                lappend gates $gate
-            }
-        }
+    # how many gates, in how many rows, at how many pitches from one to the next
+    proc row_counts {gates} {
         set pitches {}
         foreach left [lrange $gates 0 end-1] right [lrange $gates 1 end] {
             lappend pitches [format %.3f [expr {[lindex $right 0] - [lindex $left 0]}]]
         }
         list [llength $gates] [llength [lsort -unique [lmap gate $gates {lindex $gate 1}]]] \
             [llength [lsort -unique $pitches]]
+    }
+
+    test ptat-core-devices {m1, m2, mc, mf and ms with 68 dummy fingers, m3 and m4 with 2, r1 with 4 dummy units, c1, and a label for each port} -body {
+        devices ptat_core
+    } -result {{nmos 146} {pmos 6} {rppd 35} {mim 1} {labels d1 ng pg vdd vss}}
+
+    test ptat-core-mirror-row {two fingers each of m3 and m4 and two dummies, 16 by 16 um, in one row at one pitch} -body {
+        set gates {}
+        foreach gate [gates_of ptat_core 16.000] {
+            if {[lindex $gate 3] > 16.0} {
+                lappend gates $gate
+            }
+        }
+        row_counts $gates
     } -result {6 1 1}
 
     test ptat-core-c1 {c1 is one mim of 12 by 12 um} -body {
@@ -135,13 +145,7 @@ namespace eval layout_tests {
     } -result {{nmos 3} {pmos 5} {rppd 80} {mim 1} {labels d5 ng pg png vdd vss}}
 
     test ntat-core-pmos-row {two fingers of mpn, one of mb5 and two dummies of 16 um gates in one row at one pitch} -body {
-        set gates [lsearch -all -inline -index 2 [built ntat_core 5/0] 16.000]
-        set pitches {}
-        foreach left [lrange $gates 0 end-1] right [lrange $gates 1 end] {
-            lappend pitches [format %.3f [expr {[lindex $right 0] - [lindex $left 0]}]]
-        }
-        list [llength $gates] [llength [lsort -unique [lmap gate $gates {lindex $gate 1}]]] \
-            [llength [lsort -unique $pitches]]
+        row_counts [gates_of ntat_core 16.000]
     } -result {5 1 1}
 
     test ntat-core-r2 {r2 and its two dummies are 80 rppd units of 2 by 7.4 um in one row} -body {
@@ -192,17 +196,11 @@ namespace eval layout_tests {
     } -result {{nmos 36} {pmos 42} {rppd 164} {mim 0} {labels pg png sel_coarse0 sel_coarse1 sel_coarse2 sel_coarse3 sel_coarse_n0 sel_coarse_n1 sel_coarse_n2 sel_coarse_n3 sel_fine0 sel_fine1 sel_fine2 sel_fine3 sel_fine4 sel_fine5 sel_fine6 sel_fine7 sel_fine_n0 sel_fine_n1 sel_fine_n2 sel_fine_n3 sel_fine_n4 sel_fine_n5 sel_fine_n6 sel_fine_n7 vdd vss vtap}}
 
     test sum_trim-mirror-row {six fingers of 16 um gates in one row at one pitch} -body {
-        set gates [lsearch -all -inline -index 2 [built sum_trim 5/0] 16.000]
-        set pitches {}
-        foreach left [lrange $gates 0 end-1] right [lrange $gates 1 end] {
-            lappend pitches [format %.3f [expr {[lindex $right 0] - [lindex $left 0]}]]
-        }
-        list [llength $gates] [llength [lsort -unique [lmap gate $gates {lindex $gate 1}]]] \
-            [llength [lsort -unique $pitches]]
+        row_counts [gates_of sum_trim 16.000]
     } -result {6 1 1}
 
     test sum_trim-switch-banks {the 72 switch gates are 0.5 um long and of one width, in four rows of 18} -body {
-        set gates [lsearch -all -inline -index 2 [built sum_trim 5/0] 0.500]
+        set gates [gates_of sum_trim 0.500]
         set rows [dict create]
         foreach gate $gates {
             dict incr rows [lindex $gate 1]

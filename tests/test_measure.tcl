@@ -158,6 +158,22 @@ namespace eval measure_tests {
 
     # table files and solver logs
 
+    test read-lines-numbered {blank and comment lines are passed over, the rest keep their line numbers} -setup {
+        set file [makeFile "# temp_c vref_v\n\n  -40 0.59505  \n# hot end\n125 0.60495\n" measure_lines.txt]
+    } -body {
+        ::measure::read_lines $file "table file"
+    } -cleanup {
+        removeFile measure_lines.txt
+    } -result {3 {-40 0.59505} 5 {125 0.60495}}
+
+    test read-lines-missing {a missing file fails and names what was read} -body {
+        variable cases
+        set path [file join $cases no_such_table.txt]
+        list [error_code {::measure::read_lines $path "noise summary"}] \
+            [catch {::measure::read_lines $path "noise summary"} message] \
+            [expr {$message eq "noise summary $path is missing"}]
+    } -result {MISSING 1 1}
+
     test read-rows-file {a case file reads as numeric rows} -body {
         variable cases
         llength [::measure::read_rows [file join $cases tc_rising.txt] 2]

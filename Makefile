@@ -23,6 +23,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 include mk/logic.mk
 include mk/layout.mk
 include mk/plots.mk
+include mk/model.mk
 
 test: all
 	tclsh tests/all.tcl

@@ -5,10 +5,12 @@ LABEL ?=
 
 # every plot is doc/NAME.png, drawn by doc/plots/NAME.tcl and NAME.gp from the folder in PLOT_INPUT
 SIGNOFF_PLOTS := vref_temperature vref_supply trim_transfer startup buffer_loop untrimmed_spread trimmed_error
-PLOTS := $(SIGNOFF_PLOTS)
+MODEL_PLOTS := model_codes model_supply
+PLOTS := $(SIGNOFF_PLOTS) $(MODEL_PLOTS)
 PLOT_PNGS = $(PLOTS:%=doc/%.png)
 
 $(SIGNOFF_PLOTS:%=doc/%.png): PLOT_INPUT = $(RUN)
+$(MODEL_PLOTS:%=doc/%.png): PLOT_INPUT = $(RECORDS)
 
 plots: $(PLOT_PNGS)
 

@@ -41,7 +41,12 @@ The first input pair and mirror gave a 3-sigma offset of 2.84 mV over ten mismat
 Command benches see only their listed cells
 -------------------------------------------
 
-A command bench gets only the cells named in its ``cell`` key in ``$SIGNOFF_NETLIST``. The whole-circuit command benches (trim, tc and the three loop benches) list every leaf as an array, and the trim logic benches read the trim decoder back from that netlist, so the figures belong to the netlist that signoff hands over.
+A command bench gets only the cells named in its ``cell`` key in ``$SIGNOFF_NETLIST``, and signoff refuses the figures of a bench that never reads it. The whole-circuit command benches (trim, tc and the three loop benches) list every leaf as an array. The trim logic benches run the gate-level Verilog in Icarus, and under signoff they first write the SPICE view of those gates again and fail unless it equals the trim_decode that signoff hands over. The flow bench has no ``cell`` key, because its figures belong to the flow's own synthesis of the RTL.
+
+The trim logic goes through stock writers
+-----------------------------------------
+
+Yosys maps ``rtl/trim_decode.sv`` to kit cells and writes ``build/logic/trim_decode.v``, which the logic benches run with the kit's Verilog cell models. OpenROAD reads the same netlist and writes the SPICE view with ``write_cdl``, taking each cell's pin order from the kit's CDL, which matches the kit's SPICE cells, so no hand-written converter sits between the views. A netlist read from Verilog has no supply ports, so the script adds VDD and VSS as ports before writing. OpenROAD lists the pins in name order with the supplies last, and the ``xdecode`` instance in ``spice/kulsumref.spice`` follows that order, which a test holds. The flow's own ``6_final.cdl`` was not used, because it comes from a second synthesis with added port buffers and would put a place-and-route run in front of every simulation. The routed trim logic is therefore not the netlist that the whole-circuit benches simulate, which matters once trim_decode gets a layout of its own in signoff.
 
 Noise from the rppd resistors
 -----------------------------

@@ -150,13 +150,13 @@ The first cut that met its rows at tt, slow_cold and fast_hot was then run, unch
    * - 25
      - The flow's slack cannot fail, because trim_decode has no clock and a flow that times nothing reports no negative slack.
      - serious
-     - Not built yet. The flow is listed in ``signoff/pending``.
-     - flow_setup_slack, flow_hold_slack (pending)
+     - The flow bench fails unless every select output is timed from the trim pins at both corners.
+     - ``flow`` (flow_setup_slack, flow_hold_slack), flow tests
    * - 26
      - A signoff block configuration was proposed for the flow.
      - not adopted
      - The logic gets no configuration of kind block. The flow's report reader is the project's own measurement, with tests.
-     - flow bench tests (pending)
+     - flow tests
    * - 27
      - A schematic-only fault stops moving anything once its block is drawn, because the models configuration simulates the extracted block.
      - serious

@@ -9,12 +9,13 @@ xstart vdd vss pg d1 d5 s startup
 * ntat core, biased from the ptat mirror
 xntat vdd vss pg png ng d5 ntat_core
 
-* trim decode, kit cells
-xdecode vdd vss trim_en trim0 trim1 trim2 trim3 trim4
+* trim decode, kit cells, in the port order of its OpenROAD netlist (supplies last)
+xdecode
 + sel_coarse0 sel_coarse1 sel_coarse2 sel_coarse3
 + sel_coarse_n0 sel_coarse_n1 sel_coarse_n2 sel_coarse_n3
 + sel_fine0 sel_fine1 sel_fine2 sel_fine3 sel_fine4 sel_fine5 sel_fine6 sel_fine7
 + sel_fine_n0 sel_fine_n1 sel_fine_n2 sel_fine_n3 sel_fine_n4 sel_fine_n5 sel_fine_n6 sel_fine_n7
++ trim0 trim1 trim2 trim3 trim4 trim_en vdd vss
 + trim_decode
 
 * summing mirrors and trimmed ladder

@@ -13,7 +13,7 @@ synth -flatten -top trim_decode
 abc -liberty $liberty
 opt_clean -purge
 
-# A constant left by a later edit would become a tie cell, never a bare 1'b0 that the SPICE writer cannot map.
+# A constant left by a later edit must become a tie cell, because write_cdl turns a bare 1'b1 into a floating node.
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 insbuf -buf sg13g2_buf_1 A X
 

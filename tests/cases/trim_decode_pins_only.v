@@ -1,0 +1,33 @@
+// trim_decode stand-in whose outputs copy trim pins with no gating, to give the reset bench a known count of unknown outputs
+module trim_decode (trim_en, trim, sel_coarse, sel_coarse_n, sel_fine, sel_fine_n);
+  input trim_en;
+  input [4:0] trim;
+  output [3:0] sel_coarse;
+  output [3:0] sel_coarse_n;
+  output [7:0] sel_fine;
+  output [7:0] sel_fine_n;
+  sg13g2_buf_1 copy_sel_coarse_0 (.A(trim[3]), .X(sel_coarse[0]));
+  sg13g2_buf_1 copy_sel_coarse_1 (.A(trim[3]), .X(sel_coarse[1]));
+  sg13g2_buf_1 copy_sel_coarse_2 (.A(trim[3]), .X(sel_coarse[2]));
+  sg13g2_buf_1 copy_sel_coarse_3 (.A(trim[3]), .X(sel_coarse[3]));
+  sg13g2_buf_1 copy_sel_coarse_n_0 (.A(trim[3]), .X(sel_coarse_n[0]));
+  sg13g2_buf_1 copy_sel_coarse_n_1 (.A(trim[3]), .X(sel_coarse_n[1]));
+  sg13g2_buf_1 copy_sel_coarse_n_2 (.A(trim[3]), .X(sel_coarse_n[2]));
+  sg13g2_buf_1 copy_sel_coarse_n_3 (.A(trim[3]), .X(sel_coarse_n[3]));
+  sg13g2_buf_1 copy_sel_fine_0 (.A(trim[0]), .X(sel_fine[0]));
+  sg13g2_buf_1 copy_sel_fine_1 (.A(trim[0]), .X(sel_fine[1]));
+  sg13g2_buf_1 copy_sel_fine_2 (.A(trim[0]), .X(sel_fine[2]));
+  sg13g2_buf_1 copy_sel_fine_3 (.A(trim[0]), .X(sel_fine[3]));
+  sg13g2_buf_1 copy_sel_fine_4 (.A(trim[0]), .X(sel_fine[4]));
+  sg13g2_buf_1 copy_sel_fine_5 (.A(trim[0]), .X(sel_fine[5]));
+  sg13g2_buf_1 copy_sel_fine_6 (.A(trim[0]), .X(sel_fine[6]));
+  sg13g2_buf_1 copy_sel_fine_7 (.A(trim[0]), .X(sel_fine[7]));
+  sg13g2_buf_1 copy_sel_fine_n_0 (.A(trim[0]), .X(sel_fine_n[0]));
+  sg13g2_buf_1 copy_sel_fine_n_1 (.A(trim[0]), .X(sel_fine_n[1]));
+  sg13g2_buf_1 copy_sel_fine_n_2 (.A(trim[0]), .X(sel_fine_n[2]));
+  sg13g2_buf_1 copy_sel_fine_n_3 (.A(trim[0]), .X(sel_fine_n[3]));
+  sg13g2_buf_1 copy_sel_fine_n_4 (.A(trim[0]), .X(sel_fine_n[4]));
+  sg13g2_buf_1 copy_sel_fine_n_5 (.A(trim[0]), .X(sel_fine_n[5]));
+  sg13g2_buf_1 copy_sel_fine_n_6 (.A(trim[0]), .X(sel_fine_n[6]));
+  sg13g2_buf_1 copy_sel_fine_n_7 (.A(trim[0]), .X(sel_fine_n[7]));
+endmodule

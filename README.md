@@ -38,7 +38,11 @@ The figures below come from `signoff run signoff/kulsumref.toml` as `make check`
 | Trim logic bench, failures | 0 | 0 | one run | gate netlist | met |
 | Trim logic unknown outputs with X on the trim pins | 0 | 0 | one run | gate netlist | met |
 | Model against transistors | at most 3 mV | | | model | not built |
-| Trim logic slack and routing | | | | flow | not built |
+| Trim logic setup slack, trim pins to selects, 5 % derate | at least 0 ns | 19.095 ns | slow corner of the flow | routed trim logic | met |
+| Trim logic hold slack, 5 % derate | at least 0 ns | 0.123 ns | fast corner of the flow | routed trim logic | met |
+| Trim logic violations left by the router | 0 | 0 | one run | routed trim logic | met |
+
+The three rows of the routed trim logic come from `signoff sim signoff/kulsumref.toml flow` alone, which took about 38 s on two cores, and not from the whole check above. The flow times the paths from the trim pins to the selects against a 20 ns budget at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell corners.
 
 The supply current, printed at every corner for the datasheet, runs from 18.9 uA to 31.5 uA (the highest at slow_hot_fastres). Each drawn block also signs off on its own (`signoff run signoff/<block>.toml`): DRC without error, LVS match, and one row on the block alone, and `make rules` finds no LU.b or wide-line violation in any of them. The crossings outside CI are recorded in `doc/crossings.rst`, and the open items are listed in `signoff/pending`, which CI prints.
 
@@ -64,13 +68,14 @@ make check      # builds everything, runs the project's tests and signoff, print
 make layout     # the GDS of blocks 1 to 4 from their Magic scripts (layout-png redraws the pictures in doc/)
 make rules      # LU.b and wide-line spacing of every drawn block
 make crossings  # the corners outside CI, recorded in doc/crossings.rst
+make flow       # trim_decode through the kit's OpenROAD flow, results and reports in build/flow
 ```
 
 `make check` is the test command that CI runs through `.ci/run`.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic, KLayout with its Python module (`klayout.db`, in `$PYTHON_EXE` or `python3`), Yosys with read_slang, Icarus Verilog, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` prints one verdict as its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failed item is on the pending list.
+The project needs ngspice 45, xschem, Magic, KLayout with its Python module (`klayout.db`, in `$PYTHON_EXE` or `python3`), Yosys with read_slang, Icarus Verilog, OpenROAD with the stock OpenROAD flow scripts in `$FLOW_HOME`, tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff run` prints one verdict as its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failed item is on the pending list.
 
 ## Layout of the repository
 
@@ -78,9 +83,10 @@ The project needs ngspice 45, xschem, Magic, KLayout with its Python module (`kl
 |---|---|
 | xschem | leaf schematics (sum_trim.sch is written by gen_sum_trim.tcl) |
 | spice | the hand-written top level |
-| rtl, synth | trim_decode and its Yosys script |
-| benches | ngspice decks and the logic testbenches |
-| scripts | trim procedure, measurements and command benches in Tcl |
+| rtl, synth | trim_decode, its Yosys script and the OpenROAD script that writes its SPICE view |
+| flow | configuration, constraints and run script of trim_decode in the OpenROAD flow |
+| benches | ngspice decks, command benches (the flow bench among them) and the logic testbenches |
+| scripts | trim procedure, measurements, the flow's report reader and command benches in Tcl |
 | layout | Magic scripts of the drawn blocks and the project's own measurement of two layout rules |
 | signoff | configuration, the locked limits and the pending list |
 | tests | the project's own tests, cases and planted faults |

@@ -87,7 +87,7 @@ namespace eval logic_tests {
         run benches/logic/run.tcl bench
     } -match glob -result {0 {*failures = 0}}
 
-    test runner-swapped-outputs {fine outputs 6 and 7 swapped in the built netlist give 16 failures} -body {
+    test runner-swapped-outputs {fine outputs 6 and 7 swapped in the built netlist fail their selects and leave their taps unselected: 32 failures} -body {
         variable root
         variable scratch
         set text [join [read_lines [file join $root build logic trim_decode.v]] \n]
@@ -96,7 +96,7 @@ namespace eval logic_tests {
         puts $channel [string map {sel_fine[6] sel_fine[7] sel_fine[7] sel_fine[6]} $text]
         close $channel
         lindex [split [lindex [run benches/logic/run.tcl -netlist $swapped bench] 1] \n] end
-    } -result {failures = 16}
+    } -result {failures = 32}
 
     # signoff hands over the SPICE view, and the bench runs the gates it was written from
     proc run_under_signoff {spice args} {

@@ -125,13 +125,35 @@ if {$design ne "rtl" && [info exists ::env(SIGNOFF_NETLIST)]} {
     }
 }
 
+# the trim bench runs around the real-number model, with the typical fit and the ladder's taps as
+# the trim procedure reads them
+set includes {}
+if {$mode eq "bench"} {
+    lappend sources model/kulsumref.sv model/kulsumref_core.sv
+    if {[catch {source trim/ladder.tcl} message]} {
+        fail "cannot read the ladder's taps: $message"
+    }
+    set lines [list "// written by benches/logic/run.tcl from trim/ladder_taps.tcl" \
+        "function automatic real ladder_taps(input int code);" "    case (code)"]
+    set code 0
+    foreach units $::ladder::taps {
+        lappend lines "        $code: return $units;"
+        incr code
+    }
+    lappend lines "        default: return 0.0;" "    endcase" "endfunction"
+    set channel [open [file join $work ladder_taps.svh] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set includes [list -I $work -I model]
+}
+
 set image [file join $work [file rootname [file tail $testbench]].vvp]
 file delete $image
 
 # compile and run
 # The kit models raise "sorry" notes on their specify blocks, so compiler output is shown only when it fails.
 
-if {[catch {exec iverilog -g2012 -o $image $testbench {*}$sources 2>@1} output]} {
+if {[catch {exec iverilog -g2012 {*}$includes -o $image $testbench {*}$sources 2>@1} output]} {
     pass_text $output
     fail "iverilog failed on $testbench"
 }

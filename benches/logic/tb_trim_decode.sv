@@ -4,24 +4,35 @@ module tb_trim_decode;
 
     localparam int DEFAULT_CODE = 14;
 
+    // the ladder's taps in units, from the trim procedure's table
+    `include "ladder_taps.svh"
+
+    // a wrong tap is at least one step (0.79 %) away, the ladder as built within 0.01 %
+    localparam real TOLERANCE = 1e-3;
+
+    real vdd = 0.0;
+    real temperature = 27.0;
     logic       trim_en;
     logic [4:0] trim;
-    logic [3:0] sel_coarse, sel_coarse_n;
-    logic [7:0] sel_fine, sel_fine_n;
+    real vref;
+    real reference;
 
     logic [4:0] disabled_pins [7] = '{5'd0, 5'd31, 5'd14, 5'd15, 5'd13, 5'b10101, 5'b01010};
 
     int vectors = 0;
     int failures = 0;
 
-    trim_decode dut (
-        .trim_en(trim_en),
+    kulsumref dut (
+        .vdd(vdd),
+        .temperature(temperature),
         .trim(trim),
-        .sel_coarse(sel_coarse),
-        .sel_coarse_n(sel_coarse_n),
-        .sel_fine(sel_fine),
-        .sel_fine_n(sel_fine_n)
+        .trim_en(trim_en),
+        .vref(vref)
     );
+
+    function automatic real expected_vref(input int code);
+        return reference * ladder_taps(code) / ladder_taps(DEFAULT_CODE);
+    endfunction
 
     task automatic apply(input logic enable, input logic [4:0] pins);
         int code;
@@ -30,23 +41,41 @@ module tb_trim_decode;
 
         trim_en = enable;
         trim = pins;
-        #5;
+        #100;
 
         code = enable ? int'(pins) : DEFAULT_CODE;
         coarse = 4'b0001 << (code / 8);
         fine = 8'b0000_0001 << (code % 8);
 
         vectors++;
-        if (sel_coarse !== coarse || sel_coarse_n !== ~coarse ||
-            sel_fine !== fine || sel_fine_n !== ~fine) begin
+        if (dut.sel_coarse !== coarse || dut.sel_coarse_n !== ~coarse ||
+            dut.sel_fine !== fine || dut.sel_fine_n !== ~fine) begin
             failures++;
-            $display("mismatch with trim_en %b, trim %b: coarse %b/%b fine %b/%b, expected %b/%b %b/%b",
-                     enable, pins, sel_coarse, sel_coarse_n, sel_fine, sel_fine_n,
+            $display("selects with trim_en %b, trim %b: coarse %b/%b fine %b/%b, expected %b/%b %b/%b",
+                     enable, pins, dut.sel_coarse, dut.sel_coarse_n, dut.sel_fine, dut.sel_fine_n,
                      coarse, ~coarse, fine, ~fine);
+        end
+        if (!(vref > 0.0) || vref > expected_vref(code) * (1.0 + TOLERANCE) ||
+            vref < expected_vref(code) * (1.0 - TOLERANCE)) begin
+            failures++;
+            $display("vref with trim_en %b, trim %b: %.3f mV, expected %.3f mV at code %0d",
+                     enable, pins, vref * 1e3, expected_vref(code) * 1e3, code);
         end
     endtask
 
     initial begin
+        // power up and settle; the reference is the model's own output at the default code,
+        // taken past the decoder so that a decoder fault cannot move it
+        trim_en = 1'b1;
+        trim = 5'(DEFAULT_CODE);
+        #1000 vdd = 1.2;
+        #200000;
+        reference = dut.core.output_voltage(vdd, temperature, DEFAULT_CODE);
+        if (!(reference > 0.3 && reference < 0.9)) begin
+            $display("the model gives %.3f mV at the default code after start-up", reference * 1e3);
+            failures++;
+        end
+
         for (int code = 0; code < 32; code++)
             apply(1'b1, code[4:0]);
 

@@ -112,3 +112,18 @@ A reference that never started read as settled
 ----------------------------------------------
 
 With the start-up injector's gate on vdd (the planted start-up fault), the PTAT core stays off at -40 C and the output sits flat at 320 to 385 mV at tt. The start-up row measures settling against the output's own level at the end of the transient, so a flat output reads as settled at once and the row passed. A row of the project's own, startup_level, now holds the output at code 14 at the end of the start-up transient between 510 and 690 mV (600 mV +-15 %, which holds the untrimmed spread of -11 to +11 % with room) at every corner and at both temperature and supply ends. The planted fault is caught by that row.
+
+The summing copies were fitted at the wrong drain voltage
+---------------------------------------------------------
+
+The model's first fit took the copy ratios a and b from sum_trim with one copy fed at a time. With half the current the ladder top sat near 0.34 V in place of 0.68 V, the copies had more voltage across them and each carried about 0.35 % more than it does in the running circuit. The model then read 1.4 to 1.9 mV above the transistors at tt. Both copies are now fed together in three splits of the same total (the PTAT share at 80, 100 and 120 %), so the top stays at its own level, and a and b come from a least-squares fit over the three points. The model then sits within 0.7 mV of the transistors at tt (model bench, extracted blocks 1 to 4).
+
+The Widlar slope factor needs a curvature term
+----------------------------------------------
+
+With n(T) = V(s2) / (VT ln 8) fitted as a straight line to the core table of the model bench at tt, the fit missed by up to 0.54 % at the ends of the sweep, and a scratch fit of the whole model to the same tables missed the transistors by up to 2.1 mV at 125 C. n(T) now has a square term, which leaves 0.06 % in the same table.
+
+The output lifts during the supply ramp
+---------------------------------------
+
+In the start-up transient of the model bench at tt (code 15, extracted blocks 1 to 4) the output rises to about 0.35 V while the supply passes 0.9 to 1.1 V, falls back to about 0.04 V as the ramp ends at 10 us, and then rises to its final value by about 14 us. Its cause has not been traced. The start-up rows count from the end of the ramp and are met. The model's start-up delay and time constant are fitted to the last rise through 50 % of the final output and the next rise through 90 %, so the model leaves the lift during the ramp out.

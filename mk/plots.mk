@@ -1,4 +1,4 @@
-.PHONY: plots
+.PHONY: plots characteristics
 
 RUN ?= build/signoff/kulsumref
 LABEL ?=
@@ -18,3 +18,13 @@ $(PLOT_PNGS): export PLOT_LABEL = $(LABEL)
 $(PLOT_PNGS): doc/%.png:
 	$(if $(strip $(LABEL)),,$(error LABEL is empty, it must name the run that the plots come from, as in make plots LABEL="signoff run, extracted blocks 1-4, ..."))
 	tclsh doc/plots/$*.tcl $(PLOT_INPUT) $@
+
+# the datasheet's table of electrical characteristics from the value table of the run in RUN,
+# and its table of trim codes from the ladder as drawn
+characteristics: export CHARACTERISTICS_LABEL = $(LABEL)
+characteristics: doc/trim_codes.rst
+	$(if $(strip $(LABEL)),,$(error LABEL is empty, it must name the run that the table comes from, as in make characteristics LABEL="signoff run, extracted blocks 1-4, ..."))
+	tclsh doc/characteristics.tcl $(RUN) "$$CHARACTERISTICS_LABEL" doc/characteristics.rst
+
+doc/trim_codes.rst: doc/trim_codes.tcl trim/ladder_taps.tcl trim/ladder.tcl
+	tclsh doc/trim_codes.tcl $@

@@ -1,0 +1,437 @@
+kulsumref datasheet
+===================
+
+600 mV current-mode voltage reference for the 1.2 V domain, IHP SG13G2
+
+Description
+-----------
+
+kulsumref is a trimmed 600 mV voltage reference for the 1.2 V core domain of an automotive sensor-interface chip. It is built from sg13_lv MOS devices, rppd resistors and MIM capacitors only. A subthreshold Widlar pair makes a current proportional to absolute temperature (PTAT), and the gate-source voltage of a subthreshold NMOS across a resistor makes a current that falls with temperature (NTAT). PMOS mirrors sum the two currents into a tapped rppd ladder, a 5-bit trim code selects the tap, and a two-stage Miller OTA in unity gain drives the tap voltage onto the ``vref`` pin into 10 pF. The circuit carries the 90 nm MOS-only reference described in "Chapter 1: Voltage references" (section "Voltage references in the literature") to SG13G2, with the changes listed in `Changes for SG13G2`_.
+
+In the CI run on a fresh clone of b50d3f6, with blocks 1 to 4 extracted, the reference drifted by 26.9 ppm/C at tt and by at most 104.8 ppm/C (fast_hot) from -40 to 125 C after one trim at 27 C. Line regulation was at most 27.8 mV/V, the trimmed output stayed within 0.384 % of 600 mV in 20 mismatch samples, and the supply current was 23.2 uA at tt. `Electrical characteristics`_ gives every row with its minimum, typical and maximum.
+
+Block diagram
+~~~~~~~~~~~~~
+
+::
+
+                                 vdd 1.08 to 1.32 V, vss
+    +--------------+     d1     +---------------------+
+    | startup      |----------->| ptat_core           |
+    | sense MK     |<---- pg ---| Widlar M1, M2, R1   |
+    | inject MI,   |            | cascode MC          |
+    | MI2          |            | follower MF, C1     |
+    +--------------+            | mirror M3, M4       |
+       |      |                 +---------------------+
+       |      | d5                  | pg          | ng
+       |      |                     v             v
+       |      |                 +---------------------+
+       |      +---------------->| ntat_core           |
+       |                        | M5, R2, follower M6 |
+       |                        | floor sink MFL, C1  |
+       |                        | diode MPN           |
+       |                        +---------------------+
+       |                            | png
+       |                            v
+       |                        +---------------------+  vtap  +---------------+
+       |                pg ---->| sum_trim            |------->| buffer        |---> vref
+       |                        | copies MA, MBN      |  pg -->| Miller OTA    |    10 pF
+       |                        | ladder R3           |        | hold MH       |
+       |                        | 36 tap gates        |        +---------------+
+       |                        +---------------------+                ^
+       |                                   ^ sel_coarse, sel_fine      |
+       |                        +---------------------+                |
+       |  trim[4:0], trim_en -->| trim_decode         |                |
+       |                        +---------------------+                |
+       +------------------------------ s ------------------------------+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Function
+   * - ptat_core
+     - M1 (one unit) and M2 (eight units, source on R1 of 31 rppd units) run in weak inversion. The PMOS mirror M3, M4 closes the loop. M1's drain drives the narrow long follower MF, whose source is ng, so that M1 keeps its drain-source voltage when hot, and the cascode MC keeps M2's drain from following the supply. C1 on d1 is part of the loop compensation.
+   * - startup
+     - The diode MD feeds MI into d1 and MI2 into d5 while the sense node s is low. MK, a copy of the mirror, pulls s to vdd once pg carries current, which turns both injectors off. Two long NMOS in series pull s down while the core is off.
+   * - ntat_core
+     - M5 (8/2 um, weak inversion) holds its gate-source voltage across R2 (78 units) through the follower M6, so that the current in the diode MPN is Vgs5 / R2 plus the floor sink MFL. MB5, a copy of the PTAT mirror, biases M5, and C1 on d5 sets the dominant pole of this loop.
+   * - sum_trim
+     - MA copies the PTAT current and MBN the NTAT current into the top of the ladder R3, which has 117 whole units, one unit cut to the fraction of the base, and 31 segments each 0.79 % of the tap below. Transmission gates select one tap of a group of eight (sel_fine) and one group of four (sel_coarse) onto vtap.
+   * - buffer
+     - An NMOS input pair (36/4 um) with a PMOS mirror load drives a PMOS common-source stage, compensated by a MIM capacitor of 45 by 45 um (about 3 pF) in series with an rppd zero resistor of about 30 kOhm. Its bias is a PTAT copy from pg. MH holds the first stage at vdd, so the output stage off, until s rises.
+   * - trim_decode
+     - SystemVerilog synthesised to kit cells. trim_en low selects code 14 whatever the trim pins carry, and code[4:3] and code[2:0] are decoded one-hot onto sel_coarse and sel_fine with their complements.
+
+Pins
+~~~~
+
+The subcircuit ``kulsumref`` in ``spice/kulsumref.spice`` has the pin order ``vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - supply
+     - ground
+   * - vref
+     - output
+     - 600 mV after trim, drives 10 pF
+   * - trim[4:0]
+     - input, vdd levels
+     - trim code, applied while trim_en is high
+   * - trim_en
+     - input, vdd levels
+     - high in operation, low selects code 14 for the trim measurement
+
+The trim pins are static in operation. They must be valid, and trim_en high, from the start of the supply ramp, because a code change that crosses a group boundary passes through other codes for the skew of the trim logic.
+
+Operating conditions
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Load capacitance on vref
+     -
+     - 10
+     -
+     - pF
+   * - Supply ramp, 0 V to vdd, as simulated
+     -
+     - 10
+     -
+     - us
+
+Every figure is simulated at the five corners below. Temperature sweeps and the supply ends of a row run inside its bench, at the corner's process and passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd
+     - Temperature
+     - Resistors, capacitors, HBT
+     - Purpose
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+     - typical part
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+     - slow MOS at the low supply and the cold end
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 125 C
+     - bcs
+     - fast MOS at the high supply and the hot end
+   * - slow_hot_fastres
+     - ss
+     - 1.08 V
+     - 125 C
+     - bcs, bcs, wcs
+     - least headroom, and the top of the untrimmed spread
+   * - fast_hot_lowsupply_slowres
+     - ff
+     - 1.08 V
+     - 125 C
+     - wcs, wcs, bcs
+     - least gate voltage on M5, and the bottom of the untrimmed spread
+
+Six further crossings outside CI (sf and fs at 27 C, ss with bcs passives at 125 C and 1.32 V and at -40 C and 1.08 V, ff with wcs passives at -40 C at both supply ends) are recorded in ``doc/crossings.rst``.
+
+Electrical characteristics
+--------------------------
+
+The table below is written by ``doc/characteristics.tcl`` from the value table of one signoff run (``make characteristics RUN=... LABEL=...``), and its title names that run. Min and Max are the least and the greatest figure over the five corners and every temperature, supply and code that the row runs, with the place where each occurs. Typ is the figure at tt, or the span of the figures at tt where the row runs several conditions there. For the rows with mismatch samples (trimmed error in samples, trim range) the samples at each corner and supply are first reduced to their worst, and the untrimmed spread gives both ends of the band of 3 sigma about the mean of its 20 samples. Limit is the row's limit in ``signoff/kulsumref.limits.toml`` or, for the project's own rows, in ``signoff/kulsumref.toml``. A stretch row is printed and gates nothing.
+
+In the Source column, extracted means that blocks 1 to 4 were simulated from their extracted layouts with the buffer and the trim logic as schematics (the trim logic as kit-cell transistors). The buffer's phase margin belongs to the schematic buffer. The trim logic rows come from Icarus on the gate netlist, and the model row compares the real-number model with the transistors. A row that the run did not produce reads "not in this run". The model bench was added after the CI run on a fresh clone of b50d3f6, and its own run at tt is given in `Real-number model`_. The trim logic has not yet been through the kit's OpenROAD flow, so its slack and routing rows are open in ``signoff/pending``.
+
+.. include:: characteristics.rst
+
+Most of the supply current flows in copies of the PTAT current, so it rises with temperature and with low-resistance passives (bcs). The specification holds it at tt only, and the other corners are reported.
+
+Trim
+----
+
+The part is trimmed once, at 27 C. With trim_en low the reference runs at code 14 whatever the trim pins carry, and ``vref`` is measured in mV. The trim procedure then predicts the output at every code from the ladder as drawn and picks the code nearest 600 mV::
+
+    $ tclsh trim/trim.tcl 640
+    code = 6
+    predicted_mv = 600.953
+    error_pct = 0.1589
+
+The code is then applied to trim[4:0] with trim_en high. The procedure refuses a reading that is missing, not a number or outside 300 to 900 mV, one that needs code 0 or code 31 (so that at least one code is spare at either end), and one whose predicted error exceeds 0.5 %. The ladder steps by a constant ratio of 1.0079 (0.79 %) from one code to the next, so the quantisation error is at most half a step at every code. The procedure takes the tap of every code from ``trim/ladder_taps.tcl``, which ``xschem/gen_sum_trim.tcl`` writes from the lengths that it draws, and the layout script reads the same table.
+
+The table below gives each code with the readings at code 14 that select it. It is written by ``doc/trim_codes.tcl`` from ``trim/ladder_taps.tcl``.
+
+.. include:: trim_codes.rst
+
+The trimmed error in the table of electrical characteristics includes the quantisation, the buffer offset and the mismatch of the ladder segments, because each sample is trimmed by this procedure from its own simulated reading.
+
+Start-up
+--------
+
+The core has a zero-current state, which the start-up block leaves. While pg sits at vdd the sense copy MK carries no current, the two series pull-downs hold s low, and the diode MD drives MI into d1 and MI2 into d5. A high d1 turns on the follower, the cascode and both Widlar devices together, so no state with the injector on can hold, and MI2 starts the NTAT loop in parallel. Once the PTAT mirror conducts, MK pulls s to vdd and both injectors turn off, leaving a residual current that is a row of the table.
+
+The buffer's bias mirror hangs from pg, so during the ramp it has no bias. The hold device MH keeps the first stage at vdd, and with it the output PMOS off, until s rises. Without the hold the output followed the supply to 130 to 140 % of its final value and then fell to 42 to 70 % of it before settling (``doc/design_notes.rst``).
+
+The start-up rows run a 10 us ramp from 0 V to vdd with trim_en and the trim pins following the supply, at -40 and 125 C and at both supply ends, and look at codes 1, 14 and 30. The settling time runs from the end of the ramp until the output stays within 1 % of its value at 50 us. The excursion row counts overshoot and dip only after the output has first reached 90 % of that value, and the level row holds the output at code 14 at 50 us inside a band about 600 mV, so that a core that never started cannot read as settled.
+
+Note that the output is not monotonic during power-up. In the start-up waveforms that the CI run on a fresh clone of b50d3f6 kept (codes 1, 14 and 30, every corner, both temperature and supply ends), the output first rises to between 0.22 and 0.43 V, with its peak 5.6 to 14.0 us after the start of the ramp, and falls back (to about 0 V at -40 C, to 0.04 to 0.29 V at 125 C) before its final rise. This bump stays below 90 % of the final value, so the excursion row does not count it, and the settling time includes whatever part of it comes after the end of the ramp. A load that samples ``vref`` must wait for the settling time after the supply is up.
+
+Stability
+---------
+
+Three feedback loops are each broken at one gate by a loop-gain bench (``benches/loop.tcl``) that closes the loop again for DC through a large inductor, with trim_en low at code 14 and 10 pF on ``vref``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 38 20
+
+   * - Loop
+     - Broken at
+     - Compensation
+     - Row
+   * - PTAT core
+     - gate of the follower MF
+     - The gate area on pg and ng sets the dominant pole, and C1 (12 by 12 um) on d1 adds the second one. The bench takes in the level-shifted Widlar diode and the mirror loop together.
+     - PTAT core loop phase margin
+   * - NTAT generator
+     - gate of M6
+     - C1 (36 by 36 um) on d5, sized at fast_hot. The floor sink MFL keeps M6's transconductance up when I_N falls hot.
+     - NTAT loop phase margin
+   * - Output buffer
+     - inverting input, unity gain into 10 pF
+     - Miller capacitor of 45 by 45 um (about 3 pF) with an rppd zero resistor of about 30 kOhm
+     - Buffer phase margin
+
+The margins at the five corners are in the table of electrical characteristics. At the crossing ss, -40 C, 1.08 V with bcs passives, the PTAT loop bench does not solve its operating point, so its margin there is not measured (``doc/crossings.rst``), while the start-up, trim and drift benches there show the core running normally.
+
+Noise
+-----
+
+The output noise is integrated from 10 Hz to 100 kHz by ``.noise`` at code 14 on the whole reference. In the CI run on a fresh clone of b50d3f6 it missed the stretch goal of 100 uV at every corner, with 103.5 to 134.6 uV. In a run of the noise bench on the schematic at tt, recorded in ``signoff/pending``, the largest contributors were the PTAT mirror diode M4 (63.6 uV), the units of R1 together (41.6 uV), and the summing copy MBN, the NTAT diode MPN and the summing copy MA (30 to 34 uV each), so the mirrors' flicker and thermal noise set the gap. The extracted netlist names its devices by number, which is why the split is given from the schematic. The noise bench also runs one ladder unit alone, which gave 1.28 uVrms at tt in the CI run, the thermal noise of 991 Ohm, so the rppd model contributes its noise in the same run. No change has been made yet to meet the stretch goal.
+
+Layout and area
+---------------
+
+Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DRC with the kit's KLayout deck and LVS by Magic extraction and netgen in their own signoff runs (``signoff run signoff/<cell>.toml``). ``make rules`` finds no LU.b or wide-line spacing violation in any of them. The Widlar pair is a 5 by 5 common-centroid array with M1 at its centre and a ring of dummies, each PMOS mirror is a common-centroid row with a dummy at each end, and each rppd array has dummy units at its edges. ``doc/layout.rst`` describes the drawing of each block, and the sizes below come from the signoff runs recorded there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - startup
+     - 43.8
+     - 31.7
+     - 1,386
+   * - ptat_core
+     - 243.7
+     - 101.8
+     - 24,822
+   * - ntat_core
+     - 260.6
+     - 39.5
+     - 10,285
+   * - sum_trim
+     - 162.1
+     - 58.4
+     - 9,460
+
+The four drawn blocks cover 45,953 um2. The buffer and the trim logic are not drawn, so the area of the whole macro is not known yet.
+
+.. figure:: layout_ptat_core.png
+
+   PTAT core, with the mirror row at the top, the Widlar array in the middle, and R1, MC, MS, MF and C1 in the bottom row.
+
+.. figure:: layout_startup.png
+
+   Start-up block, with MK at the left, MD, MI and MI2 in a column, and the two pull-downs along the bottom.
+
+.. figure:: layout_ntat_core.png
+
+   NTAT generator, with the PMOS row over R2 and MFL, M6, M5 and C1 to the right.
+
+.. figure:: layout_sum_trim.png
+
+   Sum and trim block, with the summing mirrors over the ladder and the tap switches in two banks at the right.
+
+Real-number model
+-----------------
+
+``model/kulsumref.sv`` is a SystemVerilog model with real ports for vdd, temperature and vref and the logic ports trim[4:0] and trim_en. It instantiates the trim decoder's RTL (``rtl/trim_decode.sv``), and ``model/kulsumref_core.sv`` computes the output from the select lines with the equations below, where dT is the temperature above 27 C and tap(k) is the ladder in units at code k.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Equation
+   * - rppd unit
+     - RU(T) = RU0 (1 + TC1 dT + TC2 dT^2)
+   * - PTAT current
+     - I_P = m_P n(T) VT ln 8 / (31 RU(T)), with n(T) = n0 + n1 dT + n2 dT^2
+   * - Gate-source voltage of M5
+     - Vgs5(T) = V0 + S1 dT + S2 dT^2
+   * - NTAT current
+     - I_N = s_R2 Vgs5(T) / (78 RU(T)) + f_sink I_P
+   * - Output
+     - V = (a I_P + b I_N) RU(T) tap(k) + Vos0 + Vos1 dT + L (vdd - vdd_fit)
+   * - Start-up
+     - vref = V (1 - exp(-(t - t_on - t_delay) / tau)), with t_on when vdd first reaches 1.0 V
+
+A tap is selected only when exactly one coarse and one fine select are high with their complements low, and otherwise the output is 0 V.
+
+The model bench (``benches/model.tcl``) simulates the blocks at its own corner on the netlist that signoff hands it, and ``model/fit.tcl`` fits every coefficient from those simulations. Both cores with the start-up are swept over temperature with their mirror outputs copied into matched diodes, which gives the Widlar slope factor n(T) from V(R1) over VT ln 8, the polynomial of Vgs5, the mirror gain m_P and, by least squares, s_R2 and f_sink. The sum and trim block alone gives tap(k) at all 32 codes, RU(T) over temperature at the trimmed code and, from three splits of one total current between the copies, a and b. The buffer alone in unity gain gives the offset and its slope, the whole reference at both supply ends gives L, and a start-up transient of the whole reference gives t_delay and tau from its last rise through 50 % and the next through 90 %. The coefficients are written into ``kulsumref_fit.svh``, the model runs in Icarus over -40 to 125 C at the trimmed code, and the row model_agreement is the largest difference from the transistors' temperature sweep at the same code, made as in the drift bench.
+
+.. list-table:: Fitted coefficients, model bench at tt (``signoff sim signoff/kulsumref.toml model --corner tt``, blocks 1 to 4 extracted)
+   :header-rows: 1
+
+   * - Coefficient
+     - Value
+   * - Trimmed code
+     - 15
+   * - RU0, TC1
+     - 991.0 Ohm, 129.8 ppm/K
+   * - n0
+     - 1.081
+   * - V0, S1
+     - 185.0 mV, -636.7 uV/K
+   * - f_sink
+     - 0.175
+   * - a, b
+     - 1.000, 1.000
+   * - Vos0
+     - -22.7 uV
+   * - L
+     - 15.9 mV/V
+   * - t_delay, tau
+     - 3.52 us, 0.586 us
+   * - Model drift, box method
+     - 22.6 ppm/C
+   * - Largest difference from the transistors
+     - 0.69 mV
+
+The model bench at tt is the only run of the model so far, and it meets the 3 mV limit of model_agreement.
+
+Plots
+-----
+
+``make plots RUN=... LABEL=...`` draws the plots below from one signoff run, and each plot prints the label of its run at its foot.
+
+.. figure:: vref_temperature.png
+
+   Output against temperature from -40 to 125 C at each corner, after trim at 27 C, with the trimmed code and the box-method drift of each corner.
+
+.. figure:: vref_supply.png
+
+   Change of the output against supply from 1.08 to 1.32 V at tt for codes 1, 14 and 30, with the line regulation of each code.
+
+.. figure:: trim_transfer.png
+
+   Output at every trim code at tt, and the step from the code below in percent.
+
+.. figure:: startup.png
+
+   Output at code 14 after a 10 us supply ramp, for the slowest case at tt and the slowest case of all corners.
+
+.. figure:: buffer_loop.png
+
+   Loop gain and phase of the output buffer in unity gain into 10 pF, at tt and at the corner with the least phase margin.
+
+.. figure:: untrimmed_spread.png
+
+   Untrimmed output at code 14 at 27 C in the mismatch samples of every corner at both supply ends, stacked by corner.
+
+.. figure:: trimmed_error.png
+
+   Output after trim in the same samples, stacked by corner.
+
+The two records below are drawn with the real-number model, with its coefficients fitted at tt, and are model figures.
+
+.. figure:: model_codes.png
+
+   Output against temperature from -40 to 125 C at all 32 trim codes, model at tt.
+
+.. figure:: model_supply.png
+
+   Output against supply from 1.08 to 1.32 V, model at tt.
+
+Changes for SG13G2
+------------------
+
+The original is the 90 nm reference described in "Chapter 1: Voltage references", section "Voltage references in the literature". There, the Widlar pair M1, M2 runs in weak inversion and is closed by the simple mirror M3, M4 in saturation, so the current in R1 is n VT ln(S2/S1) / R1. The NTAT generator (M5 to M9) makes a current Vgs5 / R2, scaled by a mirror ratio, with M5 in weak inversion. M10 and M11 copy the two currents, and their sum flows into R3, across which the output is taken. The chapter reviews it against its own target of a supply of at most 1 V and a power under 1 uW, and finds it unsuited because its power exceeds 1 uW and its line sensitivity and temperature coefficient are too high. The chapter's text does not give the original's resistor type, device lengths, supply, temperature range or any trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 32 32
+
+   * - Item
+     - Original, as the chapter describes it
+     - kulsumref
+     - Reason
+   * - Resistors
+     - R1, R2 and R3, type not given
+     - R1 (31 units), R2 (78 units) and the ladder R3 are all built from one rppd unit of 2 by 7.4 um
+     - The sheet resistance and its temperature coefficient cancel in R3/R1 and R3/R2, so the output depends on ratios that track. The rppd end resistance is about 35 Ohm at every resistor corner, so the cut segments of the ladder keep their ratio to a whole unit.
+   * - PTAT voltage
+     - n VT ln(S2/S1)
+     - VT ln 8, with M2 made of eight units
+     - M2's bulk is the common substrate while its source sits on R1, so the body term cancels the slope factor. In moderate inversion V(R1) read 1.046 to 1.141 times VT ln 8 in the PTAT core's own signoff run (``doc/layout.rst``), and R1 and R2 are set from whole-circuit simulation.
+   * - Widlar diode and M2
+     - Widlar mirror M1, M2 on the simple mirror M3, M4, with no follower or cascode described
+     - M1's drain drives the follower MF, whose source is ng, and the NMOS cascode MC sits on M2's drain
+     - With a plain diode M1 leaves saturation at fast_hot, and M2's drain would follow the supply through one PMOS diode.
+   * - Mirror lengths
+     - not given
+     - Every PMOS of the mirrors, the sense device and the summing copies uses 16 um fingers at L = 16 um, and the PTAT core is cascoded by MC
+     - Line regulation at 1.2 V. With 8/8 um mirrors a supply sweep of the core alone gave 26.6 to 30.5 mV/V against the 30 mV/V limit, and 16/16 um gave 20 to 23 mV/V. The PMOS mirrors are not cascoded because the summing copies have only 0.33 V across them at 1.08 V, code 30 and slow_hot_fastres. Fingers stay at 16 um because the kit's lv PMOS model carries about half the current per micron in a 64 um finger.
+   * - Output
+     - the voltage across R3, no buffer
+     - two-stage Miller OTA with an NMOS input pair, in unity gain from vtap to vref, driving 10 pF, with MH holding it off until the core runs
+     - The pin drives 10 pF and whatever current its load draws, which the ladder tap, about 130 kOhm above vss at code 14, cannot supply without moving.
+   * - Temperature range
+     - not given
+     - -40 to 125 C
+     - Automotive grade. The hot end needs the follower MF for M1's drain-source voltage, M5 at 8/2 um with the floor sink MFL so that Vgs5 stays above 80 mV at 125 C, and a start-up injector that turns off to a residual of a few nA at 125 C.
+   * - Supply
+     - reviewed against a target of at most 1 V and under 1 uW
+     - 1.08 to 1.32 V, supply current in the table of electrical characteristics
+     - The reference serves the chip's 1.2 V domain. Power is not a target of this design, which drew 23.2 uA at tt in the CI run on a fresh clone of b50d3f6.
+   * - Trim
+     - none described
+     - 5 bits on pins, 32 taps at a constant ratio of 1.0079, trim_en low for the one measurement at 27 C
+     - The untrimmed output spread from -12.4 to +11.0 % over the corners, both supply ends and 3 sigma of mismatch in the CI run on a fresh clone of b50d3f6, mostly through the kit's threshold corners acting on Vgs5. A constant ratio keeps every step at 0.79 %, under the 0.8 % limit, while the 32 codes cover the spread with a code to spare.

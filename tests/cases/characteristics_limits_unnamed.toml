@@ -1,0 +1,4 @@
+[[spec]]
+figure = "tc.tc_ppm"
+max = 200
+unit = "ppm/C"

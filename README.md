@@ -13,7 +13,7 @@ kulsumref is a 600 mV current-mode voltage reference for the 1.2 V core domain o
 
 ## Results
 
-The figures below come from `signoff run signoff/kulsumref.toml` as `make check` runs it in `.ci/run` (28 minutes on 8 cores for the whole check, the planted faults included), with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). No figure comes from the model yet.
+The figures below come from `signoff run signoff/kulsumref.toml` as `make check` runs it in `.ci/run` (28 minutes on 8 cores for the whole check, the planted faults included), with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The table gives the worst figure of each row, and the datasheet, `doc/datasheet.rst`, holds the full table of electrical characteristics with the minimum, typical and maximum of every row. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). No figure comes from the model yet.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below come from `signoff run signoff/kulsumref.toml` as `make check`
 
 The supply current, printed at every corner for the datasheet, runs from 18.9 uA to 31.5 uA (the highest at slow_hot_fastres). Each drawn block also signs off on its own (`signoff run signoff/<block>.toml`): DRC without error, LVS match, and one row on the block alone, and `make rules` finds no LU.b or wide-line violation in any of them. The crossings outside CI are recorded in `doc/crossings.rst`, and the open items are listed in `signoff/pending`, which CI prints.
 
-The mismatch figures are run as follows. The trimmed error in 20 fixed-seed samples (trim_mismatch) runs at every corner at its own supply. The trim range and the untrimmed spread run in 20 samples at 27 C at every corner and at both supply ends, 1.08 and 1.32 V. Mismatch comes from the kit's mismatch models, applied to the devices of the extracted blocks and of the schematic buffer and trim logic.
+The mismatch figures are run as follows. The trimmed error in 20 fixed-seed samples (trim_mismatch) runs at tt alone, because a row with samples and no list of corners runs at the typical corner. The trim range and the untrimmed spread run their 20 samples at 27 C at all five corners and at both supply ends, 1.08 and 1.32 V. Mismatch comes from the kit's mismatch models, applied to the devices of the extracted blocks and of the schematic buffer and trim logic.
 
 ## Pins
 
@@ -65,9 +65,10 @@ make layout     # the GDS of blocks 1 to 4 from their Magic scripts (layout-png 
 make rules      # LU.b and wide-line spacing of every drawn block
 make crossings  # the corners outside CI, recorded in doc/crossings.rst
 make plots LABEL="..."  # the datasheet plots in doc/ from the signoff run in RUN (build/signoff/kulsumref)
+make characteristics LABEL="..."  # the datasheet's table of electrical characteristics from the run in RUN, and its trim code table
 ```
 
-`make plots` stops if LABEL is empty, because every plot prints it to name the run that it comes from.
+`make plots` and `make characteristics` stop if LABEL is empty, because every plot and the table print it to name the run that they come from.
 
 `make check` is the test command that CI runs through `.ci/run`.
 
@@ -87,4 +88,4 @@ The project needs ngspice 45, xschem, Magic, KLayout with its Python module (`kl
 | layout | Magic scripts of the drawn blocks and the project's own measurement of two layout rules |
 | signoff | configuration, the locked limits and the pending list |
 | tests | the project's own tests, cases and planted faults |
-| doc | design review, design notes, layout notes and pictures, the layout rule measurement, the crossings and the plot generators (doc/plots) |
+| doc | the datasheet with the generators of its tables, design review, design notes, layout notes and pictures, the layout rule measurement, the crossings and the plot generators (doc/plots) |

@@ -256,15 +256,18 @@ namespace eval plots_tests {
 
     # a generator on a broken run
 
+    # the generator writes build/plots under its working folder, so it runs in a folder of its
+    # own: the temporary directory is the project root when the tests run from there
     test generator-fails {a generator stops with the file named, and draws nothing} -setup {
         set run [makeDirectory plots_run_empty]
-        set png [file join [temporaryDirectory] plots_never.png]
+        set work [makeDirectory plots_work]
+        set png [file join $work plots_never.png]
     } -body {
         variable root
         set saved [expr {[info exists ::env(PLOT_LABEL)] ? $::env(PLOT_LABEL) : ""}]
         set ::env(PLOT_LABEL) "test run"
         set here [pwd]
-        cd [temporaryDirectory]
+        cd $work
         set status [catch {exec [info nameofexecutable] [file join $root doc plots vref_supply.tcl] $run $png} message]
         set ::env(PLOT_LABEL) ""
         set unlabelled [catch {exec [info nameofexecutable] [file join $root doc plots vref_supply.tcl] $run $png} label_message]
@@ -274,7 +277,7 @@ namespace eval plots_tests {
             $unlabelled [string match "*PLOT_LABEL is empty*" $label_message] [file exists $png]
     } -cleanup {
         removeDirectory plots_run_empty
-        file delete -force [file join [temporaryDirectory] build]
+        removeDirectory plots_work
     } -result {1 1 1 1 0}
 }
 

@@ -16,7 +16,11 @@ rtrim_en trim_en vss 1k
 
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
 
-.options method=gear
+* KLU: the extracted blocks make a matrix whose factoring took most of a transient with the
+* default solver; one 50 us start-up at ss, -40 C, 1.32 V took 101 s, and 4.9 s with KLU with
+* the settling time and final value equal to 6 digits. the operating-point benches keep the
+* default solver, because with KLU gmin stepping failed in the NTAT loop bench
+.options method=gear klu
 .control
 save i(vsupply) v(vref) v(xdut.vtap) v(xdut.xbuffer.tail) v(xdut.xbuffer.stage1)
 tran 100n 100u

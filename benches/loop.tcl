@@ -90,27 +90,41 @@ proc ::loop::run {settings name} {
     lassign [cut $text [dict get $spec subckt] [dict get $spec match] [dict get $spec cut]] text net
     ::bench::write_file [file join $dir loop_cells.spice] $text\n
 
+    # Newton from zero first. Where that falls back to a transient operating point (at ss,
+    # -40 C, 1.08 V with bcs passives the PTAT loop met a singular matrix), the deck runs once
+    # more with gmin stepping straight away and 1 TOhm from every node to ground, which solved
+    # there by source stepping. The second way is not the first, because at slow_cold it found
+    # the PTAT core's zero-current state, which the phase margin refuses as a gain below one.
     set path [dict get $spec path]
-    set deck [join [list "kulsumref $name loop gain" \
-        ".include [dict get $settings SIGNOFF_HEADER]" \
-        ".include loop_cells.spice" \
-        "vsupply supply 0 dc {vdd}" \
-        "rsupply supply vdd 1" \
-        "vground vss 0 dc 0" \
-        "cload vref vss 10p" \
-        "rtrim0 trim0 0 1k" "rtrim1 trim1 0 1k" "rtrim2 trim2 0 1k" "rtrim3 trim3 0 1k" "rtrim4 trim4 0 1k" \
-        "rtrim_en trim_en 0 1k" \
-        "xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref" \
-        ".control" \
-        "op" \
-        "ac dec 40 1 1g" \
-        "let loop_gain = -v($path.${net}_probe) / v($path.${net}_loop)" \
-        "wrdata loop_gain.txt loop_gain" \
-        ".endc" ".end"] \n]
-    ::bench::run $settings loop_$name $deck {loop_gain.txt}
+    set attempts [list loop_$name {} loop_${name}_stepped ".options noopiter rshunt=1e12"]
+    foreach {deck_name options} $attempts {
+        set deck [join [list "kulsumref $name loop gain" \
+            ".include [dict get $settings SIGNOFF_HEADER]" \
+            ".include loop_cells.spice" \
+            "vsupply supply 0 dc {vdd}" \
+            "rsupply supply vdd 1" \
+            "vground vss 0 dc 0" \
+            "cload vref vss 10p" \
+            "rtrim0 trim0 0 1k" "rtrim1 trim1 0 1k" "rtrim2 trim2 0 1k" "rtrim3 trim3 0 1k" "rtrim4 trim4 0 1k" \
+            "rtrim_en trim_en 0 1k" \
+            "xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref" \
+            $options \
+            ".control" \
+            "op" \
+            "ac dec 40 1 1g" \
+            "let loop_gain = -v($path.${net}_probe) / v($path.${net}_loop)" \
+            "wrdata loop_gain.txt loop_gain" \
+            ".endc" ".end"] \n]
+        if {![catch {::bench::run $settings $deck_name $deck {loop_gain.txt}} message options_out]} {
+            break
+        }
+        if {![string match "ngspice did not solve*" $message] || $deck_name ne "loop_$name"} {
+            return -options $options_out $message
+        }
+    }
 
     set rows [::bench::column_rows [file join $dir loop_gain.txt] {0 1 2}]
-    return [::measure::phase_margin $rows]
+    return [dict replace [::measure::phase_margin $rows] stepped [expr {$deck_name ne "loop_$name"}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
@@ -128,4 +142,5 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     puts [format "pm_deg = %.2f" [dict get $result pm_deg]]
     puts [format "ugf_hz = %.4g" [dict get $result ugf_hz]]
     puts [format "dc_gain_db = %.2f" [dict get $result dc_gain_db]]
+    puts "stepped_op = [dict get $result stepped]"
 }

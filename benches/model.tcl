@@ -173,7 +173,8 @@ proc ::model_bench::startup {settings code} {
         lappend pins trim$bit
     }
     lappend lines "rtrim_en supply trim_en 1k" "xdut vdd vss vref $pins trim_en kulsumref" \
-        ".options method=gear" ".control" "set wr_singlescale" "save v(vdd) v(vref)" "tran 200n 40u" \
+        "* KLU, as in the start-up bench" ".options method=gear klu" \
+        ".control" "set wr_singlescale" "save v(vdd) v(vref)" "tran 200n 40u" \
         "wrdata startup.txt v(vdd) v(vref)" ".endc" ".end"
     ::bench::run $settings startup [join $lines \n] {startup.txt}
     return [rows $settings startup.txt {0 1 2}]

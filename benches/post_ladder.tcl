@@ -2,17 +2,8 @@ package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 
-proc fail {message} {
-    puts stderr "post_ladder: $message"
-    exit 1
-}
-
-if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-    fail "SIGNOFF_DIR is not set"
-}
-set dir $::env(SIGNOFF_DIR)
-
 if {[catch {
+    set dir [::measure::run_dir]
     ::measure::check_log [file join $dir run.log] "the ladder"
     set rows [::measure::read_rows [file join $dir ladder_table.txt] 3]
     if {[llength $rows] != $::ladder::codes} {
@@ -24,7 +15,8 @@ if {[catch {
     }
     set step [::measure::step_max_pct $table]
 } message]} {
-    fail $message
+    puts stderr "post_ladder: $message"
+    exit 1
 }
 
 puts [format "step_max_pct = %.4f" $step]

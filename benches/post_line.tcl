@@ -7,17 +7,8 @@ set highest_v 1.32
 set points 25
 set codes {1 14 30}
 
-proc fail {message} {
-    puts stderr "post_line: $message"
-    exit 1
-}
-
-if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-    fail "SIGNOFF_DIR is not set"
-}
-set dir $::env(SIGNOFF_DIR)
-
 if {[catch {
+    set dir [::measure::run_dir]
     ::measure::check_log [file join $dir run.log] "the supply sweeps"
     set lines {}
     foreach code $codes {
@@ -34,7 +25,8 @@ if {[catch {
     }
     set worst [lindex [::measure::ranked $lines "line regulation"] 0 1]
 } message]} {
-    fail $message
+    puts stderr "post_line: $message"
+    exit 1
 }
 
 dict for {code line} $lines {

@@ -4,10 +4,8 @@ source [file join [file dirname [file normalize [info script]]] .. scripts measu
 
 # a deck whose figures come from ngspice itself still fails on a silent solver fallback
 if {[catch {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    ::measure::check_log [file join $::env(SIGNOFF_DIR) run.log] "the deck"
+    set dir [::measure::run_dir]
+    ::measure::check_log [file join $dir run.log] "the deck"
 } message]} {
     puts stderr "post_log: $message"
     exit 1

@@ -5,11 +5,9 @@ source [file join [file dirname [file normalize [info script]]] .. scripts measu
 set count 5
 
 if {[catch {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    ::measure::check_log [file join $::env(SIGNOFF_DIR) run.log] "the noise runs"
-    set summary [::measure::read_noise [file join $::env(SIGNOFF_DIR) noise_sources.txt]]
+    set dir [::measure::run_dir]
+    ::measure::check_log [file join $dir run.log] "the noise runs"
+    set summary [::measure::read_noise [file join $dir noise_sources.txt]]
     set devices [::measure::noise_by_device [dict get $summary sources] [dict get $summary total]]
     set top [lrange [::measure::ranked $devices "device noise"] 0 [expr {$count - 1}]]
     if {[llength $top] < $count} {

@@ -7,15 +7,13 @@ set tolerance 0.01
 set codes {1 14 30}
 
 if {[catch {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    ::measure::check_log [file join $::env(SIGNOFF_DIR) run.log] "the start-up transients"
+    set dir [::measure::run_dir]
+    ::measure::check_log [file join $dir run.log] "the start-up transients"
     set settle_times {}
     set excursions {}
     set lines {}
     foreach code $codes {
-        set rows [::measure::read_rows [file join $::env(SIGNOFF_DIR) startup_code$code.txt] 2]
+        set rows [::measure::read_rows [file join $dir startup_code$code.txt] 2]
         set settle [::measure::settle_time $rows $ramp_end $tolerance]
         set excursion [::measure::excursion $rows]
         set overshoot [dict get $excursion overshoot_pct]

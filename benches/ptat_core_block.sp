@@ -15,7 +15,11 @@ vlevel level vss dc 0.6
 * ut ln 8 at the circuit temperature
 bwidlar widlar vss v = {1.380649e-23 / 1.602176634e-19 * ln(8)} * (temper + 273.15)
 
-.options method=gear
+* KLU: the extracted blocks make a matrix whose factoring took most of a transient with the
+* default solver; one 50 us start-up at ss, -40 C, 1.32 V took 101 s, and 4.9 s with KLU with
+* the settling time and final value equal to 6 digits. the operating-point benches keep the
+* default solver, because with KLU gmin stepping failed in the NTAT loop bench
+.options method=gear klu
 .control
 save i(vcopy) v(d1) v(ng) v(pg) v(xdut.s2) v(widlar)
 tran 100n 100u

@@ -22,7 +22,11 @@ rtrim_en supply trim_en 1k
 
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
 
-.options method=gear
+* KLU: the extracted blocks make a matrix whose factoring took most of a transient with the
+* default solver; one 50 us start-up at ss, -40 C, 1.32 V took 101 s, and 4.9 s with KLU with
+* the settling time and final value equal to 6 digits. the operating-point benches keep the
+* default solver, because with KLU gmin stepping failed in the NTAT loop bench
+.options method=gear klu
 * the 200 ns step also bounds the internal step; at 50 ns the extracted blocks took twice as
 * long for the same settling time to 0.02 us
 .control

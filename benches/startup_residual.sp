@@ -42,7 +42,11 @@ xsum vdd vss pg png c0 c1 c2 c3 cn0 cn1 cn2 cn3 f0 f1 f2 f3 f4 f5 f6 f7
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 vtap sum_trim
 xbuffer vdd vss pg vtap vref vref s buffer
 
-.options method=gear
+* KLU: the extracted blocks make a matrix whose factoring took most of a transient with the
+* default solver; one 50 us start-up at ss, -40 C, 1.32 V took 101 s, and 4.9 s with KLU with
+* the settling time and final value equal to 6 digits. the operating-point benches keep the
+* default solver, because with KLU gmin stepping failed in the NTAT loop bench
+.options method=gear klu
 .control
 save i(vinject) i(vinject5) v(vref)
 tran 100n 60u

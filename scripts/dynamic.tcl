@@ -2,18 +2,13 @@ package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-# loop gain table rows: frequency, real part, imaginary part of T, with T
-# taken as the positive return ratio (a stable negative-feedback loop starts
-# near 0 deg at low frequency)
-proc ::measure::phase_margin {table} {
-    set rows [rows $table 3 3 "loop gain table"]
+# loop gain table rows: frequency, real part, imaginary part of T -> frequency,
+# gain in dB, phase in deg carried on past +-180 deg from one row to the next
+proc ::measure::bode {table {minimum 2}} {
+    set rows [rows $table 3 $minimum "loop gain table"]
     ascending $rows "loop gain table"
-    if {[lindex $rows 0 0] <= 0} {
-        return -code error -errorcode {MEASURE VALUE} "loop gain table starts at a frequency that is not positive"
-    }
-
-    set points {}
-    set unwrapped {}
+    set result {}
+    set previous {}
     foreach row $rows {
         lassign $row frequency re im
         set magnitude [expr {hypot($re, $im)}]
@@ -21,34 +16,43 @@ proc ::measure::phase_margin {table} {
             return -code error -errorcode {MEASURE VALUE} "loop gain is zero at $frequency Hz"
         }
         set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
-        if {$unwrapped ne ""} {
-            while {$phase - $unwrapped > 180.0} { set phase [expr {$phase - 360.0}] }
-            while {$phase - $unwrapped < -180.0} { set phase [expr {$phase + 360.0}] }
+        if {$previous ne ""} {
+            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
         }
-        set unwrapped $phase
-        lappend points [list $frequency $magnitude $phase]
+        set previous $phase
+        lappend result [list $frequency [expr {20.0 * log10($magnitude)}] $phase]
+    }
+    return $result
+}
+
+# loop gain table as for bode, with T taken as the positive return ratio (a
+# stable negative-feedback loop starts near 0 deg at low frequency)
+proc ::measure::phase_margin {table} {
+    set points [bode $table 3]
+    if {[lindex $points 0 0] <= 0} {
+        return -code error -errorcode {MEASURE VALUE} "loop gain table starts at a frequency that is not positive"
     }
 
-    lassign [lindex $points 0] first_frequency first_magnitude first_phase
-    if {$first_magnitude <= 1.0} {
+    lassign [lindex $points 0] first_frequency first_db first_phase
+    if {$first_db <= 0.0} {
         return -code error -errorcode {MEASURE VALUE} \
-            "loop gain is [format %.3g $first_magnitude] at $first_frequency Hz, below one from the start"
+            "loop gain is [format %.3g [expr {10.0 ** ($first_db / 20.0)}]] at $first_frequency Hz, below one from the start"
     }
     if {abs($first_phase) > 45.0} {
         return -code error -errorcode {MEASURE SIGN} \
             "loop gain starts at [format %.1f $first_phase] deg, so the loop is not negative feedback as measured"
     }
 
+    # the crossover is interpolated in log frequency between the last row above 0 dB and the next
     set previous {}
     foreach point $points {
-        lassign $point frequency magnitude phase
-        if {$previous ne "" && $magnitude <= 1.0} {
-            lassign $previous f0 m0 p0
-            set share [expr {log($m0) / (log($m0) - log($magnitude))}]
+        lassign $point frequency db phase
+        if {$previous ne "" && $db <= 0.0} {
+            lassign $previous f0 db0 p0
+            set share [expr {$db0 / ($db0 - $db)}]
             set crossing [expr {exp(log($f0) + $share * (log($frequency) - log($f0)))}]
             set phase_at [expr {$p0 + $share * ($phase - $p0)}]
-            return [dict create pm_deg [expr {180.0 + $phase_at}] ugf_hz $crossing \
-                dc_gain_db [expr {20.0 * log10($first_magnitude)}]]
+            return [dict create pm_deg [expr {180.0 + $phase_at}] ugf_hz $crossing dc_gain_db $first_db]
         }
         set previous $point
     }

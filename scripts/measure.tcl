@@ -37,6 +37,14 @@ proc ::measure::number {value what} {
     return $x
 }
 
+# the folder of the signoff run that a post script reads
+proc ::measure::run_dir {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        return -code error -errorcode {MEASURE MISSING} "SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
 proc ::measure::rows {table columns minimum what} {
     if {[catch {llength $table} count]} {
         return -code error -errorcode {MEASURE TABLE} "$what is not a list of rows"
@@ -106,8 +114,11 @@ proc ::measure::tc_ppm {table} {
     return [expr {$vspan / ($average * $tspan) * 1e6}]
 }
 
-proc ::measure::step_max_pct {table} {
+# code table rows: code, output. signed step from the previous code, in % of the
+# previous output, at every code but the first
+proc ::measure::steps_pct {table} {
     set rows [rows $table 2 2 "code table"]
+    set result {}
     set previous {}
     foreach row $rows {
         lassign $row code volts
@@ -124,12 +135,21 @@ proc ::measure::step_max_pct {table} {
                 return -code error -errorcode {MEASURE VALUE} \
                     "code table has $last_volts at code $last_code, which is not positive"
             }
-            set step [expr {abs($volts - $last_volts) / $last_volts * 100.0}]
-            if {![info exists largest] || $step > $largest} {
-                set largest $step
-            }
+            lappend result [list [expr {int($code)}] [expr {($volts - $last_volts) / $last_volts * 100.0}]]
         }
         set previous $row
+    }
+    return $result
+}
+
+# largest step of either sign
+proc ::measure::step_max_pct {table} {
+    set largest {}
+    foreach step [steps_pct $table] {
+        set size [expr {abs([lindex $step 1])}]
+        if {$largest eq "" || $size > $largest} {
+            set largest $size
+        }
     }
     return $largest
 }

@@ -282,6 +282,19 @@ namespace eval measure_tests {
         removeFile noise_value.txt
         removeFile noise_empty.txt
     } -result {MISSING TABLE MISSING NUMBER MISSING}
+
+    test run-dir {the run folder comes from SIGNOFF_DIR, and an unset or empty one fails} -setup {
+        set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? [list $::env(SIGNOFF_DIR)] : {}}]
+    } -body {
+        set ::env(SIGNOFF_DIR) /tmp/run_a
+        set found [::measure::run_dir]
+        set ::env(SIGNOFF_DIR) ""
+        set empty [error_code {::measure::run_dir}]
+        unset ::env(SIGNOFF_DIR)
+        list $found $empty [error_code {::measure::run_dir}]
+    } -cleanup {
+        if {[llength $saved]} { set ::env(SIGNOFF_DIR) [lindex $saved 0] } else { unset -nocomplain ::env(SIGNOFF_DIR) }
+    } -result {/tmp/run_a MISSING MISSING}
 }
 
 cleanupTests

@@ -76,25 +76,25 @@ namespace eval plots_tests {
     # trim steps
 
     test steps-rising {steps of 1, 2 and 0.5 % read as such} -body {
-        rounded [::plots::steps_pct [raw plots_ladder_rising.txt]] 4
+        rounded [::measure::steps_pct [raw plots_ladder_rising.txt]] 4
     } -result {{1.0000 1.0000} {2.0000 2.0000} {3.0000 0.5000}}
 
     test steps-falling {a falling ladder gives negative steps} -body {
-        rounded [::plots::steps_pct [raw plots_ladder_falling.txt]] 4
+        rounded [::measure::steps_pct [raw plots_ladder_falling.txt]] 4
     } -result {{1.0000 -1.9608} {2.0000 -1.0000}}
 
     test steps-bad {a gap, codes out of order, a garbled value or a single code fails} -body {
-        list [error_code {::plots::steps_pct [raw plots_ladder_gap.txt]}] \
-            [error_code {::plots::steps_pct [lreverse [raw plots_ladder_rising.txt]]}] \
-            [error_code {::plots::steps_pct [raw plots_ladder_garbled.txt]}] \
-            [error_code {::plots::steps_pct {{0 500}}}] \
-            [error_code {::plots::steps_pct {{0 0} {1 505}}}]
+        list [error_code {::measure::steps_pct [raw plots_ladder_gap.txt]}] \
+            [error_code {::measure::steps_pct [lreverse [raw plots_ladder_rising.txt]]}] \
+            [error_code {::measure::steps_pct [raw plots_ladder_garbled.txt]}] \
+            [error_code {::measure::steps_pct {{0 500}}}] \
+            [error_code {::measure::steps_pct {{0 0} {1 505}}}]
     } -result {ORDER ORDER NUMBER SHORT VALUE}
 
     # loop gain
 
     test bode-one-pole {one pole at 100 Hz: 60 dB and 0 deg, 3 dB and 45 deg down at the pole} -body {
-        rounded [::plots::bode [raw plots_loop_one_pole.txt]] 3
+        rounded [::measure::bode [raw plots_loop_one_pole.txt]] 3
     } -result {{1.000 60.000 -0.573} {100.000 56.990 -45.000} {10000.000 20.000 -89.427}}
 
     test bode-sign {a loop gain of the opposite sign reads 180 deg away} -body {
@@ -102,18 +102,18 @@ namespace eval plots_tests {
             lassign $row f re im
             list $f [expr {-$re}] [expr {-$im}]
         }]
-        rounded [lmap row [::plots::bode $inverted] {lindex $row 2}] 3
+        rounded [lmap row [::measure::bode $inverted] {lindex $row 2}] 3
     } -result {179.427 135.000 90.573}
 
     test bode-past-180 {the phase carries on past -180 deg} -body {
-        rounded [lmap row [::plots::bode [raw plots_loop_past_180.txt]] {lindex $row 2}] 3
+        rounded [lmap row [::measure::bode [raw plots_loop_past_180.txt]] {lindex $row 2}] 3
     } -result {-170.000 -190.000 -260.000}
 
     test bode-bad {a short row, a zero gain, unsorted frequencies or a single point fails} -body {
-        list [error_code {::plots::bode [raw plots_loop_garbled.txt]}] \
-            [error_code {::plots::bode [raw plots_loop_zero.txt]}] \
-            [error_code {::plots::bode [lreverse [raw plots_loop_one_pole.txt]]}] \
-            [error_code {::plots::bode [lrange [raw plots_loop_one_pole.txt] 0 0]}]
+        list [error_code {::measure::bode [raw plots_loop_garbled.txt]}] \
+            [error_code {::measure::bode [raw plots_loop_zero.txt]}] \
+            [error_code {::measure::bode [lreverse [raw plots_loop_one_pole.txt]]}] \
+            [error_code {::measure::bode [lrange [raw plots_loop_one_pole.txt] 0 0]}]
     } -result {TABLE VALUE ORDER SHORT}
 
     # histogram

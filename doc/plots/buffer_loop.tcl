@@ -25,7 +25,7 @@ proc prepare {run dir} {
 
     set titles {}
     foreach corner $picked {
-        ::plots::write_rows [file join $dir $corner.txt] [::plots::bode [lindex [dict get $tables $corner] 1]]
+        ::plots::write_rows [file join $dir $corner.txt] [::measure::bode [lindex [dict get $tables $corner] 1]]
         set result [dict get $results $corner]
         lappend titles [format "%s, %.1f deg at %.3g MHz" $corner [dict get $result pm_deg] [expr {[dict get $result ugf_hz] / 1e6}]]
     }

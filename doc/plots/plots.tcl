@@ -139,54 +139,6 @@ proc ::plots::relative_mv {rows} {
     return [dict create supply $supply mv [expr {$volts * 1000.0}] rows $changes]
 }
 
-# signed step from the previous code, in % of the previous output, at every code but the first
-proc ::plots::steps_pct {table} {
-    set rows [::measure::rows $table 2 2 "code table"]
-    set result {}
-    set previous {}
-    foreach row $rows {
-        lassign $row code volts
-        if {$code != round($code)} {
-            return -code error -errorcode {MEASURE VALUE} "code table has the code $code, not an integer"
-        }
-        if {$previous ne ""} {
-            lassign $previous last_code last_volts
-            if {$code != $last_code + 1} {
-                return -code error -errorcode {MEASURE ORDER} "code table jumps from code $last_code to $code"
-            }
-            if {$last_volts <= 0} {
-                return -code error -errorcode {MEASURE VALUE} \
-                    "code table has $last_volts at code $last_code, which is not positive"
-            }
-            lappend result [list [expr {int($code)}] [expr {($volts - $last_volts) / $last_volts * 100.0}]]
-        }
-        set previous $row
-    }
-    return $result
-}
-
-# frequency, real, imaginary -> frequency, gain in dB, phase in deg carried on past +-180 deg
-proc ::plots::bode {table} {
-    set rows [::measure::rows $table 3 2 "loop gain table"]
-    ::measure::ascending $rows "loop gain table"
-    set result {}
-    set previous {}
-    foreach row $rows {
-        lassign $row frequency re im
-        set magnitude [expr {hypot($re, $im)}]
-        if {$magnitude == 0} {
-            return -code error -errorcode {MEASURE VALUE} "loop gain is zero at $frequency Hz"
-        }
-        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
-        if {$previous ne ""} {
-            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
-        }
-        set previous $phase
-        lappend result [list $frequency [expr {20.0 * log10($magnitude)}] $phase]
-    }
-    return $result
-}
-
 # groups: {name values} pairs. bins are width wide with edges at whole multiples of width, and
 # a row holds the bin centre and the counts stacked up group by group, so the last column is
 # the total. every bin from the lowest to the highest filled one is listed.
@@ -269,6 +221,17 @@ proc ::plots::trim_samples {run} {
         lappend groups $corner
     }
     return [dict create corners $groups untrimmed $untrimmed trimmed $trimmed]
+}
+
+# a plot generator's prepare step for a histogram of the samples: which is untrimmed or
+# trimmed, and the bins are bin_pct wide. writes bins.txt for the gnuplot script
+proc ::plots::sample_histogram {run dir which bin_pct} {
+    set samples [trim_samples $run]
+    set corners [dict get $samples corners]
+    set groups [lmap corner $corners {list $corner [dict get $samples $which $corner]}]
+    write_rows [file join $dir bins.txt] [stacked_histogram $groups $bin_pct]
+    set count [::tcl::mathop::+ {*}[lmap group $groups {llength [lindex $group 1]}]]
+    return [dict create values [dict create bin $bin_pct count $count] arrays [dict create corners $corners]]
 }
 
 # output

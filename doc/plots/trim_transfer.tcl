@@ -16,7 +16,7 @@ proc prepare {run dir} {
     if {[lindex $table 0 0] != 0} {
         error "$path starts at code [lindex $table 0 0], not 0"
     }
-    if {[catch {::plots::steps_pct $table} steps]} {
+    if {[catch {::measure::steps_pct $table} steps]} {
         error "$path: $steps"
     }
     ::plots::write_rows [file join $dir output.txt] $table

@@ -28,6 +28,7 @@ namespace eval ::characteristics {
         {ptat_loop_phase_margin "PTAT core loop phase margin" "loop broken at the gate of the follower MF, code 14" circuit}
         {output_noise "Output noise, stretch goal" "10 Hz to 100 kHz, code 14" circuit}
         {model_agreement "Model against transistors, largest difference" "-40 to 125 C at the trimmed code, tt" model}
+        {model_agreement_corners "Model against transistors, largest difference" "-40 to 125 C at the trimmed code, every corner with its own fit" model}
         {logic_bench "Trim logic bench failures" "every code with trim_en high, pin patterns with trim_en low" logic}
         {logic_reset "Trim logic outputs unknown" "trim_en low, X, Z or mixed levels on the trim pins" logic}
         {flow_setup_slack "Trim logic setup slack" "routed, slow corner, 5 % derate" flow}
@@ -314,7 +315,9 @@ proc ::characteristics::line {row parameter conditions kind values limits views}
     set cells {}
     foreach side {min max} {
         lassign [dict get $figures $side] where value
-        lappend cells "[number_text $value] ([where_text $where])"
+        # the logic and the flow run once, outside the corners, whatever corner the run names
+        set place [expr {$kind in {logic flow} ? "one run" : [where_text $where]}]
+        lappend cells "[number_text $value] ($place)"
     }
     set typical [lsort -real -unique [dict get $figures typical]]
     if {[llength $typical] == 0} {

@@ -88,7 +88,7 @@ The trim, drift, line and start-up benches run at the crossing's own conditions,
      - 53.8 ppm/C
      - 22.7 mV/V
      - 10.2 us
-     - not solved / 90.2 / 65.0 deg
+     - 77.3 (see below) / 90.2 / 65.0 deg
      - 23.1 uA
    * - fast_cold_lowsupply_slowres
      - -11.0 %
@@ -117,5 +117,5 @@ Two crossings showed faults of the first cut before this design, and both are no
 Failures
 --------
 
-Two of the 54 runs failed, both at slow_cold_fastres and both in the solver, not in the circuit. The line bench's operating points failed gmin and source stepping there, and ngspice fell back to a transient operating point, which the bench refuses. The line bench now puts 1 TOhm from every node to ground, and a separate ``signoff sim benches/crossings.toml line --corner slow_cold_fastres`` run then solved every point and gave the 22.7 mV/V in the table. The PTAT loop bench at the same crossing still meets a singular matrix and falls back the same way, so its phase margin there is not measured. It is listed here and not held by a row. The start-up, trim and drift benches at that crossing show the core running normally.
+Two of the 54 runs failed, both at slow_cold_fastres and both in the solver, not in the circuit. The line bench's operating points failed gmin and source stepping there, and ngspice fell back to a transient operating point, which the bench refuses. The line bench now puts 1 TOhm from every node to ground, and a separate ``signoff sim benches/crossings.toml line --corner slow_cold_fastres`` run then solved every point and gave the 22.7 mV/V in the table. The PTAT loop bench at the same crossing met a singular matrix and fell back the same way. The loop bench now runs its deck a second time with gmin stepping at once and 1 TOhm from every node to ground when the first falls back, and a separate ``signoff sim benches/crossings.toml ptat_loop --corner slow_cold_fastres`` run at 0e08fd6 then solved by source stepping and gave a phase margin of 77.3 deg with a loop gain of 28.7 dB, the figure in the table. That run took 24 minutes on one core, most of it in the first attempt. The start-up, trim and drift benches at that crossing show the core running normally.
 

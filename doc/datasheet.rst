@@ -8,7 +8,7 @@ Description
 
 kulsumref is a trimmed 600 mV voltage reference for the 1.2 V core domain of an automotive sensor-interface chip. It is built from sg13_lv MOS devices, rppd resistors and MIM capacitors only. A subthreshold Widlar pair makes a current proportional to absolute temperature (PTAT), and the gate-source voltage of a subthreshold NMOS across a resistor makes a current that falls with temperature (NTAT). PMOS mirrors sum the two currents into a tapped rppd ladder, a 5-bit trim code selects the tap, and a two-stage Miller OTA in unity gain drives the tap voltage onto the ``vref`` pin into 10 pF. The circuit carries the 90 nm MOS-only reference described in "Chapter 1: Voltage references" (section "Voltage references in the literature") to SG13G2, with the changes listed in `Changes for SG13G2`_.
 
-In the CI run on a fresh clone of b50d3f6, with blocks 1 to 4 extracted, the reference drifted by 26.9 ppm/C at tt and by at most 104.8 ppm/C (fast_hot) from -40 to 125 C after one trim at 27 C. Line regulation was at most 27.8 mV/V, the trimmed output stayed within 0.384 % of 600 mV in 20 mismatch samples, and the supply current was 23.2 uA at tt. `Electrical characteristics`_ gives every row with its minimum, typical and maximum.
+In the CI run on a fresh clone of 0e08fd6, with blocks 1 to 4 extracted, the reference drifted by 26.9 ppm/C at tt and by at most 104.8 ppm/C (fast_hot) from -40 to 125 C after one trim at 27 C. Line regulation was at most 27.8 mV/V, the trimmed output stayed within 0.384 % of 600 mV in 20 mismatch samples, and the supply current was 23.2 uA at tt. `Electrical characteristics`_ gives every row with its minimum, typical and maximum.
 
 Block diagram
 ~~~~~~~~~~~~~
@@ -174,7 +174,7 @@ Electrical characteristics
 
 The table below is written by ``doc/characteristics.tcl`` from the value table of one signoff run (``make characteristics RUN=... LABEL=...``), and its title names that run. Min and Max are the least and the greatest figure over the five corners and every temperature, supply and code that the row runs, with the place where each occurs. Typ is the figure at tt, or the span of the figures at tt where the row runs several conditions there. For the rows with mismatch samples (trimmed error in samples, trim range) the samples at each corner and supply are first reduced to their worst, and the untrimmed spread gives both ends of the band of 3 sigma about the mean of its 20 samples. Limit is the row's limit in ``signoff/kulsumref.limits.toml`` or, for the project's own rows, in ``signoff/kulsumref.toml``. A stretch row is printed and gates nothing.
 
-In the Source column, extracted means that blocks 1 to 4 were simulated from their extracted layouts with the buffer and the trim logic as schematics (the trim logic as kit-cell transistors). The buffer's phase margin belongs to the schematic buffer. The trim logic rows come from Icarus on the gate netlist, and the model row compares the real-number model with the transistors. A row that the run did not produce reads "not in this run". The model bench was added after the CI run on a fresh clone of b50d3f6, and its own run at tt is given in `Real-number model`_. The trim logic has not yet been through the kit's OpenROAD flow, so its slack and routing rows are open in ``signoff/pending``.
+In the Source column, extracted means that blocks 1 to 4 were simulated from their extracted layouts with the buffer and the trim logic as schematics (the trim logic as kit-cell transistors). The buffer's phase margin belongs to the schematic buffer. The trim logic rows come from Icarus on the gate netlist, and the model row compares the real-number model with the transistors. A row that the run did not produce reads "not in this run". The trim logic's flow rows come from one run of the flow outside the corners, at the flow's own slow and fast cell corners, and read "one run".
 
 .. include:: characteristics.rst
 
@@ -198,6 +198,15 @@ The table below gives each code with the readings at code 14 that select it. It 
 
 The trimmed error in the table of electrical characteristics includes the quantisation, the buffer offset and the mismatch of the ladder segments, because each sample is trimmed by this procedure from its own simulated reading.
 
+Trim logic
+----------
+
+``rtl/trim_decode.sv`` gates the trim pins with trim_en and decodes code[4:3] one-hot onto sel_coarse and code[2:0] onto sel_fine, each with its complement for the transmission gates. Every pin is gated, so trim_en low gives code 14 even with X or Z on the trim pins. Yosys maps the RTL to the kit's standard cells (``synth/trim_decode.tcl``), and OpenROAD writes the SPICE view of that netlist with the kit's pin order (``synth/trim_decode_spice.tcl``), which the whole-circuit benches simulate as transistors.
+
+The logic bench (``benches/logic/tb_trim_decode.sv``) runs the gate netlist in Icarus inside the real-number model. It applies all 32 codes with trim_en high, seven pin patterns with trim_en low and two codes after trim_en returns high, and at each one it checks the four select buses and that ``vref`` lies within 0.1 % of the model's output at the expected code. The reset bench holds trim_en low with X on the trim pins and counts the outputs that are not 0 or 1.
+
+``make flow`` runs the RTL through the kit's stock OpenROAD flow for ihp-sg13g2 (``flow/config.mk``), and the flow bench does the same in the signoff run. trim_decode has no clock, so ``flow/trim_decode.sdc`` times the paths from the trim pins to the selects against a 20 ns virtual clock with a 5 % derate, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, and the bench fails if no path is timed. In the CI run on a fresh clone of 0e08fd6 the flow took 75 s and timed 24 endpoints, with a setup slack of 19.095 ns at the slow corner and a hold slack of 0.123 ns at the fast corner, and the router left no violation. After placement the design has 66 instances with 526 um2 of cells (the flow's "Design area"; 325 um2 after synthesis). Its die is 160 by 160 um, because the platform's power ring needs a core of about 100 um, and not because of the logic. The routed netlist comes from the flow's own synthesis with its port buffers, so it is not the netlist that the whole-circuit benches simulate.
+
 Start-up
 --------
 
@@ -207,7 +216,7 @@ The buffer's bias mirror hangs from pg, so during the ramp it has no bias. The h
 
 The start-up rows run a 10 us ramp from 0 V to vdd with trim_en and the trim pins following the supply, at -40 and 125 C and at both supply ends, and look at codes 1, 14 and 30. The settling time runs from the end of the ramp until the output stays within 1 % of its value at 50 us. The excursion row counts overshoot and dip only after the output has first reached 90 % of that value, and the level row holds the output at code 14 at 50 us inside a band about 600 mV, so that a core that never started cannot read as settled.
 
-Note that the output is not monotonic during power-up. In the start-up waveforms that the CI run on a fresh clone of b50d3f6 kept (codes 1, 14 and 30, every corner, both temperature and supply ends), the output first rises to between 0.22 and 0.43 V, with its peak 5.6 to 14.0 us after the start of the ramp, and falls back (to about 0 V at -40 C, to 0.04 to 0.29 V at 125 C) before its final rise. This bump stays below 90 % of the final value, so the excursion row does not count it, and the settling time includes whatever part of it comes after the end of the ramp. A load that samples ``vref`` must wait for the settling time after the supply is up.
+Note that the output is not monotonic during power-up. In 56 of the 60 start-up waveforms of the CI run on a fresh clone of 0e08fd6 (codes 1, 14 and 30, every corner, both temperature and supply ends), the output first rises to between 0.27 and 0.43 V, with its peak 5.6 to 14.0 us after the start of the ramp, and falls back by more than 50 mV (to about 0 V at -40 C, to 0.04 to 0.29 V at 125 C) before its final rise; in the other four, all at 125 C and 1.08 V, it does not fall by 50 mV. During the ramp the sink of the output stage has no bias, because the core has not started, so the Miller capacitor carries the rise of the held first stage onto ``vref``; when the core starts, the sink discharges ``vref`` until the start-up releases the hold device (``doc/design_notes.rst``). This bump stays below 90 % of the final value, so the excursion row does not count it, and the settling time includes whatever part of it comes after the end of the ramp. A load that samples ``vref`` must wait for the settling time after the supply is up.
 
 Stability
 ---------
@@ -235,12 +244,12 @@ Three feedback loops are each broken at one gate by a loop-gain bench (``benches
      - Miller capacitor of 45 by 45 um (about 3 pF) with an rppd zero resistor of about 30 kOhm
      - Buffer phase margin
 
-The margins at the five corners are in the table of electrical characteristics. At the crossing ss, -40 C, 1.08 V with bcs passives, the PTAT loop bench does not solve its operating point, so its margin there is not measured (``doc/crossings.rst``), while the start-up, trim and drift benches there show the core running normally.
+The margins at the five corners are in the table of electrical characteristics. At the crossing ss, -40 C, 1.08 V with bcs passives, outside CI, the PTAT loop bench solves its operating point only on its second attempt, with gmin stepping at once, and gives 77.3 deg there (``doc/crossings.rst``).
 
 Noise
 -----
 
-The output noise is integrated from 10 Hz to 100 kHz by ``.noise`` at code 14 on the whole reference. In the CI run on a fresh clone of b50d3f6 it missed the stretch goal of 100 uV at every corner, with 103.5 to 134.6 uV. In a run of the noise bench on the schematic at tt, recorded in ``signoff/pending``, the largest contributors were the PTAT mirror diode M4 (63.6 uV), the units of R1 together (41.6 uV), and the summing copy MBN, the NTAT diode MPN and the summing copy MA (30 to 34 uV each), so the mirrors' flicker and thermal noise set the gap. The extracted netlist names its devices by number, which is why the split is given from the schematic. The noise bench also runs one ladder unit alone, which gave 1.28 uVrms at tt in the CI run, the thermal noise of 991 Ohm, so the rppd model contributes its noise in the same run. No change has been made yet to meet the stretch goal.
+The output noise is integrated from 10 Hz to 100 kHz by ``.noise`` at code 14 on the whole reference. In the CI run on a fresh clone of 0e08fd6 it missed the stretch goal of 100 uV at every corner, with 103.5 to 134.6 uV. In a run of the noise bench on the schematic at tt, recorded in ``signoff/pending``, the largest contributors were the PTAT mirror diode M4 (63.6 uV), the units of R1 together (41.6 uV), and the summing copy MBN, the NTAT diode MPN and the summing copy MA (30 to 34 uV each), so the mirrors' flicker and thermal noise set the gap. The extracted netlist names its devices by number, which is why the split is given from the schematic. The noise bench also runs one ladder unit alone, which gave 1.28 uVrms at tt in the CI run, the thermal noise of 991 Ohm, so the rppd model contributes its noise in the same run. No change has been made yet to meet the stretch goal.
 
 Layout and area
 ---------------
@@ -271,7 +280,7 @@ Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DR
      - 58.4
      - 9,460
 
-The four drawn blocks cover 45,953 um2. The buffer and the trim logic are not drawn, so the area of the whole macro is not known yet.
+The four drawn blocks cover 45,953 um2. The buffer is not drawn. The trim logic has been placed and routed on its own by the kit's OpenROAD flow, with 526 um2 of standard cells (`Trim logic`_), but not inside the macro, so the area of the whole macro is not known yet.
 
 .. figure:: layout_ptat_core.png
 
@@ -317,35 +326,113 @@ A tap is selected only when exactly one coarse and one fine select are high with
 
 The model bench (``benches/model.tcl``) simulates the blocks at its own corner on the netlist that signoff hands it, and ``model/fit.tcl`` fits every coefficient from those simulations. Both cores with the start-up are swept over temperature with their mirror outputs copied into matched diodes, which gives the Widlar slope factor n(T) from V(R1) over VT ln 8, the polynomial of Vgs5, the mirror gain m_P and, by least squares, s_R2 and f_sink. The sum and trim block alone gives tap(k) at all 32 codes, RU(T) over temperature at the trimmed code and, from three splits of one total current between the copies, a and b. The buffer alone in unity gain gives the offset and its slope, the whole reference at both supply ends gives L, and a start-up transient of the whole reference gives t_delay and tau from its last rise through 50 % and the next through 90 %. The coefficients are written into ``kulsumref_fit.svh``, the model runs in Icarus over -40 to 125 C at the trimmed code, and the row model_agreement is the largest difference from the transistors' temperature sweep at the same code, made as in the drift bench.
 
-.. list-table:: Fitted coefficients, model bench at tt (``signoff sim signoff/kulsumref.toml model --corner tt``, blocks 1 to 4 extracted)
+.. list-table:: Fitted coefficients at each corner, model bench in the CI run on a fresh clone of 0e08fd6, blocks 1 to 4 extracted
    :header-rows: 1
 
    * - Coefficient
-     - Value
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hot_fastres
+     - fast_hot_lowsupply_slowres
    * - Trimmed code
      - 15
-   * - RU0, TC1
-     - 991.0 Ohm, 129.8 ppm/K
+     - 6
+     - 24
+     - 3
+     - 29
+   * - RU0 (Ohm)
+     - 991.0
+     - 1086.7
+     - 895.3
+     - 895.5
+     - 1086.4
+   * - TC1 (ppm/K)
+     - 129.8
+     - 133.6
+     - 125.0
+     - 125.9
+     - 132.4
    * - n0
      - 1.081
-   * - V0, S1
-     - 185.0 mV, -636.7 uV/K
+     - 1.060
+     - 1.101
+     - 1.077
+     - 1.082
+   * - V0 (mV)
+     - 185.0
+     - 218.0
+     - 154.6
+     - 225.4
+     - 146.9
+   * - S1 (uV/K)
+     - -636.7
+     - -658.4
+     - -612.5
+     - -628.5
+     - -641.7
    * - f_sink
      - 0.175
-   * - a, b
-     - 1.000, 1.000
-   * - Vos0
-     - -22.7 uV
-   * - L
-     - 15.9 mV/V
-   * - t_delay, tau
-     - 3.52 us, 0.586 us
-   * - Model drift, box method
-     - 22.6 ppm/C
-   * - Largest difference from the transistors
-     - 0.69 mV
+     - 0.167
+     - 0.178
+     - 0.169
+     - 0.175
+   * - a
+     - 1.000
+     - 0.997
+     - 1.003
+     - 0.996
+     - 1.000
+   * - b
+     - 1.000
+     - 0.996
+     - 1.002
+     - 0.995
+     - 1.000
+   * - Vos0 (uV)
+     - -22.7
+     - -66.7
+     - 6.5
+     - -60.9
+     - -25.7
+   * - L (mV/V)
+     - 15.9
+     - 17.3
+     - 15.2
+     - 18.5
+     - 15.1
+   * - t_delay (us)
+     - 3.52
+     - 9.42
+     - 1.18
+     - 1.74
+     - 1.60
+   * - tau (us)
+     - 0.586
+     - 0.797
+     - 1.567
+     - 0.997
+     - 1.709
+   * - Model drift, box method (ppm/C)
+     - 22.6
+     - 82.3
+     - 110.5
+     - 49.2
+     - 50.0
+   * - Transistor drift, same run (ppm/C)
+     - 26.9
+     - 71.9
+     - 104.8
+     - 53.8
+     - 52.4
+   * - Largest difference from the transistors (mV)
+     - 0.69
+     - 1.01
+     - 1.21
+     - 0.41
+     - 1.66
 
-The model bench at tt is the only run of the model so far, and it meets the 3 mV limit of model_agreement.
+Each corner has its own fit, made from that corner's block simulations, and is compared with the transistors at the same corner. The largest difference, 1.66 mV at fast_hot_lowsupply_slowres, is within the 3 mV that model_agreement holds at tt (0.69 mV there), and the model's drift lies within 11 ppm/C of the transistors' at every corner. The model bench took 18 to 26 s a corner in that run, by the times of its files.
 
 Plots
 -----
@@ -380,7 +467,7 @@ Plots
 
    Output after trim in the same samples, stacked by corner.
 
-The two records below are drawn with the real-number model, with its coefficients fitted at tt, and are model figures.
+The two records below are drawn with the real-number model by ``make records``, which runs the model bench at each corner and then the model alone over temperature at every code and over the supply at the trimmed code, and they are model figures. The records were made at 0e08fd6.
 
 .. figure:: model_codes.png
 
@@ -388,7 +475,7 @@ The two records below are drawn with the real-number model, with its coefficient
 
 .. figure:: model_supply.png
 
-   Output against supply from 1.08 to 1.32 V, model at tt.
+   Output against supply from 1.08 to 1.32 V at 27 C, at the trimmed code of each corner, each corner with its own fit.
 
 Changes for SG13G2
 ------------------
@@ -430,8 +517,8 @@ The original is the 90 nm reference described in "Chapter 1: Voltage references"
    * - Supply
      - reviewed against a target of at most 1 V and under 1 uW
      - 1.08 to 1.32 V, supply current in the table of electrical characteristics
-     - The reference serves the chip's 1.2 V domain. Power is not a target of this design, which drew 23.2 uA at tt in the CI run on a fresh clone of b50d3f6.
+     - The reference serves the chip's 1.2 V domain. Power is not a target of this design, which drew 23.2 uA at tt in the CI run on a fresh clone of 0e08fd6.
    * - Trim
      - none described
      - 5 bits on pins, 32 taps at a constant ratio of 1.0079, trim_en low for the one measurement at 27 C
-     - The untrimmed output spread from -12.4 to +11.0 % over the corners, both supply ends and 3 sigma of mismatch in the CI run on a fresh clone of b50d3f6, mostly through the kit's threshold corners acting on Vgs5. A constant ratio keeps every step at 0.79 %, under the 0.8 % limit, while the 32 codes cover the spread with a code to spare.
+     - The untrimmed output spread from -12.4 to +11.0 % over the corners, both supply ends and 3 sigma of mismatch in the CI run on a fresh clone of 0e08fd6, mostly through the kit's threshold corners acting on Vgs5. A constant ratio keeps every step at 0.79 %, under the 0.8 % limit, while the 32 codes cover the spread with a code to spare.

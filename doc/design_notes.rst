@@ -126,7 +126,7 @@ With n(T) = V(s2) / (VT ln 8) fitted as a straight line to the core table of the
 The output lifts during the supply ramp
 ---------------------------------------
 
-In the start-up transient of the model bench at tt (code 15, extracted blocks 1 to 4) the output rises to about 0.35 V while the supply passes 0.9 to 1.1 V, falls back to about 0.04 V as the ramp ends at 10 us, and then rises to its final value by about 14 us. Its cause has not been traced. The start-up rows count from the end of the ramp and are met. The model's start-up delay and time constant are fitted to the last rise through 50 % of the final output and the next rise through 90 %, so the model leaves the lift during the ramp out.
+In the start-up transients the output rises to 0.22 to 0.43 V during the ramp, falls back and only then rises to its final value. A transient of the start-up deck at tt, -40 C, 1.32 V and code 14, on the extracted netlist of the CI run on a fresh clone of 88e5882 and with the buffer's nodes saved, shows the cause. Until about 4 us the hold device MH is too weak to hold stage1 at the low supply, so the output PMOS M6 conducts and charges vref to about 0.18 V. From then MH holds stage1 within 5 mV of vdd, and stage1 carries the rest of the ramp through the Miller capacitor onto vref: from 5.0 to 9.9 us vref rose by 0.155 V while vdd rose by 0.643 V, a ratio of 0.24, close to the 0.23 of the 3 pF Miller capacitor against the 13 pF that it and the 10 pF load make together (M6's gate-drain capacitance adds to it). Nothing pulls vref down meanwhile, because the sink M7 takes its bias from pg and the core has not started (nbias stays at 0.03 to 0.05 V). The core starts at the end of the ramp, nbias rises to 0.29 V within 0.5 us, and M7 discharges vref to 0 V by 12.5 us while s sits near 0.5 V, below what releases MH. Once s rises past about 1 V at 15.5 us, the buffer takes the output to 600 mV. The start-up rows count from the end of the ramp and are met. The model's start-up delay and time constant are fitted to the last rise through 50 % of the final output and the next rise through 90 %, so the model leaves the lift out. No change has been made: the lift stays below 90 % of the final value, and removing it would take a pull-down on vref during the ramp.
 
 CI ran past 30 minutes
 ----------------------
@@ -136,4 +136,4 @@ With the model and flow benches added, ``.ci/run`` on a fresh clone took 42.5 mi
 The loop bench found the core switched off
 ------------------------------------------
 
-With ``noopiter`` and 1 TOhm from every node to ground (``rshunt``) in the loop-gain deck, as in the trim bench, the NTAT loop's operating point at tt took 3 s in place of 85 s with the same phase margin. At slow_cold, however, the PTAT loop deck then failed gmin and source stepping, and the transient operating point that ngspice fell back to had the PTAT core in its zero-current state: the loop gain read 0.00015 at 1 Hz, which the phase-margin measurement refuses. ``rshunt`` alone fell back to a transient operating point at slow_cold as well. The loop deck therefore starts from Newton as before, which solves at the five corners. Where Newton ends in a transient operating point, as at the crossing ss, -40 C, 1.08 V with bcs passives after a singular matrix, the bench runs the deck once more with ``noopiter`` and ``rshunt``, which in a trial run at that crossing solved by source stepping with a loop gain of 28.7 dB at 1 Hz, and prints ``stepped_op = 1``.
+With ``noopiter`` and 1 TOhm from every node to ground (``rshunt``) in the loop-gain deck, as in the trim bench, the NTAT loop's operating point at tt took 3 s in place of 85 s with the same phase margin. At slow_cold, however, the PTAT loop deck then failed gmin and source stepping, and the transient operating point that ngspice fell back to had the PTAT core in its zero-current state: the loop gain read 0.00015 at 1 Hz, which the phase-margin measurement refuses. ``rshunt`` alone fell back to a transient operating point at slow_cold as well. The loop deck therefore starts from Newton as before, which solves at the five corners. Where Newton ends in a transient operating point, as at the crossing ss, -40 C, 1.08 V with bcs passives after a singular matrix, the bench runs the deck once more with ``noopiter`` and ``rshunt`` and prints ``stepped_op = 1``. At that crossing the second attempt solved by source stepping with a loop gain of 28.7 dB at 1 Hz and a phase margin of 77.3 deg (``doc/crossings.rst``).

@@ -94,6 +94,13 @@ namespace eval characteristics_tests {
         ::characteristics::line model_agreement "Model" "tt" model [values characteristics_values.csv] [limits] $views
     } -result {Model tt {} {not in this run} {} mV {at most 3} model}
 
+    test row-one-run {a logic or flow row names no corner, while a circuit row keeps its corner} -body {
+        variable views
+        lmap kind {logic flow circuit} {
+            lrange [::characteristics::line tc_box "Drift" "box" $kind [values characteristics_values.csv] [limits] $views] 2 4
+        }
+    } -result {{{30 (one run)} 30 {100 (one run)}} {{30 (one run)} 30 {100 (one run)}} {{30 (tt)} 30 {100 (fast_hot)}}}
+
     test row-limits {limits read as at most, at least, a span, reported and stretch} -body {
         set limits [limits]
         lmap row {startup trim_range startup_level untrimmed_spread tc_box_stretch} {
@@ -178,7 +185,7 @@ namespace eval characteristics_tests {
     } -cleanup {
         set ::characteristics::config $saved
         removeDirectory characteristics_run
-    } -result {1 {.. list-table:: Electrical characteristics, test run, two blocks extracted} 26 {{   * - Model against transistors, largest difference} {     - -40 to 125 C at the trimmed code, tt} {     -} {     - not in this run} {     -} {     - mV} {     - at most 3} {     - model}} {In this run ptat_core and sum_trim were simulated from their extracted layouts, and buffer and trim_decode from their schematics.}}
+    } -result {1 {.. list-table:: Electrical characteristics, test run, two blocks extracted} 27 {{   * - Model against transistors, largest difference} {     - -40 to 125 C at the trimmed code, tt} {     -} {     - not in this run} {     -} {     - mV} {     - at most 3} {     - model}} {In this run ptat_core and sum_trim were simulated from their extracted layouts, and buffer and trim_decode from their schematics.}}
 
     test table-bad-input {a missing value table, a missing netlist folder or an empty label fails} -setup {
         set run [makeDirectory characteristics_bad_run]

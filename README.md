@@ -13,7 +13,7 @@ kulsumref is a 600 mV current-mode voltage reference for the 1.2 V core domain o
 
 ## Results
 
-The figures below come from `signoff run signoff/kulsumref.toml` as `make check` runs it in `.ci/run` (28 minutes on 8 cores for the whole check, the planted faults included), with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The table gives the worst figure of each row, and the datasheet, `doc/datasheet.rst`, holds the full table of electrical characteristics with the minimum, typical and maximum of every row. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). No figure comes from the model yet.
+The figures below come from `signoff run signoff/kulsumref.toml` as `make check` ran it in `.ci/run` on a fresh clone of 0e08fd6 with an empty HOME (16 minutes on 8 cores for the whole check, the planted faults included, with one more ngspice run sharing the machine), with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The table gives the worst figure of each row, and the datasheet, `doc/datasheet.rst`, holds the full table of electrical characteristics with the minimum, typical and maximum of every row. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). The model row compares the real-number model with the transistors in the same run.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -37,12 +37,13 @@ The figures below come from `signoff run signoff/kulsumref.toml` as `make check`
 | Output noise, 10 Hz to 100 kHz | at most 100 uV | 134.6 uV | fast_hot_lowsupply_slowres | extracted | missed (stretch) |
 | Trim logic bench, failures | 0 | 0 | one run | gate netlist | met |
 | Trim logic unknown outputs with X on the trim pins | 0 | 0 | one run | gate netlist | met |
-| Model against transistors | at most 3 mV | | | model | not built |
+| Model against transistors, -40 to 125 C at the trimmed code | at most 3 mV | 0.69 mV | tt | model and extracted | met |
+| Model against transistors at every corner, each with its own fit | reported (project row) | 1.66 mV | fast_hot_lowsupply_slowres | model and extracted | reported |
 | Trim logic setup slack, trim pins to selects, 5 % derate | at least 0 ns | 19.095 ns | slow corner of the flow | routed trim logic | met |
 | Trim logic hold slack, 5 % derate | at least 0 ns | 0.123 ns | fast corner of the flow | routed trim logic | met |
 | Trim logic violations left by the router | 0 | 0 | one run | routed trim logic | met |
 
-The three rows of the routed trim logic come from `signoff sim signoff/kulsumref.toml flow` alone, which took about 38 s on two cores, and not from the whole check above. The flow times the paths from the trim pins to the selects against a 20 ns budget at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell corners.
+The three rows of the routed trim logic come from the flow bench of the same run, in which the flow took 75 s. The flow times the paths from the trim pins to the selects against a 20 ns budget at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell corners.
 
 The supply current, printed at every corner for the datasheet, runs from 18.9 uA to 31.5 uA (the highest at slow_hot_fastres). Each drawn block also signs off on its own (`signoff run signoff/<block>.toml`): DRC without error, LVS match, and one row on the block alone, and `make rules` finds no LU.b or wide-line violation in any of them. The crossings outside CI are recorded in `doc/crossings.rst`, and the open items are listed in `signoff/pending`, which CI prints.
 
@@ -90,8 +91,11 @@ The project needs ngspice 45, xschem, Magic, KLayout with its Python module (`kl
 | spice | the hand-written top level |
 | rtl, synth | trim_decode, its Yosys script and the OpenROAD script that writes its SPICE view |
 | flow | configuration, constraints and run script of trim_decode in the OpenROAD flow |
-| benches | ngspice decks, command benches (the flow bench among them) and the logic testbenches |
-| scripts | trim procedure, measurements, the flow's report reader and command benches in Tcl |
+| benches | ngspice decks, the command benches in Tcl (trim, drift, loop gain, model, flow) with the post scripts of the decks, and the logic testbenches |
+| trim | the trim procedure and the ladder's tap table that it reads |
+| model | the real-number model, its fit and its records |
+| scripts | the measurement library, the flow's report reader, the check and crossings runners, GDS and picture helpers |
+| mk | the make rules of the layout, the trim logic and its flow, the model and the plots |
 | layout | Magic scripts of the drawn blocks and the project's own measurement of two layout rules |
 | signoff | configuration, the locked limits and the pending list |
 | tests | the project's own tests, cases and planted faults |

@@ -52,8 +52,9 @@ check: all rules
 	tclsh scripts/check.tcl
 
 # corners that the specification allows and CI does not run, recorded in build/crossings/crossings.txt
+CROSSINGS_JOBS ?= 2
 crossings: all
-	tclsh scripts/crossings.tcl
+	tclsh scripts/crossings.tcl $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build

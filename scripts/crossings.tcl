@@ -164,6 +164,15 @@ proc ::crossings::run {} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    # optional argument: how many signoff sim runs at a time, each on one core
+    if {[llength $::argv] > 1 || ([llength $::argv] == 1 && ![string is integer -strict [lindex $::argv 0]])
+            || ([llength $::argv] == 1 && [lindex $::argv 0] < 1)} {
+        puts stderr "usage: tclsh scripts/crossings.tcl ?JOBS?"
+        exit 1
+    }
+    if {[llength $::argv] == 1} {
+        set ::crossings::jobs [lindex $::argv 0]
+    }
     if {[catch {::crossings::run} failed]} {
         puts stderr "crossings: $failed"
         exit 1

@@ -1,5 +1,12 @@
 namespace eval ::support {
-    namespace export case_rows error_code
+    namespace export case case_rows error_code
+    variable cases [file join [file dirname [file normalize [info script]]] cases]
+}
+
+# the path of a test input in tests/cases
+proc ::support::case {name} {
+    variable cases
+    return [file join $cases $name]
 }
 
 # the fields of a case file as written, comments and blank lines left out

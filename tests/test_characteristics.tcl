@@ -7,12 +7,7 @@ namespace eval characteristics_tests {
     source [file join $root doc characteristics.tcl]
     source [file join $root tests support.tcl]
 
-    namespace import ::support::error_code
-
-    proc case {name} {
-        variable cases
-        return [file join $cases $name]
-    }
+    namespace import ::support::error_code ::support::case
 
     proc values {name} {
         return [::plots::read_values [case $name]]

@@ -6,12 +6,7 @@ namespace eval flow_tests {
     variable cases [file join $root tests cases]
     source [file join $root scripts flow_reports.tcl]
     source [file join $root tests support.tcl]
-    namespace import ::support::error_code
-
-    proc case {name} {
-        variable cases
-        return [file join $cases $name]
-    }
+    namespace import ::support::error_code ::support::case
 
     proc slacks {name check} {
         return [::flow_reports::endpoint_slacks [case $name] $check]

@@ -7,12 +7,7 @@ namespace eval plots_tests {
     source [file join $root doc plots plots.tcl]
     source [file join $root tests support.tcl]
 
-    namespace import ::support::error_code
-
-    proc case {name} {
-        variable cases
-        return [file join $cases $name]
-    }
+    namespace import ::support::error_code ::support::case
 
     proc raw {name} {
         return [::support::case_rows [case $name]]

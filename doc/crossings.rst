@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The specification's ranges allow corners that CI does not run. ``make crossings`` runs each whole-circuit bench at six of them through ``signoff sim`` with ``benches/crossings.toml``, on the extracted blocks 1 to 4 and the schematic buffer and trim logic, and writes every figure to ``build/crossings/crossings.txt``. The figures below come from one such run of 54 bench runs, which took 71 minutes on two of eight cores while other runs shared the machine.
+The specification's ranges allow corners that CI does not run. ``make crossings`` runs each whole-circuit bench at six of them through ``signoff sim`` with ``benches/crossings.toml``, on the extracted blocks 1 to 4 and the schematic buffer and trim logic, and writes every figure to ``build/crossings/crossings.txt``. The figures below come from one such run of 54 bench runs on the tree of commit 02f3e90, ``make crossings CROSSINGS_JOBS=7``, which took 25 minutes with seven runs at a time on eight cores. All 54 gave their figures.
 
 .. list-table::
    :header-rows: 1
@@ -60,15 +60,15 @@ The trim, drift, line and start-up benches run at the crossing's own conditions,
      - Supply current
    * - sf
      - +3.53 %
-     - 0.325 %, 10
+     - 0.323 %, 10
      - 23.5 ppm/C
      - 19.5 mV/V
      - 5.9 us
      - 72.6 / 90.7 / 70.1 deg
      - 23.6 uA
    * - fs
-     - -5.29 %
-     - 0.068 %, 21
+     - -5.30 %
+     - 0.066 %, 21
      - 27.9 ppm/C
      - 16.7 mV/V
      - 6.0 us
@@ -76,7 +76,7 @@ The trim, drift, line and start-up benches run at the crossing's own conditions,
      - 22.9 uA
    * - slow_hot_highsupply_fastres
      - +9.80 %
-     - 0.094 %, 2
+     - 0.096 %, 2
      - 63.9 ppm/C
      - 27.8 mV/V
      - 4.7 us
@@ -84,30 +84,30 @@ The trim, drift, line and start-up benches run at the crossing's own conditions,
      - 31.8 uA
    * - slow_cold_fastres
      - +8.99 %
-     - 0.046 %, 3
+     - 0.048 %, 3
      - 53.8 ppm/C
      - 22.7 mV/V
      - 10.2 us
-     - 77.3 (see below) / 90.2 / 65.0 deg
+     - 77.3 / 90.2 / 65.0 deg
      - 23.1 uA
    * - fast_cold_lowsupply_slowres
      - -11.0 %
-     - 0.147 %, 29
-     - 52.5 ppm/C
+     - 0.145 %, 29
+     - 52.4 ppm/C
      - 15.2 mV/V
-     - 9.3 us
-     - 68.6 / 90.5 / 74.4 deg
+     - 9.4 us
+     - 68.6 / 90.5 / 74.3 deg
      - 17.9 uA
    * - fast_cold_highsupply_slowres
      - -10.5 %
-     - 0.040 %, 28
+     - 0.042 %, 28
      - 42.7 ppm/C
      - 15.2 mV/V
-     - 6.6 us
+     - 6.8 us
      - 68.7 / 90.4 / 74.5 deg
      - 18.2 uA
 
-The start-up figure is the worst settling time of codes 1, 14 and 30 after the end of the 10 us ramp. The largest start-up excursion after first reaching 90 % of the final value is 1.4 % (slow_cold_fastres, a dip at code 1), and the start-up residual is at most 0.74 nA (slow_hot_highsupply_fastres). Every row that CI holds at its five corners is also met at these six crossings wherever its bench ran, with the trim leaving at least 2 codes at either end.
+The start-up figure is the worst settling time of codes 1, 14 and 30 after the end of the 10 us ramp. The largest start-up excursion after first reaching 90 % of the final value is 1.4 % (slow_cold_fastres, a dip at code 1), and the start-up residual is at most 0.74 nA (slow_hot_highsupply_fastres). Every row that CI holds at its five corners is also met at these six crossings, with the trim leaving at least 2 codes at either end.
 
 What was mended
 ---------------
@@ -117,5 +117,4 @@ Two crossings showed faults of the first cut before this design, and both are no
 Failures
 --------
 
-Two of the 54 runs failed, both at slow_cold_fastres and both in the solver, not in the circuit. The line bench's operating points failed gmin and source stepping there, and ngspice fell back to a transient operating point, which the bench refuses. The line bench now puts 1 TOhm from every node to ground, and a separate ``signoff sim benches/crossings.toml line --corner slow_cold_fastres`` run then solved every point and gave the 22.7 mV/V in the table. The PTAT loop bench at the same crossing met a singular matrix and fell back the same way. The loop bench now runs its deck a second time with gmin stepping at once and 1 TOhm from every node to ground when the first falls back, and a separate ``signoff sim benches/crossings.toml ptat_loop --corner slow_cold_fastres`` run at 0e08fd6 then solved by source stepping and gave a phase margin of 77.3 deg with a loop gain of 28.7 dB, the figure in the table. That run took 24 minutes on one core, most of it in the first attempt. The start-up, trim and drift benches at that crossing show the core running normally.
-
+An earlier run of the crossings, before the line and loop benches were changed, had two of its 54 runs fail, both at slow_cold_fastres and both in the solver, not in the circuit. The line bench's operating points failed gmin and source stepping there, and ngspice fell back to a transient operating point, which the bench refuses. The line bench now puts 1 TOhm from every node to ground, and solves every point there (22.7 mV/V above). The PTAT loop bench met a singular matrix at the same crossing and fell back the same way. It now runs its deck a second time with gmin stepping at once and 1 TOhm from every node to ground when the first attempt falls back, which at slow_cold_fastres solved by source stepping and gave the 77.3 deg above with a loop gain of 28.7 dB; the bench prints ``stepped_op = 1`` there and 0 in every other run of the table. That bench run took 22.5 minutes on one core, most of it in the first attempt.

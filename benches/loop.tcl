@@ -93,8 +93,8 @@ proc ::loop::run {settings name} {
     # Newton from zero first. Where that falls back to a transient operating point (at ss,
     # -40 C, 1.08 V with bcs passives the PTAT loop met a singular matrix), the deck runs once
     # more with gmin stepping straight away and 1 TOhm from every node to ground, which solved
-    # there by source stepping. The second way is not the first, because at slow_cold it found
-    # the PTAT core's zero-current state, which the phase margin refuses as a gain below one.
+    # there by source stepping. The second way is not the first, because at slow_cold it fell back
+    # to a transient operating point with the PTAT core in its zero-current state.
     set path [dict get $spec path]
     set attempts [list loop_$name {} loop_${name}_stepped ".options noopiter rshunt=1e12"]
     foreach {deck_name options} $attempts {

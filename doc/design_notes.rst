@@ -131,9 +131,9 @@ In the start-up transients the output rises to 0.22 to 0.43 V during the ramp, f
 CI ran past 30 minutes
 ----------------------
 
-With the model and flow benches added, ``.ci/run`` on a fresh clone took 42.5 minutes. The spec rows took 18 minutes and the planted faults 20 minutes more. The start-up fault runs the start-up bench under 20 conditions on the 2 cores that signoff gives each fault. ngspice's rusage of one start-up transient with the extracted blocks (ss, -40 C, 1.32 V, reltol relaxed to 1e-3 for the trial) put 49 of its 55 s into factoring a matrix that grows from 26,551 to 118,853 non-zeroes as it factors. With KLU the same 50 us took 4.9 s in place of 101 s at the project's reltol of 1e-4, and the settling time and final value agreed to 6 digits. The transient decks (start-up, start-up residual, supply current, the PTAT core's block bench and the model bench's start-up) now set ``klu``. KLU is not set for the whole run: with it, the NTAT loop bench at tt (then with ``noopiter`` and ``rshunt``) failed gmin stepping and fell back to a transient operating point, and without those options it ran for more than 2 minutes before it was stopped, against 85 s with the default solver.
+With the model and flow benches added, ``.ci/run`` on a fresh clone of 88e5882 took 42.5 minutes. The spec rows took 18 minutes and the planted faults 20 minutes more. The start-up fault runs the start-up bench under 20 conditions on the 2 cores that signoff gives each fault. In scratch runs of the start-up deck that the CI run of 88e5882 wrote at ss, -40 C, 1.32 V, with code 1 alone, the rusage of one (reltol relaxed to 1e-3 for the trial) put 49 of its 55 s into factoring a matrix that grows from 26,551 to 118,853 non-zeroes as it factors. With KLU the same 50 us took 4.9 s in place of 101 s at the project's reltol of 1e-4, and the settling time and final value agreed to 6 digits. The transient decks (start-up, start-up residual, supply current, the PTAT core's block bench and the model bench's start-up) now set ``klu``. KLU is not set for the whole run: with it, the NTAT loop bench at tt (then with ``noopiter`` and ``rshunt``) failed gmin stepping and fell back to a transient operating point, and without those options it ran for more than 2 minutes before it was stopped, against 85 s with the default solver.
 
 The loop bench found the core switched off
 ------------------------------------------
 
-With ``noopiter`` and 1 TOhm from every node to ground (``rshunt``) in the loop-gain deck, as in the trim bench, the NTAT loop's operating point at tt took 3 s in place of 85 s with the same phase margin. At slow_cold, however, the PTAT loop deck then failed gmin and source stepping, and the transient operating point that ngspice fell back to had the PTAT core in its zero-current state: the loop gain read 0.00015 at 1 Hz, which the phase-margin measurement refuses. ``rshunt`` alone fell back to a transient operating point at slow_cold as well. The loop deck therefore starts from Newton as before, which solves at the five corners. Where Newton ends in a transient operating point, as at the crossing ss, -40 C, 1.08 V with bcs passives after a singular matrix, the bench runs the deck once more with ``noopiter`` and ``rshunt`` and prints ``stepped_op = 1``. At that crossing the second attempt solved by source stepping with a loop gain of 28.7 dB at 1 Hz and a phase margin of 77.3 deg (``doc/crossings.rst``).
+In scratch runs of the loop-gain decks on the extracted blocks as at 88e5882, with ``noopiter`` and 1 TOhm from every node to ground (``rshunt``), as in the trim bench, the NTAT loop's operating point at tt took 3 s in place of 85 s with the same phase margin. At slow_cold, however, the PTAT loop deck then failed gmin and source stepping, and the transient operating point that ngspice fell back to had the PTAT core in its zero-current state: the loop gain read 0.00015 at 1 Hz, which the phase-margin measurement refuses. ``rshunt`` alone fell back to a transient operating point at slow_cold as well. The loop deck therefore starts from Newton as before, which solves at the five corners. Where Newton ends in a transient operating point, as at the crossing ss, -40 C, 1.08 V with bcs passives after a singular matrix, the bench runs the deck once more with ``noopiter`` and ``rshunt`` and prints ``stepped_op = 1``. At that crossing the second attempt solved by source stepping with a loop gain of 28.7 dB at 1 Hz and a phase margin of 77.3 deg (``doc/crossings.rst``).

@@ -7,11 +7,11 @@ rsupply supply vdd 1
 vground vss 0 dc 0
 cload vref vss 10p
 
-xptat vdd vss pg ng d1 ptat_core
+xptat vdd vss pg d1 d5 floor top ptat_core
 xstart vdd vss pg inject inject5 s startup
 vinject inject d1 dc 0
 vinject5 inject5 d5 dc 0
-xntat vdd vss pg png ng d5 ntat_core
+xntat vdd vss d5 floor top ntat_core
 
 * code 14 selects group 1, tap 6
 rcoarse0 c0 vss 1k
@@ -38,7 +38,7 @@ rfine_n4 fn4 vdd 1k
 rfine_n5 fn5 vdd 1k
 rfine_n6 fn6 vss 1k
 rfine_n7 fn7 vdd 1k
-xsum vdd vss pg png c0 c1 c2 c3 cn0 cn1 cn2 cn3 f0 f1 f2 f3 f4 f5 f6 f7
+xsum vdd vss top c0 c1 c2 c3 cn0 cn1 cn2 cn3 f0 f1 f2 f3 f4 f5 f6 f7
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 vtap sum_trim
 xbuffer vdd vss pg vtap vref vref s buffer
 

@@ -6,7 +6,7 @@ namespace eval ::bench {
     variable sweep_first -40
     variable sweep_last 125
     variable sweep_step 5
-    variable margins {{xptat d1} {xntat d5} {xntat x}}
+    variable margins {{xptat d1} {xntat d5} {xntat floor}}
 }
 
 proc ::bench::spice_lines {path} {

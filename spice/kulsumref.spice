@@ -2,12 +2,15 @@
 
 .subckt kulsumref vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en
 
-* ptat core and its start-up, which also starts the ntat core and holds the buffer off
-xptat vdd vss pg ng d1 ptat_core
+* ptat core with every copy of its mirror and widlar unit: the ladder's ptat share into top,
+* m5's bias into d5 and the floor sink from node x of the ntat core
+xptat vdd vss pg d1 d5 floor top ptat_core
+
+* start-up, which also starts the ntat core and holds the buffer off
 xstart vdd vss pg d1 d5 s startup
 
-* ntat core, biased from the ptat mirror
-xntat vdd vss pg png ng d5 ntat_core
+* ntat core with its copy into the ladder top
+xntat vdd vss d5 floor top ntat_core
 
 * trim decode, kit cells, in the port order of its OpenROAD netlist (supplies last)
 xdecode
@@ -18,8 +21,8 @@ xdecode
 + trim0 trim1 trim2 trim3 trim4 trim_en vdd vss
 + trim_decode
 
-* summing mirrors and trimmed ladder
-xsum vdd vss pg png
+* trimmed ladder and its tap switches
+xsum vdd vss top
 + sel_coarse0 sel_coarse1 sel_coarse2 sel_coarse3
 + sel_coarse_n0 sel_coarse_n1 sel_coarse_n2 sel_coarse_n3
 + sel_fine0 sel_fine1 sel_fine2 sel_fine3 sel_fine4 sel_fine5 sel_fine6 sel_fine7

@@ -16,8 +16,10 @@ T {small: the gate area on pg and ng sets the dominant pole, so more capacitance
 C {iopin.sym} -700 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -700 -500 0 0 {name=p3 lab=pg}
-C {iopin.sym} -700 -470 0 0 {name=p4 lab=ng}
-C {iopin.sym} -700 -440 0 0 {name=p5 lab=d1}
+C {iopin.sym} -700 -470 0 0 {name=p5 lab=d1}
+C {iopin.sym} -700 -440 0 0 {name=p6 lab=d5}
+C {iopin.sym} -700 -410 0 0 {name=p7 lab=floor}
+C {iopin.sym} -700 -380 0 0 {name=p8 lab=top}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M1 l=8u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -20 -160 0 0 {name=l2 lab=ng}
@@ -59,3 +61,26 @@ C {lab_pin.sym} -220 -160 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -520 -360 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -520 -390 0 0 {name=l31 lab=d1}
 C {lab_pin.sym} -520 -330 0 0 {name=l32 lab=vss}
+T {ptat copy into the ladder top, a = 1: one mirror unit in m4's row} 480 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -520 0 0 {name=MA l=16u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -490 0 1 {name=l33 lab=top}
+C {lab_pin.sym} 460 -520 0 0 {name=l34 lab=pg}
+C {lab_pin.sym} 500 -550 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 500 -520 0 1 {name=l36 lab=vdd}
+T {half-unit copy that biases m5 in the ntat core, one finger of the unit, in m4's row} 720 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -520 0 0 {name=MB5 l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -490 0 1 {name=l37 lab=d5}
+C {lab_pin.sym} 700 -520 0 0 {name=l38 lab=pg}
+C {lab_pin.sym} 740 -550 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 740 -520 0 1 {name=l40 lab=vdd}
+T {ptat floor sink for node x of the ntat core, in the widlar array: two stacks, one either side of m1, each two 10/4 um fingers in series; l = 4 um fingers, not the unit, because their threshold moves with the corner against m5 and keeps 1.3 % out of the corner spread} 720 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -240 0 0 {name=MFL[1:0] l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -270 0 1 {name=l41 lab=floor,floor}
+C {lab_pin.sym} 700 -240 0 0 {name=l42 lab=ng}
+C {lab_pin.sym} 740 -210 0 1 {name=l43 lab=fm[1:0]}
+C {lab_pin.sym} 740 -240 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -120 0 0 {name=MFLS[1:0] l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -150 0 1 {name=l45 lab=fm[1:0]}
+C {lab_pin.sym} 700 -120 0 0 {name=l46 lab=ng}
+C {lab_pin.sym} 740 -90 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 740 -120 0 1 {name=l48 lab=vss}

@@ -2,7 +2,8 @@ kulsumref start-up after a 10 us supply ramp, trim pins valid through the ramp
 .include $ROOT/spice/kulsumref.spice
 
 .param bit0=1 bit1=0 bit2=0 bit3=0 bit4=0
-vsupply supply 0 pwl(0 0 10u {vdd})
+* the dc value serves the operating point that each code's final value is held against
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 vground vss 0 dc 0
 cload vref vss 10p
@@ -36,6 +37,8 @@ set wr_singlescale
 * code 1
 tran 200n 50u
 wrdata startup_code1.txt v(vref)
+op
+wrdata startup_op_code1.txt v(vref)
 
 * code 14
 alterparam bit0=0
@@ -45,6 +48,8 @@ alterparam bit3=1
 reset
 tran 200n 50u
 wrdata startup_code14.txt v(vref)
+op
+wrdata startup_op_code14.txt v(vref)
 
 * code 30
 alterparam bit1=1
@@ -54,5 +59,7 @@ alterparam bit4=1
 reset
 tran 200n 50u
 wrdata startup_code30.txt v(vref)
+op
+wrdata startup_op_code30.txt v(vref)
 .endc
 .end

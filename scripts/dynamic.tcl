@@ -101,11 +101,17 @@ proc ::measure::settle_time {table start tolerance} {
 }
 
 # rows: time, value; the final value is the last sample. excursions count from the first
-# sample at 90 % of the final value. a sample counts as a dip only once the output has
-# fallen from a higher value, so a clean rise through 90 % to the final value reads 0.
-proc ::measure::excursion {table} {
+# sample at the start fraction of the final value (0 takes the whole record). a sample counts as
+# a dip only once the output has fallen from a higher value, so a clean rise reads 0. fall is the
+# largest drop below a value already reached, so a rise that falls back and rises again reads the
+# depth of that fall, wherever it ends.
+proc ::measure::excursion {table {start 0.9}} {
     set rows [rows $table 2 3 "transient table"]
     ascending $rows "transient table"
+    set start [number $start "excursion start fraction"]
+    if {$start < 0 || $start >= 1} {
+        return -code error -errorcode {MEASURE VALUE} "excursion start fraction $start is not in 0 to 1"
+    }
     set final [lindex $rows end 1]
     if {$final == 0} {
         return -code error -errorcode {MEASURE VALUE} "final value is zero, a relative excursion has no meaning"
@@ -114,18 +120,19 @@ proc ::measure::excursion {table} {
     set last [expr {[llength $rows] - 1}]
     set reach -1
     for {set index 0} {$index < $last} {incr index} {
-        if {[lindex $rows $index 1] / $final >= 0.9} {
+        if {[lindex $rows $index 1] / $final >= $start} {
             set reach $index
             break
         }
     }
     if {$reach < 0} {
         return -code error -errorcode {MEASURE REACH} \
-            "the output reaches 90 % of its final value [format %.4g $final] only at the last sample"
+            "the output reaches [format %g [expr {100.0 * $start}]] % of its final value [format %.4g $final] only at the last sample"
     }
 
     set overshoot 0.0
     set undershoot 0.0
+    set fall 0.0
     set peak [expr {[lindex $rows $reach 1] / $final}]
     foreach row [lrange $rows $reach end] {
         set ratio [expr {[lindex $row 1] / $final}]
@@ -134,9 +141,10 @@ proc ::measure::excursion {table} {
             set peak $ratio
         } elseif {$ratio < $peak} {
             set undershoot [expr {max($undershoot, (1.0 - $ratio) * 100.0)}]
+            set fall [expr {max($fall, ($peak - $ratio) * 100.0)}]
         }
     }
-    return [dict create overshoot_pct $overshoot undershoot_pct $undershoot \
+    return [dict create overshoot_pct $overshoot undershoot_pct $undershoot fall_pct $fall \
         reach_s [lindex $rows $reach 0]]
 }
 

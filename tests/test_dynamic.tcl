@@ -185,5 +185,52 @@ namespace eval dynamic_tests {
             [error_code { ::measure::excursion {{0 0} {1e-6 0.6} {2e-6}} }]
     } -result {SHORT ORDER VALUE TABLE}
 
+    proc fall_of {rows start} {
+        format %.2f [dict get [::measure::excursion $rows $start] fall_pct]
+    }
+
+    test fall_rise_fall_rise {a power-up that falls back to 0 V after passing 10 % reads the depth of that fall} -body {
+        set rows [table rise_fall_rise.txt]
+        list [fall_of $rows 0.1] [format %.2f [dict get [::measure::excursion $rows 0.1] overshoot_pct]]
+    } -result {66.67 0.00}
+
+    test fall_whole_record {from the first sample a lift below 10 % counts too} -body {
+        fall_of [table rise_fall_rise.txt] 0
+    } -result 66.67
+
+    test fall_lift_before_ten_percent {a lift and fall below 10 % counts only from the first sample} -body {
+        set rows {{0 0} {1e-6 0.05} {2e-6 0.02} {3e-6 0.3} {4e-6 0.6} {5e-6 0.6}}
+        list [fall_of $rows 0.1] [fall_of $rows 0]
+    } -result {0.00 5.00}
+
+    test fall_second_order {overshoot m then the first dip m squared: a fall of m + m squared} -body {
+        set zeta 0.456
+        set m [expr {exp(-acos(-1) * $zeta / sqrt(1.0 - $zeta * $zeta))}]
+        set fall [dict get [::measure::excursion [second_order 0.6 $zeta] 0.1] fall_pct]
+        expr {abs($fall - 100.0 * ($m + $m * $m)) < 0.01}
+    } -result 1
+
+    test fall_two_falls {the larger of two falls counts, in either order} -body {
+        list [fall_of [table falls_large_first.txt] 0.1] [fall_of [table falls_small_first.txt] 0.1]
+    } -result {12.00 12.00}
+
+    test fall_clean_rise {a monotonic rise has no fall} -body {
+        fall_of {{0 0} {1e-6 0.2} {2e-6 0.5} {3e-6 0.6} {4e-6 0.6}} 0.1
+    } -result 0.00
+
+    test fall_garbled_start {a start fraction outside 0 to 1 or not a number is refused} -body {
+        list [error_code { ::measure::excursion [table falls_large_first.txt] 1.0 }] \
+            [error_code { ::measure::excursion [table falls_large_first.txt] -0.1 }] \
+            [error_code { ::measure::excursion [table falls_large_first.txt] ten }]
+    } -result {VALUE VALUE NUMBER}
+
+    test fall_garbled_waveform {a garbled sample is refused} -body {
+        error_code { ::measure::excursion [::support::case_rows [file join $root tests cases excursion_garbled.txt]] 0.1 }
+    } -result NUMBER
+
+    test fall_no_reach {an output that reaches 10 % only at the last sample is refused} -body {
+        error_code { ::measure::excursion {{0 0} {1e-6 0.01} {2e-6 0.02} {3e-6 0.6}} 0.1 }
+    } -result REACH
+
     cleanupTests
 }

@@ -126,13 +126,63 @@ The planted fault that ties MI's gate to vdd is no longer caught by the start-up
 PTAT core
 ---------
 
-The PTAT core is 24,822 um2, 243.7 by 101.8 um. The mirror row runs along the top, the Widlar array fills the middle, and R1, MC, MS, MF and C1 share the bottom row. The Widlar array sets the width of the block. Nets run on metal3 across and on metal4 down, and a channel of six metal3 tracks (d1, ng, d2, s2, pg, vdd) under the array carries them to the bottom row.
+The PTAT core is 27,288 um2, 265.3 by 102.8 um. It contains every copy of its own mirror and of its Widlar unit, because the ratios that set vref are mirror ratios: M4 to MA and to MB5 in the PMOS mirror, and M1's gate to the floor sink MFL. The mirror row runs along the top, the Widlar array with the floor sink fills the middle, and R1, MC, MS, MF and C1 share the bottom row. The Widlar array sets the width of the block. Nets run on metal3 across and on metal4 down, and a channel of seven metal3 tracks (d1, ng, d2, s2, pg, vdd, floor) under the array carries them to the bottom row and to the left edge.
 
 .. image:: layout_ptat_core.png
 
-The Widlar pair is a 5 by 5 array of units on shared guard rings, every unit drawn in one orientation with eight 10 um fingers at 8 um length. M1 is the centre unit and M2's eight units surround it, so both have their centroid at the centre of the array. The outer ring of the array holds 16 dummies, full units above and below and two-finger units at the sides and corners, with their sources, drains and gates tied to their rings on metal1 and so to vss. Drains and sources of each row are collected on metal3 lines 2.5 um above and below the unit centres, and the gate straps of a row are joined on metal2 across the rings.
+The Widlar pair is a 5 by 5 array of units on shared guard rings, every unit drawn in one orientation with eight 10 um fingers at 8 um length. M1 is the centre unit and M2's eight units surround it, so both have their centroid at the centre of the array. The outer ring of the array holds 16 dummies, full units above and below and two-finger units at the sides and corners, with their sources, drains and gates tied to their rings on metal1 and so to vss. Drains and sources of each row are collected on metal3 lines 2.5 um above and below the unit centres.
 
-The mirror row has six 16/16 um fingers, each with its own ring, ordered dummy, M3, M4, M4, M3, dummy, so that M3 and M4 share their centroid. It is centred over the array. The dummies are tied to vdd. The vdd rail runs along the row's centre over every source and on across the full width of the block, with pg above it and d1 below.
+The floor sink is drawn inside the array. Between M1's column and each of M2's side columns stands a column two fingers wide of 10/4 um fingers, each finger in its own ring of the array's height and in the array's orientation. In M1's row the four places hold the two series stacks, MFL[0] and MFLS[0] left of M1 and MFLS[1] and MFL[1] right of it, so that MFL sits 42.13 um and MFLS 36.73 um either side of M1's centre and both have their centroid at M1's. The other four rows of these columns hold 16 dummies of the same finger, tied like the array's dummies. Every sink finger has the same 0.34 um of diffusion beyond its gate on each side. Each MFL source is joined to the MFLS drain of its stack on metal3, the MFLS sources are strapped to their rings, and the two MFL drains drop on metal4 to the floor track. In M1's row the metal2 gate strap runs through the sink fingers and so gives them ng. In the rows of M2 it would short the dummies' gates to ng, so there it steps up to metal3 over the sink columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Place from the left, M1's row
+     - Device
+     - Drain
+     - Source
+   * - outer left
+     - MFL[0]
+     - floor
+     - fm[0]
+   * - inner left
+     - MFLS[0]
+     - fm[0]
+     - vss
+   * - inner right
+     - MFLS[1]
+     - fm[1]
+     - vss
+   * - outer right
+     - MFL[1]
+     - floor
+     - fm[1]
+
+The mirror row has nine 16/16 um fingers of one unit, each with its own ring and all in one orientation with the drain on the left, so that every finger has the same 0.34 um source and drain extensions and the same ring around it. The row is centred over M1 at a pitch of 17.4 um, and every device has its centroid at the row's centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Place
+     - Finger
+     - Drain line
+   * - 1 and 9
+     - dummy, gate, drain and source on vdd
+     - none
+   * - 2 and 8
+     - M3
+     - d1, 4 um below the rail
+   * - 3 and 7
+     - MA
+     - top, 2 um below the rail
+   * - 4 and 6
+     - M4
+     - pg, 4 um above the rail
+   * - 5
+     - MB5
+     - d5, 6 um below the rail
+
+The vdd rail runs along the row's centre over every source and on across the full width of the block. The gate of every active finger rises on metal3 to the pg line.
 
 R1 is one rppd array of 35 units. The 31 inner units are joined in series by metal1 links at alternate ends, and two dummy units at each end have both ends tied to the ring and so to vss. MC, MS and MF follow to its right. Their rings stand 1 um apart and are joined on metal1, because rings of unequal height would place their contacts off each other's grid (Cnt.b). C1 is one 12 by 12 um cap_cmim at the right edge, below the channel. The vss rail is placed 1.5 um below the lowest of C1 and the bottom row's rings.
 
@@ -148,11 +198,14 @@ R1 is one rppd array of 35 units. The 31 inner units are joined in series by met
    * - vss
      - metal3
      - rail along the bottom edge
-   * - pg, ng, d1
+   * - pg, d1, floor
      - metal3
      - channel tracks at the left edge
+   * - top, d5
+     - metal3
+     - drain lines of the mirror row, at the left edge
 
-Besides the rules listed above, three more needed care in this block.
+Besides the rules listed above, four more needed care in this block.
 
 .. list-table::
    :header-rows: 1
@@ -169,10 +222,13 @@ Besides the rules listed above, three more needed care in this block.
    * - M2.d, Metal2 area
      - drain and source pads of MF, 0.5 um wide
      - metal2 grown outward from each pad
+   * - M2.b, Metal2 notch
+     - metal2 under the via2 where a gate strap steps up to metal3
+     - metal2 extended along the 0.2 um strap instead of a square pad
 
-``benches/ptat_core_block.sp`` runs the core alone. A 1 uA current into d1 during the 10 us supply ramp starts it, and a copy of M3 (32/16 um, two fingers) loads pg and sinks into 0.6 V, the level of the ladder top. After 100 us it prints the copy's current (``ip_ua``), V(R1) and its ratio to UT ln 8 at the circuit temperature, and Vds1. The bounds of the row were set from the schematic's least and greatest currents over the three corners with the earlier 24 um mirror length (1.306 and 2.884 uA), widened by 5 %. The schematic with the present mirror gives 1.305 uA at slow_cold and 2.892 uA at fast_hot in ``signoff sim --schematic``, inside those bounds, so they were kept.
+``benches/ptat_core_block.sp`` runs the core alone. A 1 uA current into d1 during the 10 us supply ramp starts it. MA sinks into 0.6 V at top, the level of the ladder top, MB5 into 0.5 V at d5, and the floor sink draws from 0.1 V at floor, as in the whole reference. After 100 us it prints MA's current (``ip_ua``), V(R1) and its ratio to UT ln 8 at the circuit temperature, Vds1, MB5's current (``i5_ua``) and the floor current (``floor_ua``). The bounds of the row were set from the schematic's least and greatest currents over the three corners with the earlier 24 um mirror length (1.306 and 2.884 uA), widened by 5 %. The schematic with the present mirror, measured through MA, gives 1.305 uA at slow_cold and 2.891 uA at fast_hot in ``signoff sim --schematic``, inside those bounds, so they were kept.
 
-The results below come from ``signoff run signoff/ptat_core.toml`` on the extracted block, and from ``make rules``. The currents agree with the schematic to four digits.
+The results below come from ``signoff run signoff/ptat_core.toml`` on the extracted block, and from ``make rules``. The currents agree with ``signoff sim --schematic`` at the same corners to four digits.
 
 .. list-table::
    :header-rows: 1
@@ -185,16 +241,22 @@ The results below come from ``signoff run signoff/ptat_core.toml`` on the extrac
      - 0 errors
    * - LVS against the schematic
      - match
-     - 46 devices and 5 ports match
+     - 52 devices and 7 ports match
    * - Area
      - reported
-     - 24822 um2
+     - 27288 um2
    * - Wiring capacitance
      - reported
-     - 1573 fF
-   * - PTAT current into the copy
+     - 1791 fF
+   * - PTAT current, MA into top
      - 1.24 to 3.03 uA
-     - 1.305 uA (slow_cold), 1.894 uA (tt), 2.892 uA (fast_hot)
+     - 1.305 uA (slow_cold), 1.894 uA (tt), 2.891 uA (fast_hot)
+   * - MB5 current into d5
+     - reported
+     - 0.654 uA (slow_cold), 0.948 uA (tt), 1.447 uA (fast_hot)
+   * - Floor sink current
+     - reported
+     - 0.125 uA (slow_cold), 0.256 uA (tt), 0.487 uA (fast_hot)
    * - V(R1) over UT ln 8
      - reported
      - 1.046 (slow_cold), 1.081 (tt), 1.141 (fast_hot)
@@ -205,7 +267,7 @@ The results below come from ``signoff run signoff/ptat_core.toml`` on the extrac
      - 0 violations
      - 0 violations, farthest N+ 5.44 um from a tie
 
-The whole reference was simulated at tt by ``signoff sim`` with the PTAT core and the NTAT generator extracted and the other blocks as schematics, from a copy of ``signoff/kulsumref.toml`` that lists the layouts of these two blocks alone. The PTAT loop's phase margin was 71.2 deg at 333 kHz, against 67.8 deg at 414 kHz with ``--schematic``, and tc_box was 26.93 ppm/C, against 26.90 ppm/C. Magic extracts MF with its drain and source swapped, so ``benches/loop.tcl`` matches MF's vdd on either end.
+The whole reference was simulated at tt by ``signoff sim`` with the earlier PTAT core, which held neither MA, MB5 nor the floor sink, and the NTAT generator extracted and the other blocks as schematics, from a copy of ``signoff/kulsumref.toml`` that lists the layouts of these two blocks alone. The PTAT loop's phase margin was 71.2 deg at 333 kHz, against 67.8 deg at 414 kHz with ``--schematic``, and tc_box was 26.93 ppm/C, against 26.90 ppm/C. That run has not been repeated with the present block. Magic extracts MF with its drain and source swapped, so ``benches/loop.tcl`` matches MF's vdd on either end.
 
 NTAT generator
 --------------

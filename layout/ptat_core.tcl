@@ -1,6 +1,7 @@
 # device sizes (um), as in the schematic, w per finger
 set unit   {sg13_lv_nmos w 10 l 8 nf 8}
 set mirror {sg13_lv_pmos w 16 l 16 nf 1}
+set sink   {sg13_lv_nmos w 10 l 4 nf 1}
 set mc     {sg13_lv_nmos w 10 l 4 nf 4}
 set mf     {sg13_lv_nmos w 0.5 l 16 nf 1}
 set ms     {sg13_lv_nmos w 5 l 2 nf 1}
@@ -9,7 +10,8 @@ set c1     {cap_cmim w 12 l 12}
 set r1_units 31
 set r1_dummies 2
 # unit    m1 is one unit and m2 eight, each unit eight 10 um fingers
-# mirror  one finger of m3 or m4, two each
+# mirror  one finger of m3, m4, ma or mb5, two each but one of mb5
+# sink    one finger of the floor sink, mfl and mfls in series, twice
 # r1      31 units in series, 54 mV / 30.7 k
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
@@ -55,18 +57,36 @@ set nmos {guard 1 conn_gates 1 viasrc 90 viadrn 90}
 
 # widlar array
 # m1 in the centre of m2's eight units, full dummy units above and below,
-# two-finger dummies at the sides, all in one orientation on shared rings
+# two-finger dummies at the sides, all in one orientation on shared rings;
+# a column of two sink fingers on each side of m1 holds the floor sink in
+# m1's row and dummies of the same finger in the other rows
 lassign [half_size [place m1 0 0 0 $unit {*}$nmos]] unit_x unit_y
 set pitch [expr {[lindex [pin m1/S1] 0] - [lindex [pin m1/D0] 0]}]
 set gate_y [lindex [pin m1/G] 1]
 set side_x [expr {$unit_x - 3 * $pitch}]
-set column_x [list [expr {-3 * $unit_x - $side_x}] [expr {-2 * $unit_x}] 0 \
-    [expr {2 * $unit_x}] [expr {3 * $unit_x + $side_x}]]
+lassign [half_size [place mfl_0 0 0 0 $sink {*}$nmos]] sink_x sink_y
+if {abs($sink_y - $unit_y) > 0.001} {
+    error "sink finger ring is [expr {2 * $sink_y}] um high, the array's unit [expr {2 * $unit_y}] um"
+}
+set sink_pitch [expr {[lindex [pin mfl_0/S] 0] - [lindex [pin mfl_0/D] 0]}]
+set wing [expr {2 * $unit_x + 4 * $sink_x}]
+set column_x [list [expr {-$wing - $unit_x - $side_x}] [expr {-$wing}] 0 \
+    $wing [expr {$wing + $unit_x + $side_x}]]
+set sink_column_x [lmap offset {-3 -1 1 3} {expr {$offset * $sink_x + ($offset < 0 ? -$unit_x : $unit_x)}}]
 set row_y [lmap row {0 1 2 3 4} {expr {($row - 2) * 2 * $unit_y}}]
 set array_left [expr {[lindex $column_x 0] - $side_x}]
 set array_right [expr {[lindex $column_x 4] + $side_x}]
 set array_bottom [expr {[lindex $row_y 0] - $unit_y}]
 set array_top [expr {[lindex $row_y 4] + $unit_y}]
+
+# every finger strip of a dummy to its ring on metal1, over the gate strap
+proc tie_dummy {x y fingers pitch} {
+    global unit_y
+    foreach strip [concat [strips $x $fingers $pitch 0] [strips $x $fingers $pitch 1]] {
+        rect metal1 [expr {$strip - 0.15}] [expr {$y + $unit_y - 0.9}] \
+            [expr {$strip + 0.15}] [expr {$y + $unit_y}]
+    }
+}
 
 set count 0
 foreach row {0 1 2 3 4} {
@@ -78,12 +98,7 @@ foreach row {0 1 2 3 4} {
             continue
         } elseif {$row % 4 == 0 || $column % 4 == 0} {
             place dummy_${row}_$column $x $y 0 $unit {*}$nmos nf $fingers
-
-            # sources, drains and gates to the ring on metal1
-            foreach strip [concat [strips $x $fingers $pitch 0] [strips $x $fingers $pitch 1]] {
-                rect metal1 [expr {$strip - 0.15}] [expr {$y + $unit_y - 0.9}] \
-                    [expr {$strip + 0.15}] [expr {$y + $unit_y}]
-            }
+            tie_dummy $x $y $fingers $pitch
         } else {
             place m2_$count $x $y 0 $unit {*}$nmos
             incr count
@@ -91,9 +106,31 @@ foreach row {0 1 2 3 4} {
     }
 }
 
+# sink columns
+# mfl outside and mfls inside on each side, so that both have their centroid at m1's
+set sink_names {mfl_0 mfls_0 mfls_1 mfl_1}
+foreach row {0 1 2 3 4} {
+    set y [lindex $row_y $row]
+    foreach x $sink_column_x name $sink_names position {0 1 2 3} {
+        if {$row != 2} {
+            place sink_dummy_${row}_$position $x $y 0 $sink {*}$nmos
+            tie_dummy $x $y 1 $sink_pitch
+            continue
+        }
+        if {$name eq "mfl_0"} {
+            shift $name $x $y
+        } else {
+            place $name $x $y 0 $sink {*}$nmos
+        }
+        set sink_ring($name) [list [expr {$x - $sink_x}] [expr {$y - $sink_y}] \
+            [expr {$x + $sink_x}] [expr {$y + $sink_y}]]
+    }
+}
+
 # mirror row
-# m3 (a) and m4 (b) fingers as abba, a dummy finger at each end
-set roles {dummy a b b a dummy}
+# m3 (a), ma (c), m4 (b) and mb5 (e) fingers as acbebca, mb5 in the middle,
+# so that every device has its centroid at the row's centre; a dummy finger at each end
+set roles {dummy a c b e b c a dummy}
 set last [expr {[llength $roles] - 1}]
 lassign [half_size [place mirror_dummy_0 0 0 0 $mirror guard 1]] mirror_x mirror_half_y
 set mirror_y [expr {$array_top + 3.0 + $mirror_half_y}]
@@ -103,7 +140,7 @@ shift mirror_dummy_0 [expr {-$last * $mirror_x}] $mirror_y
 set mirror_fingers {}
 set index 0
 foreach role $roles {
-    set name [dict get {dummy mirror_dummy_ a m3_ b m4_} $role]$index
+    set name [dict get {dummy mirror_dummy_ a m3_ b m4_ c ma_ e mb5_} $role]$index
     set x [expr {(2 * $index - $last) * $mirror_x}]
     if {$index > 0} {
         place $name $x $mirror_y 0 $mirror guard 1
@@ -114,7 +151,7 @@ foreach role $roles {
 
 # channel below the array, one metal3 track a net
 set index 0
-foreach net {d1 ng d2 s2 pg vdd} {
+foreach net {d1 ng d2 s2 pg vdd floor} {
     set track($net) [expr {$array_bottom - 1.5 - $index}]
     incr index
 }
@@ -129,7 +166,7 @@ lassign [half_size [place mc 0 0 0 $mc {*}$nmos]] mc_x mc_half_y
 lassign [half_size [place ms 0 0 0 $ms guard 1]] ms_x ms_half_y
 lassign [half_size [place mf 0 0 0 $mf guard 1]] mf_x mf_half_y
 set bottom_half [expr {max($r1_half_y, $mc_half_y, $ms_half_y, $mf_half_y)}]
-set bottom_y [expr {$track(vdd) - 1.5 - $mc_half_y}]
+set bottom_y [expr {$track(floor) - 1.5 - $mc_half_y}]
 set x $array_left
 foreach {name half} [list r1 $r1_x mc $mc_x ms $ms_x mf $mf_x] {
     if {$x > $array_left} {
@@ -141,7 +178,7 @@ foreach {name half} [list r1 $r1_x mc $mc_x ms $ms_x mf $mf_x] {
     set x [expr {$x + 2 * $half}]
 }
 
-set island_y [expr {$track(vdd) - 2.0}]
+set island_y [expr {$track(floor) - 2.0}]
 lassign [half_size [place c1 0 0 0 $c1]] c1_half
 set c1_x [expr {$array_right - $c1_half}]
 set c1_y [expr {$island_y - 1.6 - $c1_half}]
@@ -157,9 +194,13 @@ wire metal3 1.0 $left $mirror_y $right $mirror_y
 wire metal3 1.0 $left $vss_y $right $vss_y
 
 # mirror row wiring
-# sources to the ring and the vdd rail, gates and m4's drains to pg, m3's to d1
+# sources to the ring and the vdd rail, gates and m4's drains to pg, the other
+# drains to their own lines, of which top and d5 run on to the left edge
+set line_y [dict create pg 4.0 top -2.0 d1 -4.0 d5 -6.0]
 set row_reach(pg) [list [expr {1.5 * $pitch}]]
 set row_reach(d1) [list [expr {-0.5 * $pitch}]]
+set row_reach(top) [list $left]
+set row_reach(d5) [list $left]
 foreach {name role x} $mirror_fingers {
     lassign [pin $name/D] drain_x
     lassign [pin $name/S] source_x
@@ -172,13 +213,13 @@ foreach {name role x} $mirror_fingers {
         continue
     }
     via via2 $x $gate
-    wire metal3 0.3 $x $gate $x [expr {$mirror_y + 4.0}]
-    set net [dict get {a d1 b pg} $role]
-    via via2 $drain_x [expr {$mirror_y + ($net eq "d1" ? -4.0 : 4.0)}]
+    wire metal3 0.3 $x $gate $x [expr {$mirror_y + [dict get $line_y pg]}]
+    set net [dict get {a d1 b pg c top e d5} $role]
+    via via2 $drain_x [expr {$mirror_y + [dict get $line_y $net]}]
     lappend row_reach(pg) $x
     lappend row_reach($net) $drain_x
 }
-foreach {net offset} {d1 -4.0 pg 4.0} {
+dict for {net offset} $line_y {
     set xs [lsort -real $row_reach($net)]
     wire metal3 0.3 [lindex $xs 0] [expr {$mirror_y + $offset}] [lindex $xs end] [expr {$mirror_y + $offset}]
 }
@@ -199,13 +240,35 @@ foreach row {1 2 3} {
     foreach column {1 2} {
         set from [expr {[lindex $column_x $column] + 4 * $pitch}]
         set to [expr {[lindex $column_x [expr {$column + 1}]] - 4 * $pitch}]
-        rect metal2 [expr {$from - 0.1}] [expr {$y + $gate_y - 0.1}] [expr {$to + 0.1}] [expr {$y + $gate_y + 0.1}]
-        if {$row != 2} {
-            foreach offset {2.5 -2.5} {
-                wire metal3 0.3 $from [expr {$y + $offset}] $to [expr {$y + $offset}]
-            }
+        if {$row == 2} {
+            rect metal2 [expr {$from - 0.1}] [expr {$y + $gate_y - 0.1}] [expr {$to + 0.1}] [expr {$y + $gate_y + 0.1}]
+            continue
+        }
+
+        # over the sink dummies the gate strap steps up to metal3, off their gates
+        foreach x [list $from $to] {
+            rect metal2 [expr {$x - 0.15}] [expr {$y + $gate_y - 0.1}] [expr {$x + 0.15}] [expr {$y + $gate_y + 0.1}]
+            via via2 $x [expr {$y + $gate_y}]
+        }
+        foreach offset [list $gate_y 2.5 -2.5] {
+            wire metal3 0.3 $from [expr {$y + $offset}] $to [expr {$y + $offset}]
         }
     }
+}
+
+# floor sink
+# each mfl source to the mfls drain beside it on metal3, mfl drains down to
+# the floor track, mfls sources strapped to their rings
+set y [lindex $row_y 2]
+foreach {upper lower} {mfl_0 mfls_0 mfl_1 mfls_1} {
+    lassign [pin $upper/S] source_x
+    lassign [pin $lower/D] drain_x
+    foreach x [list $source_x $drain_x] {
+        via via2 $x [expr {$y - 2.5}]
+    }
+    wire metal3 0.3 $source_x [expr {$y - 2.5}] $drain_x [expr {$y - 2.5}]
+    ring_strap $lower/S $sink_ring($lower)
+    drop floor [lindex [pin $upper/D] 0] [expr {$y + 2.5}]
 }
 
 # dummy row below, tied to vss by its strips
@@ -215,6 +278,11 @@ foreach column {0 1 2 3 4} {
     set x [lindex $column_x $column]
     set fingers [expr {$column % 4 == 0 ? 2 : 8}]
     foreach strip [concat [strips $x $fingers $pitch 0] [strips $x $fingers $pitch 1]] {
+        via via2 $strip $y
+    }
+}
+foreach x $sink_column_x {
+    foreach strip [concat [strips $x 1 $sink_pitch 0] [strips $x 1 $sink_pitch 1]] {
         via via2 $strip $y
     }
 }
@@ -335,15 +403,19 @@ via via4 $c1_x $vss_y 0.4
 via via3 $c1_x $vss_y
 
 # channel tracks, and ports at the left edge
-foreach net {d1 ng pg} {
+foreach net {d1 pg floor} {
     lappend reach($net) $left
 }
-foreach net {d1 ng d2 s2 pg vdd} {
+foreach net {d1 ng d2 s2 pg vdd floor} {
     set xs [lsort -real $reach($net)]
     wire metal3 0.3 [lindex $xs 0] $track($net) [lindex $xs end] $track($net)
 }
-foreach net {d1 ng pg} {
+foreach net {d1 pg floor} {
     port_label $net metal3 $left [expr {$track($net) - 0.15}] [expr {$left + 0.6}] [expr {$track($net) + 0.15}]
+}
+foreach net {top d5} {
+    set y [expr {$mirror_y + [dict get $line_y $net]}]
+    port_label $net metal3 $left [expr {$y - 0.15}] [expr {$left + 0.6}] [expr {$y + 0.15}]
 }
 port_label vdd metal3 $left [expr {$mirror_y - 0.5}] $right [expr {$mirror_y + 0.5}]
 port_label vss metal3 $left [expr {$vss_y - 0.5}] $right [expr {$vss_y + 0.5}]

@@ -120,11 +120,11 @@ namespace eval layout_tests {
             [llength [lsort -unique $pitches]]
     }
 
-    test ptat-core-devices {m1, m2, mc, mf and ms with 68 dummy fingers, m3 and m4 with 2, r1 with 4 dummy units, c1, and a label for each port} -body {
+    test ptat-core-devices {m1, m2, mc, mf, ms and the four floor sink fingers with 84 dummy fingers, nine mirror fingers, r1 with 4 dummy units, c1, and a label for each port} -body {
         devices ptat_core
-    } -result {{nmos 146} {pmos 6} {rppd 35} {mim 1} {labels d1 ng pg vdd vss}}
+    } -result {{nmos 166} {pmos 9} {rppd 35} {mim 1} {labels d1 d5 floor pg top vdd vss}}
 
-    test ptat-core-mirror-row {two fingers each of m3 and m4 and two dummies, 16 by 16 um, in one row at one pitch} -body {
+    test ptat-core-mirror-row {two fingers each of m3, ma and m4, one of mb5 and two dummies, 16 by 16 um, in one row at one pitch} -body {
         set gates {}
         foreach gate [gates_of ptat_core 16.000] {
             if {[lindex $gate 3] > 16.0} {
@@ -132,7 +132,30 @@ namespace eval layout_tests {
             }
         }
         row_counts $gates
-    } -result {6 1 1}
+    } -result {9 1 1}
+
+    # x of a gate's centre, from the lower left corner and size that built returns
+    proc centre_x {gate} {
+        lassign $gate x - width
+        format %.3f [expr {$x + $width / 2.0}]
+    }
+
+    test ptat-core-sink-columns {the floor sink and its dummies are 20 fingers of 10/4 um in the array's five rows, at the same four places in each, mirrored about the array's centre} -body {
+        set array [gates_of ptat_core 8.000]
+        set centre [expr {[tcl::mathop::+ {*}[lmap gate $array {centre_x $gate}]] / [llength $array]}]
+        set bottom [tcl::mathfunc::min {*}[lmap gate $array {lindex $gate 1}]]
+        set places {}
+        set count 0
+        foreach gate [gates_of ptat_core 4.000] {
+            if {[lindex $gate 1] >= $bottom} {
+                dict lappend places [lindex $gate 1] [format %.3f [expr {[centre_x $gate] - $centre}]]
+                incr count
+            }
+        }
+        set rows [lsort -unique [lmap {y xs} $places {lsort -real $xs}]]
+        set mirrored [expr {[llength $rows] == 1 && [lmap x [lindex $rows 0] {format %.3f [expr {-$x}]}] eq [lreverse [lindex $rows 0]]}]
+        list $count [dict size $places] [llength $rows] [llength [lindex $rows 0]] $mirrored
+    } -result {20 5 1 4 1}
 
     test ptat-core-c1 {c1 is one mim of 12 by 12 um} -body {
         lmap cap [built ptat_core 36/0] {lrange $cap 2 3}

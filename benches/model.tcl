@@ -28,29 +28,46 @@ proc ::model_bench::rows {settings name columns} {
     return [::bench::column_rows [file join [dict get $settings SIGNOFF_DIR] $name] $columns]
 }
 
-# both cores with the start-up; each mirror output is copied into a diode-connected twin of the
-# summing copy, so that its current is the core's own
-proc ::model_bench::cores {settings} {
-    variable mirror_unit
+# an instance line of the top level, continuations joined
+proc ::model_bench::top_instance {name} {
+    foreach line [::bench::spice_lines $::bench::top] {
+        if {[lindex [regexp -all -inline {\S+} $line] 0] eq $name} {
+            return $line
+        }
+    }
+    return -code error "the top level $::bench::top has no instance $name"
+}
+
+# both cores with the start-up as the top level places it. each core's top goes into a source
+# of its own at the ladder's level, so that it reads a I_P and b (I_N + floor) where the copies
+# sit, and the floor sink's current is read on its way into node x.
+proc ::model_bench::cores {settings top_level} {
+    set start [top_instance xstart]
+    set nets {vdd vss pg d1 d5 s}
+    foreach net [lrange [lsearch -all -inline -not [regexp -all -inline {\S+} $start] *=*] 1 end-1] {
+        if {$net ni $nets} {
+            return -code error "the start-up instance of the top level reaches $net, which the cores deck does not hold"
+        }
+    }
     set body [list \
-        "xptat vdd vss pg ng d1 ptat_core" \
-        "xstart vdd vss pg d1 d5 s startup" \
-        "xntat vdd vss pg png ng d5 ntat_core" \
-        "xcopy_p drain_p pg vdd vdd sg13_lv_pmos $mirror_unit" \
-        "ecopy_p drain_p vss pg vss 1" \
-        "xcopy_n drain_n png vdd vdd sg13_lv_pmos $mirror_unit" \
-        "ecopy_n drain_n vss png vss 1"]
-    set probes "v(xptat.s2) v(xntat.x) i(ecopy_p) i(ecopy_n)"
+        "xptat vdd vss pg d1 d5 floor_sink top_p ptat_core" \
+        $start \
+        "xntat vdd vss d5 floor top_n ntat_core" \
+        "vfloor floor floor_sink dc 0" \
+        "vtop_p top_p vss dc $top_level" \
+        "vtop_n top_n vss dc $top_level"]
+    set probes "v(xptat.s2) v(floor) i(vtop_p) i(vtop_n) i(vfloor)"
     set control [list op "wrdata cores_27.txt $probes" \
         "dc temp $::bench::sweep_first $::bench::sweep_last $::bench::sweep_step" "wrdata cores.txt $probes"]
     set deck [block_deck $settings "kulsumref cores against temperature" $body $control]
     ::bench::run $settings cores $deck {cores_27.txt cores.txt}
-    set reference [rows $settings cores_27.txt {- 1 2 3 4}]
+    set reference [rows $settings cores_27.txt {- 1 2 3 4 5}]
     if {[llength $reference] != 1} {
         return -code error "cores_27.txt holds [llength $reference] points, 1 expected"
     }
-    lassign [lindex $reference 0] - - ip in
-    return [dict create table [rows $settings cores.txt {0 1 2 3 4}] ip [expr {abs($ip)}] in [expr {abs($in)}]]
+    lassign [lindex $reference 0] - - top_p top_n
+    return [dict create table [rows $settings cores.txt {0 1 2 3 4 5}] \
+        ptat [expr {abs($top_p)}] isum [expr {abs($top_p) + abs($top_n)}]]
 }
 
 proc ::model_bench::select_lines {code} {
@@ -70,12 +87,10 @@ proc ::model_bench::select_lines {code} {
     return $lines
 }
 
-# sum and trim alone: the ladder at every code, each summing copy alone, and the ladder's drift
-proc ::model_bench::ladder {settings code ip in} {
-    variable mirror_unit
-    set body [list "vbias vdd_bias 0 dc {vdd}" \
-        "xdiode_p pg pg vdd_bias vdd_bias sg13_lv_pmos $mirror_unit" "ibias_p pg vss dc $ip" \
-        "xdiode_n png png vdd_bias vdd_bias sg13_lv_pmos $mirror_unit" "ibias_n png vss dc $in"]
+# the ladder alone, fed at top with the cores' sum at 27 C: every code, then its drift at the
+# trimmed code
+proc ::model_bench::ladder {settings code isum} {
+    set body [list "ifeed vss feed dc $isum" "vfeed feed top dc 0"]
     set selects {}
     foreach kind {coarse fine} count {4 8} {
         foreach suffix {"" _n} {
@@ -86,33 +101,21 @@ proc ::model_bench::ladder {settings code ip in} {
             }
         }
     }
-    lappend body "xdut vdd vss pg png $selects vtap sum_trim"
+    lappend body "xdut vdd vss top $selects vtap sum_trim"
 
     # plots are destroyed before every point so that one that did not solve cannot pass on the last
     set control [list "let high = @vsupply\[dc\]"]
+    set outputs {}
     for {set k 0} {$k < $::ladder::codes} {incr k} {
         lappend control {*}[select_lines $k] "destroy all" op "let point = $k" \
-            "wrdata ladder_$k.txt point v(vtap) i(vsupply)"
-    }
-    # both copies at once, the ptat share moved by -20, 0 and +20 % of itself at the same total,
-    # so that the ladder top stays near its level while the two ratios are told apart
-    lappend control {*}[select_lines $code]
-    set splits {}
-    foreach share {0.8 1.0 1.2} {
-        set bias_p [expr {$ip * $share}]
-        set bias_n [expr {$in + $ip - $bias_p}]
-        lappend splits [list $bias_p $bias_n]
-        lappend control "alter ibias_p dc = $bias_p" "alter ibias_n dc = $bias_n" "destroy all" op \
-            "wrdata ladder_copies_$share.txt i(vsupply)"
-    }
-    lappend control "alter ibias_p dc = $ip" "alter ibias_n dc = $in" \
-        "dc temp $::bench::sweep_first $::bench::sweep_last $::bench::sweep_step" \
-        "wrdata ladder_tc.txt v(vtap) i(vsupply)"
-    set outputs [list ladder_copies_0.8.txt ladder_copies_1.0.txt ladder_copies_1.2.txt ladder_tc.txt]
-    for {set k 0} {$k < $::ladder::codes} {incr k} {
+            "wrdata ladder_$k.txt point v(vtap) i(vfeed)"
         lappend outputs ladder_$k.txt
     }
-    set deck [block_deck $settings "kulsumref sum and trim alone" $body $control]
+    lappend control {*}[select_lines $code] \
+        "dc temp $::bench::sweep_first $::bench::sweep_last $::bench::sweep_step" \
+        "wrdata ladder_tc.txt v(vtap) i(vfeed)"
+    lappend outputs ladder_tc.txt
+    set deck [block_deck $settings "kulsumref ladder alone" $body $control]
     ::bench::run $settings ladder $deck $outputs
 
     set table {}
@@ -123,18 +126,11 @@ proc ::model_bench::ladder {settings code ip in} {
         }
         lappend table [lindex $row 0]
     }
-    set copies {}
-    foreach share {0.8 1.0 1.2} split $splits {
-        set row [rows $settings ladder_copies_$share.txt {- 1}]
-        if {[llength $row] != 1} {
-            return -code error "ladder_copies_$share.txt holds [llength $row] points, 1 expected"
-        }
-        lappend copies [list {*}$split [lindex $row 0 0]]
-    }
-    return [dict create ladder $table copies $copies ladder_tc [rows $settings ladder_tc.txt {0 1 2}]]
+    return [dict create ladder $table ladder_tc [rows $settings ladder_tc.txt {0 1 2}]]
 }
 
-# the buffer in unity gain from an ideal input at the tap level, biased from a ptat diode
+# the buffer in unity gain from an ideal input at the tap level, biased from a ptat diode at the
+# ladder's ptat share
 proc ::model_bench::buffer {settings ip} {
     variable mirror_unit
     set body [list "xdiode_p pg pg vdd vdd sg13_lv_pmos $mirror_unit" \
@@ -147,17 +143,23 @@ proc ::model_bench::buffer {settings ip} {
     return [rows $settings buffer.txt {0 1 2}]
 }
 
-# the whole circuit at 27 C at both supply ends
+# the whole circuit at 27 C at both supply ends, with the ladder's top level between them
 proc ::model_bench::line {settings code} {
     variable line_supplies
     set deck [::bench::netlist $settings "kulsumref at both supply ends" [::bench::levels $code] "{vdd}"]
     set control [list .control "set wr_singlescale" "set appendwrite"]
     foreach supply $line_supplies {
-        lappend control "alter vsupply dc = $supply" "destroy all" op "let supply = $supply" "wrdata line.txt supply v(vref)"
+        lappend control "alter vsupply dc = $supply" "destroy all" op "let supply = $supply" \
+            "wrdata line.txt supply v(vref) v(xdut.top)"
     }
     lappend control .endc .end
     ::bench::run $settings line $deck\n[join $control \n] {line.txt}
-    return [rows $settings line.txt {- 1 2}]
+    set rows [rows $settings line.txt {- 1 2 3}]
+    if {[llength $rows] != [llength $line_supplies]} {
+        return -code error "line.txt holds [llength $rows] points, [llength $line_supplies] expected"
+    }
+    return [dict create table [lmap row $rows {lrange $row 0 1}] \
+        top_level [::measure::mean [lmap row $rows {lindex $row 2}]]]
 }
 
 # the whole circuit after a 10 us supply ramp, trim pins following the supply
@@ -228,11 +230,12 @@ proc ::model_bench::run {} {
     ::bench::tc $settings $trim_result
     set transistors [rows $settings tc_sweep.txt {0 1 - - -}]
 
-    set cores [cores $settings]
-    set blocks [ladder $settings $code [dict get $cores ip] [dict get $cores in]]
+    set line [line $settings $code]
+    set cores [cores $settings [dict get $line top_level]]
+    set blocks [ladder $settings $code [dict get $cores isum]]
     set tables [dict create cores [dict get $cores table] \
-        ladder [dict get $blocks ladder] ladder_tc [dict get $blocks ladder_tc] copies [dict get $blocks copies] \
-        buffer [buffer $settings [dict get $cores ip]] line [line $settings $code] startup [startup $settings $code]]
+        ladder [dict get $blocks ladder] ladder_tc [dict get $blocks ladder_tc] \
+        buffer [buffer $settings [dict get $cores ptat]] line [dict get $line table] startup [startup $settings $code]]
     set parameters [::fit::model $tables $code $vdd]
     set model [simulate $settings $parameters $code $vdd]
 
@@ -241,26 +244,35 @@ proc ::model_bench::run {} {
         accepted [dict get $trim_result accepted] note [dict get $trim_result note]]
 }
 
-proc ::model_bench::report {result} {
+# every fitted figure is named as the model's, apart from the comparison and the trimmed code
+proc ::model_bench::figures {result} {
     set p [dict get $result parameters]
+    return [list \
+        error_mv %.4f [dict get $result error_mv] \
+        code %d [dict get $result code] \
+        model_tc_ppm %.3f [dict get $result model_tc_ppm] \
+        model_unit_ohm %.3f [dict get $p RU_OHM] \
+        model_unit_tc1_ppm %.3f [expr {[dict get $p RU_TC1] * 1e6}] \
+        model_slope_n %.5f [dict get $p SLOPE_N0] \
+        model_vgs5_mv %.3f [expr {[dict get $p VGS5_V0] * 1000.0}] \
+        model_vgs5_slope_uv_per_k %.2f [expr {[dict get $p VGS5_S1] * 1e6}] \
+        model_r2_scale %.5f [dict get $p R2_SCALE] \
+        model_sink_share %.5f [dict get $p SINK_F0] \
+        model_copy_ptat %.5f [dict get $p A_COPY] \
+        model_copy_ntat %.5f [dict get $p B_COPY] \
+        model_offset_uv %.2f [expr {[dict get $p OFFSET_V0] * 1e6}] \
+        model_line_mv_per_v %.3f [expr {[dict get $p LINE_V_PER_V] * 1000.0}] \
+        model_startup_delay_us %.3f [expr {[dict get $p STARTUP_DELAY_S] * 1e6}] \
+        model_startup_tau_us %.3f [expr {[dict get $p STARTUP_TAU_S] * 1e6}]]
+}
+
+proc ::model_bench::report {result} {
     if {![dict get $result accepted]} {
         puts "[string map {= {}} [dict get $result note]], so the model runs at the nearest code [dict get $result code]"
     }
-    puts [format "error_mv = %.4f" [dict get $result error_mv]]
-    puts "code = [dict get $result code]"
-    puts [format "model_tc_ppm = %.3f" [dict get $result model_tc_ppm]]
-    puts [format "unit_ohm = %.3f" [dict get $p RU_OHM]]
-    puts [format "unit_tc1_ppm = %.3f" [expr {[dict get $p RU_TC1] * 1e6}]]
-    puts [format "slope_n = %.5f" [dict get $p SLOPE_N0]]
-    puts [format "vgs5_mv = %.3f" [expr {[dict get $p VGS5_V0] * 1000.0}]]
-    puts [format "vgs5_slope_uv_per_k = %.2f" [expr {[dict get $p VGS5_S1] * 1e6}]]
-    puts [format "sink_share = %.5f" [dict get $p SINK_F]]
-    puts [format "copy_ptat = %.5f" [dict get $p A_COPY]]
-    puts [format "copy_ntat = %.5f" [dict get $p B_COPY]]
-    puts [format "offset_uv = %.2f" [expr {[dict get $p OFFSET_V0] * 1e6}]]
-    puts [format "line_mv_per_v = %.3f" [expr {[dict get $p LINE_V_PER_V] * 1000.0}]]
-    puts [format "startup_delay_us = %.3f" [expr {[dict get $p STARTUP_DELAY_S] * 1e6}]]
-    puts [format "startup_tau_us = %.3f" [expr {[dict get $p STARTUP_TAU_S] * 1e6}]]
+    foreach {name format value} [figures $result] {
+        puts [format "%s = $format" $name $value]
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -202,9 +202,9 @@ proc ::fit::line {rows} {
 }
 
 # every coefficient of the model from the block tables
-#   cores: {celsius v(s2) vgs5 ip in} with ip and in the core currents into matched diodes
+#   cores: {celsius v(s2) vgs5 top_p top_n floor}, the currents that each core's copy puts into
+#   the ladder top and the floor sink's current into node x
 #   ladder: {code vtap isum} at 27 C; ladder_tc: {celsius vtap isum} at the trimmed code
-#   copies: {ip_bias in_bias isum}, the summing copies fed from matched diodes
 #   buffer: {celsius out in}; line: {vdd vref}; startup: {time vdd vref}
 proc ::fit::model {tables code vdd} {
     variable reference_c
@@ -214,14 +214,13 @@ proc ::fit::model {tables code vdd} {
     variable vdd_on
 
     set taps $::ladder::taps
-    set cores [::measure::rows [dict get $tables cores] 5 8 "core table"]
+    set cores [::measure::rows [dict get $tables cores] 6 8 "core table"]
     ::measure::ascending $cores "core table"
     set ladder [::measure::rows [dict get $tables ladder] 3 $::ladder::codes "ladder table"]
     if {[llength $ladder] != $::ladder::codes} {
         fail SHAPE "ladder table has [llength $ladder] codes, $::ladder::codes expected"
     }
     set ladder_tc [::measure::rows [dict get $tables ladder_tc] 3 5 "ladder temperature table"]
-    set copies [::measure::rows [dict get $tables copies] 3 3 "copy table"]
     set buffer [::measure::rows [dict get $tables buffer] 3 5 "buffer table"]
 
     # rppd unit from the ladder at the trimmed code
@@ -252,7 +251,7 @@ proc ::fit::model {tables code vdd} {
     }
     dict set p TAP_UNITS $tap_units
 
-    # widlar slope factor, vgs5 and the ntat branch
+    # widlar slope factor and vgs5
     set slope_rows {}
     set vgs_rows {}
     foreach row $cores {
@@ -270,33 +269,31 @@ proc ::fit::model {tables code vdd} {
     dict set p VGS5_S1 $s1
     dict set p VGS5_S2 $s2
 
-    # the ptat mirror's copy of the R1 current, then the ntat branch: Vgs5 over R2 and the
-    # follower's sink, a share of that copy
+    # the ptat copy a of the R1 current, the floor sink's share of it, then the ntat copy b of
+    # Vgs5 over R2 and the floor sink together. the sink copies the widlar gate through a device
+    # of another size, so its share moves with temperature.
     set ptat_rows {}
-    set ntat_inputs {}
+    set sink_rows {}
+    set ntat_rows {}
     foreach row $cores {
-        lassign $row celsius vs2 vgs5 ip in
+        lassign $row celsius vs2 vgs5 top_p top_n floor
         set dt [expr {$celsius - $reference_c}]
         set ru [expr {$unit * (1.0 + [dict get $p RU_TC1] * $dt + [dict get $p RU_TC2] * $dt * $dt)}]
         set widlar [expr {[evaluate [list $n0 $n1 $n2] $dt] * [thermal_voltage $celsius] * log($widlar_n) / ($r1_units * $ru)}]
-        lappend ptat_rows [list $widlar [expr {abs($ip)}]]
-        lappend ntat_inputs [list [expr {[evaluate [list $v0 $s1 $s2] $dt] / ($r2_units * $ru)}] $widlar [expr {abs($in)}]]
+        set vgs_term [expr {[evaluate [list $v0 $s1 $s2] $dt] / ($r2_units * $ru)}]
+        lappend ptat_rows [list $widlar [expr {abs($top_p)}]]
+        lappend sink_rows [list $dt [expr {abs($floor) / $widlar}]]
+        lappend ntat_rows [list $vgs_term [expr {abs($floor)}] [expr {abs($top_n)}]]
     }
-    lassign [terms $ptat_rows "ptat current"] mirror
-    set ntat_rows [lmap row $ntat_inputs {
-        lassign $row vgs_term widlar in
-        list $vgs_term [expr {$mirror * $widlar}] $in
-    }]
-    lassign [terms $ntat_rows "ntat current"] r2_scale sink
-    dict set p MIRROR_P $mirror
-    dict set p R2_SCALE $r2_scale
-    dict set p SINK_F $sink
-
-    # summing copies, from splits of the same total between them
-    set copy_rows [lmap row $copies {lassign $row bias_p bias_n isum; list $bias_p $bias_n [expr {abs($isum)}]}]
-    lassign [terms $copy_rows "summing copies"] a_copy b_copy
+    lassign [terms $ptat_rows "ptat copy"] a_copy
+    lassign [polynomial $sink_rows 2 "floor sink share"] f0 f1 f2
+    lassign [terms $ntat_rows "ntat copy"] scaled_r2 b_copy
     dict set p A_COPY $a_copy
+    dict set p SINK_F0 $f0
+    dict set p SINK_F1 $f1
+    dict set p SINK_F2 $f2
     dict set p B_COPY $b_copy
+    dict set p R2_SCALE [expr {$scaled_r2 / $b_copy}]
 
     # buffer offset
     set offset_rows [lmap row $buffer {

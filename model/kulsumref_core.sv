@@ -33,7 +33,7 @@ module kulsumref_core (
         dt = celsius - T0_C;
         vt = BOLTZMANN * (celsius + 273.15) / CHARGE;
         slope = SLOPE_N0 + SLOPE_N1 * dt + SLOPE_N2 * dt * dt;
-        return MIRROR_P * slope * vt * $ln(WIDLAR_N) / (R1_UNITS * unit_ohm(dt));
+        return slope * vt * $ln(WIDLAR_N) / (R1_UNITS * unit_ohm(dt));
     endfunction
 
     // M5's gate-source voltage, linear with a curvature term
@@ -43,9 +43,17 @@ module kulsumref_core (
         return VGS5_V0 + VGS5_S1 * dt + VGS5_S2 * dt * dt;
     endfunction
 
-    // I_N = Vgs5 / R2, plus the follower's sink, a share of I_P
+    // floor sink's share of I_P
+    function automatic real sink_share(input real celsius);
+        real dt;
+        dt = celsius - T0_C;
+        return SINK_F0 + SINK_F1 * dt + SINK_F2 * dt * dt;
+    endfunction
+
+    // I_N = Vgs5 / R2, plus the floor sink
     function automatic real ntat_current(input real celsius);
-        return R2_SCALE * vgs5(celsius) / (R2_UNITS * unit_ohm(celsius - T0_C)) + SINK_F * ptat_current(celsius);
+        return R2_SCALE * vgs5(celsius) / (R2_UNITS * unit_ohm(celsius - T0_C))
+            + sink_share(celsius) * ptat_current(celsius);
     endfunction
 
     // V(k) = (a I_P + b I_N) RU tap(k), the buffer's offset and the line term

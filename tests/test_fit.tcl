@@ -102,7 +102,7 @@ namespace eval fit_tests {
 
     proc synthetic {} {
         set truth [dict create RU_OHM 1000.0 RU_TC1 1.3e-4 RU_TC2 4e-7 SLOPE_N0 1.08 SLOPE_N1 3e-4 SLOPE_N2 1e-6 \
-            VGS5_V0 0.185 VGS5_S1 -6.4e-4 VGS5_S2 -2e-7 MIRROR_P 0.998 R2_SCALE 0.98 SINK_F 0.175 \
+            VGS5_V0 0.185 VGS5_S1 -6.4e-4 VGS5_S2 -2e-7 R2_SCALE 0.98 SINK_F0 0.142 SINK_F1 2e-4 SINK_F2 -4e-7 \
             A_COPY 1.003 B_COPY 0.997 OFFSET_V0 20e-6 OFFSET_S1 1e-7]
         dict with truth {}
         set code 15
@@ -115,9 +115,10 @@ namespace eval fit_tests {
             set slope [expr {$SLOPE_N0 + $SLOPE_N1 * $dt + $SLOPE_N2 * $dt * $dt}]
             set vs2 [expr {$slope * [::fit::thermal_voltage $celsius] * log(8)}]
             set vgs5 [expr {$VGS5_V0 + $VGS5_S1 * $dt + $VGS5_S2 * $dt * $dt}]
-            set ip [expr {$MIRROR_P * $vs2 / (31 * $ru)}]
-            set in [expr {$R2_SCALE * $vgs5 / (78 * $ru) + $SINK_F * $ip}]
-            lappend cores [list $celsius $vs2 $vgs5 -$ip $in]
+            set ip [expr {$vs2 / (31 * $ru)}]
+            set floor [expr {($SINK_F0 + $SINK_F1 * $dt + $SINK_F2 * $dt * $dt) * $ip}]
+            set in [expr {$R2_SCALE * $vgs5 / (78 * $ru) + $floor}]
+            lappend cores [list $celsius $vs2 $vgs5 [expr {$A_COPY * $ip}] [expr {-$B_COPY * $in}] $floor]
             lappend ladder_tc [list $celsius [expr {4.5e-6 * $ru * [lindex $::ladder::taps $code]}] -4.5e-6]
             lappend buffer [list $celsius [expr {0.6 + $OFFSET_V0 + $OFFSET_S1 * $dt}] 0.6]
         }
@@ -127,11 +128,7 @@ namespace eval fit_tests {
             lappend ladder [list $k [expr {4.5e-6 * $RU_OHM * ($units + 0.001 * $k)}] -4.5e-6]
             incr k
         }
-        set copies [lmap split {{1.6e-6 2.9e-6} {1.9e-6 2.6e-6} {2.2e-6 2.3e-6}} {
-            lassign $split p n
-            list $p $n [expr {-($A_COPY * $p + $B_COPY * $n)}]
-        }]
-        set tables [dict create cores $cores ladder $ladder ladder_tc $ladder_tc copies $copies buffer $buffer \
+        set tables [dict create cores $cores ladder $ladder ladder_tc $ladder_tc buffer $buffer \
             line {{1.08 0.598} {1.32 0.602}} startup [waveform 2e-6 1e-6]]
         return [list $truth $tables]
     }
@@ -148,6 +145,26 @@ namespace eval fit_tests {
         lappend wrong [format %.4f [lindex [dict get $fitted TAP_UNITS] 31]] \
             [format %.3f [expr {[dict get $fitted LINE_V_PER_V] * 1000}]]
     } -result [list [format %.4f [expr {[lindex $::ladder::taps 31] + 0.031}]] 16.667]
+
+    test model-core-columns {a core table without the floor sink's current fails} -body {
+        lassign [synthetic] truth tables
+        dict set tables cores [lmap row [dict get $tables cores] {lrange $row 0 end-1}]
+        error_code {::fit::model $tables 15 1.2}
+    } -result TABLE
+
+    test model-copies-apart {a ptat copy 10 % high moves a alone, and an ntat copy 10 % high moves b alone} -body {
+        lassign [synthetic] truth tables
+        set cores [dict get $tables cores]
+        set high_ptat [lmap row $cores {lset row 3 [expr {1.1 * [lindex $row 3]}]}]
+        dict set tables cores $high_ptat
+        set fitted [::fit::model $tables 15 1.2]
+        set result [rounded [list [dict get $fitted A_COPY] [dict get $fitted B_COPY] [dict get $fitted SINK_F0]] 4]
+        lassign [synthetic] truth tables
+        dict set tables cores [lmap row $cores {lset row 4 [expr {1.1 * [lindex $row 4]}]}]
+        set fitted [::fit::model $tables 15 1.2]
+        lappend result {*}[rounded [list [dict get $fitted A_COPY] [dict get $fitted B_COPY] \
+            [dict get $fitted R2_SCALE] [dict get $fitted SINK_F0]] 4]
+    } -result {1.1033 0.9970 0.1420 1.0030 1.0967 0.9800 0.1420}
 
     test model-short-ladder {a ladder table missing a code fails} -body {
         lassign [synthetic] truth tables
@@ -168,7 +185,7 @@ namespace eval fit_tests {
         set text [::fit::svh [::fit::model $tables 15 1.2] "test"]
         list [regexp -all {localparam real} $text] [regexp -all {\d+: return} $text] \
             [regexp {localparam real B_COPY = 0\.997;} $text]
-    } -result {25 32 1}
+    } -result {26 32 1}
 
     # the bench's comparison
     source [file join $root benches model.tcl]

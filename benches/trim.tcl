@@ -153,6 +153,19 @@ proc ::bench::single_row {path} {
     return [expr {[lindex $rows 0 0] * 1000.0}]
 }
 
+# the trim procedure's answer to the untrimmed reading. a refused reading keeps the nearest
+# code, at which the drift and model benches still run.
+proc ::bench::decide {untrimmed_mv default_mv} {
+    set result [dict create untrimmed_mv $untrimmed_mv default_mv $default_mv accepted 1 note ""]
+    if {[catch {::trim::choose [format %.4f $untrimmed_mv]} chosen]} {
+        dict set result accepted 0
+        dict set result note $chosen
+        set chosen [::trim::nearest [::trim::scaled_table $untrimmed_mv]]
+    }
+    dict set result code [dict get $chosen code]
+    return $result
+}
+
 # two runs: the untrimmed reading, then the output at the code that the trim procedure picks
 # from it, so that a sample solves three operating points and not one for every code
 proc ::bench::trim {settings} {
@@ -160,17 +173,9 @@ proc ::bench::trim {settings} {
     write_spiceinit $settings
     set deck [netlist $settings "kulsumref untrimmed at 27 C" [levels 0] 0]\n[default_control]
     run $settings trim $deck [list trim_default.txt trim_code$::ladder::default_code.txt]
-    set untrimmed_mv [single_row [file join $dir trim_default.txt]]
-    set default_mv [single_row [file join $dir trim_code$::ladder::default_code.txt]]
-
-    set result [dict create untrimmed_mv $untrimmed_mv default_mv $default_mv accepted 1 note ""]
-    if {[catch {::trim::choose [format %.4f $untrimmed_mv]} chosen]} {
-        dict set result accepted 0
-        dict set result note $chosen
-        set chosen [::trim::nearest [::trim::scaled_table $untrimmed_mv]]
-    }
-    set code [dict get $chosen code]
-    dict set result code $code
+    set result [decide [single_row [file join $dir trim_default.txt]] \
+        [single_row [file join $dir trim_code$::ladder::default_code.txt]]]
+    set code [dict get $result code]
 
     set deck [netlist $settings "kulsumref at the trimmed code, 27 C" [levels $code] "{vdd}"]
     append deck \n[join [list .control "set wr_singlescale" op "wrdata trim_chosen.txt v(vref)" .endc .end] \n]
@@ -179,21 +184,32 @@ proc ::bench::trim {settings} {
     return $result
 }
 
-proc ::bench::report_trim {result} {
+# a refused sample prints neither error_pct nor headroom_codes, so that every row that reads
+# them fails there, while the untrimmed reading is still reported
+proc ::bench::trim_lines {result} {
+    set lines {}
     set code [dict get $result code]
-    if {![dict get $result accepted]} {
-        puts "[string map {= {}} [dict get $result note]], so the nearest code $code is reported"
+    set accepted [dict get $result accepted]
+    if {!$accepted} {
+        lappend lines "[string map {= {}} [dict get $result note]], so the part is not trimmed"
     }
     set difference [expr {abs([dict get $result untrimmed_mv] - [dict get $result default_mv])}]
     if {$difference > 0.1} {
-        puts [format "trim_en low and code %d high differ by %.3f mV" $::ladder::default_code $difference]
+        lappend lines [format "trim_en low and code %d high differ by %.3f mV" $::ladder::default_code $difference]
     }
-    puts [format "error_pct = %.4f" [::measure::trimmed_error_pct [dict get $result trimmed_mv]]]
-    puts [format "untrimmed_pct = %.4f" [::measure::untrimmed_pct [dict get $result untrimmed_mv]]]
-    puts "headroom_codes = [::measure::headroom_codes $code]"
-    puts "code = $code"
-    puts [format "vref_untrimmed_mv = %.4f" [dict get $result untrimmed_mv]]
-    puts [format "vref_trimmed_mv = %.4f" [dict get $result trimmed_mv]]
+    lappend lines "refused = [expr {!$accepted}]"
+    lappend lines [format "untrimmed_pct = %.4f" [::measure::untrimmed_pct [dict get $result untrimmed_mv]]]
+    lappend lines [format "vref_untrimmed_mv = %.4f" [dict get $result untrimmed_mv]]
+    if {$accepted} {
+        lappend lines [format "error_pct = %.4f" [::measure::trimmed_error_pct [dict get $result trimmed_mv]]]
+        lappend lines "headroom_codes = [::measure::headroom_codes $code]"
+        lappend lines "code = $code"
+        lappend lines [format "vref_trimmed_mv = %.4f" [dict get $result trimmed_mv]]
+    } else {
+        lappend lines "nearest_code = $code"
+        lappend lines [format "vref_nearest_mv = %.4f" [dict get $result trimmed_mv]]
+    }
+    return $lines
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
@@ -204,5 +220,5 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "trim: $message"
         exit 1
     }
-    ::bench::report_trim $result
+    puts [join [::bench::trim_lines $result] \n]
 }

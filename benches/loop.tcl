@@ -14,6 +14,34 @@ namespace eval ::loop {
         ptat   {subckt ptat_core path xdut.xptat match {{{1 3} vdd} {2 d1}} cut 2}
         buffer {subckt kulsumref path xdut match {{4 vtap} {5 vref}} cut 5}
     }
+
+    # operating point of every loop before its gain is read: vector, the node it is taken
+    # from (for a source-gate voltage), lowest and highest volts. the five corners at code 14
+    # on the schematic span the range in each comment, and a core left in its zero-current
+    # state falls outside at least the mirror gates and the tap.
+    variable ranges {}
+
+    # vdd - pg, the ptat mirror's source-gate voltage: 0.41 to 0.54 V
+    lappend ranges {pg v(xdut.pg) v(vdd) 0.25 0.75}
+
+    # d1, the follower's gate, one follower vgs above ng: 0.33 to 0.57 V
+    lappend ranges {d1 v(xdut.d1) {} 0.20 0.75}
+
+    # ng, the widlar pair's gate in weak inversion, lowest at ff and 125 C: 0.044 to 0.22 V
+    lappend ranges {ng v(xdut.xptat.ng) {} 0.02 0.35}
+
+    # d5, M6's gate, one vgs above the floor: 0.30 to 0.76 V
+    lappend ranges {d5 v(xdut.d5) {} 0.15 0.95}
+
+    # vdd - png, the ntat mirror's source-gate voltage: 0.36 to 0.60 V
+    lappend ranges {png v(xdut.xntat.png) v(vdd) 0.20 0.80}
+
+    # floor (node x), M5's vgs across R2: 0.082 to 0.26 V
+    lappend ranges {floor v(xdut.floor) {} 0.04 0.40}
+
+    # the tap and the output at code 14, inside the untrimmed spread with room: 0.53 to 0.66 V
+    lappend ranges {vtap v(xdut.vtap) {} 0.45 0.75}
+    lappend ranges {vref v(vref) {} 0.45 0.75}
 }
 
 # SPICE text as logical lines, continuations joined
@@ -75,6 +103,60 @@ proc ::loop::cut {text subckt match terminal} {
     return [list [join $output \n] [lindex $found 0 0]]
 }
 
+# vectors of an ascii raw file of one point, as a dict by name
+proc ::loop::operating_point {path} {
+    set text [::measure::read_text $path "the operating point"]
+    set lines [split $text \n]
+    set variables [lsearch -exact $lines Variables:]
+    set values [lsearch -exact $lines Values:]
+    if {![regexp -line {^No\. Variables: (\d+)$} $text -> count] || $variables < 0 || $values < $variables} {
+        return -code error -errorcode {LOOP TABLE} "$path is not an ascii raw file"
+    }
+    set names {}
+    foreach line [lrange $lines [expr {$variables + 1}] [expr {$values - 1}]] {
+        lappend names [lindex $line 1]
+    }
+    set numbers [lrange [join [lrange $lines [expr {$values + 1}] end]] 1 end]
+    if {[llength $names] != $count || [llength $numbers] != $count} {
+        return -code error -errorcode {LOOP TABLE} \
+            "$path lists [llength $names] names and [llength $numbers] values for $count vectors"
+    }
+    set point {}
+    foreach name $names number $numbers {
+        dict set point $name [::measure::number $number "$name in $path"]
+    }
+    return $point
+}
+
+# the log must show no fallback to a transient operating point, and every node of the loops
+# must lie in its range
+proc ::loop::check_operating_point {log point} {
+    variable ranges
+    foreach line [split $log \n] {
+        if {[string match -nocase "*transient op*" $line]} {
+            return -code error -errorcode {LOOP FALLBACK} \
+                "the operating point fell back to a transient one: [string trim $line]"
+        }
+    }
+    foreach range $ranges {
+        lassign $range node vector reference low high
+        foreach name [list $vector {*}$reference] {
+            if {![dict exists $point $name]} {
+                return -code error -errorcode {LOOP MISSING} "the operating point has no $name for $node"
+            }
+        }
+        set value [dict get $point $vector]
+        set what "$node at [format %.4f $value] V"
+        if {$reference ne ""} {
+            set value [expr {[dict get $point $reference] - $value}]
+            set what "$node at [format %.4f $value] V below $reference"
+        }
+        if {$value < $low || $value > $high} {
+            return -code error -errorcode {LOOP RANGE} "$what lies outside $low to $high V"
+        }
+    }
+}
+
 proc ::loop::run {settings name} {
     variable loops
     if {![dict exists $loops $name]} {
@@ -91,10 +173,12 @@ proc ::loop::run {settings name} {
     ::bench::write_file [file join $dir loop_cells.spice] $text\n
 
     # Newton from zero first. Where that falls back to a transient operating point (at ss,
-    # -40 C, 1.08 V with bcs passives the PTAT loop met a singular matrix), the deck runs once
-    # more with gmin stepping straight away and 1 TOhm from every node to ground, which solved
-    # there by source stepping. The second way is not the first, because at slow_cold it fell back
-    # to a transient operating point with the PTAT core in its zero-current state.
+    # -40 C, 1.08 V with bcs passives the PTAT loop met a singular matrix) or leaves a node out
+    # of its range, the deck runs once more with gmin stepping straight away and 1 TOhm from
+    # every node to ground, which solved there by source stepping. The second way is not the
+    # first, because at slow_cold it fell back to a transient operating point with the PTAT core
+    # in its zero-current state. The ac analysis solves its operating point again in the same
+    # session with nothing changed, and the log lines of both are scanned.
     set path [dict get $spec path]
     set attempts [list loop_$name {} loop_${name}_stepped ".options noopiter rshunt=1e12"]
     foreach {deck_name options} $attempts {
@@ -111,15 +195,24 @@ proc ::loop::run {settings name} {
             $options \
             ".control" \
             "op" \
+            "set filetype=ascii" \
+            "write loop_op.raw" \
             "ac dec 40 1 1g" \
             "let loop_gain = -v($path.${net}_probe) / v($path.${net}_loop)" \
             "wrdata loop_gain.txt loop_gain" \
             ".endc" ".end"] \n]
-        if {![catch {::bench::run $settings $deck_name $deck {loop_gain.txt}} message options_out]} {
+        file delete [file join $dir loop_op.raw]
+        set status [catch {
+            set log [::bench::run $settings $deck_name $deck {loop_gain.txt}]
+            check_operating_point $log [operating_point [file join $dir loop_op.raw]]
+        } message options_out]
+        if {!$status} {
             break
         }
-        if {![string match "ngspice did not solve*" $message] || $deck_name ne "loop_$name"} {
-            return -options $options_out $message
+        set retry [expr {[string match "ngspice did not solve*" $message] ||
+            [lindex [dict get $options_out -errorcode] 0] eq "LOOP"}]
+        if {!$retry || $deck_name ne "loop_$name"} {
+            return -options $options_out "$deck_name.sp: $message"
         }
     }
 

@@ -45,6 +45,60 @@ namespace eval bench_tests {
     test trim-garbled {a garbled trimmed reading fails} -body {
         error_code {trim_report [lindex [case_rows [case trim_bench_garbled.txt]] 0]}
     } -result NUMBER
+
+    # operating point of the loop benches
+
+    proc log {name} {
+        return [::measure::read_text [case $name] "test log"]
+    }
+
+    proc op_message {log raw} {
+        catch {::loop::check_operating_point [log $log] [::loop::operating_point [case $raw]]} message
+        return $message
+    }
+
+    test loop-op-in-range {every node of a running core at tt lies in its range} -body {
+        ::loop::check_operating_point [log ngspice_log_clean.txt] [::loop::operating_point [case loop_op_in_range.txt]]
+    } -result {}
+
+    test loop-op-reads-values {the raw file gives each vector its own value} -body {
+        set point [::loop::operating_point [case loop_op_in_range.txt]]
+        list [dict get $point v(xdut.xptat.ng)] [dict get $point v(xdut.vtap)] [dict get $point i(vsupply)]
+    } -result {0.1472 0.5924 -2.3e-5}
+
+    test loop-op-low {ng at 4 mV fails below its range and is named with its value} -body {
+        list [error_code {::loop::check_operating_point [log ngspice_log_clean.txt] \
+            [::loop::operating_point [case loop_op_ng_low.txt]]}] \
+            [op_message ngspice_log_clean.txt loop_op_ng_low.txt]
+    } -result {RANGE {ng at 0.0040 V lies outside 0.02 to 0.35 V}}
+
+    test loop-op-high {the tap at 0.93 V fails above its range} -body {
+        op_message ngspice_log_clean.txt loop_op_vtap_high.txt
+    } -result {vtap at 0.9300 V lies outside 0.45 to 0.75 V}
+
+    test loop-op-gate-at-supply {png 10 mV below vdd, an ntat mirror with no current, fails} -body {
+        op_message ngspice_log_clean.txt loop_op_png_at_vdd.txt
+    } -result {png at 0.0100 V below v(vdd) lies outside 0.20 to 0.80 V}
+
+    test loop-op-missing {an operating point without png fails and names it} -body {
+        list [error_code {::loop::check_operating_point [log ngspice_log_clean.txt] \
+            [::loop::operating_point [case loop_op_no_png.txt]]}] \
+            [op_message ngspice_log_clean.txt loop_op_no_png.txt]
+    } -result {MISSING {the operating point has no v(xdut.xntat.png) for png}}
+
+    test loop-op-fallback {a log with a transient operating point fails although every node is in range} -body {
+        list [error_code {::loop::check_operating_point [log ngspice_log_fallback.txt] \
+            [::loop::operating_point [case loop_op_in_range.txt]]}] \
+            [op_message ngspice_log_fallback.txt loop_op_in_range.txt]
+    } -result {FALLBACK {the operating point fell back to a transient one: Note: Transient op started}}
+
+    test loop-op-short {a raw file with fewer values than it announces fails} -body {
+        error_code {::loop::operating_point [case loop_op_short.txt]}
+    } -result TABLE
+
+    test loop-op-absent {a raw file that was never written fails} -body {
+        error_code {::loop::operating_point [case loop_op_absent.txt]}
+    } -result MISSING
 }
 
 cleanupTests

@@ -14,9 +14,13 @@ rtrim_en trim_en vss 1k
 
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
 
-* one ladder unit on its own, to show that the rppd model makes thermal noise in this run
+* one ladder unit on its own, to show that the rppd model makes thermal noise in this run. the
+* current source is noiseless and stays at zero until the unit's resistance is read after the
+* noise run, and bcelsius gives the run's temperature.
 vunit unit_drive 0 dc 0 ac 0
 xunit unit_drive unit vss rppd w=2e-6 l=7.4e-6 m=1 b=0
+iunit 0 unit dc 0
+bcelsius celsius 0 v = temper
 
 .control
 * the last argument asks for each device's sources, written to a file to keep them out of the log
@@ -30,5 +34,12 @@ noise v(unit) vunit dec 20 10 100k
 setplot noise2
 let unit_uv = onoise_total * 1e6
 print unit_uv
+destroy all
+alter iunit dc = 10u
+op
+let unit_ohm = (v(unit) - v(unit_drive)) / 10u
+let unit_celsius = v(celsius)
+print unit_ohm
+print unit_celsius
 .endc
 .end

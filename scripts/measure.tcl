@@ -263,6 +263,35 @@ proc ::measure::check_log {path what} {
     }
 }
 
+# "name = value" lines of an ngspice log, each wanted name exactly once
+proc ::measure::log_figures {text names what} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s+=\s+(\S+)\s*$} $line -> name value] && $name in $names} {
+            if {[dict exists $result $name]} {
+                return -code error -errorcode {MEASURE TABLE} "$what prints $name twice"
+            }
+            dict set result $name [number $value "$name in $what"]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            return -code error -errorcode {MEASURE MISSING} "$what prints no $name"
+        }
+    }
+    return $result
+}
+
+# rms thermal noise of a resistor over a band, sqrt(4 k T R B), in uV
+proc ::measure::thermal_noise_uv {ohm celsius low_hz high_hz} {
+    set ohm [number $ohm "resistance"]
+    set kelvin [expr {[number $celsius "temperature"] + 273.15}]
+    if {$ohm <= 0 || $kelvin <= 0 || $high_hz <= $low_hz} {
+        return -code error -errorcode {MEASURE VALUE} "no thermal noise for $ohm Ohm at $kelvin K from $low_hz to $high_hz Hz"
+    }
+    return [expr {sqrt(4.0 * 1.380649e-23 * $kelvin * $ohm * ($high_hz - $low_hz)) * 1e6}]
+}
+
 # name value ... -> {name value} pairs, largest first, equal values in name order
 proc ::measure::ranked {figures what} {
     if {[catch {llength $figures} count] || $count % 2 != 0} {

@@ -137,3 +137,13 @@ The loop bench found the core switched off
 ------------------------------------------
 
 In scratch runs of the loop-gain decks on the extracted blocks as at 88e5882, with ``noopiter`` and 1 TOhm from every node to ground (``rshunt``), as in the trim bench, the NTAT loop's operating point at tt took 3 s in place of 85 s with the same phase margin. At slow_cold, however, the PTAT loop deck then failed gmin and source stepping, and the transient operating point that ngspice fell back to had the PTAT core in its zero-current state: the loop gain read 0.00015 at 1 Hz, which the phase-margin measurement refuses. ``rshunt`` alone fell back to a transient operating point at slow_cold as well. The loop deck therefore starts from Newton as before, which solves at the five corners. Where Newton ends in a transient operating point, as at the crossing ss, -40 C, 1.08 V with bcs passives after a singular matrix, the bench runs the deck once more with ``noopiter`` and ``rshunt`` and prints ``stepped_op = 1``. At that crossing the second attempt solved by source stepping with a loop gain of 28.7 dB at 1 Hz and a phase margin of 77.3 deg (``doc/crossings.rst``).
+
+The rppd model warns in the drift sweep
+---------------------------------------
+
+The drift bench's log at tt on the schematic holds 284 OSDI warnings "V(i1,c) voltage is greater than specified by vmax" and the same for i2, one pair for each of 142 rppd units: every unit of R3, the ladder's segment and fine units and two units of R2. They come from the temperature sweep alone. The operating point at 27 C gives none, and neither do operating points solved from the start at -40 C and at 125 C. A sweep that starts at -40 C gives all of them at its first point and none after it, one that starts at 125 C gives 457, and one at 27 C alone gives none. The kit's rppd card sets no vmax, so the r3_cmc default of 9.9e9 V applies, and a card of the same model with vmax set to 0.5 V warned with 0.6 V across a unit and not with 0.4 V. The warnings therefore come from a Newton iterate far from the solution while the sweep solves its first point at a new temperature, and not from a solved point. The solved points bear this out. No node of the sweep lies above the 1.2 V supply, no internal node of an rppd unit lies more than 0.80 V from ground, and the sweep's points at -40 and 125 C agree with the operating points solved on their own at those temperatures within 8 uV on all 2580 nodes (vref within 3 uV). The untrimmed operating point of the trim bench gives 60 of the same warnings during gmin stepping, and its vref agrees within 11 uV with an operating point solved without ``noopiter``, which gives none. The solver-trouble scan therefore does not count these warnings.
+
+The floor sink's share moves with temperature
+---------------------------------------------
+
+Since the floor sink MFL copies the Widlar gate ng, its current is no fixed share of I_P. In the model bench's core run at tt on the schematic it is 12.4 % of the R1 current at -40 C, 14.2 % at 27 C and 15.8 % at 125 C, because MFL is sized apart from M1. With a fixed share the model missed the transistors by 4.5 mV at -40 C. The share is now a polynomial of second order in temperature, like n(T) and Vgs5, and the model then sits within 0.19 mV of the transistors at tt (0.14 to 0.57 mV at the other four corners, schematic).

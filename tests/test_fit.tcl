@@ -190,6 +190,12 @@ namespace eval fit_tests {
     # the bench's comparison
     source [file join $root benches model.tcl]
 
+    test top-instance {the start-up's line is taken from the top level, and an instance it lacks fails} -body {
+        set fields [regexp -all -inline {\S+} [::model_bench::top_instance xstart]]
+        catch {::model_bench::top_instance xnone} message
+        list [lindex $fields 0] [lindex $fields end] [string match "*has no instance xnone" $message]
+    } -result {xstart startup 1}
+
     proc sweeps {name} {
         set rows [case_rows $name]
         return [list [lmap row $rows {lrange $row 0 1}] [lmap row $rows {list [lindex $row 0] [lindex $row 2]}]]

@@ -1,14 +1,10 @@
 kulsumref sum and trim block alone, tap voltage at each of the 32 codes
-* pg and png sit on diodes of the summing mirror's size, each fed 2 uA as in the core,
-* and every select is driven through 1 kOhm
+* top is fed 4 uA, the sum of the two cores' copies, and every select is driven through 1 kOhm
 
 vsupply vdd 0 dc {vdd}
 vground vss 0 dc 0
 
-xdiode_p pg pg vdd vdd sg13_lv_pmos w=32u l=16u ng=2 m=1
-ibias_p pg vss dc 2u
-xdiode_n png png vdd vdd sg13_lv_pmos w=32u l=16u ng=2 m=1
-ibias_n png vss dc 2u
+itop vdd top dc 4u
 
 vcoarse0 drive_coarse0 0 dc 0
 rcoarse0 drive_coarse0 sel_coarse0 1k
@@ -59,7 +55,7 @@ rfine_n6 drive_fine_n6 sel_fine_n6 1k
 vfine_n7 drive_fine_n7 0 dc 0
 rfine_n7 drive_fine_n7 sel_fine_n7 1k
 
-xdut vdd vss pg png
+xdut vdd vss top
 + sel_coarse0 sel_coarse1 sel_coarse2 sel_coarse3
 + sel_coarse_n0 sel_coarse_n1 sel_coarse_n2 sel_coarse_n3
 + sel_fine0 sel_fine1 sel_fine2 sel_fine3 sel_fine4 sel_fine5 sel_fine6 sel_fine7

@@ -210,7 +210,7 @@ The whole reference was simulated at tt by ``signoff sim`` with the PTAT core an
 NTAT generator
 --------------
 
-The NTAT generator is 260.6 um by 39.5 um, 10285 um2. MB5 and MPN share one PMOS row of five 16/16 um fingers, ordered dummy, MPN, MB5, MPN, dummy, so that the row is mirror-symmetric and both devices have their centroid at its middle. Neighbouring fingers are mirrored and overlap on a shared guard ring column, every source is strapped to the ring beside it, and the dummies have gate, drain and source on vdd. R2 is one rppd array of 80 units of 2 by 7.4 um under the row, of which the outer two are dummies with both heads on vss and the 78 inner ones are joined in series on metal1, the joints alternating between the two rows of heads. The array is turned upside down so that both ends of the chain face the x line below it. R2 sets the width of the block, and the PMOS row stands over its left part. MFL, M6 and M5 sit to the right of the array in the same band, each in its own guard ring, and every ring of the band is joined to the array's ring, which is vss. C1 (36 by 36 um) sits at the right end with its bottom plate on the vss rail.
+The NTAT generator is 253.7 um wide and 37.3 um high (9465 um2). MPN and its summing copy MBN share one PMOS row of six 16/16 um fingers, ordered dummy, MPN, MBN, MBN, MPN, dummy, so that both devices have their gate centroid at the middle of the row. The ratio of MPN to MBN sets the NTAT weight of the output, and the kit's models carry no gradient or diffusion-context effect, so the row itself carries the matching. Every finger is an instance of one generated cell (nf 1, its own guard ring), placed in one orientation, so each source and drain sees the same diffusion extension (0.34 um beyond the gate on both sides of every finger) and the same ring. Neighbouring rings overlap on a shared column. Every source is strapped to the ring beside it, and the dummies have gate, drain and source on vdd. R2 is one rppd array of 80 units of 2 by 7.4 um under the row, of which the outer two are dummies with both heads on vss and the 78 inner ones are joined in series on metal1, the joints alternating between the two rows of heads. The array is turned upside down so that both ends of the chain face the floor line below it. R2 sets the width of the block, and the PMOS row stands over its left part. M6 and M5 sit to the right of the array in the same band, each in its own guard ring, and every ring of the band is joined to the array's ring, which is vss. C1 (36 by 36 um) sits at the right end with its bottom plate on the vss rail.
 
 .. image:: layout_ntat_core.png
 
@@ -226,22 +226,21 @@ The NTAT generator is 260.6 um by 39.5 um, 10285 um2. MB5 and MPN share one PMOS
    * - vss
      - metal3
      - rail along the bottom edge
-   * - pg
+   * - top
      - metal2
      - left edge, above the row
-   * - png
+   * - floor
      - metal3
-     - left edge, below the row
-   * - ng
-     - metal2
-     - left edge, below png
+     - left edge, below R2
    * - d5
      - metal3
      - right edge, below the vdd rail
 
-The pg and d5 buses run over the row and the png bus under it. The d5 bus turns down at the right to M6's gate and M5's drain, reaches C1's top plate through a metal5 island beside the bottom plate and a TopVia1, and runs on over C1 to the right edge, where the start-up block injects into it. Note that the kit's MIM generator clamps w and l to 30 um unless ``wmax`` and ``lmax`` are raised with them. Magic's extraction with the kit's rules counts each gate's area once more as poly over the well, so png carries 95 fF of extracted capacitance and pg 41 fF, most of it to vdd. The estimated wire loads of 10 fF on x and 20 fF on png were removed from the schematic.
+The drains of MBN rise on metal3 and join the top bus, which runs on metal2 above the row so that it passes under the vdd ties at the left. The drains of MPN and the lower gate straps of all four active fingers drop on metal3 to the png bus under the row, which runs on to M6's drain. The floor line runs on metal3 under R2 from the left edge to R2's first unit, M6's source and M5's lower gate strap. d5 enters at the right edge, turns down to M6's gate and M5's drain, and reaches C1's top plate through a metal5 island beside the bottom plate and a TopVia1. Note that the kit's MIM generator clamps w and l to 30 um unless ``wmax`` and ``lmax`` are raised with them. No line above metal2 crosses a unit of R2, and ``tests/test_layout.tcl`` checks this on the built GDS.
 
-``benches/ntat_block.sp`` biases the block as the PTAT core does. pg sits on a copy of the core's mirror diode (32/16 um, two fingers) and ng on a copy of a Widlar unit (80/8 um, eight fingers), each fed 1.75 uA at 27 C in proportion to absolute temperature. png drives one summing copy of the same 32/16 um unit, whose drain is held at 0.65 V, and d5 is left open. The bench prints the copied current (``in_ua``), Vgs5 (``vgs5_mv``) and Vds5 (``vds5_mv``). The results below come from ``signoff run signoff/ntat_core.toml`` on the extracted block, at each corner at -40, 27 and 125 C, and from ``make rules``. The currents agree with ``signoff sim --schematic`` to four digits and lie inside the row's bounds.
+``benches/ntat_block.sp`` loads the block as the PTAT core and the ladder do. pg sits on a copy of the core's mirror diode (32/16 um, two fingers) and ng on a copy of a Widlar unit (80/8 um, eight fingers), each fed 1.75 uA at 27 C in proportion to absolute temperature. A half-unit copy (16/16 um, one finger) on pg feeds d5, and two stacks of two 10/4 um devices on ng, as the PTAT core draws its floor sink, take the floor current from the floor node. top is held at 0.65 V by a voltage source alone, and the current into it is the NTAT current. The bench prints that current (``in_ua``), the floor current (``floor_ua``), Vgs5 (``vgs5_mv``) and Vds5 (``vds5_mv``). The floor current was 0.298 uA at tt and 27 C, 0.170 of the PTAT current.
+
+The results below come from ``signoff run signoff/ntat_core.toml`` on the extracted block, at each corner at -40, 27 and 125 C, and from ``make rules``. ``signoff sim --schematic`` at slow_cold and fast_hot gives the same currents to four digits (3.2763 and 1.6868 uA at the two ends).
 
 .. list-table::
    :header-rows: 1
@@ -254,40 +253,43 @@ The pg and d5 buses run over the row and the png bus under it. The d5 bus turns 
      - 0 errors
    * - LVS against the schematic
      - match
-     - 84 devices and 6 ports match
+     - 83 devices and 5 ports match
    * - Area
      - reported
-     - 10285 um2
+     - 9465 um2
    * - Wiring capacitance
      - reported
-     - 451 fF
-   * - Copied NTAT current
+     - 487 fF, of which 164 fF on png
+   * - NTAT current into top
      - 1.5 to 3.6 uA
-     - 1.693 uA (fast_hot, 125 C) to 3.292 uA (slow_cold, -40 C)
+     - 1.687 uA (fast_hot, 125 C) to 3.276 uA (slow_cold, -40 C), 2.653 uA at tt and 27 C
+   * - Floor current
+     - reported
+     - 0.172 uA (slow_cold, -40 C) to 0.536 uA (fast_hot, 125 C)
    * - Vgs5
      - reported
      - 81.3 mV (fast_hot, 125 C) to 262.0 mV (slow_cold, -40 C)
    * - Vds5
      - reported
-     - 312 mV (fast_hot, 125 C) to 763 mV (slow_cold, -40 C)
+     - 311 mV (fast_hot, 125 C) to 762 mV (slow_cold, -40 C)
    * - LU.b and wide-line spacing, own measurement
      - 0 violations
-     - 0 violations, farthest N+ 2.55 um from a tie
+     - 0 violations, farthest N+ 1.55 um from a tie
 
-In the same whole-reference run at tt as for the PTAT core, the NTAT loop's phase margin was 90.71 deg at 1.26 MHz, against 90.99 deg at 1.28 MHz with ``--schematic``.
+The whole reference was simulated at tt by ``signoff sim`` with the NTAT generator and the sum and trim block extracted and the other blocks as schematics, from a copy of ``signoff/kulsumref.toml`` that lists the layouts of these two blocks alone, because the PTAT core's drawing does not yet carry the copies that moved into it. The NTAT loop's phase margin was 90.34 deg at 1.27 MHz, against 90.88 deg at 1.28 MHz with ``--schematic``.
 
 Sum and trim block
 ------------------
 
-The sum and trim block is 162.1 um wide and 58.4 um high (9460 um2). The ladder fills the lower left of the block, the summing mirrors stand over it, and the 36 tap switches take the right part in two banks, one over the other.
+The sum and trim block is 162.0 um wide and 72.3 um high (11714 um2). It holds the ladder and its 36 tap switches. The currents of both cores enter at top, the upper end of the ladder, from the summing copies in the cores' own mirror rows. The ladder fills the left of the block and the switches take the right part in two banks, one over the other.
 
-The summing mirrors MA and MBN (32/16 um each, two 16 um fingers) form one row of six fingers, ordered dummy, MA, MBN, MBN, MA, dummy, so that both copies have one centroid. The sources, the dummy fingers and their gates are on vdd, and the two diffusions between MA and MBN are the drains, on the net top. pg reaches the upper gate contacts of MA and png the lower ones of MBN, and both leave on metal3 at the left edge. The row is 100.2 um long, about the width of the ladder, so the switch banks stand to the right of both.
-
-The ladder is one array of 2/7.4 um rppd units. Three rows of 39 whole units run as a serpentine from vss, and a fourth row below them holds the fraction of the base and the 31 cut segments, with their lower ends on one line. A dummy column stands at each side of the array, and the seven places of the cut row that are left over hold whole dummy units. Every dummy has both ends on vss. A substrate ring surrounds the array, and its lower side lies under the vss rail. The lengths are read from ``trim/ladder_taps.tcl`` when the script runs, so the layout follows the ladder that ``xschem/gen_sum_trim.tcl`` writes into the schematic. For the base of 117.6 units the fraction is 4.33 um long and the segments run from 6.855 to 8.75 um.
+The ladder is built from 2/7.4 um rppd units. Three rows of 39 whole units run as a serpentine from vss in one array at the top. A separate row below them holds the fraction of the base and the 31 cut segments, with their lower ends on one line. A dummy column stands at each side of both, and the seven places of the cut row that are left over hold whole dummy units. Every dummy has both ends on vss. Each of the two has a substrate ring of its own, and both rings are taken down to the vss rail on metal1 at their sides. The dummy heads and the vss end of the serpentine are strapped sideways to the rings on metal1, so that no vss line crosses a dummy column. The lengths are read from ``trim/ladder_taps.tcl`` when the script runs, so the layout follows the ladder that ``xschem/gen_sum_trim.tcl`` writes into the schematic. For the base of 117.6 units the fraction is 4.33 um long and the segments run from 6.855 to 8.75 um.
 
 The generator centres a resistor body on its origin and rounds each half to the 5 nm grid, so a length that is an odd multiple of 5 nm would come out 5 nm long (12 of the 31 segments). Such a segment is generated 5 nm short, and the upper half of its cell is stretched by 5 nm. ``tests/test_layout.tcl`` compares every drawn body with the ladder's lengths.
 
-Each transmission gate (NMOS and PMOS of 1/0.5 um) is one column of 3 um, and each bank holds two groups of eight fine gates, each group followed by its coarse gate. The lower bank holds groups 0 and 1 with the PMOS above the NMOS, and the upper bank holds groups 2 and 3 with the NMOS above the PMOS, so that the PMOS of both banks face the tracks between the banks. There the PMOS selects, which both banks share, run on metal4 together with one track for each tap. Each tap rises on metal3 between two columns of the array to its track. The NMOS selects, the group buses and vtap run on metal4 below the lower bank and above the upper bank. The upper bank's fine selects and vtap are joined to the lower bank's tracks by metal5 lines at the right, and only the lower bank's tracks carry port labels. The NMOS rings of each bank are strapped to vss at the left. The PMOS of each bank share one nwell, and their rings are strapped on metal1 at the right to the vdd rail. The gate contacts of the switches are under the Metal2 minimum area (M2.d) and are grown away from the channel.
+The taps are the joints of the cut row, the even ones at its lower ends and the odd ones at its upper ends. Each leaves its joint's metal2 bar through a via2 and runs on metal3 straight out of the cut row's ring, the even taps down into a channel of 16 metal4 tracks under the cut row and the odd taps up into a channel of 16 tracks between the cut row and the whole rows. The channels run on to the switches. No unit has metal over its body, and only its heads, the metal2 bars between them and the metal1 ring straps lie at its ends. ``tests/test_layout.tcl`` checks on the built GDS that no line above metal2 crosses any of the 164 bodies. The fraction's upper end reaches the last whole unit across the odd channel on a metal2 line in its own column. The track of tap 31 runs on to the left edge, where it carries the port top. The space under the even channel at the left of the block is left empty, because the switch bank below the channel sets its height.
+
+Each transmission gate (NMOS and PMOS of 1/0.5 um) is one column of 3 um, and each bank holds two groups of eight fine gates, each group followed by its coarse gate. The lower bank holds groups 0 and 1 with the PMOS above the NMOS, and the upper bank holds groups 2 and 3 with the NMOS above the PMOS, so that the PMOS of both banks face the tracks between the banks. There the even taps, the PMOS selects, which both banks share, and the odd taps run on metal4 at the levels of the ladder's channels, the selects beside the cut row. Within each channel the taps of the lower bank lie below those of the upper bank, so the metal3 drops of two gates in one column never meet. The NMOS selects, the group buses and vtap run on metal4 below the lower bank and above the upper bank. The upper bank's fine selects and vtap are joined to the lower bank's tracks by metal5 lines at the right, and only the lower bank's tracks carry port labels. The NMOS rings of each bank are strapped to vss at the left. The PMOS of each bank share one nwell, and their rings are strapped on metal1 at the right to the vdd rail. The gate contacts of the switches are under the Metal2 minimum area (M2.d) and are grown away from the channel.
 
 .. image:: layout_sum_trim.png
 
@@ -303,9 +305,9 @@ Each transmission gate (NMOS and PMOS of 1/0.5 um) is one column of 3 um, and ea
    * - vss
      - metal3
      - rail along the bottom edge
-   * - pg, png
-     - metal3
-     - left edge, pg above png on the mirror row
+   * - top
+     - metal4
+     - left edge, between the cut row and the whole rows
    * - sel_fine0 to sel_fine7, sel_coarse0, sel_coarse1, vtap
      - metal4
      - right edge, below the lower bank
@@ -316,7 +318,7 @@ Each transmission gate (NMOS and PMOS of 1/0.5 um) is one column of 3 um, and ea
      - metal4
      - right edge, above the upper bank
 
-``benches/sum_trim_block.sp`` holds pg and png on diodes of the mirror unit (32/16 um, two fingers), each fed 2 uA by an ideal source, and drives the selects of each code through 1 kOhm. It writes the tap voltage at all 32 codes, and ``benches/post_ladder.tcl`` prints the largest step between adjacent codes (``step_max_pct``).
+``benches/sum_trim_block.sp`` feeds top 4 uA from a current source, the sum of both cores' copies, and drives the selects of each code through 1 kOhm. It writes the tap voltage at all 32 codes, and ``benches/post_ladder.tcl`` prints the largest step between adjacent codes (``step_max_pct``).
 
 The results below come from ``signoff run signoff/sum_trim.toml`` on the extracted block, and from ``make rules``.
 
@@ -331,13 +333,13 @@ The results below come from ``signoff run signoff/sum_trim.toml`` on the extract
      - 0 errors
    * - LVS against the schematic
      - match
-     - 223 devices and 29 ports match
+     - 221 devices and 28 ports match
    * - Area
      - reported
-     - 9460 um2
+     - 11714 um2
    * - Wiring capacitance
      - reported
-     - 1480 fF
+     - 1311 fF
    * - Largest step between adjacent taps
      - at most 0.8 %
      - 0.7947 % at fast_hot, 0.7904 % at tt, 0.7905 % at slow_cold
@@ -347,4 +349,4 @@ The results below come from ``signoff run signoff/sum_trim.toml`` on the extract
 
 At fast_hot the largest steps lie across the group boundaries (codes 7 to 8, 15 to 16 and 23 to 24), where the leakage of the seven fine gates that are off on the selected bus pulls the tap towards the rest of its group. ``signoff sim --schematic`` gives 0.7948 % there.
 
-The whole reference was simulated at tt by ``signoff sim`` with the PTAT core, the NTAT generator and this block extracted and the other blocks as schematics, from a copy of ``signoff/kulsumref.toml`` that lists the layouts of these three blocks alone. The start-up block was left as a schematic because its layout did not yet match the present schematic. ``ladder`` gave a largest step of 0.7904 % and vref of 594.00 mV at code 14, and ``line`` gave 17.91 mV/V at code 30 (14.25 at code 1 and 15.78 at code 14). With ``--schematic`` the same runs gave 0.7904 %, 594.00 mV and 17.92 mV/V (14.26 and 15.79).
+In the whole-reference run at tt described for the NTAT generator, ``ladder`` gave a largest step of 0.7904 %.

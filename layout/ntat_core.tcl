@@ -1,19 +1,17 @@
 # device sizes (um) of one finger, as in the schematic
 set devices {
-    mb5 sg13_lv_pmos 16  16
     mpn sg13_lv_pmos 16  16
+    mbn sg13_lv_pmos 16  16
     m5  sg13_lv_nmos 8   2
     m6  sg13_lv_nmos 1   1
-    mfl sg13_lv_nmos 10  4
 }
-# mb5  half-unit ptat copy that biases m5, one finger of the mirror unit
 # mpn  diode carrying i_n plus the floor, two fingers of the mirror unit
-# m5   ntat device in weak inversion, gate on top of r2
-# m6   short narrow follower that drives x
-# mfl  ptat floor sink, keeps m6 alive when i_n falls hot
+# mbn  ntat copy into the ladder top, two fingers of the same unit
+# m5   ntat device in weak inversion, gate on the floor node
+# m6   short narrow follower that drives the floor node
 
-# pmos row, mirror-symmetric, with a dummy at both ends
-set row {dummy mpn mb5 mpn dummy}
+# pmos row in common centroid, with a dummy at both ends
+set row {dummy mpn mbn mbn mpn dummy}
 
 # r2, 78 units in series from x to vss, and one dummy unit at each end
 set r2_units 78
@@ -63,25 +61,28 @@ set size(dummy) $size(mpn)
 load ntat_core -silent
 
 # pmos row
-# neighbours are mirrored, so that they share a ring column with the same
-# contact positions, and every source or drain faces the column it shares
+# every finger is the same cell in the same orientation, so each source and
+# drain has the same diffusion and ring around it; neighbours share a ring column
 set x 0
 foreach kind $row {
     set name ${kind}_[incr count($kind)]
-    set ring($name) [place_at $name $kind $x 0 [expr {[array size ring] % 2}]]
+    set ring($name) [place_at $name $kind $x 0 0]
     lappend fingers(all) $name
     lappend fingers($kind) $name
     set x [lindex $ring($name) 2]
 }
 lassign $ring([lindex $fingers(all) 0]) row_left row_bottom - row_top
 set row_right $x
+set cells [lsort -unique [lmap name $fingers(all) {instance list celldef $name}]]
+if {[llength $cells] != 1} {
+    error "the pmos row is drawn from more than one cell: $cells"
+}
 
 set left [expr {$row_left - 2.0}]
-set pg_y [expr {$row_top + 1.4}]
+set top_y [expr {$row_top + 1.4}]
 set d5_y [expr {$row_top + 2.4}]
 set vdd_y [expr {$row_top + 3.8}]
 set png_y [expr {$row_bottom - 1.2}]
-set ng_y [expr {$row_bottom - 2.2}]
 
 # sources and dummies to the ring
 foreach name $fingers(all) {
@@ -108,59 +109,58 @@ foreach name [lrange $fingers(all) 0 1] {
     wire metal3 0.3 $x [expr {$row_top + 0.5}] $x $vdd_y
 }
 
-# pg, from mb5's upper gate straps to the left edge on metal2
-foreach name $fingers(mb5) {
-    lassign [pin $name/G] x y
-    rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $pg_y
-}
-wire metal2 0.3 $left $pg_y $x $pg_y
-port_label pg metal2 $left [expr {$pg_y - 0.15}] [expr {$left + 0.6}] [expr {$pg_y + 0.15}]
-
-# d5, from mb5's drains up to a bus on metal3
-foreach name $fingers(mb5) {
+# top, mbn's drains up on metal3, then to the left edge on metal2 under the vdd ties
+foreach name $fingers(mbn) {
     lassign [pin $name/D] x -
     set y [expr {$row_top - 1.0}]
     via via2 $x $y
-    wire metal3 0.3 $x $y $x $d5_y
-    lappend d5_drains $x
+    wire metal3 0.3 $x $y $x $top_y
+    via via2 $x $top_y
 }
+wire metal2 0.3 $left $top_y $x $top_y
+port_label top metal2 $left [expr {$top_y - 0.15}] [expr {$left + 0.6}] [expr {$top_y + 0.15}]
 
-# png, mpn's drains and lower gate straps down to a bus on metal3
-foreach name $fingers(mpn) {
-    lassign [pin $name/D] x -
-    set y [expr {$row_bottom + 1.0}]
-    via via2 $x $y
-    wire metal3 0.3 $x $y $x $png_y
+# png, mpn's drains and the lower gate straps of all four down to a bus on metal3
+foreach name [concat $fingers(mpn) $fingers(mbn)] {
+    if {[string match mpn* $name]} {
+        lassign [pin $name/D] x -
+        set y [expr {$row_bottom + 1.0}]
+        via via2 $x $y
+        wire metal3 0.3 $x $y $x $png_y
+        lappend png_drops $x
+    }
     lassign [pin $name/G] x y
     set y [expr {$row_top + $row_bottom - $y}]
     via via2 $x $y
     wire metal3 0.3 $x $y $x $png_y
+    lappend png_drops $x
 }
+set png_left [tcl::mathfunc::min {*}$png_drops]
 
 # lower band: r2 under the row, turned upside down so that both ends of the
-# chain face the x line below, then mfl, m6 and m5 to its right
+# chain face the floor line below, then m6 and m5 to its right
 box 0 0 0 0
 lassign [generate r2 0 [list rppd w $r2_w l $r2_l nx [expr {$r2_units + 2}] bar 0 guard 1]] llx lly urx ury
 select cell r2
 upsidedown
 select clear
 set extent(r2) [list [expr {$urx - $llx}] [expr {$ury - $lly}]]
-foreach {name flip} {mfl 0 m6 0 m5 1} {
+foreach {name flip} {m6 0 m5 1} {
     set extent($name) [generate_at $name $name 0 0 $flip]
 }
-set band [list r2 mfl m6 m5]
+set band [list r2 m6 m5]
 set height 0
 foreach name $band {
     set height [expr {max($height, [lindex $extent($name) 1])}]
 }
-set band_bottom [expr {$ng_y - 1.2 - $height}]
+set band_bottom [expr {$png_y - 1.2 - $height}]
 set x $row_left
 foreach name $band {
     set ring($name) [shift_box $name $x $band_bottom {*}$extent($name)]
     set x [expr {[lindex $ring($name) 2] + 1.5}]
 }
 set d5_x [expr {$x + 0.3}]
-set x_y [expr {$band_bottom - 1.0}]
+set floor_y [expr {$band_bottom - 1.0}]
 set vss_top [expr {$band_bottom - 1.5}]
 set vss_bottom [expr {$vss_top - 1.2}]
 
@@ -181,36 +181,29 @@ foreach terminal $terminals {
     rect metal1 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] $y
 }
 
-# nmos sources to their rings, and every ring of the band joined on metal1
-foreach name {mfl m5} {
-    ring_strap $name/S $ring($name)
-}
+# m5's source to its ring, and every ring of the band joined on metal1
+ring_strap m5/S $ring(m5)
 foreach first [lrange $band 0 end-1] second [lrange $band 1 end] {
     set y [expr {$band_bottom + 1.0}]
     rect metal1 [lindex $ring($first) 2] [expr {$y - 0.15}] [lindex $ring($second) 0] [expr {$y + 0.15}]
 }
 
-# x, r2's first unit to mfl's drain, m6's source and m5's lower gate strap
+# floor, r2's first unit to m6's source and m5's lower gate strap, and out to the left edge
 lassign [pin r2/R1_$r2_units] x y
-wire metal2 0.3 $x $y $x $x_y
-via via2 $x $x_y
-set x_left $x
-lassign [pin mfl/D] x -
-set y [expr {$band_bottom + 1.0}]
-via via2 $x $y
-wire metal3 0.3 $x $y $x $x_y
+wire metal2 0.3 $x $y $x $floor_y
+via via2 $x $floor_y
+set floor_right $x
 lassign [pin m6/S] x y
 via via2 $x $y
-wire metal3 0.3 $x $y $x $x_y
+wire metal3 0.3 $x $y $x $floor_y
 lassign [pin m5/G] x y
 set y [expr {2 * $band_bottom + [lindex $extent(m5) 1] - $y}]
 via via2 $x $y
-wire metal3 0.3 $x $y $x $x_y
-wire metal3 0.3 $x_left $x_y $x $x_y
+wire metal3 0.3 $x $y $x $floor_y
+wire metal3 0.3 $left $floor_y $x $floor_y
+port_label floor metal3 $left [expr {$floor_y - 0.15}] [expr {$left + 0.6}] [expr {$floor_y + 0.15}]
 
-# d5, the bus over the row turns down at the right to m6's upper gate strap
-# and m5's drain
-wire metal3 0.3 [lindex $d5_drains 0] $d5_y $d5_x $d5_y
+# d5, from the right edge over c1, down to m6's upper gate strap and m5's drain
 lassign [pin m6/G] x y
 via via2 $x $y
 wire metal3 0.3 $x $y $d5_x $y
@@ -222,14 +215,7 @@ via via2 $x $y
 lassign [pin m6/D] x y
 via via2 $x $y
 wire metal3 0.3 $x $y $x $png_y
-wire metal3 0.3 $left $png_y $x $png_y
-port_label png metal3 $left [expr {$png_y - 0.15}] [expr {$left + 0.6}] [expr {$png_y + 0.15}]
-
-# ng, mfl's upper gate strap to the left edge on metal2
-lassign [pin mfl/G] x y
-rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ng_y
-wire metal2 0.3 $left $ng_y $x $ng_y
-port_label ng metal2 $left [expr {$ng_y - 0.15}] [expr {$left + 0.6}] [expr {$ng_y + 0.15}]
+wire metal3 0.3 $png_left $png_y $x $png_y
 
 # c1 to the right, bottom plate on the vss rail
 # the generator clamps w and l to 30 um unless wmax and lmax are raised; the
@@ -262,11 +248,11 @@ for {set x [expr {$cap_left + 2.0}]} {$x < $cap_right - 2.0} {set x [expr {$x + 
     cut via3 [expr {$x + 0.6}] $y
 }
 
-# supply rails, r2's ring taken down to vss clear of the x line
+# supply rails, r2's ring taken down to vss under the floor line
 rect metal3 $left $vdd_y $right [expr {$vdd_y + 1.2}]
 rect metal3 $left $vss_bottom $right $vss_top
 lassign $ring(r2) r2_left r2_bottom r2_right
-for {set x [expr {$r2_left + 10.0}]} {$x < $x_left - 5.0} {set x [expr {$x + 30.0}]} {
+for {set x [expr {$r2_left + 10.0}]} {$x < $floor_right - 5.0} {set x [expr {$x + 30.0}]} {
     ring_tie $x $r2_bottom [expr {($vss_bottom + $vss_top) / 2.0}]
 }
 

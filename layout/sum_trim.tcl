@@ -1,17 +1,16 @@
 source [file join [file dirname [file normalize [info script]]] .. trim ladder_taps.tcl]
 
 # device sizes (um), as in the schematic
-set mirror {sg13_lv_pmos w 16 l 16}
 set switch_n {sg13_lv_nmos w 1 l 0.5}
 set switch_p {sg13_lv_pmos w 1 l 0.5}
 set unit_w 2
-# ma and mbn, two fingers each, interleaved between two dummy fingers
-set fingers {dummy a b b a dummy}
 set whole_rows 3
 
-# spacing (um) of the substrate ring from the resistor bodies, of the switch columns and of the tracks
+# spacing (um) of the substrate rings from the resistor bodies, of the tap channels from the
+# rings, of the switch columns and of the tracks
 set ring_side 0.8
 set ring_end 1.2
+set channel_clear 0.6
 set column_pitch 3.0
 set track_pitch 0.5
 
@@ -48,6 +47,9 @@ set per_row [expr {$::ladder::whole_units / $whole_rows}]
 if {$per_row * $whole_rows != $::ladder::whole_units || $per_row % 2 == 0} {
     error "$::ladder::whole_units whole units do not fill $whole_rows rows of an odd count"
 }
+if {$segments % 2 == 0} {
+    error "$segments segments would put the ladder top at the lower end of the cut row"
+}
 if {$segments + 1 > $per_row} {
     error "$segments segments and the fraction do not fit in a row of $per_row"
 }
@@ -68,13 +70,11 @@ set top_row [expr {$whole_rows - 1}]
 lassign [whole_top 0 0] x0 top0
 lassign [whole_bottom 0 0] - bottom0
 lassign [whole_top 1 0] x1 -
-lassign [whole_bottom 0 1] - bottom1
 set pitch [expr {$x1 - $x0}]
 proc column_x {column} {
     return [expr {$::x0 + $column * $::pitch}]
 }
 set label_offset [expr {($top0 - $bottom0 - $unit_l) / 2.0}]
-set label_gap [expr {$bottom1 - $top0}]
 
 # cut row
 # dummy, fillers, segment 31 down to 1 and the fraction from left to right, lower ends aligned
@@ -87,7 +87,26 @@ for {set column 1} {$column < $first_segment} {incr column} {
     dict set lengths $column $unit_l
 }
 set longest [tcl::mathfunc::max {*}[dict values $lengths]]
-set cut_base [expr {$bottom0 - $label_gap - $label_offset - $longest}]
+
+# the tap channels, odd taps between the whole rows and the cut row, even taps under the
+# cut row, so that no tap line passes over a resistor body
+set whole_ring_bottom [expr {$bottom0 + $label_offset - $ring_end}]
+set y [expr {$whole_ring_bottom - $channel_clear}]
+for {set k $segments} {$k > 0} {incr k -2} {
+    dict set track tap$k $y
+    set y [expr {$y - $track_pitch}]
+}
+set odd_bottom [expr {$y + $track_pitch}]
+set cut_ring_top [expr {$odd_bottom - $channel_clear}]
+set cut_base [expr {$cut_ring_top - $ring_end - $longest}]
+set cut_ring_bottom [expr {$cut_base - $ring_end}]
+set even_top [expr {$cut_ring_bottom - $channel_clear}]
+set y $even_top
+for {set k [expr {$segments - 1}]} {$k >= 0} {incr k -2} {
+    dict set track tap$k $y
+    set y [expr {$y - $track_pitch}]
+}
+set even_bottom [expr {$y + $track_pitch}]
 
 # the generator centres a body on its origin and rounds each half to the 5 nm grid, so
 # a length that is an odd multiple of 5 nm is drawn 5 nm short and its upper half stretched
@@ -165,33 +184,33 @@ set x [expr {$x - $pitch / 2.0}]
 bar [list [expr {$x - 0.06}] $y] [cut_top $first_segment]
 lappend taps [list $x $y]
 
-# dummies and fillers
-foreach end {cut_top cut_bottom} {
-    bar [$end 0] [$end [expr {$first_segment - 1}]]
-}
-
-# substrate ring around the array, its lower side under the vss rail
+# substrate rings, one around the whole rows and one around the cut row
 set ring_left [expr {[column_x 0] - $unit_w / 2.0 - $ring_side}]
 set ring_right [expr {[column_x $right] + $unit_w / 2.0 + $ring_side}]
-set ring_bottom [expr {$cut_base - $ring_end}]
 lassign [whole_top 0 $top_row] - y
-set ring_top [expr {$y - $label_offset + $ring_end}]
-box [um $ring_left] [um $ring_bottom] [um $ring_right] [um $ring_top]
-sg13g2::subconn_guard_draw
-set left_edge [expr {$ring_left - 0.15}]
-set vss_y $ring_bottom
-set rail_top [expr {$vss_y + 0.5}]
-foreach x [list [expr {$ring_left + 0.6}] [expr {$ring_right - 0.6}]] {
-    rect metal1 [expr {$x - 0.2}] [expr {$vss_y - 0.2}] [expr {$x + 0.2}] [expr {$vss_y + 0.2}]
-    rect metal2 [expr {$x - 0.2}] [expr {$vss_y - 0.2}] [expr {$x + 0.2}] [expr {$vss_y + 0.2}]
-    cut via1 $x $vss_y
-    cut via2 $x $vss_y
+set whole_ring_top [expr {$y - $label_offset + $ring_end}]
+foreach {bottom top} [list $whole_ring_bottom $whole_ring_top $cut_ring_bottom $cut_ring_top] {
+    box [um $ring_left] [um $bottom] [um $ring_right] [um $top]
+    sg13g2::subconn_guard_draw
 }
-foreach column [list 0 $right] {
-    set x [column_x $column]
-    lassign [whole_top $column $top_row] - y
-    wire metal2 0.3 $x $y $x $vss_y
-    cut via2 $x $vss_y
+set left_edge [expr {$ring_left - 0.15}]
+
+# dummies, fillers and the vss end of the serpentine, strapped on metal1 from their heads
+# sideways to the rings, so that no line crosses a body
+proc strap_to_ring {end x} {
+    lassign $end head_x y
+    rect metal1 [expr {min($head_x, $x)}] [expr {$y - 0.1}] [expr {max($head_x, $x)}] [expr {$y + 0.1}]
+}
+foreach end {cut_top cut_bottom} {
+    bar [$end 0] [$end [expr {$first_segment - 1}]]
+    strap_to_ring [$end 0] $ring_left
+    strap_to_ring [$end $right] $ring_right
+}
+for {set row 0} {$row < $whole_rows} {incr row} {
+    foreach end {whole_top whole_bottom} {
+        strap_to_ring [$end 0 $row] $ring_left
+        strap_to_ring [$end $right $row] $ring_right
+    }
 }
 
 # switch columns
@@ -214,40 +233,43 @@ proc switch_x {index} {
 }
 
 # tracks on metal4, the lower bank's selects below it, the upper bank's above it, and between
-# the banks the pmos selects that both share and one track for each tap
+# the banks the even taps, the pmos selects that both banks share and the odd taps, so that
+# the tap channels of the ladder run straight on to the switches
 set below {vtap bus sel_coarse0 sel_coarse1}
-set between {sel_coarse_n0 sel_coarse_n1}
+set shared {sel_coarse_n0 sel_coarse_n1}
 set above {}
 for {set j 0} {$j < 8} {incr j} {
     lappend below sel_fine$j
-    lappend between sel_fine_n$j
+    lappend shared sel_fine_n$j
     lappend above sel_fine$j/upper
 }
-lappend between sel_coarse_n2 sel_coarse_n3
-for {set k 0} {$k <= $segments} {incr k} {
-    lappend between tap$k
-}
+lappend shared sel_coarse_n2 sel_coarse_n3
 lappend above sel_coarse2 sel_coarse3 bus/upper vtap/upper
 
-set y [expr {$rail_top + 0.7}]
+set y [expr {$even_top + 2 * $track_pitch}]
+foreach net $shared {
+    dict set track $net $y
+    set y [expr {$y + $track_pitch}]
+}
+if {$y > $odd_bottom - $track_pitch} {
+    error "the pmos selects do not fit beside the cut row"
+}
+set pmos_y(lower) [expr {$even_bottom - 2.6}]
+set nmos_y(lower) [expr {$pmos_y(lower) - 4.2}]
+set y [expr {$nmos_y(lower) - 1.5 - ([llength $below] - 1) * $track_pitch}]
+set vss_y [expr {$y - 1.2}]
 foreach net $below {
     dict set track $net $y
     set y [expr {$y + $track_pitch}]
 }
-set nmos_y(lower) [expr {$y + 1.5}]
-set pmos_y(lower) [expr {$nmos_y(lower) + 4.2}]
-set y [expr {$pmos_y(lower) + 2.6}]
-foreach net $between {
-    dict set track $net $y
-    set y [expr {$y + $track_pitch}]
-}
-set pmos_y(upper) [expr {$y - $track_pitch + 2.6}]
+set pmos_y(upper) [expr {[dict get $track tap$segments] + 2.6}]
 set nmos_y(upper) [expr {$pmos_y(upper) + 4.2}]
 set y [expr {$nmos_y(upper) + 2.0}]
 foreach net $above {
     dict set track $net $y
     set y [expr {$y + $track_pitch}]
 }
+set vdd_bottom [expr {max($y, $whole_ring_top + 0.5)}]
 foreach group {0 1 2 3} {
     dict set track bus$group [dict get $track [expr {$group < 2 ? "bus" : "bus/upper"}]]
 }
@@ -336,77 +358,26 @@ rect metal2 [expr {$vss_x - 0.2}] [expr {$vss_y - 0.2}] [expr {$vss_x + 0.2}] [e
 cut via1 $vss_x $vss_y
 cut via2 $vss_x $vss_y
 
-# summing mirrors
-lassign [place mirror 0 0 0 $mirror guard 1 nf [llength $fingers] conn_gates 0] \
-    mirror_ring_left mirror_ring_bottom - -
-lassign [extent mirror] mirror_left mirror_bottom - -
-set dx [expr {$left_edge - $mirror_left}]
-set dy [expr {$ring_top + 1.5 - $mirror_bottom}]
-shift mirror $dx $dy
-set mirror_y $dy
-lassign [extent mirror] - mirror_bottom right_edge -
-set right_edge [expr {max($right_edge, $vdd_x + 1.0)}]
-
-set gates {}
-for {set finger 0} {$finger < [llength $fingers]} {incr finger} {
-    lappend gates [lindex [pin mirror/G$finger] 0]
-}
-lassign [pin mirror/G0] - gate_top
-set gate_bottom [expr {2 * $mirror_y - $gate_top}]
-set half [expr {([lindex $gates 1] - [lindex $gates 0]) / 2.0}]
-set diffusions [lmap x $gates {expr {$x - $half}}]
-lappend diffusions [expr {[lindex $gates end] + $half}]
-
-# drains are the even diffusions between two active fingers, the rest are on vdd
-set vdd_y [expr {$mirror_y + 4.0}]
-set top_y [expr {$mirror_y - 4.0}]
-set drains {}
-set index 0
-foreach x $diffusions {
-    set before [lindex $fingers [expr {$index - 1}]]
-    set after [lindex $fingers $index]
-    if {$index % 2 == 0 && $index > 0 && $before ne "dummy" && $after ne "dummy"} {
-        cut via2 $x $top_y
-        lappend drains $x
-    } else {
-        cut via2 $x $vdd_y
-    }
-    incr index
-}
-wire metal3 0.3 [lindex $diffusions 0] $vdd_y [lindex $diffusions end] $vdd_y
-
-# dummy gates onto the outer diffusions, the ring onto the first
-foreach end {0 end} side {1 -1} {
-    set x [lindex $diffusions $end]
-    rect metal2 [expr {$x - 0.1 * $side}] [expr {$gate_top - 0.42}] [expr {$x + 0.5 * $side}] [expr {$gate_top + 0.145}]
-}
-rect metal1 [expr {$mirror_ring_left + $dx}] [expr {$mirror_y - 0.15}] [lindex $diffusions 0] [expr {$mirror_y + 0.15}]
-
-# pg on the upper gate contacts of a, png on the lower ones of b
-foreach name {a b} net {pg png} y [list $gate_top $gate_bottom] {
-    foreach x $gates kind $fingers {
-        if {$kind eq $name} {
-            cut via2 $x $y
-            set reached $x
-        }
-    }
-    wire metal3 0.3 $left_edge $y $reached $y
-    port_label $net metal3 $left_edge [expr {$y - 0.15}] [expr {$left_edge + 0.6}] [expr {$y + 0.15}]
+# both rings down to the vss rail at their sides, clear of the tap tracks
+foreach x [list $ring_left $ring_right] {
+    wire metal1 0.3 $x $whole_ring_bottom $x $cut_ring_top
+    wire metal1 0.3 $x $cut_ring_bottom $x $vss_y
+    rect metal2 [expr {$x - 0.2}] [expr {$vss_y - 0.2}] [expr {$x + 0.2}] [expr {$vss_y + 0.2}]
+    cut via1 $x $vss_y
+    cut via2 $x $vss_y
 }
 
 # rails
-set vdd_bottom [expr {$gate_top + 0.6}]
+set right_edge [expr {$vdd_x + 1.0}]
 port_label vdd metal3 $left_edge $vdd_bottom $right_edge [expr {$vdd_bottom + 1.0}]
-port_label vss metal3 $left_edge [expr {$rail_top - 1.0}] $right_edge $rail_top
-set x [lindex $diffusions end]
-wire metal3 0.3 $x $vdd_y $x [expr {$vdd_bottom + 0.5}]
+port_label vss metal3 $left_edge [expr {$vss_y - 0.5}] $right_edge [expr {$vss_y + 0.5}]
 set y [expr {$vdd_bottom + 0.5}]
 wire metal1 0.3 $vdd_x $pmos_y(lower) $vdd_x $y
 rect metal2 [expr {$vdd_x - 0.2}] [expr {$y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$y + 0.2}]
 cut via1 $vdd_x $y
 cut via2 $vdd_x $y
 
-# taps up to their tracks, and top on to the drains
+# taps out of the ladder to their channels
 set k 0
 foreach tap $taps {
     lassign $tap x y
@@ -414,13 +385,6 @@ foreach tap $taps {
     drop tap$k $x $y
     incr k
 }
-set level [dict get $track tap$segments]
-set turn [expr {$mirror_bottom - 0.5}]
-rect metal3 [expr {$x - 0.1}] $level [expr {$x + 0.1}] [expr {$turn + 0.15}]
-cut via3 $x $turn
-rect metal4 [expr {$x - 0.1}] [expr {$turn - 0.15}] [expr {$x + 0.1}] [expr {$top_y + 0.15}]
-cut via3 $x $top_y
-wire metal3 0.3 $x $top_y [lindex $drains end] $top_y
 
 # upper copies of the fine selects and vtap, joined to the labelled tracks on metal5
 set joins {}
@@ -440,6 +404,10 @@ dict for {name level} $track {
     if {![string match tap* $name] && ![string match bus* $name] && ![string match */upper $name]} {
         set to $right_edge
         port_label $name metal4 [expr {$to - 0.6}] [expr {$level - 0.1}] $to [expr {$level + 0.1}]
+    }
+    if {$name eq "tap$segments"} {
+        set from $left_edge
+        port_label top metal4 $from [expr {$level - 0.1}] [expr {$from + 0.6}] [expr {$level + 0.1}]
     }
     rect metal4 $from [expr {$level - 0.1}] $to [expr {$level + 0.1}]
 }

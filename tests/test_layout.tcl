@@ -140,13 +140,13 @@ namespace eval layout_tests {
 
     # ntat core, as make layout builds it
 
-    test ntat-core-devices {m5, m6 and mfl, the pmos row, r2 with its dummies, c1, and a label for each port, d5 among them} -body {
+    test ntat-core-devices {m5 and m6, the pmos row, r2 with its dummies, c1, and a label for each port} -body {
         devices ntat_core
-    } -result {{nmos 3} {pmos 5} {rppd 80} {mim 1} {labels d5 ng pg png vdd vss}}
+    } -result {{nmos 2} {pmos 6} {rppd 80} {mim 1} {labels d5 floor top vdd vss}}
 
-    test ntat-core-pmos-row {two fingers of mpn, one of mb5 and two dummies of 16 um gates in one row at one pitch} -body {
+    test ntat-core-pmos-row {two fingers each of mpn and mbn and two dummies of 16 um gates in one row at one pitch} -body {
         row_counts [gates_of ntat_core 16.000]
-    } -result {5 1 1}
+    } -result {6 1 1}
 
     test ntat-core-r2 {r2 and its two dummies are 80 rppd units of 2 by 7.4 um in one row} -body {
         set units [built ntat_core 128/0]
@@ -157,6 +157,36 @@ namespace eval layout_tests {
     test ntat-core-c1 {c1 is one mim of 36 by 36 um} -body {
         lmap cap [built ntat_core 36/0] {lrange $cap 2 3}
     } -result {{36.000 36.000}}
+
+    # how many rppd bodies a layout has, and how many of them a line above metal2 crosses
+    proc covered_bodies {gds} {
+        lassign [run klayout -zz -rd gds=$gds -rd under=128/0 -rd over=30/0,50/0,67/0,126/0,134/0 \
+            -r tests/gds_overlap.py] status output
+        if {$status != 0} {
+            error "cannot read $gds: $output"
+        }
+        return [string trim $output]
+    }
+
+    test overlap-one-of-two {a metal4 line over one of two units is counted once} -body {
+        variable scratch
+        covered_bodies [file join $scratch lined.gds]
+    } -result {2 1}
+
+    test overlap-clear {two units with nothing above their heads' metal2} -body {
+        variable scratch
+        covered_bodies [file join $scratch near.gds]
+    } -result {2 0}
+
+    test overlap-missing-input {a missing gds fails} -body {
+        variable scratch
+        list [catch {covered_bodies [file join $scratch absent.gds]} message] \
+            [string match "*Unable to open file*absent.gds*" $message]
+    } -result {1 1}
+
+    test ntat-core-r2-clear {no line above metal2 crosses an r2 unit} -body {
+        covered_bodies build/layout/ntat_core.gds
+    } -result {80 0}
 }
 
 namespace eval layout_tests {
@@ -191,13 +221,13 @@ namespace eval layout_tests {
         list [expr {$units >= $::ladder::whole_units}] [expr {[lsort -real $cut] eq [lsort -real $expected]}]
     } -result {1 1}
 
-    test sum_trim-devices {36 nmos and 36 pmos switches, ma and mbn with two dummy fingers, 164 rppd units and a label for each port} -body {
+    test sum_trim-devices {36 nmos and 36 pmos switches, 164 rppd units and a label for each port} -body {
         devices sum_trim
-    } -result {{nmos 36} {pmos 42} {rppd 164} {mim 0} {labels pg png sel_coarse0 sel_coarse1 sel_coarse2 sel_coarse3 sel_coarse_n0 sel_coarse_n1 sel_coarse_n2 sel_coarse_n3 sel_fine0 sel_fine1 sel_fine2 sel_fine3 sel_fine4 sel_fine5 sel_fine6 sel_fine7 sel_fine_n0 sel_fine_n1 sel_fine_n2 sel_fine_n3 sel_fine_n4 sel_fine_n5 sel_fine_n6 sel_fine_n7 vdd vss vtap}}
+    } -result {{nmos 36} {pmos 36} {rppd 164} {mim 0} {labels sel_coarse0 sel_coarse1 sel_coarse2 sel_coarse3 sel_coarse_n0 sel_coarse_n1 sel_coarse_n2 sel_coarse_n3 sel_fine0 sel_fine1 sel_fine2 sel_fine3 sel_fine4 sel_fine5 sel_fine6 sel_fine7 sel_fine_n0 sel_fine_n1 sel_fine_n2 sel_fine_n3 sel_fine_n4 sel_fine_n5 sel_fine_n6 sel_fine_n7 top vdd vss vtap}}
 
-    test sum_trim-mirror-row {six fingers of 16 um gates in one row at one pitch} -body {
-        row_counts [gates_of sum_trim 16.000]
-    } -result {6 1 1}
+    test sum_trim-ladder-clear {the tap lines leave the ladder between its rows, so no line above metal2 crosses a unit} -body {
+        covered_bodies build/layout/sum_trim.gds
+    } -result {164 0}
 
     test sum_trim-switch-banks {the 72 switch gates are 0.5 um long and of one width, in four rows of 18} -body {
         set gates [gates_of sum_trim 0.500]

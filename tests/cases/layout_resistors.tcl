@@ -20,6 +20,14 @@ draw one {0}
 draw near {0 2.4}
 draw apart {0 5}
 
+# two units with a metal4 line over the first body alone
+draw lined {0 2.4}
+load lined
+box 0.5um 2um 1.5um 3um
+paint metal4
+select top cell
+gds write $out/lined.gds
+
 load none -silent
 box 0 0 0 0
 magic::gencell sg13g2::sg13_lv_nmos m0 w 1 l 1 nf 1 guard 1

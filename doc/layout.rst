@@ -62,7 +62,7 @@ The following rules needed care.
 Start-up block
 --------------
 
-The start-up block is 43.8 um wide and 31.7 um high (1386 um2). MK (16/16 um, one finger) sits on the left, and MD, MI (4/1 um each) and MI2 (2/1 um) stand in a column to its right, each in its own guard ring, the column as high as MK. The two series MB devices (0.15/40 um) run one above the other along the bottom, with the left sides of their rings lined up with MK's. MK, MI, MI2 and both MB devices are mirrored so that their drains face right.
+The start-up block is 43.8 um wide and 52.5 um high (2297 um2). MK (16/16 um, one finger) sits on the left, and MD (2/2 um), MI (4/1 um) and MI2 (2/1 um) stand in a column to its right, each in its own guard ring, the column as high as MK. The two series MB devices (0.15/40 um) run one above the other along the bottom, with the left sides of their rings lined up with MK's. MK, MI, MI2 and both MB devices are mirrored so that their drains face right. Above the vdd rail a band holds CS (one 14 by 14 um cap_cmim on s) and the two inverters that make hold and run (MHP, MHN, MRP and MRN), with a second vss rail over the band.
 
 .. image:: layout_startup.png
 
@@ -74,22 +74,25 @@ The start-up block is 43.8 um wide and 31.7 um high (1386 um2). MK (16/16 um, on
      - Edge
    * - vdd
      - metal3 rail
-     - top
+     - middle, under the band
    * - vss
-     - metal3 rail
-     - bottom
+     - metal3 rails
+     - bottom and top
    * - pg
      - metal2
      - left
-   * - d1, d5, s
+   * - d1, d5
      - metal3
      - right
+   * - hold, run
+     - metal4
+     - right
 
-s runs from MK's drain down to a channel under MK, which carries it to MB[1]'s drain and to the right edge. A branch crosses to MI2's lower gate strap and rises between MI2 and MI to MI's lower gate strap. a runs down the left side of the column from MD's drain and gate to the sources of MI and MI2. MB[1]'s gate reaches vdd on metal4 over the channel, and MB[0]'s gate is joined to it on metal2. sb joins the two MB devices on metal3 between them. The sources of MK, MD and MB[0] are strapped to their own rings on metal1, and the rings of MD, MI and MI2 are joined on metal1, so every nwell sits on vdd.
+s runs from MK's drain down to a channel under MK, which carries it to MB[1]'s drain and to the right edge. A branch crosses to MI2's lower gate strap and rises between MI2 and MI to MI's lower gate strap. At the right edge s rises on metal4 over d1, d5 and the vdd rail to its track in the band, which reaches the gates of MHP and MHN and, through a metal5 island and a TopVia1, the top plate of CS. CS's bottom plate goes up to the band's vss rail. The band's three metal4 tracks (s, hold, run) run under the inverters, and the sources of the PMOS go down to the vdd rail and those of the NMOS up to the band's vss rail on metal3. a runs down the left side of the column from MD's drain and gate to the sources of MI and MI2. MB[1]'s gate reaches vdd on metal4 over the channel, and MB[0]'s gate is joined to it on metal2. The drain and source pads of the 0.5 um inverter devices are under the metal2 minimum area and grow sideways, away from the gate contacts.
 
-``benches/startup_block.sp`` drives two copies of the block. In the first, pg sits on a diode-connected copy of the core's mirror unit (32/16 um, two fingers) carrying 2 uA, and d1 and d5 are both held at 0.3 V, where MI and MI2 leak most. That is below their lowest running levels, which were 0.388 V on d1 and 0.330 V on d5 at fast_hot and 125 C, 50 us after the end of the supply ramp, in a transient of the whole reference on the schematic. The copy prints the residual injection into d1 (``residual_d1_na``), into d5 (``residual_d5_na``) and their sum (``residual_na``). The row holds the sum, because both currents flow into the core once it runs. In the second copy, pg is pulled to vdd, as the core leaves it with no current, and d1 and d5 are held at 0 V. It prints the injection that starts each core (``inject_ua`` into d1, ``inject_d5_ua`` into d5). Note that pg at 0 V turns MK fully on and stops the injection, so the off state is pg at vdd. s is left open in both copies, and its level is printed as ``sense_run_v`` and ``sense_off_v``.
+``benches/startup_block.sp`` drives two copies of the block. In the first, pg sits on a diode-connected copy of the core's mirror unit (32/16 um, two fingers) carrying 2 uA, and d1 and d5 are both held at 0.3 V, where MI and MI2 leak most. The copy prints the residual injection into d1 (``residual_d1_na``), into d5 (``residual_d5_na``) and their sum (``residual_na``). The row holds the sum, because both currents flow into the core once it runs. In the second copy, pg is pulled to vdd, as the core leaves it with no current, and d1 and d5 are held at 0 V. It prints the injection that starts each core (``inject_ua`` into d1, ``inject_d5_ua`` into d5). Note that pg at 0 V turns MK fully on and stops the injection, so the off state is pg at vdd. hold is printed for both copies (``hold_run_v``, ``hold_off_v``).
 
-The results below come from ``signoff run signoff/startup.toml -j 2`` on the extracted block, at each corner at -40 and 125 C, and from ``make rules``.
+The results below come from ``signoff run signoff/startup.toml`` on the extracted block, at each corner at -40 and 125 C, and from ``make rules``.
 
 .. list-table::
    :header-rows: 1
@@ -105,23 +108,27 @@ The results below come from ``signoff run signoff/startup.toml -j 2`` on the ext
      - match
    * - LU.b and wide-metal spacing
      - 0 violations
-     - 0 violations, every N+ area within 0.525 um of a tie
+     - 0 violations
    * - Residual injection into d1 and d5, core running
      - at most 10 nA
-     - 3.79 nA at fast_hot, 125 C (2.47 nA into d1, 1.32 nA into d5)
+     - 2.60 nA at fast_hot, 125 C (1.70 nA into d1, 0.90 nA into d5)
    * - Injection into d1, core off
      - reported
-     - 1.27 uA (slow_cold, -40 C) to 12.2 uA (fast_hot, -40 C)
+     - 0.58 uA (slow_cold, -40 C) to 5.26 uA (fast_hot, -40 C)
    * - Injection into d5, core off
      - reported
-     - 0.67 uA (slow_cold, -40 C) to 6.45 uA (fast_hot, -40 C)
-   * - s, core running
+     - 0.31 uA (slow_cold, -40 C) to 2.81 uA (fast_hot, -40 C)
+   * - hold, core running
      - reported
-     - within 44 mV of vdd (fast_hot, -40 C)
+     - under 1 mV
+   * - hold, core off
+     - reported
+     - within 0.7 mV of vdd
+   * - Wiring capacitance
+     - reported
+     - 127 fF
 
-With the extracted block in the whole reference and the other blocks as schematics, the start-up row settled within 16.5 us (slow_cold, -40 C, 1.32 V) at 18 of its 20 points. These figures come from the clean run inside ``signoff run signoff/kulsumref.toml --only faults -j 2`` on a copy whose configuration gives a layout for the start-up block alone. That run reached its 60 minute limit before the other two points.
-
-The planted fault that ties MI's gate to vdd is no longer caught by the start-up row. MI2 still starts the NTAT core, but at -40 C the PTAT core stays off and the output sits at 296 to 420 mV from the end of the ramp, which the row reads as settled at once. At 125 C the core starts all the same, within 13.2 us, under the 20 us limit. The row measures settling against the output's own level at the end of the run, so an output that never starts is not seen. The fault is listed as open.
+The planted fault that ties MI's gate to vdd leaves the PTAT core off at -40 C, so hold stays high and the output stays at vss. The rows startup_level and startup_final read that as a failure at every code.
 
 PTAT core
 ---------
@@ -412,3 +419,74 @@ The results below come from ``signoff run signoff/sum_trim.toml`` on the extract
 At fast_hot the largest steps lie across the group boundaries (codes 7 to 8, 15 to 16 and 23 to 24), where the leakage of the seven fine gates that are off on the selected bus pulls the tap towards the rest of its group. ``signoff sim --schematic`` gives 0.7948 % there.
 
 In the whole-reference run at tt described for the NTAT generator, ``ladder`` gave a largest step of 0.7904 %.
+
+Matching read from the GDS
+--------------------------
+
+The ratios that set vref are mirror and resistor ratios, and the kit's models carry no gradient or diffusion-context effect (the PSP cards set kuo, kvtho, web and wec to 0, and Magic's extraction writes no sa or sb). The drawing is therefore measured from the GDS. ``scripts/gds_matching.py`` reads every matched device of a block back through KLayout's Python module, picking its fingers by the instance names that the layout scripts give (``m4_*``, ``ma_*`` and so on). It prints the gate-area centroid of each device and its offset from the group's first device, the second moment of the device's gates about its own centroid, the diffusion of every finger beyond its gate on both sides up to the edge of its active area, and the share of every rppd body under each metal layer. ``make matching`` writes ``build/layout/<cell>.matching.txt`` for the three blocks. The figures below come from ``make matching`` on the GDS built from the tree of commit dddf526.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Pair
+     - Centroid offset (um)
+     - Extension beyond the gate (um)
+     - Second moment in x (um2)
+   * - Widlar array
+     - M1 to M2
+     - 0.000, 0.000
+     - 0.34 to 59.0 on both (eight-finger units)
+     - 369 and 5033
+   * - Widlar array
+     - M1 to MFL (four fingers)
+     - 0.000, 0.000
+     - 0.34 on every MFL finger
+     - 369 and 1562
+   * - PTAT mirror row
+     - M4 to M3
+     - 0.000, 0.000
+     - 0.34 on every finger
+     - 303 and 2725
+   * - PTAT mirror row
+     - M4 to MA
+     - 0.000, 0.000
+     - 0.34 on every finger
+     - 303 and 1211
+   * - PTAT mirror row
+     - M4 to MB5
+     - 0.000, 0.000
+     - 0.34
+     - 303 and 0
+   * - NTAT mirror row
+     - MPN to MBN
+     - 0.000, 0.000
+     - 0.34 on every finger
+     - 681 and 76
+
+No metal of any layer lies over the body of any of the 35 units of R1 (31 and four dummies), the 80 of R2 (78 and two dummies) or the 164 of R3 (the ladder with its dummies and fillers), so every unit has the same cover, none.
+
+Every pair has a common centroid, so a linear gradient cancels. A quadratic one does not: a threshold that varies as g x^2 across the row moves the pair's difference by g times the difference of their second moments. The Widlar pair carries the largest such residue (369 against 5033 um2), because M2's eight units surround M1. Interleaving at finger level would mean splitting M1 across units, which the array of whole eight-finger units does not allow without a new unit cell, and the residue is recorded here in place of a change. The floor sink is drawn from 10/4 um fingers, not from the Widlar unit, because their threshold moves with the corner against M5 and keeps 1.3 % out of the output's corner spread (see the design notes), so MFL matches M1 in centroid and in the ring and orientation of its fingers but not in its unit cell.
+
+pg still leaves the PTAT core, to the start-up's sense device MK and the buffer's bias copy M8. Neither current sets vref: MK's current only decides when the start-up lets go of the core, and M8 biases the buffer, whose tail current moves the output only through its offset, which the trim removes with the rest at 27 C.
+
+Series strings counted
+----------------------
+
+signoff's LVS merges series resistors and compares their size within 1 %, and one of R3's 117 base units is 0.85 % of the base. A copy of the tree with ``tests/faults/sum_trim_r3_unit_shorted.patch`` applied (a metal2 strap from end to end over one unit of the middle row) passed ``signoff run signoff/sum_trim.toml --only lvs``. The project therefore counts the units itself. ``scripts/strings.tcl`` flattens a block's GDS with KLayout, extracts it with Magic (no capacitance) and finds the series strings of rppd units, units joined through nodes that touch two unit ends and nothing else. A unit with both ends on one net is counted apart as a dummy. Every string of the schematic must be drawn with the same number of units of the same lengths to 1 nm. ``tests/test_strings.tcl`` runs the count on the three blocks with resistors and on the planted copy, where it finds the 118-unit base string (117 whole units and the fraction) drawn with 116 whole units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Strings in the schematic
+     - Dummies drawn
+   * - ptat_core
+     - R1, 31 x 7.4 um
+     - 4
+   * - ntat_core
+     - R2, 78 x 7.4 um
+     - 2
+   * - sum_trim
+     - R3's base, 117 x 7.4 um and the 4.33 um fraction, and the 31 segments, one unit each
+     - 15

@@ -28,3 +28,12 @@ layout-png: $(DRAWN:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(LAYERS) -r scripts/layout_png.py
+
+# matched devices read back from the GDS: centroids, second moments, extensions, metal over the resistors
+MATCHED := ptat_core ntat_core sum_trim
+.PHONY: matching
+matching: $(MATCHED:%=build/layout/%.matching.txt)
+
+build/layout/%.matching.txt: build/layout/%.gds scripts/gds_matching.py
+	klayout -zz -rd gds=$< -rd block=$* -r scripts/gds_matching.py > $@.part
+	mv $@.part $@

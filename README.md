@@ -68,6 +68,7 @@ make typical    # whole reference at tt: vref at code 14, the chosen code, the t
 make check      # builds everything, runs the project's tests and signoff, prints signoff/pending
 make layout     # the GDS of blocks 1 to 4 from their Magic scripts (layout-png redraws the pictures in doc/)
 make rules      # LU.b and wide-line spacing of every drawn block
+make matching   # matched devices and resistor units read back from the GDS, in build/layout/<cell>.matching.txt
 make crossings  # the corners outside CI, recorded in doc/crossings.rst (CROSSINGS_JOBS=n runs n at a time, 2 by default)
 make flow       # trim_decode through the kit's OpenROAD flow, results and reports in build/flow
 make records    # the model at every code over temperature and over the supply, at each corner, in build/records

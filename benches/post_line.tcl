@@ -7,13 +7,22 @@ set highest_v 1.32
 set points 25
 set codes {1 14 30}
 
+# a point whose output is this far from the tap was solved on a wrong branch
+set apart_mv 5.0
+
 if {[catch {
     set dir [::measure::run_dir]
     ::measure::check_log [file join $dir run.log] "the supply sweeps"
     set lines {}
     foreach code $codes {
         set name line_code$code.txt
-        set rows [::measure::read_rows [file join $dir $name] 2]
+        set rows [::measure::read_rows [file join $dir $name] 3]
+        foreach row $rows {
+            lassign $row supply vref vtap
+            if {abs($vref - $vtap) * 1000.0 > $apart_mv} {
+                error "$name: vref [format %.1f [expr {$vref * 1e3}]] mV lies [format %.1f [expr {abs($vref - $vtap) * 1e3}]] mV from the tap at $supply V"
+            }
+        }
         if {[llength $rows] != $points} {
             error "$name holds [llength $rows] supply points, $points expected"
         }

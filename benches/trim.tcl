@@ -184,8 +184,8 @@ proc ::bench::trim {settings} {
     return $result
 }
 
-# a refused sample prints neither error_pct nor headroom_codes, so that every row that reads
-# them fails there, while the untrimmed reading is still reported
+# a refused part is not trimmed and stays at the default code, so its error is the untrimmed
+# one and it has no code to spare; the rows that read error_pct and headroom_codes fail there
 proc ::bench::trim_lines {result} {
     set lines {}
     set code [dict get $result code]
@@ -206,6 +206,8 @@ proc ::bench::trim_lines {result} {
         lappend lines "code = $code"
         lappend lines [format "vref_trimmed_mv = %.4f" [dict get $result trimmed_mv]]
     } else {
+        lappend lines [format "error_pct = %.4f" [::measure::trimmed_error_pct [dict get $result untrimmed_mv]]]
+        lappend lines "headroom_codes = 0"
         lappend lines "nearest_code = $code"
         lappend lines [format "vref_nearest_mv = %.4f" [dict get $result trimmed_mv]]
     }

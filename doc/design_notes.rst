@@ -11,7 +11,7 @@ The first start-up injected into ng. A ``.dc temp`` sweep of the core alone at t
 M5 in moderate inversion gave no NTAT slope
 -------------------------------------------
 
-In a ``.dc temp`` sweep of the core alone with M5 at 1/4 um and a PTAT bias, Vgs5 stayed at 364 to 377 mV from -40 to 125 C, because the rising bias cancelled the falling threshold. M5 is now 16/2 um in weak inversion. Vgs5 is then 150 mV at 27 C with a slope of about -0.7 mV/K, and it keeps 48 mV at fast_hot.
+In a ``.dc temp`` sweep of the core alone with M5 at 1/4 um and a PTAT bias, Vgs5 stayed at 364 to 377 mV from -40 to 125 C, because the rising bias cancelled the falling threshold. M5 was then made 16/2 um in weak inversion, and later 8/2 um, which with the floor sink keeps Vgs5 at 81.8 mV or more at the corners (tc bench, vgs5_min_mv).
 
 Line regulation at the limit with 8 um PMOS
 -------------------------------------------
@@ -21,7 +21,7 @@ With every PMOS mirror at 8/8 um, a supply sweep of the core alone gave line reg
 Gate fingers moved the output by 5 %
 ------------------------------------
 
-The unit counts (R1 of 28 units, R2 of 80 units) were found with M5 drawn as one finger. Drawing M5 as two fingers of 8 um raised Vgs5 by 16 mV and the output at code 14 from 604 to 634 mV in an operating point of the whole reference at tt. M5 is back to one finger, and any later change to M5's drawing must be followed by a new unit count.
+The first unit counts (R1 of 28 units, R2 of 80 units, now 31 and 78) were found with M5 drawn as one finger. Drawing M5 as two fingers of 8 um raised Vgs5 by 16 mV and the output at code 14 from 604 to 634 mV in an operating point of the whole reference at tt. M5 is back to one finger, and any later change to M5's drawing must be followed by a new unit count.
 
 Buffer offset from a low first-stage gain
 -----------------------------------------
@@ -123,10 +123,19 @@ The Widlar slope factor needs a curvature term
 
 With n(T) = V(s2) / (VT ln 8) fitted as a straight line to the core table of the model bench at tt, the fit missed by up to 0.54 % at the ends of the sweep, and a scratch fit of the whole model to the same tables missed the transistors by up to 2.1 mV at 125 C. n(T) now has a square term, which leaves 0.06 % in the same table.
 
-The output lifts during the supply ramp
----------------------------------------
+The output lifts during the supply ramp and falls back
+-----------------------------------------------------
 
-In the start-up transients the output rises to 0.22 to 0.43 V during the ramp, falls back and only then rises to its final value. A transient of the start-up deck at tt, -40 C, 1.32 V and code 14, on the extracted netlist of the CI run on a fresh clone of 88e5882 and with the buffer's nodes saved, shows the cause. Until about 4 us the hold device MH is too weak to hold stage1 at the low supply, so the output PMOS M6 conducts and charges vref to about 0.18 V. From then MH holds stage1 within 5 mV of vdd, and stage1 carries the rest of the ramp through the Miller capacitor onto vref: from 5.0 to 9.9 us vref rose by 0.155 V while vdd rose by 0.643 V, a ratio of 0.24, close to the 0.23 of the 3 pF Miller capacitor against the 13 pF that it and the 10 pF load make together (M6's gate-drain capacitance adds to it). Nothing pulls vref down meanwhile, because the sink M7 takes its bias from pg and the core has not started (nbias stays at 0.03 to 0.05 V). The core starts at the end of the ramp, nbias rises to 0.29 V within 0.5 us, and M7 discharges vref to 0 V by 12.5 us while s sits near 0.5 V, below what releases MH. Once s rises past about 1 V at 15.5 us, the buffer takes the output to 600 mV. The start-up rows count from the end of the ramp and are met. The model's start-up delay and time constant are fitted to the last rise through 50 % of the final output and the next rise through 90 %, so the model leaves the lift out. No change has been made: the lift stays below 90 % of the final value, and removing it would take a pull-down on vref during the ramp.
+During the ramp the output rises, falls back and only then rises to its final value. The cause is the buffer. The hold device MH holds stage1 at vdd, and stage1 carries the ramp through the 3 pF Miller capacitor onto vref (a ratio of about 0.24 against the 10 pF load), while nothing pulls vref down, because the sink M7 takes its bias from pg and the core has not started. Once the core runs, M7 discharges vref to 0 V while s still sits below what releases MH, and only then does the buffer take the output up. The tap itself also dips at -40 C: the injection diode MD (4/1 um) drives d1 to 0.72 V against 0.52 V settled, ng follows through MF, and when s cuts the injector M1 sinks more than M3 gives, so d1 collapses and the core climbs back slowly with the injector partly on. The row startup_rise_once (a fall of at most 5 % of the final value after the output first passes 10 % of it) and startup_excursion, which now covers the whole power-up, are therefore not met and stand in the pending list.
+
+Four ways of holding the output at vss were tried in scratch transients of the start-up deck on the schematic, code 14, every corner at both temperature and supply ends.
+
+#. An inverter from s (MHP 1/1 um pull-up, MHN 0.5/8 um pull-down gated by s) makes hold, a second inverter makes run, hold drives a 1/1 um NMOS from the output to vss and run drives MH, with 0.3 pF (CS) on s and MD at 2/2 um. The largest fall after 10 % was 3.0 % and start-up took up to 14.1 us. This version was drawn and extracted, but in the whole circuit the operating points at slow_cold (ss, -40 C) then failed: gmin and source stepping failed and ngspice fell back to transient operating points in the line, ladder, loop and noise benches and in the start-up bench's own operating point, and points that did solve put vref at -6 mV or 0.32 V with the tap at 0.58 V. With hold tied to vss in the netlist the same operating points solved. MHN at 0.15/20 um or 2/0.5 um solved one scratch deck and failed another, and 2/0.5 um released the output early at 125 C (falls of 10 to 21 %).
+#. The pull-down of hold gated by vdd in place of s (0.15/20 um, like MB) solved the operating points, but hold rose only once the ramp passed the PMOS threshold, so the output lifted first and fell by 11 to 13 % at -40 C.
+#. A 100 kOhm rppd pull-down of hold solved the operating points and let the output fall by 33 to 58 %.
+#. hold from a mirror of the injection current (a copy of MD into a diode-connected NMOS, mirrored onto the output) fell by 27 to 47 %, because the injection does not flow early in the ramp.
+
+The design therefore keeps the start-up as it was, and the two rows stay open with their figures in the pending list. A hold that does not disturb the operating point of the whole circuit remains to be found, for example one whose DC state cannot depend on s.
 
 CI ran past 30 minutes
 ----------------------
@@ -147,3 +156,13 @@ The floor sink's share moves with temperature
 ---------------------------------------------
 
 Since the floor sink MFL copies the Widlar gate ng, its current is no fixed share of I_P. In the model bench's core run at tt on the schematic it is 12.4 % of the R1 current at -40 C, 14.2 % at 27 C and 15.8 % at 125 C, because MFL is sized apart from M1. With a fixed share the model missed the transistors by 4.5 mV at -40 C. The share is now a polynomial of second order in temperature, like n(T) and Vgs5, and the model then sits within 0.19 mV of the transistors at tt (0.14 to 0.57 mV at the other four corners, schematic).
+
+A floor sink drawn from the Widlar unit widened the spread
+----------------------------------------------------------
+
+The floor sink was a 10/4 um NMOS in ntat_core on the Widlar gate ng. Moved into the Widlar array as two fingers of the Widlar unit (10/8 um, the same W/L), it carries exactly a quarter of M1's current at every corner, while the old device carried 0.15 (ss) to 0.19 (ff) of it at 27 C. The untrimmed output at 27 C, schematic, over the five corners at both supply ends, then spanned -9.0 to +13.0 % in place of -11.0 to +9.8 %. One unit finger gave -13.3 to +8.7 %, and one finger with R1 at 30 units -11.4 to +10.8 %, so the span widened from 20.8 % to 22.0 to 22.1 % whatever the size. The old device's threshold moves more with the corner than the 8 um unit's, so its current fell at ss and rose at ff against the NTAT device's shift, and with the unit that compensation is lost. The correctable range with a spare code at each end is +10.8 to -11.8 %, which would leave about 0.5 % for the mismatch of 20 samples, against 1.8 % before. The sink is therefore drawn as two series stacks of two 10/4 um fingers, one stack either side of M1 in the array. A stack of two 4 um fingers behaves like the old 10/4 um device, and the span is -11.2 to +9.5 % (20.7 %). Two 5 um fingers of 10/4 um in parallel were tried as well and moved the output by -2.9 % through the narrow-width effect.
+
+The start-up did not reach 10 us at the cold corners
+----------------------------------------------------
+
+Start-up was aimed at 10 us or less. In the transients of the first way above, on the schematic at slow_cold and -40 C, it took about 14 us at either supply end. At 1.08 V the PTAT core's mirror gate pg, about 17 pF of PMOS gate, fell from 1.03 to 0.58 V between 12 and 17 us while M2 discharged it with about 1.5 uA, and after hold fell the buffer took another 6 us: 3 us for stage1 to slew from vdd down to where M6 conducts and 3 us for the output to slew to its final value, both at the tail current over the Miller capacitor. A pull-down on pg during start-up would overdrive the core (an extra sink equal to I_P drives the PTAT copy to more than twice its final value while it is on), so the output would have to wait for the core to relax as well. The 20 us limit is met, and the aim is left open.

@@ -252,3 +252,78 @@ After the ladder law, the start-up and the sizes changed, the revised plan was r
      - minor
      - One generator writes the schematic and the table, and the layout script reads its lengths from the table, so the three cannot disagree. LVS compares the drawn lengths with the schematic.
      - ``signoff run signoff/sum_trim.toml`` (LVS)
+
+Review of the drawn blocks
+--------------------------
+
+The drawn blocks were read from their GDS (device extraction and gate centroids in KLayout, a copy of sum_trim with one R3 unit shorted), and the whole circuit was run at conditions outside CI. The plan for the next work was then read by one reviewer against the specification and the landed netlists (rows 48 to 54).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The mirror pairs that set vref were split between blocks: M4 to MA, MPN to MBN, M4 to MB5 and ng to MFL each crossed two blocks, 57 to 434 um apart, with different finger layouts and source/drain extensions (0.34 um against 17 to 66 um). At a gm/Id of 10.6 /V one millivolt of threshold is 1.06 % of current, against 0.12 % of trimmed-error margin, and the models show none of it.
+     - serious
+     - MA and MB5 are fingers of M4's row in ptat_core, MBN of MPN's row in ntat_core, each from the diode's unit cell in one orientation with end dummies and in common centroid. Only drain currents cross blocks (top, d5, floor).
+     - ``make matching`` (centroid offsets 0.000 um, extension 0.34 um on every mirror finger), every locked row on the extracted blocks
+   * - 44
+     - A ladder one unit short passes LVS: with one of R3's 117 base units shorted by a metal2 strap, signoff's LVS still matches, because it merges series units and compares within 1 %.
+     - serious
+     - A ``tool:`` row in the pending list. The project counts the rppd units of every series string in its own extraction of each block against the schematic.
+     - ``tests/test_strings.tcl``, with the planted ``sum_trim_r3_unit_shorted.patch``
+   * - 45
+     - Metal covered part of R3 only: the tap tracks ran on metal4 over 0 to 40.5 % of the bodies of R3's two upper rows, and nothing covered R1, R2 or the rest of R3.
+     - minor
+     - The tap tracks run in channels beside the ladder rows, and no unit of R1, R2 or R3 has metal over its body.
+     - ``make matching`` (cover 0 on every layer for all 279 units), ``tests/test_layout.tcl``
+   * - 46
+     - The Widlar pair cancels linear gradients but not curvature, because M2's units surround M1.
+     - minor
+     - Recorded: second moments in x of 369 um2 for M1 and 5033 um2 for M2. Splitting M1 across units would need a new unit cell.
+     - ``make matching``, layout notes
+   * - 47
+     - Power-up was not monotonic: at slow_cold, -40 C, 1.32 V and code 14 the output reached 431 mV, fell to 0 V from 14 to 22 us and settled at 26 us, while the excursion row, which started at the first 90 %, read 0.12 %.
+     - serious
+     - Not met. A hold of the output from an inverter on s met the fall in transients, but made the whole circuit's operating points fail at slow_cold; three other holds did not meet it (design notes). The rows stand open in the pending list.
+     - ``startup_rise_once`` (fall after 10 % at most 5 %) and ``startup_excursion`` over the whole power-up, open; ``startup_final`` holds each code's final value against its operating point
+   * - 48
+     - The macro's LVS cannot match the simulated trim logic, because the flow buffers the ports and resizes, while LVS and the benches use the Yosys netlist.
+     - serious
+     - Not built yet: one gate netlist, routed with DONT_BUFFER_PORTS, for the logic benches, the whole-circuit benches and the macro's LVS.
+     - the macro's LVS and its row, when the macro is drawn
+   * - 49
+     - A pin cannot switch a curvature correction: cancelling the 0.69 mV bow of Vgs5 costs 19 mV at 27 C (four codes) or 107 ppm/K of slope.
+     - serious
+     - Not built yet: the corrected summing stage is a version with its own a, b and ladder base, shipped only if it meets every locked row.
+     - every locked row on the version that ships, when it is built
+   * - 50
+     - A third summing stage of whole-unit copies breaks the supply-current and start-up budgets (30.1 to 30.9 uA at tt, 49 % more gate on pg).
+     - serious
+     - Not built yet: at most 4 uA more at tt with half-size copies, and an injector of its own.
+     - ``supply_current`` and ``startup`` on that version
+   * - 51
+     - A power-down would fight the start-up: with the core off, s sits at 0 V and the injectors are fully on, and clamps would sink 5 to 16 uA.
+     - serious
+     - Not built: the reference has no power-down pin. A power-down must drive s to vdd and hold the injectors off, with long stacked clamps.
+     - a power-down current figure and a start-up from its release, when the pin is added
+   * - 52
+     - The floor sink kept a gate node across blocks: MFL copied ng into ntat_core, where one millivolt moves its current by 2.4 to 3.4 %, 0.15 to 0.35 % of vref.
+     - serious
+     - MFL sits in the Widlar array with a centroid on M1's, and only its drain (floor) crosses to node x.
+     - ``make matching`` (offset 0.000 um), every locked row on the extracted blocks
+   * - 53
+     - Running both summing versions' rows in CI would pass its 30 minute aim.
+     - minor
+     - For the next work: the version that does not ship runs as a make target with recorded results.
+     - the CI run's time, when the corrected version is built
+   * - 54
+     - The own count of ladder units seems to repeat an LVS check.
+     - not adopted
+     - signoff's LVS cannot see a 0.85 % unit under its 1 % tolerance, so the smallest own check stands in beside the ``tool:`` row.
+     - the row above on the ladder short

@@ -62,7 +62,7 @@ The following rules needed care.
 Start-up block
 --------------
 
-The start-up block is 43.8 um wide and 52.5 um high (2297 um2). MK (16/16 um, one finger) sits on the left, and MD (2/2 um), MI (4/1 um) and MI2 (2/1 um) stand in a column to its right, each in its own guard ring, the column as high as MK. The two series MB devices (0.15/40 um) run one above the other along the bottom, with the left sides of their rings lined up with MK's. MK, MI, MI2 and both MB devices are mirrored so that their drains face right. Above the vdd rail a band holds CS (one 14 by 14 um cap_cmim on s) and the two inverters that make hold and run (MHP, MHN, MRP and MRN), with a second vss rail over the band.
+The start-up block is 43.8 um wide and 31.7 um high (1386 um2). MK (16/16 um, one finger) sits on the left, and MD, MI (4/1 um each) and MI2 (2/1 um) stand in a column to its right, each in its own guard ring, the column as high as MK. The two series MB devices (0.15/40 um) run one above the other along the bottom, with the left sides of their rings lined up with MK's. MK, MI, MI2 and both MB devices are mirrored so that their drains face right.
 
 .. image:: layout_startup.png
 
@@ -74,25 +74,22 @@ The start-up block is 43.8 um wide and 52.5 um high (2297 um2). MK (16/16 um, on
      - Edge
    * - vdd
      - metal3 rail
-     - middle, under the band
+     - top
    * - vss
-     - metal3 rails
-     - bottom and top
+     - metal3 rail
+     - bottom
    * - pg
      - metal2
      - left
-   * - d1, d5
+   * - d1, d5, s
      - metal3
      - right
-   * - hold, run
-     - metal4
-     - right
 
-s runs from MK's drain down to a channel under MK, which carries it to MB[1]'s drain and to the right edge. A branch crosses to MI2's lower gate strap and rises between MI2 and MI to MI's lower gate strap. At the right edge s rises on metal4 over d1, d5 and the vdd rail to its track in the band, which reaches the gates of MHP and MHN and, through a metal5 island and a TopVia1, the top plate of CS. CS's bottom plate goes up to the band's vss rail. The band's three metal4 tracks (s, hold, run) run under the inverters, and the sources of the PMOS go down to the vdd rail and those of the NMOS up to the band's vss rail on metal3. a runs down the left side of the column from MD's drain and gate to the sources of MI and MI2. MB[1]'s gate reaches vdd on metal4 over the channel, and MB[0]'s gate is joined to it on metal2. The drain and source pads of the 0.5 um inverter devices are under the metal2 minimum area and grow sideways, away from the gate contacts.
+s runs from MK's drain down to a channel under MK, which carries it to MB[1]'s drain and to the right edge. A branch crosses to MI2's lower gate strap and rises between MI2 and MI to MI's lower gate strap. a runs down the left side of the column from MD's drain and gate to the sources of MI and MI2. MB[1]'s gate reaches vdd on metal4 over the channel, and MB[0]'s gate is joined to it on metal2. sb joins the two MB devices on metal3 between them. The sources of MK, MD and MB[0] are strapped to their own rings on metal1, and the rings of MD, MI and MI2 are joined on metal1, so every nwell sits on vdd.
 
-``benches/startup_block.sp`` drives two copies of the block. In the first, pg sits on a diode-connected copy of the core's mirror unit (32/16 um, two fingers) carrying 2 uA, and d1 and d5 are both held at 0.3 V, where MI and MI2 leak most. The copy prints the residual injection into d1 (``residual_d1_na``), into d5 (``residual_d5_na``) and their sum (``residual_na``). The row holds the sum, because both currents flow into the core once it runs. In the second copy, pg is pulled to vdd, as the core leaves it with no current, and d1 and d5 are held at 0 V. It prints the injection that starts each core (``inject_ua`` into d1, ``inject_d5_ua`` into d5). Note that pg at 0 V turns MK fully on and stops the injection, so the off state is pg at vdd. hold is printed for both copies (``hold_run_v``, ``hold_off_v``).
+``benches/startup_block.sp`` drives two copies of the block. In the first, pg sits on a diode-connected copy of the core's mirror unit (32/16 um, two fingers) carrying 2 uA, and d1 and d5 are both held at 0.3 V, where MI and MI2 leak most. That is below their lowest running levels, which were 0.388 V on d1 and 0.330 V on d5 at fast_hot and 125 C, 50 us after the end of the supply ramp, in a transient of the whole reference on the schematic. The copy prints the residual injection into d1 (``residual_d1_na``), into d5 (``residual_d5_na``) and their sum (``residual_na``). The row holds the sum, because both currents flow into the core once it runs. In the second copy, pg is pulled to vdd, as the core leaves it with no current, and d1 and d5 are held at 0 V. It prints the injection that starts each core (``inject_ua`` into d1, ``inject_d5_ua`` into d5). Note that pg at 0 V turns MK fully on and stops the injection, so the off state is pg at vdd. s is left open in both copies, and its level is printed as ``sense_run_v`` and ``sense_off_v``.
 
-The results below come from ``signoff run signoff/startup.toml`` on the extracted block, at each corner at -40 and 125 C, and from ``make rules``.
+The results below come from ``signoff run signoff/startup.toml -j 2`` on the extracted block, at each corner at -40 and 125 C, and from ``make rules``.
 
 .. list-table::
    :header-rows: 1
@@ -108,27 +105,21 @@ The results below come from ``signoff run signoff/startup.toml`` on the extracte
      - match
    * - LU.b and wide-metal spacing
      - 0 violations
-     - 0 violations
+     - 0 violations, every N+ area within 0.525 um of a tie
    * - Residual injection into d1 and d5, core running
      - at most 10 nA
-     - 2.60 nA at fast_hot, 125 C (1.70 nA into d1, 0.90 nA into d5)
+     - 3.79 nA at fast_hot, 125 C (2.47 nA into d1, 1.32 nA into d5)
    * - Injection into d1, core off
      - reported
-     - 0.58 uA (slow_cold, -40 C) to 5.26 uA (fast_hot, -40 C)
+     - 1.27 uA (slow_cold, -40 C) to 12.2 uA (fast_hot, -40 C)
    * - Injection into d5, core off
      - reported
-     - 0.31 uA (slow_cold, -40 C) to 2.81 uA (fast_hot, -40 C)
-   * - hold, core running
+     - 0.67 uA (slow_cold, -40 C) to 6.45 uA (fast_hot, -40 C)
+   * - s, core running
      - reported
-     - under 1 mV
-   * - hold, core off
-     - reported
-     - within 0.7 mV of vdd
-   * - Wiring capacitance
-     - reported
-     - 127 fF
+     - within 44 mV of vdd (fast_hot, -40 C)
 
-The planted fault that ties MI's gate to vdd leaves the PTAT core off at -40 C, so hold stays high and the output stays at vss. The rows startup_level and startup_final read that as a failure at every code.
+The planted fault that ties MI's gate to vdd leaves the PTAT core off at -40 C. The start-up row alone would read the flat output as settled, and the project's row startup_level, which holds the output at code 14 at the end of the transient between 510 and 690 mV, catches it.
 
 PTAT core
 ---------

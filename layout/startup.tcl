@@ -3,21 +3,15 @@ set devices {
     mk  sg13_lv_pmos 16   16 1
     mb  sg13_lv_nmos 0.15 40 1
     mb0 sg13_lv_nmos 0.15 40 1
-    md  sg13_lv_pmos 2    2  1
+    md  sg13_lv_pmos 4    1  1
     mi  sg13_lv_pmos 4    1  1
     mi2 sg13_lv_pmos 2    1  1
-    mhp sg13_lv_pmos 1    1  1
-    mhn sg13_lv_nmos 0.5  8  1
-    mrp sg13_lv_pmos 0.5  1  1
-    mrn sg13_lv_nmos 0.5  1  1
 }
 # mk  sense copy, half the core mirror unit, pulls s to vdd once pg is up
 # mb  weak pull-down from s, in series with mb0 to vss
-# md  diode-connected injection path, w/l 1, so that d1 is not driven far above its running level
+# md  diode-connected injection path, w/l 4 so that d1 and d5 charge within a microsecond
 # mi  turn-off device into d1, gate on s, vsg below zero once running
 # mi2 second injection into the ntat core's d5, off with mi
-# mhp and mhn, hold from s, threshold near vdd; mrp and mrn, run from hold
-set cs_side 14
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
@@ -73,29 +67,6 @@ set right [expr {max($mb_right, [lindex $md 2]) + 1.0}]
 set top [expr {$mk_top + 2.0}]
 set bottom [expr {$mb_bottom - 2.0}]
 set channel [expr {$mk_bottom - 1.8}]
-
-# hold band above the vdd rail
-# cs, then the two inverters, on three metal4 tracks below them; the pmos sources go down to
-# the vdd rail and the nmos sources up to a second vss rail over the band
-set track_y(s) [expr {$top + 2.5}]
-set track_y(hold) [expr {$top + 3.1}]
-set track_y(run) [expr {$top + 3.7}]
-box 0 0 0 0
-lassign [generate cs 0 [list cap_cmim w $cs_side l $cs_side]] llx lly urx ury
-set cs_half [expr {($urx - $llx) / 2.0}]
-set cs_x [expr {$left + 1.0 + $cs_half}]
-set cs_y [expr {$track_y(s) + 1.6 + $cs_half}]
-shift cs [expr {$cs_x + $llx}] [expr {$cs_y + $lly}]
-set band_top [expr {$cs_y + $cs_half}]
-set x [expr {$cs_x + $cs_half + 2.0}]
-foreach name {mhp mhn mrp mrn} {
-    set ring [place $name 0 0 0 $size($name)]
-    set $name [slide $name $ring [expr {$x - [lindex $ring 0]}] [expr {$track_y(run) + 1.5 - [lindex $ring 1]}]]
-    set x [expr {[lindex [set $name] 2] + 1.5}]
-    set band_top [expr {max($band_top, [lindex [set $name] 3])}]
-}
-set right [expr {max($right, $x + 1.0)}]
-set band_vss [expr {$band_top + 1.5}]
 
 # supply rails
 rect metal3 $left $top $right [expr {$top + 1.0}]
@@ -178,6 +149,7 @@ wire metal3 0.3 $x $channel $right $channel
 lassign [pin mb/D] drain_x drain_y
 via via2 $drain_x $drain_y
 wire metal3 0.3 $drain_x $channel $drain_x $drain_y
+port_label s metal3 [expr {$right - 0.6}] [expr {$channel - 0.15}] $right [expr {$channel + 0.15}]
 
 # a, md's diode and the sources of mi and mi2
 lassign [pin md/D] drain_x drain_y
@@ -200,69 +172,8 @@ foreach {name port} {mi d1 mi2 d5} {
     port_label $port metal3 [expr {$right - 0.6}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
 }
 
-# hold band wiring
-# the drain and source pads of the 0.5 um devices are under the metal2 minimum area
-# and grows sideways away from the gate, clear of the gate contacts above and below
-foreach terminal {mhn/D mhn/S mrp/D mrp/S mrn/D mrn/S} {
-    lassign [pin $terminal] x y
-    lassign [pin [lindex [split $terminal /] 0]/G] gate_x
-    set side [expr {$x < $gate_x ? -1 : 1}]
-    rect metal2 [expr {$x - 0.1 * $side}] [expr {$y - 0.22}] [expr {$x + 0.25 * $side}] [expr {$y + 0.22}]
-}
-# sources to their rings and rails, gates and drains down to the tracks
-# the lower gate contacts are under the metal2 minimum area, so each grows away from the channel
-rect metal3 $left $band_vss $right [expr {$band_vss + 1.0}]
-foreach {name ring rail} [list mhp $mhp $vdd_y mhn $mhn [expr {$band_vss + 0.5}] mrp $mrp $vdd_y mrn $mrn [expr {$band_vss + 0.5}]] {
-    ring_strap $name/S $ring
-    lassign [pin $name/S] x y
-    via via2 $x $y
-    wire metal3 0.3 $x $y $x $rail
-}
-foreach {name gate drain} {mhp s hold mhn s hold mrp hold run mrn hold run} {
-    lassign [lower_gate $name [set $name]] x y
-    via via2 $x $y
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.45}] [expr {$x + 0.14}] [expr {$y + 0.145}]
-    wire metal3 0.3 $x $y $x $track_y($gate)
-    cut via3 $x $track_y($gate)
-    lappend reach($gate) $x
-    lassign [pin $name/D] x y
-    via via2 $x $y
-    wire metal3 0.3 $x $y $x $track_y($drain)
-    cut via3 $x $track_y($drain)
-    lappend reach($drain) $x
-}
-
-# cs, top plate down to s through a metal5 island below the mim, bottom plate up to the band's vss rail
-set cs_bottom [expr {$cs_y - $cs_half}]
-set island_y $track_y(s)
-rect metal6 [expr {$cs_x - 1.0}] [expr {$island_y - 1.0}] [expr {$cs_x + 1.0}] [expr {$cs_bottom + 3.0}]
-square metal5 $cs_x $island_y 1.2
-square via5 $cs_x $island_y 0.8
-via via4 $cs_x $island_y
-lappend reach(s) $cs_x
-rect metal5 [expr {$cs_x - 0.6}] [expr {$cs_y + $cs_half - 1.0}] [expr {$cs_x + 0.6}] [expr {$band_vss + 0.8}]
-via via4 $cs_x [expr {$band_vss + 0.5}] 0.4
-via via3 $cs_x [expr {$band_vss + 0.5}]
-
-# s, up from the channel at the right edge to its track
-set x [expr {$right - 1.0}]
-via via3 $x $channel
-wire metal4 0.3 $x $channel $x $track_y(s)
-lappend reach(s) $x
-
-# tracks, hold and run out to the right edge
-foreach net {s hold run} {
-    set xs [lsort -real $reach($net)]
-    set to [expr {$net eq "s" ? [lindex $xs end] : $right}]
-    wire metal4 0.3 [lindex $xs 0] $track_y($net) $to $track_y($net)
-}
-foreach net {hold run} {
-    port_label $net metal4 [expr {$right - 0.6}] [expr {$track_y($net) - 0.15}] $right [expr {$track_y($net) + 0.15}]
-}
-
 port_label vdd metal3 $left $top $right [expr {$top + 1.0}]
 port_label vss metal3 $left [expr {$bottom - 1.0}] $right $bottom
-port_label vss metal3 $left $band_vss $right [expr {$band_vss + 1.0}]
 
 select top cell
 gds write $out/startup.gds

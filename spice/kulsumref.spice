@@ -6,8 +6,8 @@
 * m5's bias into d5 and the floor sink from node x of the ntat core
 xptat vdd vss pg d1 d5 floor top ptat_core
 
-* start-up, which also starts the ntat core and holds the output at vss until the core runs
-xstart vdd vss pg d1 d5 hold run startup
+* start-up, which also starts the ntat core and holds the buffer off
+xstart vdd vss pg d1 d5 s startup
 
 * ntat core with its copy into the ladder top
 xntat vdd vss d5 floor top ntat_core
@@ -30,6 +30,6 @@ xsum vdd vss top
 + vtap sum_trim
 
 * unity-gain buffer
-xbuffer vdd vss pg vtap vref vref hold run buffer
+xbuffer vdd vss pg vtap vref vref s buffer
 
 .ends kulsumref

@@ -33,15 +33,15 @@ namespace eval bench_tests {
         lmap name {refused error_pct headroom_codes code untrimmed_pct} {dict get $values $name}
     } -result {0 0.2000 11 20 -4.7500}
 
-    test trim-refused {a refused reading prints refused = 1 and its untrimmed deviation, and no error or headroom} -body {
+    test trim-refused {a refused reading prints refused = 1, the untrimmed error as its error and no code to spare} -body {
         lmap row [case_rows [case trim_bench_refused.txt]] {
             set lines [trim_report $row]
             set values [figures $lines]
             list [dict get $values refused] [dict get $values untrimmed_pct] [dict get $values nearest_code] \
-                [dict exists $values error_pct] [dict exists $values headroom_codes] [dict exists $values code] \
+                [dict get $values error_pct] [dict get $values headroom_codes] [dict exists $values code] \
                 [string match "trim: * at the end of the range, so the part is not trimmed" [lindex $lines 0]]
         }
-    } -result {{1 -13.3333 31 0 0 0 1} {1 11.6667 0 0 0 0 1}}
+    } -result {{1 -13.3333 31 13.3333 0 0 1} {1 11.6667 0 11.6667 0 0 1}}
 
     test trim-garbled {a garbled trimmed reading fails} -body {
         error_code {trim_report [lindex [case_rows [case trim_bench_garbled.txt]] 0]}

@@ -88,9 +88,9 @@ namespace eval layout_tests {
         return [split [string trim $output] \n]
     }
 
-    test startup-devices {mk, md, mi, mi2, mhp and mrp in the nwell, the two mb devices, mhn and mrn outside it, cs, and a label for each port} -body {
+    test startup-devices {mk, md, mi and mi2 in the nwell, the two mb devices outside it, and a label for each port} -body {
         devices startup
-    } -result {{nmos 4} {pmos 6} {rppd 0} {mim 1} {labels d1 d5 hold pg run vdd vss}}
+    } -result {{nmos 2} {pmos 4} {rppd 0} {mim 0} {labels d1 d5 pg s vdd vss}}
 
     proc built {name layer} {
         variable root

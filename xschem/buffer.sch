@@ -82,8 +82,7 @@ C {ipin.sym} -400 -460 0 0 {name=p3 lab=pg}
 C {ipin.sym} -400 -420 0 0 {name=p4 lab=inp}
 C {ipin.sym} -400 -380 0 0 {name=p5 lab=inn}
 C {opin.sym} -400 -320 0 0 {name=p6 lab=out}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=hold}
-C {ipin.sym} -400 -240 0 0 {name=p8 lab=run}
+C {ipin.sym} -400 -280 0 0 {name=p7 lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=M8
 l=4u
 w=8u
@@ -216,15 +215,9 @@ C {lab_pin.sym} 1400 -90 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1400 10 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1550 -90 0 1 {name=l39 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1550 10 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {holds stage1 at vdd, so the output stays off, until the start-up raises run} 840 -700 0 0 0.2 0.2 {}
+T {holds stage1 at vdd, so the output stays off, until the start-up releases s} 840 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -640 0 0 {name=MH l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -610 0 1 {name=lh1 lab=stage1}
-C {lab_pin.sym} 880 -640 0 0 {name=lh2 lab=run}
+C {lab_pin.sym} 880 -640 0 0 {name=lh2 lab=s}
 C {lab_pin.sym} 920 -670 0 1 {name=lh3 lab=vdd}
 C {lab_pin.sym} 920 -640 0 1 {name=lh4 lab=vdd}
-T {holds the output at vss while the start-up runs, against the lift through the miller capacitor} 1160 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -640 0 0 {name=MHO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1240 -670 0 1 {name=lh5 lab=out}
-C {lab_pin.sym} 1200 -640 0 0 {name=lh6 lab=hold}
-C {lab_pin.sym} 1240 -610 0 1 {name=lh7 lab=vss}
-C {lab_pin.sym} 1240 -640 0 1 {name=lh8 lab=vss}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {sense copy, half the mirror unit, pulls s to vdd once pg is up} -80 -320 0 0 0.2 0.2 {}
 T {weak pull-down, two in series: one alone matches mk at ff, -40 C, 1.32 V} -80 -100 0 0 0.2 0.2 {}
-T {diode-connected injection path, w/l 1: at w/l 4 the injection drove d1 to 0.72 v against 0.52 v settled, and the core fell back once it stopped} 240 -320 0 0 0.2 0.2 {}
+T {diode-connected injection path, w/l 4 so that d1 and d5 charge within a microsecond} 240 -320 0 0 0.2 0.2 {}
 T {turn-off device, gate on s, vsg below zero once running} 240 -160 0 0 0.2 0.2 {}
 T {inject into d1, not ng: the cascode gate sits on d1, so a charged ng with d1 low can hold the core off} 240 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=vdd}
@@ -14,8 +14,7 @@ C {iopin.sym} -400 -330 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -300 0 0 {name=p3 lab=pg}
 C {iopin.sym} -400 -270 0 0 {name=p4 lab=d1}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=d5}
-C {opin.sym} -400 -210 0 0 {name=p6 lab=hold}
-C {opin.sym} -400 -180 0 0 {name=p7 lab=run}
+C {opin.sym} -400 -210 0 0 {name=p6 lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -280 0 0 {name=MK l=16u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -250 0 1 {name=l1 lab=s}
 C {lab_pin.sym} -20 -280 0 0 {name=l2 lab=pg}
@@ -26,7 +25,7 @@ C {lab_pin.sym} 20 -170 0 1 {name=l5 lab=s,sb}
 C {lab_pin.sym} -20 -140 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 20 -110 0 1 {name=l7 lab=sb,vss}
 C {lab_pin.sym} 20 -140 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -280 0 0 {name=MD l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -280 0 0 {name=MD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -250 0 1 {name=l9 lab=a}
 C {lab_pin.sym} 300 -280 0 0 {name=l10 lab=a}
 C {lab_pin.sym} 340 -310 0 1 {name=l11 lab=vdd}
@@ -42,29 +41,3 @@ C {lab_pin.sym} 660 -90 0 1 {name=l19 lab=d5}
 C {lab_pin.sym} 620 -120 0 0 {name=l20 lab=s}
 C {lab_pin.sym} 660 -150 0 1 {name=l21 lab=a}
 C {lab_pin.sym} 660 -120 0 1 {name=l22 lab=vdd}
-T {holds s low through a supply ramp against the gate coupling of mb, about 0.3 pf} -80 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CS model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 170 0 0 {name=l23 lab=s}
-C {lab_pin.sym} 0 230 0 0 {name=l24 lab=vss}
-T {hold is high until s is well up: a strong pull-up against a long pull-down puts the threshold near vdd} 240 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 160 0 0 {name=MHP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 190 0 1 {name=l25 lab=hold}
-C {lab_pin.sym} 300 160 0 0 {name=l26 lab=s}
-C {lab_pin.sym} 340 130 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 340 160 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=MHN l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 230 0 1 {name=l29 lab=hold}
-C {lab_pin.sym} 300 260 0 0 {name=l30 lab=s}
-C {lab_pin.sym} 340 290 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 340 260 0 1 {name=l32 lab=vss}
-T {run, the complement of hold} 560 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 160 0 0 {name=MRP l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 190 0 1 {name=l33 lab=run}
-C {lab_pin.sym} 620 160 0 0 {name=l34 lab=hold}
-C {lab_pin.sym} 660 130 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 660 160 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=MRN l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 230 0 1 {name=l37 lab=run}
-C {lab_pin.sym} 620 260 0 0 {name=l38 lab=hold}
-C {lab_pin.sym} 660 290 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 660 260 0 1 {name=l40 lab=vss}

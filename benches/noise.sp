@@ -22,6 +22,12 @@ xunit unit_drive unit vss rppd w=2e-6 l=7.4e-6 m=1 b=0
 iunit 0 unit dc 0
 bcelsius celsius 0 v = temper
 
+* the operating points go through gmin stepping with 1 TOhm from every node to ground, as in the
+* other operating-point decks; at slow_cold Newton from zero put vref on a false point (2.4 mVrms of
+* noise) and the second operating point ran for more than 18 minutes. KLU is not set, because it
+* breaks .noise
+.options noopiter rshunt=1e12
+
 .control
 * the last argument asks for each device's sources, written to a file to keep them out of the log
 noise v(vref) vsupply dec 20 10 100k 1

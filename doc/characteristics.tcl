@@ -20,7 +20,9 @@ namespace eval ::characteristics {
         {supply_current "Supply current" "27 C, tt, settled after the supply ramp" circuit}
         {supply_current_corners "Supply current" "every corner, settled after the supply ramp" circuit}
         {startup "Start-up time to within 1 % of the final output" "from the end of a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V, worst of codes 1, 14 and 30" circuit}
-        {startup_excursion "Start-up overshoot or dip after first reaching 90 %" "after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V, worst of codes 1, 14 and 30" circuit}
+        {startup_excursion "Start-up overshoot or fall over the whole power-up" "after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V, worst of codes 1, 14 and 30" circuit}
+        {startup_rise_once "Start-up fall after first passing 10 % of the final output" "after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V, worst of codes 1, 14 and 30" circuit}
+        {startup_final "Output 50 us after the ramp against the operating point" "-40 and 125 C, 1.08 and 1.32 V, worst of codes 1, 14 and 30" circuit}
         {startup_level "Output at code 14 after start-up" "50 us after the supply ramp, -40 and 125 C, 1.08 and 1.32 V" circuit}
         {startup_residual "Start-up injection left in the core (d1 and d5)" "core running, -40 and 125 C" circuit}
         {buffer_phase_margin "Buffer phase margin" "unity gain into 10 pF, loop broken at the inverting input, code 14" buffer}

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The specification's ranges allow corners that CI does not run. ``make crossings`` runs each whole-circuit bench at six of them through ``signoff sim`` with ``benches/crossings.toml``, on the extracted blocks 1 to 4 and the schematic buffer and trim logic, and writes every figure to ``build/crossings/crossings.txt``. The figures below come from one such run of 54 bench runs on the tree of commit 02f3e90, ``make crossings CROSSINGS_JOBS=7``, which took 25 minutes with seven runs at a time on eight cores. All 54 gave their figures.
+The specification's ranges allow corners that CI does not run. ``make crossings`` runs each whole-circuit bench at six of them through ``signoff sim`` with ``benches/crossings.toml``, on the extracted blocks 1 to 4 and the schematic buffer and trim logic, and writes every figure to ``build/crossings/crossings.txt``. The figures below come from one such run of 54 bench runs on the tree of commit d3ee13f, ``make crossings CROSSINGS_JOBS=3``, which took 13 minutes with three runs at a time on eight cores while another signoff run shared the machine. All 54 gave their figures.
 
 .. list-table::
    :header-rows: 1
@@ -12,102 +12,55 @@ The specification's ranges allow corners that CI does not run. ``make crossings`
      - Temperature
      - Passives
    * - sf
-     - sf
-     - 1.2 V
-     - 27 C
-     - typical
-   * - fs
-     - fs
-     - 1.2 V
-     - 27 C
-     - typical
-   * - slow_hot_highsupply_fastres
-     - ss
-     - 1.32 V
-     - 125 C
-     - bcs
-   * - slow_cold_fastres
-     - ss
-     - 1.08 V
-     - -40 C
-     - bcs
-   * - fast_cold_lowsupply_slowres
-     - ff
-     - 1.08 V
-     - -40 C
-     - wcs
-   * - fast_cold_highsupply_slowres
-     - ff
-     - 1.32 V
-     - -40 C
-     - wcs
-
-Results
--------
-
-The trim, drift, line and start-up benches run at the crossing's own conditions, and the line bench sweeps the supply from 1.08 to 1.32 V at the crossing's temperature.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Untrimmed at code 14
-     - Trimmed error, code
-     - Drift
-     - Line, worst of codes 1, 14, 30
-     - Start-up
-     - PTAT / NTAT / buffer margin
-     - Supply current
-   * - sf
-     - +3.53 %
-     - 0.323 %, 10
-     - 23.5 ppm/C
-     - 19.5 mV/V
+     - +3.24 %
+     - 0.040 %, 10
+     - 26.8 ppm/C
+     - 19.3 mV/V
      - 5.9 us
-     - 72.6 / 90.7 / 70.1 deg
+     - 72.0 / 90.1 / 70.2 deg
      - 23.6 uA
    * - fs
-     - -5.30 %
-     - 0.066 %, 21
-     - 27.9 ppm/C
-     - 16.7 mV/V
+     - -5.53 %
+     - 0.177 %, 21
+     - 33.6 ppm/C
+     - 16.6 mV/V
      - 6.0 us
-     - 70.1 / 90.8 / 70.0 deg
+     - 69.4 / 90.2 / 70.0 deg
      - 22.9 uA
    * - slow_hot_highsupply_fastres
-     - +9.80 %
-     - 0.096 %, 2
-     - 63.9 ppm/C
-     - 27.8 mV/V
+     - +9.47 %
+     - 0.393 %, 2
+     - 68.2 ppm/C
+     - 27.5 mV/V
      - 4.7 us
-     - 74.8 / 91.2 / 65.0 deg
+     - 74.3 / 90.5 / 65.1 deg
      - 31.8 uA
    * - slow_cold_fastres
-     - +8.99 %
-     - 0.048 %, 3
-     - 53.8 ppm/C
-     - 22.7 mV/V
+     - +8.67 %
+     - 0.339 %, 3
+     - 58.1 ppm/C
+     - 22.4 mV/V
      - 10.2 us
-     - 77.3 / 90.2 / 65.0 deg
+     - 76.8 / 89.7 / 65.0 deg
      - 23.1 uA
    * - fast_cold_lowsupply_slowres
-     - -11.0 %
-     - 0.145 %, 29
-     - 52.4 ppm/C
-     - 15.2 mV/V
-     - 9.4 us
-     - 68.6 / 90.5 / 74.3 deg
+     - -11.20 %
+     - 0.067 %, 29
+     - 44.3 ppm/C
+     - 15.1 mV/V
+     - 9.5 us
+     - 67.9 / 90.0 / 74.4 deg
      - 17.9 uA
    * - fast_cold_highsupply_slowres
-     - -10.5 %
-     - 0.042 %, 28
-     - 42.7 ppm/C
-     - 15.2 mV/V
-     - 6.8 us
-     - 68.7 / 90.4 / 74.5 deg
+     - -10.66 %
+     - 0.256 %, 28
+     - 34.5 ppm/C
+     - 15.1 mV/V
+     - 6.9 us
+     - 68.0 / 90.0 / 74.5 deg
      - 18.2 uA
 
-The start-up figure is the worst settling time of codes 1, 14 and 30 after the end of the 10 us ramp. The largest start-up excursion after first reaching 90 % of the final value is 1.4 % (slow_cold_fastres, a dip at code 1), and the start-up residual is at most 0.74 nA (slow_hot_highsupply_fastres). Every row that CI holds at its five corners is also met at these six crossings, with the trim leaving at least 2 codes at either end.
+The start-up figure is the worst settling time of codes 1, 14 and 30 after the end of the 10 us ramp. The start-up residual is at most 0.74 nA (slow_hot_highsupply_fastres), and every operating point of the start-up bench equals the final value of its transient. Every locked row is also met at these six crossings, with the trim leaving at least 2 codes at either end. The project's row on the fall of the output after it first passes 10 % of its final value is missed here as at the five corners, with falls of 43.9 % (slow_hot_highsupply_fastres) to 76.7 % (fast_cold_highsupply_slowres), for the cause given in the design notes ("The output lifts during the supply ramp and falls back").
 
 What was mended
 ---------------

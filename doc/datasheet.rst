@@ -19,27 +19,27 @@ Block diagram
     +--------------+     d1     +---------------------+
     | startup      |----------->| ptat_core           |
     | sense MK     |<---- pg ---| Widlar M1, M2, R1   |
-    | inject MI,   |            | cascode MC          |
-    | MI2          |            | follower MF, C1     |
-    +--------------+            | mirror M3, M4       |
+    | inject MI,   |            | floor sink MFL      |
+    | MI2          |            | cascode MC, MF, C1  |
+    +--------------+            | mirror M3, M4,      |
+       |      |                 | copies MA, MB5      |
        |      |                 +---------------------+
-       |      | d5                  | pg          | ng
-       |      |                     v             v
+       |      | d5              d5 |  floor ^     | top
+       |      |                    v        |     |
        |      |                 +---------------------+
        |      +---------------->| ntat_core           |
        |                        | M5, R2, follower M6 |
-       |                        | floor sink MFL, C1  |
-       |                        | diode MPN           |
+       |                        | diode MPN, copy MBN |
+       |                        | C1                  |
        |                        +---------------------+
-       |                            | png
-       |                            v
+       |                            | top         |
+       |                            v             v
        |                        +---------------------+  vtap  +---------------+
-       |                pg ---->| sum_trim            |------->| buffer        |---> vref
-       |                        | copies MA, MBN      |  pg -->| Miller OTA    |    10 pF
-       |                        | ladder R3           |        | hold MH       |
-       |                        | 36 tap gates        |        +---------------+
-       |                        +---------------------+                ^
-       |                                   ^ sel_coarse, sel_fine      |
+       |                        | sum_trim            |------->| buffer        |---> vref
+       |                        | ladder R3           |  pg -->| Miller OTA    |    10 pF
+       |                        | 36 tap gates        |        | hold MH       |
+       |                        +---------------------+        +---------------+
+       |                                   ^ sel_coarse, sel_fine      ^
        |                        +---------------------+                |
        |  trim[4:0], trim_en -->| trim_decode         |                |
        |                        +---------------------+                |
@@ -52,13 +52,13 @@ Block diagram
    * - Block
      - Function
    * - ptat_core
-     - M1 (one unit) and M2 (eight units, source on R1 of 31 rppd units) run in weak inversion. The PMOS mirror M3, M4 closes the loop. M1's drain drives the narrow long follower MF, whose source is ng, so that M1 keeps its drain-source voltage when hot, and the cascode MC keeps M2's drain from following the supply. C1 on d1 is part of the loop compensation.
+     - M1 (one unit) and M2 (eight units, source on R1 of 31 rppd units) run in weak inversion. The PMOS mirror M3, M4 closes the loop. M1's drain drives the narrow long follower MF, whose source is ng, so that M1 keeps its drain-source voltage when hot, and the cascode MC keeps M2's drain from following the supply. C1 on d1 is part of the loop compensation. Every copy of the mirror and of the Widlar gate sits here, beside its diode: MA copies the PTAT current into the ladder top, MB5 biases M5 through d5, and the floor sink MFL draws a PTAT floor from node x of the NTAT core (floor).
    * - startup
      - The diode MD feeds MI into d1 and MI2 into d5 while the sense node s is low. MK, a copy of the mirror, pulls s to vdd once pg carries current, which turns both injectors off. Two long NMOS in series pull s down while the core is off.
    * - ntat_core
-     - M5 (8/2 um, weak inversion) holds its gate-source voltage across R2 (78 units) through the follower M6, so that the current in the diode MPN is Vgs5 / R2 plus the floor sink MFL. MB5, a copy of the PTAT mirror, biases M5, and C1 on d5 sets the dominant pole of this loop.
+     - M5 (8/2 um, weak inversion) holds its gate-source voltage across R2 (78 units) through the follower M6, so that the current in the diode MPN is Vgs5 / R2 plus the floor current drawn through floor. MBN, in MPN's row, copies it into the ladder top. d5 carries M5's PTAT bias from the PTAT core, and C1 on d5 sets the dominant pole of this loop.
    * - sum_trim
-     - MA copies the PTAT current and MBN the NTAT current into the top of the ladder R3, which has 117 whole units, one unit cut to the fraction of the base, and 31 segments each 0.79 % of the tap below. Transmission gates select one tap of a group of eight (sel_fine) and one group of four (sel_coarse) onto vtap.
+     - The copies MA and MBN in the cores feed the top of the ladder R3, which has 117 whole units, one unit cut to the fraction of the base, and 31 segments each 0.79 % of the tap below. Transmission gates select one tap of a group of eight (sel_fine) and one group of four (sel_coarse) onto vtap.
    * - buffer
      - An NMOS input pair (36/4 um) with a PMOS mirror load drives a PMOS common-source stage, compensated by a MIM capacitor of 45 by 45 um (about 3 pF) in series with an rppd zero resistor of about 30 kOhm. Its bias is a PTAT copy from pg. MH holds the first stage at vdd, so the output stage off, until s rises.
    * - trim_decode
@@ -254,7 +254,7 @@ The output noise is integrated from 10 Hz to 100 kHz by ``.noise`` at code 14 on
 Layout and area
 ---------------
 
-Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DRC with the kit's KLayout deck and LVS by Magic extraction and netgen in their own signoff runs (``signoff run signoff/<cell>.toml``). ``make rules`` finds no LU.b or wide-line spacing violation in any of them. The Widlar pair is a 5 by 5 common-centroid array with M1 at its centre and a ring of dummies, each PMOS mirror is a common-centroid row with a dummy at each end, and each rppd array has dummy units at its edges. ``doc/layout.rst`` describes the drawing of each block, and the sizes below come from the signoff runs recorded there.
+Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DRC with the kit's KLayout deck and LVS by Magic extraction and netgen in their own signoff runs (``signoff run signoff/<cell>.toml``). ``make rules`` finds no LU.b or wide-line spacing violation in any of them. The Widlar pair is a 5 by 5 common-centroid array with M1 at its centre and a ring of dummies, each PMOS mirror is a common-centroid row with a dummy at each end, and each rppd array has dummy units at its edges. Every copy of a mirror or of the Widlar gate is drawn in the row or array of its diode, from its unit, so that only drain currents cross from block to block, and no metal lies over any resistor unit. ``make matching`` reads the centroids and source/drain extensions back from the GDS (every pair's centroid offset is 0.000 um), and the project's tests count the rppd units of every series string in an own extraction against the schematic, because signoff's LVS compares merged series resistors only within 1 %. ``doc/layout.rst`` describes the drawing of each block, and the sizes below come from the signoff runs recorded there.
 
 .. list-table::
    :header-rows: 1
@@ -268,23 +268,23 @@ Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DR
      - 31.7
      - 1,386
    * - ptat_core
-     - 243.7
-     - 101.8
-     - 24,822
+     - 265.3
+     - 102.8
+     - 27,288
    * - ntat_core
-     - 260.6
-     - 39.5
-     - 10,285
+     - 253.7
+     - 37.3
+     - 9,465
    * - sum_trim
-     - 162.1
-     - 58.4
-     - 9,460
+     - 162.0
+     - 72.3
+     - 11,714
 
-The four drawn blocks cover 45,953 um2. The buffer is not drawn. The trim logic has been placed and routed on its own by the kit's OpenROAD flow, with 526 um2 of standard cells (`Trim logic`_), but not inside the macro, so the area of the whole macro is not known yet.
+The four drawn blocks cover 49,853 um2. The buffer is not drawn. The trim logic has been placed and routed on its own by the kit's OpenROAD flow, with 526 um2 of standard cells (`Trim logic`_), but not inside the macro, so the area of the whole macro is not known yet.
 
 .. figure:: layout_ptat_core.png
 
-   PTAT core, with the mirror row at the top, the Widlar array in the middle, and R1, MC, MS, MF and C1 in the bottom row.
+   PTAT core, with the mirror row (M3, M4, MA, MB5) at the top, the Widlar array with the floor sink in the middle, and R1, MC, MS, MF and C1 in the bottom row.
 
 .. figure:: layout_startup.png
 
@@ -292,11 +292,11 @@ The four drawn blocks cover 45,953 um2. The buffer is not drawn. The trim logic 
 
 .. figure:: layout_ntat_core.png
 
-   NTAT generator, with the PMOS row over R2 and MFL, M6, M5 and C1 to the right.
+   NTAT generator, with the PMOS row of MPN and MBN over R2, and M6, M5 and C1 to the right.
 
 .. figure:: layout_sum_trim.png
 
-   Sum and trim block, with the summing mirrors over the ladder and the tap switches in two banks at the right.
+   Sum and trim block, with the ladder at the left, its tap channels beside the rows, and the tap switches in two banks at the right.
 
 Real-number model
 -----------------

@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 1
      - M2's bulk is the substrate, so the Widlar voltage is VT ln 8 (53.8 mV at 27 C), not n VT ln 8. With R1 sized for the latter the output lands 14 to 16 % low, outside the trim range, with about 450 ppm/C left.
      - serious
-     - R1 is 28 units and every weight is written without n.
+     - R1 is 31 units (28 in the first cut) and every weight is written without n.
      - ``trim`` at every corner (untrimmed_pct), ``tc``
    * - 2
      - A plain Widlar diode leaves saturation at fast_hot (Vds1 of 55 to 110 mV), so I_P rises 2 to 10 % at 125 C only.
@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 6
      - The NTAT generator runs out of gate voltage at fast_hot, so M5 leaves saturation and I_N runs 20 % high.
      - serious
-     - M5 is 16/2 um in weak inversion, the follower M6 is short and narrow, and a PTAT floor sink sits on x.
+     - M5 is 8/2 um in weak inversion, the follower M6 is short and narrow, and a PTAT floor sink sits on x.
      - ``tc`` prints vgs5_min_mv and vds5_min_mv at every corner
    * - 7
      - The NTAT loop loses phase margin when hot, because gm5 rises with the PTAT bias while gm6 falls with I_N.

@@ -1,14 +1,21 @@
 # kulsumref
 
-kulsumref is a 600 mV current-mode voltage reference for the 1.2 V core domain of an automotive sensor-interface chip on IHP SG13G2. A subthreshold Widlar pair makes a PTAT current and a subthreshold gate-source voltage across a resistor makes an NTAT current. PMOS mirrors sum the two into a tapped rppd ladder, a 5-bit trim code picks the tap, and a two-stage Miller OTA in unity gain drives the tap onto the `vref` pin into 10 pF. It carries the 90 nm MOS-only reference of "Chapter 1: Voltage references" (section "Voltage references in the literature") to SG13G2 with lv MOS devices only.
+kulsumref is a 600 mV current-mode voltage reference for the 1.2 V core domain of an automotive sensor-interface chip on IHP SG13G2. A subthreshold Widlar pair makes a PTAT current and a subthreshold gate-source voltage across a resistor makes an NTAT current. PMOS copies, each drawn in the row of its own diode, sum the two into a tapped rppd ladder, a 5-bit trim code picks the tap, and a two-stage Miller OTA in unity gain drives the tap onto the `vref` pin into 10 pF. It carries the 90 nm MOS-only reference of "Chapter 1: Voltage references" (section "Voltage references in the literature") to SG13G2 with lv MOS devices only.
 
 ```
             vdd 1.08..1.32 V
-   +----------+  d1  +-----------+   pg   +-----------+  png   +--------------+  vtap  +---------+
-   | startup  |----->| ptat_core |------->| ntat_core |------->|   sum_trim   |------->| buffer  |---> vref
-   +----------+<-pg--+-----------+---ng-->+-----------+   pg-->| mirrors + R3 |<- pg --+---------+    (10 pF)
-                                                                | + tap switch |
-   trim[4:0], trim_en --> trim_decode (SystemVerilog, kit cells) --sel-------->+
+   +----------+  d1  +-------------------+  d5, floor  +----------------+
+   | startup  |----->| ptat_core         |<----------->| ntat_core      |
+   +----------+<-pg--| M1..M4, MA, MB5,  |             | M5, R2, MPN,   |
+        |            | MFL, R1           |             | MBN            |
+        |  s         +-------------------+             +----------------+
+        |                  | top (a I_P)                   | top (b I_N)
+        |                  v                               v
+        |            +-------------------------------------------+  vtap  +---------+
+        |            | sum_trim: ladder R3 + tap switches        |------->| buffer  |---> vref
+        |            +-------------------------------------------+  pg -->+---------+    (10 pF)
+        |   trim[4:0], trim_en --> trim_decode --sel--^                       ^
+        +---------------------------------------------------------------------+
 ```
 
 ## Results

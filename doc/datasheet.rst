@@ -8,7 +8,7 @@ Description
 
 kulsumref is a trimmed 600 mV voltage reference for the 1.2 V core domain of an automotive sensor-interface chip. It is built from sg13_lv MOS devices, rppd resistors and MIM capacitors only. A subthreshold Widlar pair makes a current proportional to absolute temperature (PTAT), and the gate-source voltage of a subthreshold NMOS across a resistor makes a current that falls with temperature (NTAT). PMOS mirrors sum the two currents into a tapped rppd ladder, a 5-bit trim code selects the tap, and a two-stage Miller OTA in unity gain drives the tap voltage onto the ``vref`` pin into 10 pF. The circuit carries the 90 nm MOS-only reference described in "Chapter 1: Voltage references" (section "Voltage references in the literature") to SG13G2, with the changes listed in `Changes for SG13G2`_.
 
-In the CI run on a fresh clone of 0e08fd6, with blocks 1 to 4 extracted, the reference drifted by 26.9 ppm/C at tt and by at most 104.8 ppm/C (fast_hot) from -40 to 125 C after one trim at 27 C. Line regulation was at most 27.8 mV/V, the trimmed output stayed within 0.384 % of 600 mV in 20 mismatch samples, and the supply current was 23.2 uA at tt. `Electrical characteristics`_ gives every row with its minimum, typical and maximum.
+In the CI run on a fresh clone of 3ab0689, with blocks 1 to 4 extracted, the reference drifted by 31.0 ppm/C at tt and by at most 112.3 ppm/C (fast_hot) from -40 to 125 C after one trim at 27 C. Line regulation was at most 27.5 mV/V, the trimmed output stayed within 0.349 % of 600 mV in 20 mismatch samples, and the supply current was 23.2 uA at tt. `Electrical characteristics`_ gives every row with its minimum, typical and maximum.
 
 Block diagram
 ~~~~~~~~~~~~~
@@ -214,9 +214,9 @@ The core has a zero-current state, which the start-up block leaves. While pg sit
 
 The buffer's bias mirror hangs from pg, so during the ramp it has no bias. The hold device MH keeps the first stage at vdd, and with it the output PMOS off, until s rises. Without the hold the output followed the supply to 130 to 140 % of its final value and then fell to 42 to 70 % of it before settling (``doc/design_notes.rst``).
 
-The start-up rows run a 10 us ramp from 0 V to vdd with trim_en and the trim pins following the supply, at -40 and 125 C and at both supply ends, and look at codes 1, 14 and 30. The settling time runs from the end of the ramp until the output stays within 1 % of its value at 50 us. The excursion row counts overshoot and dip only after the output has first reached 90 % of that value, and the level row holds the output at code 14 at 50 us inside a band about 600 mV, so that a core that never started cannot read as settled.
+The start-up rows run a 10 us ramp from 0 V to vdd with trim_en and the trim pins following the supply, at -40 and 125 C and at both supply ends, and look at codes 1, 14 and 30. The settling time runs from the end of the ramp until the output stays within 1 % of its value at 50 us. The level row holds the output at code 14 at 50 us inside a band about 600 mV, and a second row holds each code's value at 50 us within 1 mV of an operating point at the same code, so that a core that never started cannot read as settled. Two further rows hold the shape of the power-up: after the output first passes 10 % of its final value it must not fall by more than 5 % of that value, and the excursion over the whole power-up must stay within 10 %.
 
-Note that the output is not monotonic during power-up. In 56 of the 60 start-up waveforms of the CI run on a fresh clone of 0e08fd6 (codes 1, 14 and 30, every corner, both temperature and supply ends), the output first rises to between 0.27 and 0.43 V, with its peak 5.6 to 14.0 us after the start of the ramp, and falls back by more than 50 mV (to about 0 V at -40 C, to 0.04 to 0.29 V at 125 C) before its final rise; in the other four, all at 125 C and 1.08 V, it does not fall by 50 mV. During the ramp the sink of the output stage has no bias, because the core has not started, so the Miller capacitor carries the rise of the held first stage onto ``vref``; when the core starts, the sink discharges ``vref`` until the start-up releases the hold device (``doc/design_notes.rst``). This bump stays below 90 % of the final value, so the excursion row does not count it, and the settling time includes whatever part of it comes after the end of the ramp. A load that samples ``vref`` must wait for the settling time after the supply is up.
+Note that the output is not monotonic during power-up, and those two rows are not met. In 56 of the 60 start-up waveforms of the CI run on a fresh clone of 3ab0689 (codes 1, 14 and 30, every corner, both temperature and supply ends), the output first rises to between 0.27 and 0.43 V, with its peak 5.7 to 13.8 us after the start of the ramp, and falls back by more than 50 mV (to about 0 V at -40 C, to 0.04 to 0.29 V at 125 C) before its final rise. In the other four, all at 125 C and 1.08 V, it falls by 33 to 49 mV. During the ramp the sink of the output stage has no bias, because the core has not started, so the Miller capacitor carries the rise of the held first stage onto ``vref``. When the core starts, the sink discharges ``vref`` until the start-up releases the hold device. Holding the output at vss through a second device driven from s removed the fall in simulation but made the operating points of the whole circuit fail at slow_cold, and it is not in this version (``doc/design_notes.rst``).
 
 Stability
 ---------
@@ -249,7 +249,7 @@ The margins at the five corners are in the table of electrical characteristics. 
 Noise
 -----
 
-The output noise is integrated from 10 Hz to 100 kHz by ``.noise`` at code 14 on the whole reference. In the CI run on a fresh clone of 0e08fd6 it missed the stretch goal of 100 uV at every corner, with 103.5 to 134.6 uV. In a run of the noise bench on the schematic at tt, recorded in ``signoff/pending``, the largest contributors were the PTAT mirror diode M4 (63.6 uV), the units of R1 together (41.6 uV), and the summing copy MBN, the NTAT diode MPN and the summing copy MA (30 to 34 uV each), so the mirrors' flicker and thermal noise set the gap. The extracted netlist names its devices by number, which is why the split is given from the schematic. The noise bench also runs one ladder unit alone, which gave 1.28 uVrms at tt in the CI run, the thermal noise of 991 Ohm, so the rppd model contributes its noise in the same run. No change has been made yet to meet the stretch goal.
+The output noise is integrated from 10 Hz to 100 kHz by ``.noise`` at code 14 on the whole reference. In the CI run on a fresh clone of 3ab0689 it missed the stretch goal of 100 uV at every corner, with 102.8 to 134.0 uV. In a run of the noise bench on the schematic at tt, recorded in ``signoff/pending``, the largest contributors were the PTAT mirror diode M4 (63.6 uV), the units of R1 together (41.6 uV), and the summing copy MBN, the NTAT diode MPN and the summing copy MA (30 to 34 uV each), so the mirrors' flicker and thermal noise set the gap. The extracted netlist names its devices by number, which is why the split is given from the schematic. The noise bench also runs one ladder unit alone, which gave 1.28 uVrms at tt in the CI run, the thermal noise of 991 Ohm, so the rppd model contributes its noise in the same run. No change has been made yet to meet the stretch goal.
 
 Layout and area
 ---------------
@@ -517,8 +517,8 @@ The original is the 90 nm reference described in "Chapter 1: Voltage references"
    * - Supply
      - reviewed against a target of at most 1 V and under 1 uW
      - 1.08 to 1.32 V, supply current in the table of electrical characteristics
-     - The reference serves the chip's 1.2 V domain. Power is not a target of this design, which drew 23.2 uA at tt in the CI run on a fresh clone of 0e08fd6.
+     - The reference serves the chip's 1.2 V domain. Power is not a target of this design, which drew 23.2 uA at tt in the CI run on a fresh clone of 3ab0689.
    * - Trim
      - none described
      - 5 bits on pins, 32 taps at a constant ratio of 1.0079, trim_en low for the one measurement at 27 C
-     - The untrimmed output spread from -12.4 to +11.0 % over the corners, both supply ends and 3 sigma of mismatch in the CI run on a fresh clone of 0e08fd6, mostly through the kit's threshold corners acting on Vgs5. A constant ratio keeps every step at 0.79 %, under the 0.8 % limit, while the 32 codes cover the spread with a code to spare.
+     - The untrimmed output spread from -12.3 to +10.5 % over the corners, both supply ends and 3 sigma of mismatch in the CI run on a fresh clone of 3ab0689, mostly through the kit's threshold corners acting on Vgs5. A constant ratio keeps every step at 0.79 %, under the 0.8 % limit, while the 32 codes cover the spread with a code to spare.

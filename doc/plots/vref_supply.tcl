@@ -11,7 +11,8 @@ proc prepare {run dir} {
     set titles {}
     foreach code $codes {
         set path [file join $run spec line $corner line_code$code.txt]
-        set rows [::plots::table $path 2 2]
+        # supply, vref and the tap beside it; the plot takes vref
+        set rows [lmap row [::plots::table $path 3 2] {lrange $row 0 1}]
         lappend tables [list $path $rows]
         set change [::plots::relative_mv $rows]
         set regulation [::measure::line_mv_per_v [lmap row $rows {list [lindex $row 0] [expr {[lindex $row 1] * 1000.0}]}]]

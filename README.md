@@ -20,39 +20,43 @@ kulsumref is a 600 mV current-mode voltage reference for the 1.2 V core domain o
 
 ## Results
 
-The figures below come from `signoff run signoff/kulsumref.toml` as `make check` ran it in `.ci/run` on a fresh clone of 0e08fd6 with an empty HOME (16 minutes on 8 cores for the whole check, the planted faults included, with one more ngspice run sharing the machine), with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The table gives the worst figure of each row, and the datasheet, `doc/datasheet.rst`, holds the full table of electrical characteristics with the minimum, typical and maximum of every row. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). The model row compares the real-number model with the transistors in the same run.
+The figures below come from `signoff run signoff/kulsumref.toml` as `make check` ran it in `.ci/run` on a fresh clone of 3ab0689 with an empty HOME (11 minutes on 8 cores for the whole check, the planted faults included), with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The table gives the worst figure of each row, and the datasheet, `doc/datasheet.rst`, holds the full table of electrical characteristics with the minimum, typical and maximum of every row. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). The model row compares the real-number model with the transistors in the same run.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Temperature coefficient, box, -40 to 125 C, after trim | at most 200 ppm/C | 104.8 ppm/C | fast_hot | extracted | met |
-| Temperature coefficient, stretch | at most 100 ppm/C | 104.8 ppm/C | fast_hot | extracted | missed (stretch) |
-| Line regulation, 1.08 to 1.32 V, codes 1, 14 and 30 | at most 30 mV/V | 27.8 mV/V | slow_hot_fastres, code 30 | extracted | met |
-| Output after trim at 27 C, typical | within 0.5 % | 0.220 % | tt | extracted | met |
-| Output after trim at 27 C, every corner | within 0.5 % | 0.238 % | slow_cold | extracted | met |
-| Output after trim, 20 mismatch samples | within 0.5 % | 0.384 % | tt, sample 10 | extracted, with mismatch | met |
-| Untrimmed deviation at code 14, 3 sigma about the mean of 20 samples, every corner and both supply ends | reported | -12.35 % to +11.03 % | fast_hot_lowsupply_slowres at 1.08 V, slow_hot_fastres | extracted, with mismatch | reported |
-| Trim codes to spare at either end, 20 samples at every corner and both supply ends | at least 1 | 1 | slow_hot_fastres, 1.32 V | extracted, with mismatch | met |
+| Temperature coefficient, box, -40 to 125 C, after trim | at most 200 ppm/C | 112.3 ppm/C | fast_hot | extracted | met |
+| Temperature coefficient, stretch | at most 100 ppm/C | 112.3 ppm/C | fast_hot | extracted | missed (stretch) |
+| Line regulation, 1.08 to 1.32 V, codes 1, 14 and 30 | at most 30 mV/V | 27.5 mV/V | slow_hot_fastres | extracted | met |
+| Output after trim at 27 C, typical | within 0.5 % | 0.302 % | tt | extracted | met |
+| Output after trim at 27 C, every corner | within 0.5 % | 0.358 % | fast_hot | extracted | met |
+| Output after trim, 20 mismatch samples | within 0.5 % | 0.349 % | tt, sample 8 | extracted, with mismatch | met |
+| Untrimmed deviation at code 14, 3 sigma about the mean of 20 samples, every corner and both supply ends | reported | -12.31 % to +10.51 % | fast_hot_lowsupply_slowres at 1.08 V, slow_hot_fastres at 1.32 V | extracted, with mismatch | reported |
+| Trim codes to spare at either end, 20 samples at every corner and both supply ends | at least 1 | 1 | fast_hot_lowsupply_slowres, 1.08 V, sample 11 | extracted, with mismatch | met |
 | Largest trim step | at most 0.8 % | 0.794 % | fast_hot | extracted | met |
 | Supply current | at most 30 uA | 23.2 uA | tt | extracted | met |
-| Start-up after a 10 us ramp, codes 1, 14 and 30 | at most 20 us | 15.6 us | slow_cold, -40 C, 1.32 V | extracted | met |
-| Start-up excursion after first reaching 90 % | at most 10 % (project row) | 2.9 % | fast_hot, -40 C, 1.08 V | extracted | met |
-| Output at code 14 after start-up | 510 to 690 mV (project row) | 531 to 665 mV | every corner | extracted | met |
-| Buffer phase margin into 10 pF | at least 55 deg | 65.1 deg | fast_hot | schematic buffer | met |
-| NTAT loop phase margin | at least 55 deg | 90.5 deg | slow_cold | extracted | met |
-| PTAT core loop phase margin | at least 55 deg | 71.2 deg | tt | extracted | met |
+| Start-up after a 10 us ramp, codes 1, 14 and 30 | at most 20 us | 15.8 us | slow_cold, -40 C, 1.32 V | extracted | met |
+| Start-up, fall after first passing 10 % of the final output | at most 5 % (project row) | 76.7 % | fast_hot_lowsupply_slowres, -40 C, 1.32 V | extracted | missed, listed in `signoff/pending` |
+| Start-up excursion over the whole power-up | at most 10 % (project row) | 76.7 % | fast_hot_lowsupply_slowres, -40 C, 1.32 V | extracted | missed, listed in `signoff/pending` |
+| Output 50 us after the ramp against the operating point, codes 1, 14 and 30 | at most 1 mV (project row) | 0.000 mV | every case | extracted | met |
+| Output at code 14 after start-up | 510 to 690 mV (project row) | 530 to 664 mV | every corner | extracted | met |
+| Buffer phase margin into 10 pF | at least 55 deg | 65.2 deg | fast_hot | schematic buffer | met |
+| NTAT loop phase margin | at least 55 deg | 90.1 deg | slow_cold | extracted | met |
+| PTAT core loop phase margin | at least 55 deg | 70.6 deg | tt | extracted | met |
 | Start-up injection left in the core (d1 and d5) | at most 10 nA | 3.49 nA | fast_hot, 125 C | extracted | met |
-| Output noise, 10 Hz to 100 kHz | at most 100 uV | 134.6 uV | fast_hot_lowsupply_slowres | extracted | missed (stretch) |
+| Output noise, 10 Hz to 100 kHz | at most 100 uV | 134.0 uV | fast_hot_lowsupply_slowres | extracted | missed (stretch) |
 | Trim logic bench, failures | 0 | 0 | one run | gate netlist | met |
 | Trim logic unknown outputs with X on the trim pins | 0 | 0 | one run | gate netlist | met |
-| Model against transistors, -40 to 125 C at the trimmed code | at most 3 mV | 0.69 mV | tt | model and extracted | met |
-| Model against transistors at every corner, each with its own fit | reported (project row) | 1.66 mV | fast_hot_lowsupply_slowres | model and extracted | reported |
-| Trim logic setup slack, trim pins to selects, 5 % derate | at least 0 ns | 19.095 ns | slow corner of the flow | routed trim logic | met |
+| Model against transistors, -40 to 125 C at the trimmed code | at most 3 mV | 0.19 mV | tt | model and extracted | met |
+| Model against transistors at every corner, each with its own fit | reported (project row) | 0.58 mV | fast_hot | model and extracted | reported |
+| Trim logic setup slack, trim pins to selects, 5 % derate | at least 0 ns | 19.09 ns | slow corner of the flow | routed trim logic | met |
 | Trim logic hold slack, 5 % derate | at least 0 ns | 0.123 ns | fast corner of the flow | routed trim logic | met |
 | Trim logic violations left by the router | 0 | 0 | one run | routed trim logic | met |
 
+Every copy of a mirror or of the Widlar gate is drawn in the row or array of its diode, so that only drain currents pass from block to block. `make matching` reads the matched devices back from the GDS (every pair's gate centroid offset is 0.000 um, and every mirror finger has 0.34 um of diffusion beyond its gate on both sides), and the project's tests count the rppd units of every series string in an own extraction of each block against its schematic, because signoff's LVS compares merged series resistors only within 1 % (a `tool:` row in `signoff/pending`). The power-up is not yet monotonic: the output rises with the supply through the buffer's Miller capacitor and falls back before its final rise, and the two start-up rows that hold this stand open with the attempts recorded in `doc/design_notes.rst`.
+
 The three rows of the routed trim logic come from the flow bench of the same run, in which the flow took 75 s. The flow times the paths from the trim pins to the selects against a 20 ns budget at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell corners.
 
-The supply current, printed at every corner for the datasheet, runs from 18.9 uA to 31.5 uA (the highest at slow_hot_fastres). Each drawn block also signs off on its own (`signoff run signoff/<block>.toml`): DRC without error, LVS match, and one row on the block alone, and `make rules` finds no LU.b or wide-line violation in any of them. The crossings outside CI are recorded in `doc/crossings.rst`, and the open items are listed in `signoff/pending`, which CI prints.
+The supply current, printed at every corner for the datasheet, runs from 18.8 uA to 31.5 uA (the highest at slow_hot_fastres). Each drawn block also signs off on its own (`signoff run signoff/<block>.toml`): DRC without error, LVS match, and one row on the block alone, and `make rules` finds no LU.b or wide-line violation in any of them. The crossings outside CI are recorded in `doc/crossings.rst`, and the open items are listed in `signoff/pending`, which CI prints.
 
 The mismatch figures are run as follows. The trimmed error in 20 fixed-seed samples (trim_mismatch) runs at tt alone, because a row with samples and no list of corners runs at the typical corner. The trim range and the untrimmed spread run their 20 samples at 27 C at all five corners and at both supply ends, 1.08 and 1.32 V. Mismatch comes from the kit's mismatch models, applied to the devices of the extracted blocks and of the schematic buffer and trim logic.
 

@@ -301,7 +301,7 @@ The four drawn blocks cover 49,853 um2. The buffer is not drawn. The trim logic 
 Real-number model
 -----------------
 
-``model/kulsumref.sv`` is a SystemVerilog model with real ports for vdd, temperature and vref and the logic ports trim[4:0] and trim_en. It instantiates the trim decoder's RTL (``rtl/trim_decode.sv``), and ``model/kulsumref_core.sv`` computes the output from the select lines with the equations below, where dT is the temperature above 27 C and tap(k) is the ladder in units at code k.
+``model/kulsumref.sv`` is a SystemVerilog model with real ports for vdd, temperature and vref and the logic ports trim[4:0] and trim_en. It instantiates the trim decoder's RTL (``rtl/trim_decode.sv``), and ``model/kulsumref_core.sv`` computes the output from the select lines with the equations below, where dT is the temperature above 27 C and tap(k) is the ladder in units at code k. The summing copies MA and MBN sit in the PTAT and NTAT cores and drive the ladder top directly, so a I_P and b I_N are the currents of the two copies into the ladder, with I_P the Widlar current in R1 and I_N the current in the NTAT diode MPN.
 
 .. list-table::
    :header-rows: 1
@@ -311,128 +311,149 @@ Real-number model
      - Equation
    * - rppd unit
      - RU(T) = RU0 (1 + TC1 dT + TC2 dT^2)
-   * - PTAT current
-     - I_P = m_P n(T) VT ln 8 / (31 RU(T)), with n(T) = n0 + n1 dT + n2 dT^2
+   * - Widlar current
+     - I_P = n(T) VT ln 8 / (31 RU(T)), with n(T) = n0 + n1 dT + n2 dT^2
    * - Gate-source voltage of M5
      - Vgs5(T) = V0 + S1 dT + S2 dT^2
+   * - Floor sink's share of I_P
+     - f(T) = f0 + f1 dT + f2 dT^2
    * - NTAT current
-     - I_N = s_R2 Vgs5(T) / (78 RU(T)) + f_sink I_P
+     - I_N = s_R2 Vgs5(T) / (78 RU(T)) + f(T) I_P
    * - Output
-     - V = (a I_P + b I_N) RU(T) tap(k) + Vos0 + Vos1 dT + L (vdd - vdd_fit)
+     - V = (a I_P + b I_N) RU(T) tap(k) + Vos0 + Vos1 dT + L (vdd - vdd_fit), with vdd_fit the supply of the corner that was fitted
    * - Start-up
-     - vref = V (1 - exp(-(t - t_on - t_delay) / tau)), with t_on when vdd first reaches 1.0 V
+     - vref = V (1 - exp(-(t - t_on - t_delay) / tau)) from t_on + t_delay and 0 V before, with t_on the time at which vdd last rose to 1.0 V
 
 A tap is selected only when exactly one coarse and one fine select are high with their complements low, and otherwise the output is 0 V.
 
-The model bench (``benches/model.tcl``) simulates the blocks at its own corner on the netlist that signoff hands it, and ``model/fit.tcl`` fits every coefficient from those simulations. Both cores with the start-up are swept over temperature with their mirror outputs copied into matched diodes, which gives the Widlar slope factor n(T) from V(R1) over VT ln 8, the polynomial of Vgs5, the mirror gain m_P and, by least squares, s_R2 and f_sink. The sum and trim block alone gives tap(k) at all 32 codes, RU(T) over temperature at the trimmed code and, from three splits of one total current between the copies, a and b. The buffer alone in unity gain gives the offset and its slope, the whole reference at both supply ends gives L, and a start-up transient of the whole reference gives t_delay and tau from its last rise through 50 % and the next through 90 %. The coefficients are written into ``kulsumref_fit.svh``, the model runs in Icarus over -40 to 125 C at the trimmed code, and the row model_agreement is the largest difference from the transistors' temperature sweep at the same code, made as in the drift bench.
+The model bench (``benches/model.tcl``) simulates the blocks at its own corner on the netlist that signoff hands it, and ``model/fit.tcl`` fits every coefficient from those simulations. The whole reference is trimmed and swept over temperature as in the drift bench, and it is then solved at 27 C at 1.08 and 1.32 V, which gives L and the level of the ladder top. Both cores with the start-up are swept over temperature with the drains of MA and MBN held at that level by voltage sources, and the floor sink's current is read on its way into node x. V(s2) over VT ln 8 gives n(T), and the voltage of node x gives Vgs5(T). The gain a is the least-squares ratio of MA's current to I_P, with I_P computed from the fitted n(T) and RU(T), and f(T) is fitted to the floor sink's current over the same I_P. One least-squares fit of MBN's current against Vgs5(T) / (78 RU(T)) and the floor sink's current gives b as the weight of the floor current, and the other weight divided by b is s_R2. The sum and trim block alone, fed at its top with the sum of both copies' currents at 27 C, gives tap(k) at all 32 codes and RU(T) over temperature at the trimmed code. The buffer alone in unity gain at a 0.6 V input, biased from a PMOS diode that carries MA's current at 27 C scaled with absolute temperature, gives Vos0 and Vos1. A start-up transient of the whole reference after a 10 us supply ramp gives t_delay and tau from its last rise through 50 % and the next through 90 %. The coefficients are written into ``kulsumref_fit.svh``, and the model runs in Icarus over -40 to 125 C at the trimmed code. The figure error_mv is the largest difference from the transistors' temperature sweep at the same code, and model_agreement judges it at tt. If the trim refuses the part, the bench says so and runs the model at the nearest code, which no corner of the run below did.
 
-.. list-table:: Fitted coefficients at each corner, model bench in the CI run on a fresh clone of 0e08fd6, blocks 1 to 4 extracted
+The bench prints every fitted figure with the prefix ``model_``, as listed in the table. It prints only the constant term of each polynomial and TC1, so TC2, n1, n2, S2, f1, f2 and Vos1 are not printed and are not given here. The table lists f0, the floor sink's share of I_P at 27 C.
+
+.. list-table:: Fitted coefficients at each corner, model bench in the CI run on a fresh clone of 3ab0689, blocks 1 to 4 extracted
    :header-rows: 1
 
    * - Coefficient
+     - Bench figure
      - tt
      - slow_cold
      - fast_hot
      - slow_hot_fastres
      - fast_hot_lowsupply_slowres
    * - Trimmed code
-     - 15
-     - 6
-     - 24
+     - code
+     - 16
+     - 7
+     - 25
      - 3
      - 29
    * - RU0 (Ohm)
-     - 991.0
-     - 1086.7
-     - 895.3
-     - 895.5
-     - 1086.4
+     - model_unit_ohm
+     - 991.2
+     - 1086.8
+     - 895.6
+     - 895.6
+     - 1086.8
    * - TC1 (ppm/K)
-     - 129.8
-     - 133.6
-     - 125.0
-     - 125.9
-     - 132.4
+     - model_unit_tc1_ppm
+     - 131.3
+     - 134.4
+     - 128.1
+     - 126.6
+     - 135.3
    * - n0
-     - 1.081
-     - 1.060
-     - 1.101
-     - 1.077
-     - 1.082
+     - model_slope_n
+     - 1.08121
+     - 1.06022
+     - 1.10055
+     - 1.07687
+     - 1.08203
    * - V0 (mV)
+     - model_vgs5_mv
      - 185.0
      - 218.0
      - 154.6
      - 225.4
      - 146.9
    * - S1 (uV/K)
+     - model_vgs5_slope_uv_per_k
      - -636.7
      - -658.4
-     - -612.5
+     - -612.4
      - -628.5
-     - -641.7
-   * - f_sink
-     - 0.175
-     - 0.167
-     - 0.178
-     - 0.169
-     - 0.175
+     - -641.6
+   * - f0
+     - model_sink_share
+     - 0.14247
+     - 0.12304
+     - 0.16134
+     - 0.12398
+     - 0.16105
+   * - s_R2
+     - model_r2_scale
+     - 0.98946
+     - 0.98265
+     - 0.99423
+     - 0.98651
+     - 0.99119
    * - a
-     - 1.000
-     - 0.997
-     - 1.003
-     - 0.996
-     - 1.000
+     - model_copy_ptat
+     - 0.99973
+     - 0.99646
+     - 1.00146
+     - 0.99560
+     - 0.99894
    * - b
-     - 1.000
-     - 0.996
-     - 1.002
-     - 0.995
-     - 1.000
+     - model_copy_ntat
+     - 1.00925
+     - 1.01212
+     - 1.00731
+     - 1.00757
+     - 1.00737
    * - Vos0 (uV)
+     - model_offset_uv
      - -22.7
-     - -66.7
-     - 6.5
-     - -60.9
-     - -25.7
+     - -66.8
+     - 6.6
+     - -61.0
+     - -25.6
    * - L (mV/V)
+     - model_line_mv_per_v
      - 15.9
      - 17.3
      - 15.2
-     - 18.5
-     - 15.1
+     - 18.3
+     - 15.0
    * - t_delay (us)
-     - 3.52
-     - 9.42
-     - 1.18
-     - 1.74
-     - 1.60
+     - model_startup_delay_us
+     - 3.55
+     - 9.47
+     - 1.15
+     - 1.75
+     - 1.57
    * - tau (us)
-     - 0.586
-     - 0.797
-     - 1.567
-     - 0.997
-     - 1.709
+     - model_startup_tau_us
+     - 0.584
+     - 0.799
+     - 1.564
+     - 0.999
+     - 1.703
    * - Model drift, box method (ppm/C)
-     - 22.6
-     - 82.3
-     - 110.5
-     - 49.2
-     - 50.0
-   * - Transistor drift, same run (ppm/C)
-     - 26.9
-     - 71.9
-     - 104.8
-     - 53.8
-     - 52.4
+     - model_tc_ppm
+     - 28.5
+     - 72.8
+     - 119.2
+     - 59.1
+     - 37.8
    * - Largest difference from the transistors (mV)
-     - 0.69
-     - 1.01
-     - 1.21
-     - 0.41
-     - 1.66
+     - error_mv
+     - 0.19
+     - 0.21
+     - 0.58
+     - 0.14
+     - 0.44
 
-Each corner has its own fit, made from that corner's block simulations, and is compared with the transistors at the same corner. The largest difference, 1.66 mV at fast_hot_lowsupply_slowres, is within the 3 mV that model_agreement holds at tt (0.69 mV there), and the model's drift lies within 11 ppm/C of the transistors' at every corner. The model bench took 18 to 26 s a corner in that run, by the times of its files.
+Each corner has its own fit, made from that corner's block simulations, and is compared with the transistors at the same corner. The largest difference, 0.58 mV at fast_hot, is within the 3 mV that model_agreement holds at tt (0.19 mV there). The model bench does not print the transistors' drift, so the model's drift is not compared with it here.
 
 Plots
 -----

@@ -16,7 +16,7 @@ In a ``.dc temp`` sweep of the core alone with M5 at 1/4 um and a PTAT bias, Vgs
 Line regulation at the limit with 8 um PMOS
 -------------------------------------------
 
-With every PMOS mirror at 8/8 um, a supply sweep of the core alone gave line regulation at 26.6, 30.5 and 28.5 mV/V at tt, slow_cold and fast_hot. Two terms dominate. The summing copies see the whole supply change across their drains, and M3 sees it while M4, a diode, does not, which moves I_P by 1/ln 8 of the mismatch. Every PMOS in the core, the start-up sense device and the summing copies is now 16/16 um, which gave 20 to 23 mV/V in the same sweep and 20.2 to 25.3 mV/V with the buffer in the signoff run.
+With every PMOS mirror at 8/8 um, a supply sweep of the core alone gave line regulation at 26.6, 30.5 and 28.5 mV/V at tt, slow_cold and fast_hot. Two terms dominate. The summing copies see the whole supply change across their drains, and M3 sees it while M4, a diode, does not, which moves I_P by 1/ln 8 of the mismatch. Every PMOS in the core, the start-up sense device and the summing copies is now 16/16 um, which gave 20 to 23 mV/V in the same sweep. With the buffer and the extracted blocks, line regulation reads 17.8 to 27.5 mV/V over the five corners in the CI run on a fresh clone of 3ab0689.
 
 Gate fingers moved the output by 5 %
 ------------------------------------
@@ -76,7 +76,7 @@ A candidate with every mirror PMOS drawn as one 64 um finger seemed to meet ever
 A larger Widlar pair and mirror slowed start-up past its limit
 --------------------------------------------------------------
 
-The Widlar pair was made four times larger (units of eight 10 um fingers at 8 um) to take the mismatch from 0.41 % to 0.30 % at tt, and the mirror unit was drawn as four 16 um fingers at 24 um for line regulation. Together they put about 45 pF of gate on ng and 50 pF on pg, which the core charges with its own 1 to 2 uA. Start-up then took 19 to 28 us at the corners against 20 us, and the PTAT loop fell to 53.9 deg at tt. The mirror unit is now two 16 um fingers at 16 um, about a third of that gate area, which brings start-up under 11 us in a scratch transient of the schematic at eleven corner and supply cases. The larger pair stays. The price is line regulation, whose worst case at slow_hot_fastres and code 30 rose from 24.0 to 28.7 mV/V, because the summing copies run closer to the edge of saturation with 0.33 V across them at 1.08 V. The 25 mV/V aimed for as room below the 30 mV/V limit is therefore not reached, and the figure is held by the line bench on the extracted blocks.
+The Widlar pair was made four times larger (units of eight 10 um fingers at 8 um) to take the mismatch from 0.41 % to 0.30 % at tt, and the mirror unit was drawn as four 16 um fingers at 24 um for line regulation. Together they put about 45 pF of gate on ng and 50 pF on pg, which the core charges with its own 1 to 2 uA. Start-up then took 19 to 28 us at the corners against 20 us, and the PTAT loop fell to 53.9 deg at tt. The mirror unit is now two 16 um fingers at 16 um, about a third of that gate area, which brought start-up under 11 us in a scratch transient of the schematic at eleven corner and supply cases at the time (15.8 us at worst now, slow_cold, -40 C, 1.32 V, in the CI run on a fresh clone of 3ab0689). The larger pair stays. The price is line regulation, whose worst case at slow_hot_fastres and code 30 rose from 24.0 to 28.7 mV/V in that scratch sweep (27.5 mV/V in the CI run on a fresh clone of 3ab0689), because the summing copies run closer to the edge of saturation with 0.33 V across them at 1.08 V. The 25 mV/V aimed for as room below the 30 mV/V limit is therefore not reached, and the figure is held by the line bench on the extracted blocks.
 
 The dominant pole of the PTAT loop moved
 ----------------------------------------

@@ -120,7 +120,7 @@ The first cut that met its rows at tt, slow_cold and fast_hot was then run, unch
    * - 19
      - The start-up output follows the supply ramp to 130 to 140 % of its final value and then falls to 42 to 70 % of it, and the start-up row passes on time alone.
      - serious
-     - A PMOS holds the buffer's first stage at vdd until the start-up releases s, and a second injector starts the NTAT core. The largest excursion at slow_cold is 0.13 % and the settling time 16.4 us.
+     - A PMOS holds the buffer's first stage at vdd until the start-up releases s, and a second injector starts the NTAT core. The settling time is at most 15.8 us (slow_cold, -40 C, 1.32 V, CI run on a fresh clone of 3ab0689). The output still rises with the ramp and falls back before its final rise (rows 47 and the pending list).
      - ``startup_excursion`` and ``startup`` at every corner, both temperature ends and both supply ends
    * - 20
      - The mismatch rows ran at tt alone while the README said "at each corner".
@@ -210,7 +210,7 @@ After the ladder law, the start-up and the sizes changed, the revised plan was r
    * - 34
      - Holding the buffer's first stage at vdd adds dead time to start-up, and 8 pF of Miller capacitance would break 20 us.
      - serious
-     - The Miller capacitor is 45 by 45 um (about 3 pF). The start-up row with the hold in place reads 16.4 us at worst (slow_cold, -40 C, 1.32 V) over the five corners and both temperature and supply ends.
+     - The Miller capacitor is 45 by 45 um (about 3 pF). The start-up row with the hold in place reads 15.8 us at worst (slow_cold, -40 C, 1.32 V) over the five corners and both temperature and supply ends (CI run on a fresh clone of 3ab0689).
      - ``startup`` at every corner
    * - 35
      - The 0.8 % step has about 2.7 sigma of margin against the mismatch of the cut segments.
@@ -240,7 +240,7 @@ After the ladder law, the start-up and the sizes changed, the revised plan was r
    * - 40
      - At 125 C the core starts from its own leakage and the hold does not engage, so the overshoot guard is not exercised hot.
      - minor
-     - The excursion row runs at 125 C at every corner and reads at most 1.71 % over all cases.
+     - The excursion row runs at 125 C at every corner. It now covers the whole power-up and is not met (row 47).
      - ``startup_excursion``
    * - 41
      - Off-switch junction leakage lifts the output by about 0.1 % when hot.

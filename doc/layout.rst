@@ -265,7 +265,7 @@ The results below come from ``signoff run signoff/ptat_core.toml`` on the extrac
      - 0 violations
      - 0 violations, farthest N+ 5.44 um from a tie
 
-The whole reference was simulated at tt by ``signoff sim`` with the earlier PTAT core, which held neither MA, MB5 nor the floor sink, and the NTAT generator extracted and the other blocks as schematics, from a copy of ``signoff/kulsumref.toml`` that lists the layouts of these two blocks alone. The PTAT loop's phase margin was 71.2 deg at 333 kHz, against 67.8 deg at 414 kHz with ``--schematic``, and tc_box was 26.93 ppm/C, against 26.90 ppm/C. That run has not been repeated with the present block. Magic extracts MF with its drain and source swapped, so ``benches/loop.tcl`` matches MF's vdd on either end.
+In the CI run on a fresh clone of 3ab0689, with all four blocks extracted, the PTAT loop's phase margin is 70.6 deg at tt (70.6 to 76.0 deg over the five corners) and tc_box 31.0 ppm/C at tt. Magic extracts MF with its drain and source swapped, so ``benches/loop.tcl`` matches MF's vdd on either end.
 
 NTAT generator
 --------------
@@ -336,7 +336,7 @@ The results below come from ``signoff run signoff/ntat_core.toml`` on the extrac
      - 0 violations
      - 0 violations, farthest N+ 1.55 um from a tie
 
-The whole reference was simulated at tt by ``signoff sim`` with the NTAT generator and the sum and trim block extracted and the other blocks as schematics, from a copy of ``signoff/kulsumref.toml`` that lists the layouts of these two blocks alone, because the PTAT core's drawing does not yet carry the copies that moved into it. The NTAT loop's phase margin was 90.34 deg at 1.27 MHz, against 90.88 deg at 1.28 MHz with ``--schematic``.
+In the CI run on a fresh clone of 3ab0689, with all four blocks extracted, the NTAT loop's phase margin is 90.1 to 91.9 deg over the five corners.
 
 Sum and trim block
 ------------------
@@ -409,7 +409,7 @@ The results below come from ``signoff run signoff/sum_trim.toml`` on the extract
 
 At fast_hot the largest steps lie across the group boundaries (codes 7 to 8, 15 to 16 and 23 to 24), where the leakage of the seven fine gates that are off on the selected bus pulls the tap towards the rest of its group. ``signoff sim --schematic`` gives 0.7948 % there.
 
-In the whole-reference run at tt described for the NTAT generator, ``ladder`` gave a largest step of 0.7904 %.
+In the CI run on a fresh clone of 3ab0689, ``ladder`` gives a largest step of 0.7904 % at tt and 0.7939 % at fast_hot on the whole reference.
 
 Matching read from the GDS
 --------------------------

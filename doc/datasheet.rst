@@ -8,7 +8,7 @@ Description
 
 kulsumref is a trimmed 600 mV voltage reference for the 1.2 V core domain of an automotive sensor-interface chip. It is built from sg13_lv MOS devices, rppd resistors and MIM capacitors only. A subthreshold Widlar pair makes a current proportional to absolute temperature (PTAT), and the gate-source voltage of a subthreshold NMOS across a resistor makes a current that falls with temperature (NTAT). PMOS mirrors sum the two currents into a tapped rppd ladder, a 5-bit trim code selects the tap, and a two-stage Miller OTA in unity gain drives the tap voltage onto the ``vref`` pin into 10 pF. The circuit carries the 90 nm MOS-only reference described in "Chapter 1: Voltage references" (section "Voltage references in the literature") to SG13G2, with the changes listed in `Changes for SG13G2`_.
 
-In the CI run on a fresh clone of 3ab0689, with blocks 1 to 4 extracted, the reference drifted by 31.0 ppm/C at tt and by at most 112.3 ppm/C (fast_hot) from -40 to 125 C after one trim at 27 C. Line regulation was at most 27.5 mV/V, the trimmed output stayed within 0.349 % of 600 mV in 20 mismatch samples, and the supply current was 23.2 uA at tt. `Electrical characteristics`_ gives every row with its minimum, typical and maximum.
+In the CI run on a fresh clone of 3ab0689, with blocks 1 to 4 extracted, the reference drifted by 31.0 ppm/C at tt and by at most 112.3 ppm/C (fast_hot) from -40 to 125 C after one trim at 27 C. Line regulation was at most 27.5 mV/V, and the supply current was 23.2 uA at tt. In the 20 mismatch samples at tt, the row that the specification holds, the trimmed output stayed within 0.349 % of 600 mV. The trim range runs 20 samples at every corner and both supply ends, and at the other four corners the trimmed output in those samples reached 0.4035 % in the CI run on a fresh clone of df779eb. `Electrical characteristics`_ gives every row with its minimum, typical and maximum.
 
 Block diagram
 ~~~~~~~~~~~~~
@@ -52,7 +52,7 @@ Block diagram
    * - Block
      - Function
    * - ptat_core
-     - M1 (one unit) and M2 (eight units, source on R1 of 31 rppd units) run in weak inversion. The PMOS mirror M3, M4 closes the loop. M1's drain drives the narrow long follower MF, whose source is ng, so that M1 keeps its drain-source voltage when hot, and the cascode MC keeps M2's drain from following the supply. C1 on d1 is part of the loop compensation. Every copy of the mirror and of the Widlar gate sits here, beside its diode: MA copies the PTAT current into the ladder top, MB5 biases M5 through d5, and the floor sink MFL draws a PTAT floor from node x of the NTAT core (floor).
+     - M1 (one unit) and M2 (eight units, source on R1 of 31 rppd units) run in weak inversion. The PMOS mirror M3, M4 closes the loop. M1's drain drives the narrow long follower MF, whose source is ng, so that M1 keeps its drain-source voltage when hot, and the cascode MC keeps M2's drain from following the supply. C1 on d1 is part of the loop compensation. The copies that set vref sit here, beside their diodes. MA copies the PTAT current into the ladder top, MB5 biases M5 through d5, and the floor sink MFL draws a PTAT floor from node x of the NTAT core (floor). pg also leaves the block for the start-up's sense device MK and the buffer's bias copy M8, whose currents do not set vref.
    * - startup
      - The diode MD feeds MI into d1 and MI2 into d5 while the sense node s is low. MK, a copy of the mirror, pulls s to vdd once pg carries current, which turns both injectors off. Two long NMOS in series pull s down while the core is off.
    * - ntat_core
@@ -205,7 +205,7 @@ Trim logic
 
 The logic bench (``benches/logic/tb_trim_decode.sv``) runs the gate netlist in Icarus inside the real-number model. It applies all 32 codes with trim_en high, seven pin patterns with trim_en low and two codes after trim_en returns high, and at each one it checks the four select buses and that ``vref`` lies within 0.1 % of the model's output at the expected code. The reset bench holds trim_en low with X on the trim pins and counts the outputs that are not 0 or 1.
 
-``make flow`` runs the RTL through the kit's stock OpenROAD flow for ihp-sg13g2 (``flow/config.mk``), and the flow bench does the same in the signoff run. trim_decode has no clock, so ``flow/trim_decode.sdc`` times the paths from the trim pins to the selects against a 20 ns virtual clock with a 5 % derate, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, and the bench fails if no path is timed. In the CI run on a fresh clone of 0e08fd6 the flow took 75 s and timed 24 endpoints, with a setup slack of 19.095 ns at the slow corner and a hold slack of 0.123 ns at the fast corner, and the router left no violation. After placement the design has 66 instances with 526 um2 of cells (the flow's "Design area"; 325 um2 after synthesis). Its die is 160 by 160 um, because the platform's power ring needs a core of about 100 um, and not because of the logic. The routed netlist comes from the flow's own synthesis with its port buffers, so it is not the netlist that the whole-circuit benches simulate.
+``make flow`` runs the RTL through the kit's stock OpenROAD flow for ihp-sg13g2 (``flow/config.mk``), and the flow bench does the same in the signoff run. trim_decode has no clock, so ``flow/trim_decode.sdc`` times the paths from the trim pins to the selects against a 20 ns virtual clock with a 5 % derate, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, and the bench fails if no path is timed. In the CI run on a fresh clone of 3ab0689 the flow bench gave a setup slack of 19.09 ns at the slow corner and a hold slack of 0.123 ns at the fast corner, and the router left no violation. The flow's time, endpoint count and area were read from the log of an earlier CI run, on a fresh clone of 0e08fd6, with the same RTL and flow configuration. There the flow took 75 s and timed 24 endpoints, with the same slacks, and after placement the design had 66 instances with 526 um2 of cells (the flow's "Design area", against 325 um2 after synthesis). Its die is 160 by 160 um, because the platform's power ring needs a core of about 100 um, and not because of the logic. The routed netlist comes from the flow's own synthesis with its port buffers, so it is not the netlist that the whole-circuit benches simulate.
 
 Start-up
 --------
@@ -244,17 +244,17 @@ Three feedback loops are each broken at one gate by a loop-gain bench (``benches
      - Miller capacitor of 45 by 45 um (about 3 pF) with an rppd zero resistor of about 30 kOhm
      - Buffer phase margin
 
-The margins at the five corners are in the table of electrical characteristics. At the crossing ss, -40 C, 1.08 V with bcs passives, outside CI, the PTAT loop bench solves its operating point only on its second attempt, with gmin stepping at once, and gives 77.3 deg there (``doc/crossings.rst``).
+The margins at the five corners are in the table of electrical characteristics. At the crossing ss, -40 C, 1.08 V with bcs passives, outside CI, the PTAT loop gives 76.8 deg in the crossings run at d3ee13f. In an earlier crossings run, at 02f3e90, the bench solved its operating point there only on its second attempt, with gmin stepping at once, and gave 77.3 deg (``doc/crossings.rst``).
 
 Noise
 -----
 
-The output noise is integrated from 10 Hz to 100 kHz by ``.noise`` at code 14 on the whole reference. In the CI run on a fresh clone of 3ab0689 it missed the stretch goal of 100 uV at every corner, with 102.8 to 134.0 uV. In a run of the noise bench on the schematic at tt, recorded in ``signoff/pending``, the largest contributors were the PTAT mirror diode M4 (63.6 uV), the units of R1 together (41.6 uV), and the summing copy MBN, the NTAT diode MPN and the summing copy MA (30 to 34 uV each), so the mirrors' flicker and thermal noise set the gap. The extracted netlist names its devices by number, which is why the split is given from the schematic. The noise bench also runs one ladder unit alone, which gave 1.28 uVrms at tt in the CI run, the thermal noise of 991 Ohm, so the rppd model contributes its noise in the same run. No change has been made yet to meet the stretch goal.
+The output noise is integrated from 10 Hz to 100 kHz by ``.noise`` at code 14 on the whole reference. In the CI run on a fresh clone of 3ab0689 it missed the stretch goal of 100 uV at every corner, with 102.8 to 134.0 uV. The noise bench also prints its five largest contributors. In the CI run on a fresh clone of df779eb, on the extracted blocks at tt, the two fingers of the PTAT mirror diode M4 gave 63.0 uV together (44.6 uV each), and each finger of the summing copy MBN and of the NTAT diode MPN gave about 24 uV, so the mirrors' noise sets the gap. The extracted netlist names its devices by number, and these were labelled by reading each device's nets and size in the extracted netlist. The bench runs one ladder unit alone as well, which gave 1.28 uVrms at tt in the CI run on a fresh clone of 3ab0689, the thermal noise of 991 Ohm, so the rppd model contributes its noise in the same run. No change has been made yet to meet the stretch goal.
 
 Layout and area
 ---------------
 
-Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DRC with the kit's KLayout deck and LVS by Magic extraction and netgen in their own signoff runs (``signoff run signoff/<cell>.toml``). ``make rules`` finds no LU.b or wide-line spacing violation in any of them. The Widlar pair is a 5 by 5 common-centroid array with M1 at its centre and a ring of dummies, each PMOS mirror is a common-centroid row with a dummy at each end, and each rppd array has dummy units at its edges. Every copy of a mirror or of the Widlar gate is drawn in the row or array of its diode, from its unit, so that only drain currents cross from block to block, and no metal lies over any resistor unit. ``make matching`` reads the centroids and source/drain extensions back from the GDS (every pair's centroid offset is 0.000 um), and the project's tests count the rppd units of every series string in an own extraction against the schematic, because signoff's LVS compares merged series resistors only within 1 %. ``doc/layout.rst`` describes the drawing of each block, and the sizes below come from the signoff runs recorded there.
+Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DRC with the kit's KLayout deck and LVS by Magic extraction and netgen in their own signoff runs (``signoff run signoff/<cell>.toml``). ``make rules`` finds no LU.b or wide-line spacing violation in any of them. The Widlar pair is a 5 by 5 common-centroid array with M1 at its centre and a ring of dummies, each PMOS mirror is a common-centroid row with a dummy at each end, and each rppd array has dummy units at its edges. Every copy that sets vref is drawn in the row or array of its diode, the PMOS copies from their diode's unit, so of the currents that set vref only drain currents cross from block to block. pg also reaches MK in the start-up block and the buffer's bias copy M8 (8/4 um), whose currents do not set vref. No metal lies over any resistor unit. ``make matching``, which is not part of CI, reads the centroids and source/drain extensions back from the GDS, and at df779eb it gave a centroid offset of 0.000 um for every pair. In CI the project's tests count the rppd units of every series string in an own extraction against the schematic, because signoff's LVS compares merged series resistors only within 1 %. ``doc/layout.rst`` describes the drawing of each block, and the sizes below come from the signoff runs recorded there.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +488,7 @@ Plots
 
    Output after trim in the same samples, stacked by corner.
 
-The two records below are drawn with the real-number model by ``make records``, which runs the model bench at each corner and then the model alone over temperature at every code and over the supply at the trimmed code, and they are model figures. The records were made at 0e08fd6.
+The two records below are drawn with the real-number model by ``make records``, which runs the model bench at each corner and then the model alone over temperature at every code and over the supply at the trimmed code, and they are model figures. Both come from ``make records`` at df779eb with blocks 1 to 4 extracted.
 
 .. figure:: model_codes.png
 
@@ -525,7 +525,7 @@ The original is the 90 nm reference described in "Chapter 1: Voltage references"
      - With a plain diode M1 leaves saturation at fast_hot, and M2's drain would follow the supply through one PMOS diode.
    * - Mirror lengths
      - not given
-     - Every PMOS of the mirrors, the sense device and the summing copies uses 16 um fingers at L = 16 um, and the PTAT core is cascoded by MC
+     - Every PMOS of the core mirrors, the start-up's sense device MK and the summing copies uses 16 um fingers at L = 16 um, and the PTAT core is cascoded by MC. The buffer's own mirror is 6/6 um and its bias copy M8 is 8/4 um.
      - Line regulation at 1.2 V. With 8/8 um mirrors a supply sweep of the core alone gave 26.6 to 30.5 mV/V against the 30 mV/V limit, and 16/16 um gave 20 to 23 mV/V. The PMOS mirrors are not cascoded because the summing copies have only 0.33 V across them at 1.08 V, code 30 and slow_hot_fastres. Fingers stay at 16 um because the kit's lv PMOS model carries about half the current per micron in a 64 um finger.
    * - Output
      - the voltage across R3, no buffer

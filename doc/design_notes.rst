@@ -71,7 +71,7 @@ With a uniform ladder of 133 whole units and one unit a code, the largest step s
 PMOS fingers wider than 20 um are modelled wrongly
 --------------------------------------------------
 
-A candidate with every mirror PMOS drawn as one 64 um finger seemed to meet every row with room. On the kit's lv PMOS model at 27 C, Vgs 0.65 V and Vds 0.6 V, the drain current per micron of one finger is 0.235 uA at 16 um, 0.231 uA at 20 um, 0.194 uA at 32 um and 0.107 uA at 64 um, while four fingers of 16 um carry 0.235 uA per micron. The wide single finger therefore copied at about half its drawn width, and the good figures came from that. Every PMOS of the mirrors, the sense device and the summing copies now uses 16 um fingers. The lv NMOS has the opposite trend in weak inversion (0.71 uA per micron at 1 um fingers to 1.26 at 64 um at Vgs 0.45 V), so the Widlar pair, the cascode and the floor sink keep one finger width each.
+A candidate with every mirror PMOS drawn as one 64 um finger seemed to meet every row with room. On the kit's lv PMOS model at 27 C, Vgs 0.65 V and Vds 0.6 V, the drain current per micron of one finger is 0.235 uA at 16 um, 0.231 uA at 20 um, 0.194 uA at 32 um and 0.107 uA at 64 um, while four fingers of 16 um carry 0.235 uA per micron. The wide single finger therefore copied at about half its drawn width, and the good figures came from that. Every PMOS of the core mirrors, the start-up's sense device and the summing copies now uses 16 um fingers. The lv NMOS has the opposite trend in weak inversion (0.71 uA per micron at 1 um fingers to 1.26 at 64 um at Vgs 0.45 V), so the Widlar pair, the cascode and the floor sink keep one finger width each.
 
 A larger Widlar pair and mirror slowed start-up past its limit
 --------------------------------------------------------------
@@ -116,7 +116,9 @@ With the start-up injector's gate on vdd (the planted start-up fault), the PTAT 
 The summing copies were fitted at the wrong drain voltage
 ---------------------------------------------------------
 
-The model's first fit took the copy ratios a and b from sum_trim with one copy fed at a time. With half the current the ladder top sat near 0.34 V in place of 0.68 V, the copies had more voltage across them and each carried about 0.35 % more than it does in the running circuit. The model then read 1.4 to 1.9 mV above the transistors at tt. Both copies are now fed together in three splits of the same total (the PTAT share at 80, 100 and 120 %), so the top stays at its own level, and a and b come from a least-squares fit over the three points. The model then sits within 0.7 mV of the transistors at tt (model bench, extracted blocks 1 to 4).
+The model's first fit took the copy ratios a and b from sum_trim with one copy fed at a time. With half the current the ladder top sat near 0.34 V in place of 0.68 V, the copies had more voltage across them and each carried about 0.35 % more than it does in the running circuit. The model then read 1.4 to 1.9 mV above the transistors at tt. The next fit fed both copies together in three splits of the same total (the PTAT share at 80, 100 and 120 %), so that the top stayed at its own level, and took a and b from a least-squares fit over the three points. The model then sat within 0.7 mV of the transistors at tt.
+
+Once the copies had moved into the cores, the splits were dropped in the change that fitted the floor sink's share against temperature. The model bench now runs both cores with the start-up as the top level places them, and voltage sources hold the drains of MA and MBN at the level of the ladder top, the mean of the whole circuit's top at 27 C at the two supply ends. Over the temperature sweep a is the least-squares ratio of MA's current to I_P, and b comes from one least-squares fit of MBN's current against Vgs5 / (78 RU) and the floor sink's current, so each copy is fitted at its own drain voltage in the running circuit. In the CI run on a fresh clone of df779eb the model sits within 0.19 mV of the transistors at tt, with blocks 1 to 4 extracted.
 
 The Widlar slope factor needs a curvature term
 ----------------------------------------------
@@ -124,7 +126,7 @@ The Widlar slope factor needs a curvature term
 With n(T) = V(s2) / (VT ln 8) fitted as a straight line to the core table of the model bench at tt, the fit missed by up to 0.54 % at the ends of the sweep, and a scratch fit of the whole model to the same tables missed the transistors by up to 2.1 mV at 125 C. n(T) now has a square term, which leaves 0.06 % in the same table.
 
 The output lifts during the supply ramp and falls back
------------------------------------------------------
+------------------------------------------------------
 
 During the ramp the output rises, falls back and only then rises to its final value. The cause is the buffer. The hold device MH holds stage1 at vdd, and stage1 carries the ramp through the 3 pF Miller capacitor onto vref (a ratio of about 0.24 against the 10 pF load), while nothing pulls vref down, because the sink M7 takes its bias from pg and the core has not started. Once the core runs, M7 discharges vref to 0 V while s still sits below what releases MH, and only then does the buffer take the output up. The tap itself also dips at -40 C: the injection diode MD (4/1 um) drives d1 to 0.72 V against 0.52 V settled, ng follows through MF, and when s cuts the injector M1 sinks more than M3 gives, so d1 collapses and the core climbs back slowly with the injector partly on. The row startup_rise_once (a fall of at most 5 % of the final value after the output first passes 10 % of it) and startup_excursion, which now covers the whole power-up, are therefore not met and stand in the pending list.
 
@@ -145,7 +147,7 @@ With the model and flow benches added, ``.ci/run`` on a fresh clone of 88e5882 t
 The loop bench found the core switched off
 ------------------------------------------
 
-In scratch runs of the loop-gain decks on the extracted blocks as at 88e5882, with ``noopiter`` and 1 TOhm from every node to ground (``rshunt``), as in the trim bench, the NTAT loop's operating point at tt took 3 s in place of 85 s with the same phase margin. At slow_cold, however, the PTAT loop deck then failed gmin and source stepping, and the transient operating point that ngspice fell back to had the PTAT core in its zero-current state: the loop gain read 0.00015 at 1 Hz, which the phase-margin measurement refuses. ``rshunt`` alone fell back to a transient operating point at slow_cold as well. The loop deck therefore starts from Newton as before, which solves at the five corners. Where Newton ends in a transient operating point, as at the crossing ss, -40 C, 1.08 V with bcs passives after a singular matrix, the bench runs the deck once more with ``noopiter`` and ``rshunt`` and prints ``stepped_op = 1``. At that crossing the second attempt solved by source stepping with a loop gain of 28.7 dB at 1 Hz and a phase margin of 77.3 deg (``doc/crossings.rst``).
+In scratch runs of the loop-gain decks on the extracted blocks as at 88e5882, with ``noopiter`` and 1 TOhm from every node to ground (``rshunt``), as in the trim bench, the NTAT loop's operating point at tt took 3 s in place of 85 s with the same phase margin. At slow_cold, however, the PTAT loop deck then failed gmin and source stepping, and the transient operating point that ngspice fell back to had the PTAT core in its zero-current state: the loop gain read 0.00015 at 1 Hz, which the phase-margin measurement refuses. ``rshunt`` alone fell back to a transient operating point at slow_cold as well. The loop deck therefore starts from Newton as before, which solves at the five corners. Where Newton ends in a transient operating point, as at the crossing ss, -40 C, 1.08 V with bcs passives after a singular matrix, the bench runs the deck once more with ``noopiter`` and ``rshunt`` and prints ``stepped_op = 1``. At that crossing, in the crossings run at 02f3e90, the second attempt solved by source stepping with a loop gain of 28.7 dB at 1 Hz and a phase margin of 77.3 deg (``doc/crossings.rst``).
 
 The rppd model warns in the drift sweep
 ---------------------------------------
@@ -155,7 +157,7 @@ The drift bench's log at tt on the schematic holds 284 OSDI warnings "V(i1,c) vo
 The floor sink's share moves with temperature
 ---------------------------------------------
 
-Since the floor sink MFL copies the Widlar gate ng, its current is no fixed share of I_P. In the model bench's core run at tt on the schematic it is 12.4 % of the R1 current at -40 C, 14.2 % at 27 C and 15.8 % at 125 C, because MFL is sized apart from M1. With a fixed share the model missed the transistors by 4.5 mV at -40 C. The share is now a polynomial of second order in temperature, like n(T) and Vgs5, and the model then sits within 0.19 mV of the transistors at tt (0.14 to 0.57 mV at the other four corners, schematic).
+Since the floor sink MFL copies the Widlar gate ng, its current is no fixed share of I_P. In the model bench's core run at tt in ``make records`` at df779eb, with blocks 1 to 4 extracted, it is 12.4 % of the R1 current at -40 C, 14.2 % at 27 C and 15.8 % at 125 C, because MFL is sized apart from M1. With a fixed share, in an earlier run of the bench, the model missed the transistors by 4.5 mV at -40 C. The share is now a polynomial of second order in temperature, like n(T) and Vgs5. In the same records the model sits within 0.19 mV of the transistors at tt and within 0.14 to 0.58 mV at the other four corners.
 
 A floor sink drawn from the Widlar unit widened the spread
 ----------------------------------------------------------

@@ -110,12 +110,12 @@ The first cut that met its rows at tt, slow_cold and fast_hot was then run, unch
    * - 17
      - Line regulation fails slow and hot: 32.5 mV/V at ss and 125 C with wcs passives and 43.2 mV/V with bcs passives, with the output rising 2.3 mV in the first 30 mV above 1.08 V.
      - serious
-     - The mirror unit is two 16 um fingers at 16 um for a lower saturation voltage, and the start-up pull-down no longer fights the sense copy. The worst case is now 28.7 mV/V at slow_hot_fastres and code 30, where the summing copies have 0.33 V across them at 1.08 V.
+     - The mirror unit is two 16 um fingers at 16 um for a lower saturation voltage, and the start-up pull-down no longer fights the sense copy. The worst case is 27.46 mV/V at slow_hot_fastres in the CI run on a fresh clone of df779eb. At that corner, 1.08 V and code 30 the summing copies have 0.33 V across them.
      - ``line`` at codes 1, 14 and 30 at every corner, on the extracted blocks
    * - 18
      - Drift sits on its limit at ff with slow resistors: 196 ppm/C at 1.08 V, with Vgs5 down to 39 mV at 125 C.
      - serious
-     - M5 is 8/2 um and the floor sink 10/4 um, which keeps Vgs5 at 81.8 mV or more (fast_hot_lowsupply_slowres, 125 C). Drift is 27 to 105 ppm/C over the five corners.
+     - M5 is 8/2 um and the floor sink 10/4 um, which keeps Vgs5 at 81.8 mV or more (fast_hot_lowsupply_slowres, 125 C). Drift is 31.0 to 112.3 ppm/C over the five corners in the CI run on a fresh clone of df779eb.
      - ``tc`` at every corner, on the extracted blocks
    * - 19
      - The start-up output follows the supply ramp to 130 to 140 % of its final value and then falls to 42 to 70 % of it, and the start-up row passes on time alone.
@@ -200,7 +200,7 @@ After the ladder law, the start-up and the sizes changed, the revised plan was r
    * - 32
      - The trim range may not cover the spread. From single-device solutions the reviewer estimated a spread of 1.25 at 27 C over the MOS and resistor corners, and 1.30 to 1.32 with 3 sigma and the supply ends, against 1.266 from code 0 to code 30.
      - serious
-     - The whole-circuit operating points give a nominal spread of 1.234 over the five corners at both supply ends, and the 20-sample trim runs leave at least 1 code at either end at every corner (slow_hot_fastres at 1.32 V and fast_hot_lowsupply_slowres at 1.08 V leave exactly 1). With the 0.39 % sigma of 40 tt samples, 1.234 x 1.0117^2 = 1.263 needs the range almost in full, so the design sits at the edge that the 0.8 % step allows.
+     - The whole-circuit operating points give a nominal spread of 1.234 over the five corners at both supply ends, and the 20-sample trim runs leave at least 1 code at either end at every corner. The fewest spare codes, exactly 1, are left at fast_hot_lowsupply_slowres at 1.08 V in the CI run on a fresh clone of df779eb. With the 0.39 % sigma of 40 tt samples, 1.234 x 1.0117^2 = 1.263 needs the range almost in full, so the design sits at the edge that the 0.8 % step allows.
      - ``trim`` (trim_range) in 20 samples at every corner and both supply ends
    * - 33
      - The local loop through d1, the follower and ng could have almost no phase margin if ng's gate capacitance is a second pole (a two-node estimate gave 12 to 17 deg).
@@ -220,7 +220,7 @@ After the ladder law, the start-up and the sizes changed, the revised plan was r
    * - 36
      - The Widlar pair runs in moderate inversion, so I_P is 13 to 17 % above VT ln N / R1 and curves with temperature.
      - minor
-     - R1 and R2 are set from whole-circuit simulation (R2 for the least drift at tt), not from VT ln N / R1. Drift reads 27 to 105 ppm/C over the five corners.
+     - R1 and R2 are set from whole-circuit simulation (R2 for the least drift at tt), not from VT ln N / R1. Drift reads 31.0 to 112.3 ppm/C over the five corners in the CI run on a fresh clone of df779eb.
      - ``tc`` at every corner
    * - 37
      - Several budget figures were not recomputed for the new ladder (tap 14 at 131.3 units, the top at 150.1 units, 0.32 V of headroom at code 1, a worst quantisation of 0.394 %).
@@ -250,8 +250,8 @@ After the ladder law, the start-up and the sizes changed, the revised plan was r
    * - 42
      - The trim table must not drift away from the drawn ladder.
      - minor
-     - One generator writes the schematic and the table, and the layout script reads its lengths from the table, so the three cannot disagree. LVS compares the drawn lengths with the schematic.
-     - ``signoff run signoff/sum_trim.toml`` (LVS)
+     - One generator writes the schematic and the table, and the layout script reads its lengths from the table, so the three cannot disagree. signoff's LVS merges series units and cannot see one missing R3 unit (row 44). The project's own count of series strings compares the units of every string and their lengths with the schematic, and a test compares every drawn ladder body with the table.
+     - ``scripts/strings.tcl`` through ``tests/test_strings.tcl``, and ``tests/test_layout.tcl``
 
 Review of the drawn blocks
 --------------------------
@@ -270,8 +270,8 @@ The drawn blocks were read from their GDS (device extraction and gate centroids 
    * - 43
      - The mirror pairs that set vref were split between blocks: M4 to MA, MPN to MBN, M4 to MB5 and ng to MFL each crossed two blocks, 57 to 434 um apart, with different finger layouts and source/drain extensions (0.34 um against 17 to 66 um). At a gm/Id of 10.6 /V one millivolt of threshold is 1.06 % of current, against 0.12 % of trimmed-error margin, and the models show none of it.
      - serious
-     - MA and MB5 are fingers of M4's row in ptat_core, MBN of MPN's row in ntat_core, each from the diode's unit cell in one orientation with end dummies and in common centroid. Only drain currents cross blocks (top, d5, floor).
-     - ``make matching`` (centroid offsets 0.000 um, extension 0.34 um on every mirror finger), every locked row on the extracted blocks
+     - MA and MB5 are fingers of M4's row in ptat_core, MBN of MPN's row in ntat_core, each from the diode's unit cell in one orientation with end dummies and in common centroid. Of the currents that set vref, only drain currents cross blocks (top, d5, floor). pg still reaches the start-up's sense device MK and the buffer's bias copy M8, whose currents do not set vref.
+     - ``make matching`` (centroid offsets 0.000 um, extension 0.34 um on every mirror finger), run outside CI on the GDS built at dddf526 and again at df779eb and held to no limit, and every locked row on the extracted blocks
    * - 44
      - A ladder one unit short passes LVS: with one of R3's 117 base units shorted by a metal2 strap, signoff's LVS still matches, because it merges series units and compares within 1 %.
      - serious
@@ -281,7 +281,7 @@ The drawn blocks were read from their GDS (device extraction and gate centroids 
      - Metal covered part of R3 only: the tap tracks ran on metal4 over 0 to 40.5 % of the bodies of R3's two upper rows, and nothing covered R1, R2 or the rest of R3.
      - minor
      - The tap tracks run in channels beside the ladder rows, and no unit of R1, R2 or R3 has metal over its body.
-     - ``make matching`` (cover 0 on every layer for all 279 units), ``tests/test_layout.tcl``
+     - ``make matching`` (cover 0 on every layer for all 279 units), run outside CI on the GDS built at dddf526 and again at df779eb, and ``tests/test_layout.tcl`` in CI, which fails if a line above metal2 crosses a body of R2 or R3
    * - 46
      - The Widlar pair cancels linear gradients but not curvature, because M2's units surround M1.
      - minor
@@ -316,7 +316,7 @@ The drawn blocks were read from their GDS (device extraction and gate centroids 
      - The floor sink kept a gate node across blocks: MFL copied ng into ntat_core, where one millivolt moves its current by 2.4 to 3.4 %, 0.15 to 0.35 % of vref.
      - serious
      - MFL sits in the Widlar array with a centroid on M1's, and only its drain (floor) crosses to node x.
-     - ``make matching`` (offset 0.000 um), every locked row on the extracted blocks
+     - ``make matching`` (offset 0.000 um), run outside CI on the GDS built at dddf526 and again at df779eb, and every locked row on the extracted blocks
    * - 53
      - Running both summing versions' rows in CI would pass its 30 minute aim.
      - minor

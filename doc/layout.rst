@@ -124,7 +124,7 @@ The planted fault that ties MI's gate to vdd leaves the PTAT core off at -40 C. 
 PTAT core
 ---------
 
-The PTAT core is 27,288 um2, 265.3 by 102.8 um. It contains every copy of its own mirror and of its Widlar unit, because the ratios that set vref are mirror ratios: M4 to MA and to MB5 in the PMOS mirror, and M1's gate to the floor sink MFL. The mirror row runs along the top, the Widlar array with the floor sink fills the middle, and R1, MC, MS, MF and C1 share the bottom row. The Widlar array sets the width of the block. Nets run on metal3 across and on metal4 down, and a channel of seven metal3 tracks (d1, ng, d2, s2, pg, vdd, floor) under the array carries them to the bottom row and to the left edge.
+The PTAT core is 27,288 um2, 265.3 by 102.8 um. It contains every copy of its mirror and of its Widlar gate that sets vref, because the ratios that set vref are mirror ratios (M4 to MA and to MB5 in the PMOS mirror, and M1's gate to the floor sink MFL). The mirror gate pg also leaves the block for two copies whose currents do not set vref, the start-up's sense device MK and the buffer's bias copy M8 (`Matching read from the GDS`_). The mirror row runs along the top, the Widlar array with the floor sink fills the middle, and R1, MC, MS, MF and C1 share the bottom row. The Widlar array sets the width of the block. Nets run on metal3 across and on metal4 down, and a channel of seven metal3 tracks (d1, ng, d2, s2, pg, vdd, floor) under the array carries them to the bottom row and to the left edge.
 
 .. image:: layout_ptat_core.png
 
@@ -414,7 +414,7 @@ In the CI run on a fresh clone of 3ab0689, ``ladder`` gives a largest step of 0.
 Matching read from the GDS
 --------------------------
 
-The ratios that set vref are mirror and resistor ratios, and the kit's models carry no gradient or diffusion-context effect (the PSP cards set kuo, kvtho, web and wec to 0, and Magic's extraction writes no sa or sb). The drawing is therefore measured from the GDS. ``scripts/gds_matching.py`` reads every matched device of a block back through KLayout's Python module, picking its fingers by the instance names that the layout scripts give (``m4_*``, ``ma_*`` and so on). It prints the gate-area centroid of each device and its offset from the group's first device, the second moment of the device's gates about its own centroid, the diffusion of every finger beyond its gate on both sides up to the edge of its active area, and the share of every rppd body under each metal layer. ``make matching`` writes ``build/layout/<cell>.matching.txt`` for the three blocks. The figures below come from ``make matching`` on the GDS built from the tree of commit dddf526.
+The ratios that set vref are mirror and resistor ratios, and the kit's models carry no gradient or diffusion-context effect (the PSP cards set kuo, kvtho, web and wec to 0, and Magic's extraction writes no sa or sb). The drawing is therefore measured from the GDS. ``scripts/gds_matching.py`` reads every matched device of a block back through KLayout's Python module, picking its fingers by the instance names that the layout scripts give (``m4_*``, ``ma_*`` and so on). It prints the gate-area centroid of each device and its offset from the group's first device, the second moment of the device's gates about its own centroid, the diffusion of every finger beyond its gate on both sides up to the edge of its active area, and the share of every rppd body under each metal layer. ``make matching`` writes ``build/layout/<cell>.matching.txt`` for the three blocks. The figures below come from ``make matching`` on the GDS built from the tree of commit dddf526, and ``make matching`` at df779eb gave the same figures. ``make matching`` is not part of CI, and it holds none of its figures to a limit.
 
 .. list-table::
    :header-rows: 1
@@ -459,7 +459,7 @@ No metal of any layer lies over the body of any of the 35 units of R1 (31 and fo
 
 Every pair has a common centroid, so a linear gradient cancels. A quadratic one does not: a threshold that varies as g x^2 across the row moves the pair's difference by g times the difference of their second moments. The Widlar pair carries the largest such residue (369 against 5033 um2), because M2's eight units surround M1. Interleaving at finger level would mean splitting M1 across units, which the array of whole eight-finger units does not allow without a new unit cell, and the residue is recorded here in place of a change. The floor sink is drawn from 10/4 um fingers, not from the Widlar unit, because their threshold moves with the corner against M5 and keeps 1.3 % out of the output's corner spread (see the design notes), so MFL matches M1 in centroid and in the ring and orientation of its fingers but not in its unit cell.
 
-pg still leaves the PTAT core, to the start-up's sense device MK and the buffer's bias copy M8. Neither current sets vref: MK's current only decides when the start-up lets go of the core, and M8 biases the buffer, whose tail current moves the output only through its offset, which the trim removes with the rest at 27 C.
+pg still leaves the PTAT core, to the start-up's sense device MK (16/16 um) and the buffer's bias copy M8 (8/4 um, in the buffer's schematic, whose own mirror is 6/6 um). Neither current sets vref: MK's current only decides when the start-up lets go of the core, and M8 biases the buffer, whose tail current moves the output only through its offset, which the trim removes with the rest at 27 C.
 
 Series strings counted
 ----------------------

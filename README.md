@@ -20,7 +20,7 @@ kulsumref is a 600 mV current-mode voltage reference for the 1.2 V core domain o
 
 ## Results
 
-The figures below come from `signoff run signoff/kulsumref.toml` as `make check` ran it in `.ci/run` on a fresh clone of 3ab0689 with an empty HOME (11 minutes on 8 cores for the whole check, the planted faults included), with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The table gives the worst figure of each row, and the datasheet, `doc/datasheet.rst`, holds the full table of electrical characteristics with the minimum, typical and maximum of every row. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). The model row compares the real-number model with the transistors in the same run.
+The figures below come from `signoff run signoff/kulsumref.toml` as `make check` ran it in `.ci/run` on a fresh clone of 3ab0689 with an empty HOME, with blocks 1 to 4 (ptat_core, startup, ntat_core, sum_trim) simulated from their extracted layouts and the buffer and the trim logic from their schematics (the trim logic as kit-cell transistors). signoff labels such a run "on the schematic" because two cells have no layout. The table gives the worst figure of each row, and the datasheet, `doc/datasheet.rst`, holds the full table of electrical characteristics with the minimum, typical and maximum of every row. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 125 C, bcs passives), slow_hot_fastres (ss, 1.08 V, 125 C, bcs passives) and fast_hot_lowsupply_slowres (ff, 1.08 V, 125 C, wcs passives). The model row compares the real-number model with the transistors in the same run. The whole check, the planted faults included, took 15 min 10 s in the CI run on a fresh clone of df779eb with an empty HOME.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -52,9 +52,9 @@ The figures below come from `signoff run signoff/kulsumref.toml` as `make check`
 | Trim logic hold slack, 5 % derate | at least 0 ns | 0.123 ns | fast corner of the flow | routed trim logic | met |
 | Trim logic violations left by the router | 0 | 0 | one run | routed trim logic | met |
 
-Every copy of a mirror or of the Widlar gate is drawn in the row or array of its diode, so that only drain currents pass from block to block. `make matching` reads the matched devices back from the GDS (every pair's gate centroid offset is 0.000 um, and every mirror finger has 0.34 um of diffusion beyond its gate on both sides), and the project's tests count the rppd units of every series string in an own extraction of each block against its schematic, because signoff's LVS compares merged series resistors only within 1 % (a `tool:` row in `signoff/pending`). The power-up is not yet monotonic: the output rises with the supply through the buffer's Miller capacitor and falls back before its final rise, and the two start-up rows that hold this stand open with the attempts recorded in `doc/design_notes.rst`.
+The copies that set vref (MA and MB5 of the PTAT mirror, the floor sink MFL of the Widlar gate and MBN of the NTAT diode) are drawn in the rows or the array of their diodes, so of the currents that set vref only drain currents (top, d5 and floor) pass from block to block. The PTAT mirror's gate pg also reaches the start-up's sense device MK and the buffer's bias copy M8 (8/4 um), whose currents do not set vref. `make matching`, which is not part of CI, reads the matched devices back from the GDS. At df779eb it gave a gate centroid offset of 0.000 um for every pair and 0.34 um of diffusion beyond the gate on both sides of every mirror finger. The project's tests also count the rppd units of every series string in an own extraction of each block against its schematic, because signoff's LVS compares merged series resistors only within 1 % (a `tool:` row in `signoff/pending`). The power-up is not yet monotonic: the output rises with the supply through the buffer's Miller capacitor and falls back before its final rise, and the two start-up rows that hold this stand open with the attempts recorded in `doc/design_notes.rst`.
 
-The three rows of the routed trim logic come from the flow bench of the same run, in which the flow took 75 s. The flow times the paths from the trim pins to the selects against a 20 ns budget at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell corners.
+The three rows of the routed trim logic come from the flow bench of the same run. The datasheet's flow time (75 s), endpoint count and cell area were read from the flow log of an earlier CI run, on a fresh clone of 0e08fd6 with the same trim logic and flow configuration, and not from this run. The flow times the paths from the trim pins to the selects against a 20 ns budget at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell corners.
 
 The supply current, printed at every corner for the datasheet, runs from 18.8 uA to 31.5 uA (the highest at slow_hot_fastres). Each drawn block also signs off on its own (`signoff run signoff/<block>.toml`): DRC without error, LVS match, and one row on the block alone, and `make rules` finds no LU.b or wide-line violation in any of them. The crossings outside CI are recorded in `doc/crossings.rst`, and the open items are listed in `signoff/pending`, which CI prints.
 

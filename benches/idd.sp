@@ -14,7 +14,10 @@ rtrim3 trim3 vss 1k
 rtrim4 trim4 vss 1k
 rtrim_en trim_en vss 1k
 
-xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
+* pd held low through its driver
+vpd pdrive vss 0
+rpd pdrive pd 1k
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en pd kulsumref
 
 * KLU: the extracted blocks make a matrix whose factoring took most of a transient with the
 * default solver; one 50 us start-up at ss, -40 C, 1.32 V took 101 s, and 4.9 s with KLU with

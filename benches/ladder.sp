@@ -19,7 +19,10 @@ rtrim4 drive_trim4 trim4 1k
 vtrim_en drive_trim_en 0 dc {vdd}
 rtrim_en drive_trim_en trim_en 1k
 
-xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
+* pd held low through its driver
+vpd pdrive vss 0
+rpd pdrive pd 1k
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en pd kulsumref
 
 * plain newton from zero does not find this operating point, so go straight to gmin stepping
 .options noopiter

@@ -20,7 +20,10 @@ rtrim4 drive_trim4 trim4 1k
 etrim_en drive_trim_en vss supply 0 1
 rtrim_en drive_trim_en trim_en 1k
 
-xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
+* pd held low through its driver
+vpd pdrive vss 0
+rpd pdrive pd 1k
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en pd kulsumref
 
 * each code's supply sweep is one dc sweep, so that every point starts from the one before
 * it. with the start-up's hold inverter in the circuit, operating points solved one by one

@@ -12,7 +12,7 @@ namespace eval ::loop {
     variable loops {
         ntat   {subckt ntat_core path xdut.xntat match {{{1 3} png} {2 d5}} cut 2}
         ptat   {subckt ptat_core path xdut.xptat match {{{1 3} vdd} {2 d1}} cut 2}
-        buffer {subckt kulsumref path xdut match {{4 vtap} {5 vref}} cut 5}
+        buffer {subckt kulsumref path xdut match {{5 vtap} {6 vref}} cut 6}
     }
 
     # operating point of every loop before its gain is read: vector, the node it is taken
@@ -190,8 +190,8 @@ proc ::loop::run {settings name} {
             "vground vss 0 dc 0" \
             "cload vref vss 10p" \
             "rtrim0 trim0 0 1k" "rtrim1 trim1 0 1k" "rtrim2 trim2 0 1k" "rtrim3 trim3 0 1k" "rtrim4 trim4 0 1k" \
-            "rtrim_en trim_en 0 1k" \
-            "xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref" \
+            "rtrim_en trim_en 0 1k" "vpd pdrive 0 0" "rpd pdrive pd 1k" \
+            "xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en pd kulsumref" \
             $options \
             ".control" \
             "op" \

@@ -43,16 +43,17 @@ proc ::model_bench::top_instance {name} {
 # sit, and the floor sink's current is read on its way into node x.
 proc ::model_bench::cores {settings top_level} {
     set start [top_instance xstart]
-    set nets {vdd vss pg d1 d5 s}
+    set nets {vdd vss pd pd_n pd_late pg d1 d5 hold run}
     foreach net [lrange [lsearch -all -inline -not [regexp -all -inline {\S+} $start] *=*] 1 end-1] {
         if {$net ni $nets} {
             return -code error "the start-up instance of the top level reaches $net, which the cores deck does not hold"
         }
     }
     set body [list \
-        "xptat vdd vss pg d1 d5 floor_sink top_p ptat_core" \
+        "vpd pd vss dc 0" \
+        "xptat vdd vss pd_n pd_late pg d1 d5 floor_sink top_p hold ptat_core" \
         $start \
-        "xntat vdd vss d5 floor top_n ntat_core" \
+        "xntat vdd vss pd_n pd_late d5 floor top_n ntat_core" \
         "vfloor floor floor_sink dc 0" \
         "vtop_p top_p vss dc $top_level" \
         "vtop_n top_n vss dc $top_level"]
@@ -135,7 +136,7 @@ proc ::model_bench::buffer {settings ip} {
     variable mirror_unit
     set body [list "xdiode_p pg pg vdd vdd sg13_lv_pmos $mirror_unit" \
         "bbias pg vss i = $ip * (temper + 273.15) / 300.15" \
-        "vin inp vss dc 0.6" "xdut vdd vss pg inp out out vdd buffer" "cload out vss 10p"]
+        "vin inp vss dc 0.6" "xdut vdd vss vss pg inp out out vdd buffer" "cload out vss 10p"]
     set control [list op \
         "dc temp $::bench::sweep_first $::bench::sweep_last $::bench::sweep_step" "wrdata buffer.txt v(out) v(inp)"]
     set deck [block_deck $settings "kulsumref buffer offset against temperature" $body $control]
@@ -174,7 +175,8 @@ proc ::model_bench::startup {settings code} {
         lappend lines "etrim$bit drive$bit vss supply 0 [expr {($code >> $bit) & 1}]" "rtrim$bit drive$bit trim$bit 1k"
         lappend pins trim$bit
     }
-    lappend lines "rtrim_en supply trim_en 1k" "xdut vdd vss vref $pins trim_en kulsumref" \
+    lappend lines "rtrim_en supply trim_en 1k" "vpd pdrive vss 0" "rpd pdrive pd 1k" \
+        "xdut vdd vss vref $pins trim_en pd kulsumref" \
         "* KLU, as in the start-up bench" ".options method=gear klu" \
         ".control" "set wr_singlescale" "save v(vdd) v(vref)" "tran 200n 40u" \
         "wrdata startup.txt v(vdd) v(vref)" ".endc" ".end"

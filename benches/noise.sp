@@ -12,7 +12,10 @@ rtrim3 trim3 vss 1k
 rtrim4 trim4 vss 1k
 rtrim_en trim_en vss 1k
 
-xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
+* pd held low through its driver
+vpd pdrive vss 0
+rpd pdrive pd 1k
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en pd kulsumref
 
 * one ladder unit on its own, to show that the rppd model makes thermal noise in this run. the
 * current source is noiseless and stays at zero until the unit's resistance is read after the

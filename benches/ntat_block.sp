@@ -19,7 +19,8 @@ xfloor_source1 fm1 ng vss vss sg13_lv_nmos w=10u l=4u ng=1 m=1
 xfloor0 sink ng fm0 vss sg13_lv_nmos w=10u l=4u ng=1 m=1
 xfloor_source0 fm0 ng vss vss sg13_lv_nmos w=10u l=4u ng=1 m=1
 
-xdut vdd vss d5 floor top ntat_core
+* power-down inactive
+xdut vdd vss vdd vss d5 floor top ntat_core
 
 vtop top vss dc 0.65
 

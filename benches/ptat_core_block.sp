@@ -7,7 +7,9 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 vground vss 0 dc 0
 ikick vdd d1 pwl(0 0 1u 1u 10u 1u 11u 0)
 
-xdut vdd vss pg d1 d5 floor top ptat_core
+* power-down inactive, hold pulled up as by the start-up
+xdut vdd vss vdd vss pg d1 d5 floor top hold ptat_core
+rhold vdd hold 10meg
 
 vcopy top level dc 0
 vlevel level vss dc 0.6

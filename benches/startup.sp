@@ -21,13 +21,18 @@ rtrim3 drive3 trim3 1k
 rtrim4 drive4 trim4 1k
 rtrim_en supply trim_en 1k
 
-xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en kulsumref
+* pd held low through its driver
+vpd pdrive vss 0
+rpd pdrive pd 1k
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en pd kulsumref
 
 * KLU: the extracted blocks make a matrix whose factoring took most of a transient with the
 * default solver; one 50 us start-up at ss, -40 C, 1.32 V took 101 s, and 4.9 s with KLU with
 * the settling time and final value equal to 6 digits. the operating-point benches keep the
 * default solver, because with KLU gmin stepping failed in the NTAT loop bench
 .options method=gear klu
+* each operating point goes back to the default solver: with klu, gmin and source stepping
+* failed at slow_hot_fastres, -40 C, 1.08 V and code 14, and the default solver solves it
 * the 200 ns step also bounds the internal step; at 50 ns the extracted blocks took twice as
 * long for the same settling time to 0.02 us
 .control
@@ -37,7 +42,9 @@ set wr_singlescale
 * code 1
 tran 200n 50u
 wrdata startup_code1.txt v(vref)
+option sparse
 op
+option klu
 wrdata startup_op_code1.txt v(vref)
 
 * code 14
@@ -48,7 +55,9 @@ alterparam bit3=1
 reset
 tran 200n 50u
 wrdata startup_code14.txt v(vref)
+option sparse
 op
+option klu
 wrdata startup_op_code14.txt v(vref)
 
 * code 30
@@ -59,7 +68,9 @@ alterparam bit4=1
 reset
 tran 200n 50u
 wrdata startup_code30.txt v(vref)
+option sparse
 op
+option klu
 wrdata startup_op_code30.txt v(vref)
 .endc
 .end

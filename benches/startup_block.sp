@@ -9,7 +9,7 @@ vground vss 0 dc 0
 * core running
 xdiode pg_run pg_run vdd vdd sg13_lv_pmos w=32u l=16u ng=2 m=1
 ibias pg_run vss dc 2u
-xrun vdd vss pg_run d1_run d5_run s_run startup
+xrun vdd vss vss pdn_run pdl_run pg_run d1_run d5_run hold_run run_run startup
 vrun d1_run held_run dc 0
 rrun held_run level_run 1k
 vrun5 d5_run held_run5 dc 0
@@ -18,7 +18,7 @@ vlevel level_run vss dc 0.3
 
 * core off
 rpull vdd pg_off 100k
-xoff vdd vss pg_off d1_off d5_off s_off startup
+xoff vdd vss vss pdn_off pdl_off pg_off d1_off d5_off hold_off run_off startup
 voff d1_off held_off dc 0
 roff held_off vss 1k
 voff5 d5_off held_off5 dc 0
@@ -31,8 +31,8 @@ let residual_d5_na = abs(i(vrun5)) * 1e9
 let residual_na = residual_d1_na + residual_d5_na
 let inject_ua = i(voff) * 1e6
 let inject_d5_ua = i(voff5) * 1e6
-let sense_run_v = v(s_run)
-let sense_off_v = v(s_off)
+let sense_run_v = v(xrun.s)
+let sense_off_v = v(xoff.s)
 print residual_na residual_d1_na residual_d5_na inject_ua inject_d5_ua sense_run_v sense_off_v
 .endc
 .end

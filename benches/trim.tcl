@@ -82,7 +82,8 @@ proc ::bench::netlist {settings title trim_levels enable_level} {
         lappend lines "v$pin drive_$pin 0 dc $level" "r$pin drive_$pin $pin 1k"
     }
     lappend lines "vtrim_en drive_trim_en 0 dc $enable_level" "rtrim_en drive_trim_en trim_en 1k" \
-        "xdut vdd vss vref $pins trim_en kulsumref"
+        "vpd drive_pd 0 dc 0" "rpd drive_pd pd 1k" \
+        "xdut vdd vss vref $pins trim_en pd kulsumref"
     return [join $lines \n]
 }
 

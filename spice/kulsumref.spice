@@ -1,16 +1,17 @@
 * kulsumref top level
 
-.subckt kulsumref vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en
+.subckt kulsumref vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en pd
 
 * ptat core with every copy of its mirror and widlar unit: the ladder's ptat share into top,
 * m5's bias into d5 and the floor sink from node x of the ntat core
-xptat vdd vss pg d1 d5 floor top ptat_core
+xptat vdd vss pd_n pd_late pg d1 d5 floor top hold ptat_core
 
-* start-up, which also starts the ntat core and holds the buffer off
-xstart vdd vss pg d1 d5 s startup
+* start-up and power sequencing: pd_n and pd_late are made here, beside the pd pin, and hold
+* keeps the output at vss until the core runs
+xstart vdd vss pd pd_n pd_late pg d1 d5 hold run startup
 
 * ntat core with its copy into the ladder top
-xntat vdd vss d5 floor top ntat_core
+xntat vdd vss pd_n pd_late d5 floor top ntat_core
 
 * trim decode, kit cells, in the port order of its OpenROAD netlist (supplies last)
 xdecode
@@ -30,6 +31,6 @@ xsum vdd vss top
 + vtap sum_trim
 
 * unity-gain buffer
-xbuffer vdd vss pg vtap vref vref s buffer
+xbuffer vdd vss pd_late pg vtap vref vref run buffer
 
 .ends kulsumref

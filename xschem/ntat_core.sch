@@ -11,6 +11,8 @@ T {diode carrying i_n plus the floor, mirror unit: 2 x 16 um, l = 16 um} 240 -48
 T {dominant pole of the ntat loop, sized at fast_hot} -400 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -530 0 0 {name=p2 lab=vss}
+C {ipin.sym} -500 -410 0 0 {name=p6 lab=pd_n}
+C {ipin.sym} -500 -380 0 0 {name=p7 lab=pd_late}
 C {iopin.sym} -500 -500 0 0 {name=p3 lab=d5}
 C {iopin.sym} -500 -470 0 0 {name=p4 lab=floor}
 C {iopin.sym} -500 -440 0 0 {name=p5 lab=top}
@@ -41,3 +43,15 @@ C {lab_pin.sym} 580 -410 0 1 {name=l25 lab=top}
 C {lab_pin.sym} 540 -440 0 0 {name=l26 lab=png}
 C {lab_pin.sym} 580 -470 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 580 -440 0 1 {name=l28 lab=vdd}
+T {power-down clamp of png: long, so that it leaks picoamps when off} 800 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -440 0 0 {name=MPNC l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -470 0 1 {name=lp1 lab=vdd}
+C {lab_pin.sym} 780 -440 0 0 {name=lp2 lab=pd_n}
+C {lab_pin.sym} 820 -410 0 1 {name=lp3 lab=png}
+C {lab_pin.sym} 820 -440 0 1 {name=lp4 lab=vdd}
+T {power-down clamp of d5: short and narrow for its gate leakage when on} 800 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -240 0 0 {name=MD5C l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -270 0 1 {name=lp5 lab=d5}
+C {lab_pin.sym} 780 -240 0 0 {name=lp6 lab=pd_late}
+C {lab_pin.sym} 820 -210 0 1 {name=lp7 lab=vss}
+C {lab_pin.sym} 820 -240 0 1 {name=lp8 lab=vss}

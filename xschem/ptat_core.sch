@@ -15,11 +15,14 @@ T {sink at a quarter of a widlar unit w/l sets the follower current} -340 -100 0
 T {small: the gate area on pg and ng sets the dominant pole, so more capacitance on d1 lowers the margin} -600 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -530 0 0 {name=p2 lab=vss}
+C {ipin.sym} -700 -350 0 0 {name=p9 lab=pd_n}
+C {ipin.sym} -700 -320 0 0 {name=p10 lab=pd_late}
 C {iopin.sym} -700 -500 0 0 {name=p3 lab=pg}
 C {iopin.sym} -700 -470 0 0 {name=p5 lab=d1}
 C {iopin.sym} -700 -440 0 0 {name=p6 lab=d5}
 C {iopin.sym} -700 -410 0 0 {name=p7 lab=floor}
 C {iopin.sym} -700 -380 0 0 {name=p8 lab=top}
+C {opin.sym} -700 -290 0 0 {name=p11 lab=hold}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M1 l=8u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -20 -160 0 0 {name=l2 lab=ng}
@@ -34,7 +37,7 @@ C {sg13g2_pr/rppd.sym} 480 -160 0 0 {name=R1[30:0] w=2e-6 l=7.4e-6 model=rppd bo
 C {lab_pin.sym} 480 -190 0 0 {name=l9 lab=s2,r1n[29:0]}
 C {lab_pin.sym} 480 -130 0 0 {name=l10 lab=r1n[29:0],vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -360 0 0 {name=MC l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -390 0 1 {name=l11 lab=pg}
+C {lab_pin.sym} 260 -390 0 1 {name=l11 lab=pgc}
 C {lab_pin.sym} 220 -360 0 0 {name=l12 lab=d1}
 C {lab_pin.sym} 260 -330 0 1 {name=l13 lab=d2}
 C {lab_pin.sym} 260 -360 0 1 {name=l14 lab=vss}
@@ -84,3 +87,32 @@ C {lab_pin.sym} 740 -150 0 1 {name=l45 lab=fm[1:0]}
 C {lab_pin.sym} 700 -120 0 0 {name=l46 lab=ng}
 C {lab_pin.sym} 740 -90 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 740 -120 0 1 {name=l48 lab=vss}
+T {power-down clamp of the mirror gate: long, so that it leaks picoamps when off} 960 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -520 0 0 {name=MPC l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -550 0 1 {name=lp1 lab=vdd}
+C {lab_pin.sym} 940 -520 0 0 {name=lp2 lab=pd_n}
+C {lab_pin.sym} 980 -490 0 1 {name=lp3 lab=pg}
+C {lab_pin.sym} 980 -520 0 1 {name=lp4 lab=vdd}
+T {cuts the cascode path in power-down, so that m2 does not carry the supply across it; narrow for its off leakage} 960 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -380 0 0 {name=MCS l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -410 0 1 {name=lp5 lab=pg}
+C {lab_pin.sym} 940 -380 0 0 {name=lp6 lab=pd_n}
+C {lab_pin.sym} 980 -350 0 1 {name=lp7 lab=pgc}
+C {lab_pin.sym} 980 -380 0 1 {name=lp8 lab=vss}
+T {power-down clamps of d1 and ng: short and narrow, because an on clamp leaks through its gate} 960 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -240 0 0 {name=MD1C l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -270 0 1 {name=lp9 lab=d1}
+C {lab_pin.sym} 940 -240 0 0 {name=lp10 lab=pd_late}
+C {lab_pin.sym} 980 -210 0 1 {name=lp11 lab=vss}
+C {lab_pin.sym} 980 -240 0 1 {name=lp12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -240 0 0 {name=MNGC l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -270 0 1 {name=lp13 lab=ng}
+C {lab_pin.sym} 1140 -240 0 0 {name=lp14 lab=pd_late}
+C {lab_pin.sym} 1180 -210 0 1 {name=lp15 lab=vss}
+C {lab_pin.sym} 1180 -240 0 1 {name=lp16 lab=vss}
+T {detector of the running core: sinks hold once d1 is up; d1, not ng, because a copy of ng leaks as much as it carries at ff and 125 C} 960 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -80 0 0 {name=MDET l=3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -110 0 1 {name=lp17 lab=hold}
+C {lab_pin.sym} 940 -80 0 0 {name=lp18 lab=d1}
+C {lab_pin.sym} 980 -50 0 1 {name=lp19 lab=vss}
+C {lab_pin.sym} 980 -80 0 1 {name=lp20 lab=vss}

@@ -24,6 +24,12 @@ roff held_off vss 1k
 voff5 d5_off held_off5 dc 0
 roff5 held_off5 vss 1k
 
+* with the extracted block, a floats between md and the cut-off mi and mi2 at ss, -40 C, where
+* gmin and source stepping failed and the transient fallback left 17 nA of false residual.
+* 1 TOhm from every node to ground (about 1 pA at a, 0.3 pA at d1 and d5) lets gmin stepping
+* finish, as in the other operating-point decks
+.options noopiter rshunt=1e12
+
 .control
 op
 let residual_d1_na = abs(i(vrun)) * 1e9

@@ -264,9 +264,9 @@ Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DR
      - Height (um)
      - Area (um2)
    * - startup
-     - 43.8
-     - 31.7
-     - 1,386
+     - 49.5
+     - 47.9
+     - 2,372
    * - ptat_core
      - 265.3
      - 102.8
@@ -280,7 +280,7 @@ Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DR
      - 72.3
      - 11,714
 
-The four drawn blocks cover 49,853 um2. The buffer is not drawn. The trim logic has been placed and routed on its own by the kit's OpenROAD flow, with 526 um2 of standard cells (`Trim logic`_), but not inside the macro, so the area of the whole macro is not known yet.
+The four drawn blocks cover 50,839 um2. The buffer is not drawn. The trim logic has been placed and routed on its own by the kit's OpenROAD flow, with 526 um2 of standard cells (`Trim logic`_), but not inside the macro, so the area of the whole macro is not known yet.
 
 .. figure:: layout_ptat_core.png
 
@@ -288,7 +288,7 @@ The four drawn blocks cover 49,853 um2. The buffer is not drawn. The trim logic 
 
 .. figure:: layout_startup.png
 
-   Start-up block, with MK at the left, MD, MI and MI2 in a column, and the two pull-downs along the bottom.
+   Start-up block, with MK, the column of MDS, MD, MI and MI2, and CH along the top, the pull-downs and the hold pull-up in the middle, and the inverters, MHC and MSC in a row at the bottom.
 
 .. figure:: layout_ntat_core.png
 

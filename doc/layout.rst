@@ -52,9 +52,15 @@ The following rules needed care.
    * - M2.b, Metal2 notch
      - a wire that overlaps a strap's edge by 5 nm
      - wires on a strap start at the strap's centre line
+   * - M2.b, Metal2 space 0.21 um
+     - drain and source pads of a 0.5 um wide device beside full-length gate straps
+     - the pads grow outward instead of up and down
    * - V2 enclosure
      - via2 on a 0.2 um strap
      - via2 painted as a 0.2 um square centred on the strap
+   * - TV1.d, TopMetal1 enclosure of TopVia1 0.42 um
+     - a MIM's upper plate taken to a metal5 island on a rail
+     - the island sits low on the rail, so that TopMetal1 stays within it
    * - EXTBlock over rppd
      - every rppd drawn by Magic
      - added by ``scripts/gds_post.py``
@@ -62,7 +68,7 @@ The following rules needed care.
 Start-up block
 --------------
 
-The start-up block is 43.8 um wide and 31.7 um high (1386 um2). MK (16/16 um, one finger) sits on the left, and MD, MI (4/1 um each) and MI2 (2/1 um) stand in a column to its right, each in its own guard ring, the column as high as MK. The two series MB devices (0.15/40 um) run one above the other along the bottom, with the left sides of their rings lined up with MK's. MK, MI, MI2 and both MB devices are mirrored so that their drains face right.
+The start-up block is 49.5 um wide and 47.9 um high (2372 um2). The top row holds MK (16/16 um, one finger) on the left, a column of MDS (1/4 um), MD, MI (4/1 um each) and MI2 (2/1 um) to its right, and CH (20 by 20 um) on the right. Under a channel of four metal3 tracks (d1, d5, pd, s) run the five 40 um devices, MB[1] over MB[0] and then MU[2], MU[1] and MU[0], with their rings lined up with MK's and the three MU nwells merged. The small devices share one row under a local vdd rail: the pd_n inverter (MPI, MNI), the pd_late inverter (MPL, MNL), MHC, the run inverter (MRP, MRN) and MSC. A bus of five metal3 tracks (pd, pd_n, pd_late, hold, run) runs under that row. Between the long devices and the right edge, a corridor of metal4 lines carries vss, s, pd_n, hold, pd and vdd from one part to another, and its upper end lies under CH. Every device has its own guard ring. MK, MI and MI2 are mirrored so that their drains face right, and the long devices alternate so that every series link stays at one end.
 
 .. image:: layout_startup.png
 
@@ -81,13 +87,18 @@ The start-up block is 43.8 um wide and 31.7 um high (1386 um2). MK (16/16 um, on
    * - pg
      - metal2
      - left
-   * - d1, d5, s
+   * - d1, d5
+     - metal3
+     - right
+   * - pd, pd_n, pd_late, hold, run
      - metal3
      - right
 
-s runs from MK's drain down to a channel under MK, which carries it to MB[1]'s drain and to the right edge. A branch crosses to MI2's lower gate strap and rises between MI2 and MI to MI's lower gate strap. a runs down the left side of the column from MD's drain and gate to the sources of MI and MI2. MB[1]'s gate reaches vdd on metal4 over the channel, and MB[0]'s gate is joined to it on metal2. sb joins the two MB devices on metal3 between them. The sources of MK, MD and MB[0] are strapped to their own rings on metal1, and the rings of MD, MI and MI2 are joined on metal1, so every nwell sits on vdd.
+s runs from MK's drain down to its track, with a branch to the lower gate straps of MI2 and MI, and along the track to MB[1]'s drain and down the corridor to MSC's drain. a runs down the left side of the column from MD's drain and gate to the sources of MI and MI2, and a2 joins MDS's drain to MD's source. pd drops on metal4 beside the column from MDS's lower gate strap to its track, and the corridor takes it to the bus. The MB gates are joined on metal2, and pd_n leaves them between the two rows. hold comes from MU[2]'s drain and from CH's lower plate, through a via4 under the plate. CH's upper plate reaches the vdd rail over TopVia1 and a metal5 island. The MU gates drop on metal2 between MNL and MHC to the vss rail. In the row of small devices the drains of each inverter meet between its two devices, and every gate and output drops on metal2 to its bus track. The sources on vdd or vss are strapped to their own rings on metal1. The rings of MD, MI and MI2 hang from MDS's ring, and those of MU[1] and MU[2] from MU[0]'s, so every nwell sits on vdd.
 
-``benches/startup_block.sp`` drives two copies of the block. In the first, pg sits on a diode-connected copy of the core's mirror unit (32/16 um, two fingers) carrying 2 uA, and d1 and d5 are both held at 0.3 V, where MI and MI2 leak most. That is below their lowest running levels, which were 0.388 V on d1 and 0.330 V on d5 at fast_hot and 125 C, 50 us after the end of the supply ramp, in a transient of the whole reference on the schematic. The copy prints the residual injection into d1 (``residual_d1_na``), into d5 (``residual_d5_na``) and their sum (``residual_na``). The row holds the sum, because both currents flow into the core once it runs. In the second copy, pg is pulled to vdd, as the core leaves it with no current, and d1 and d5 are held at 0 V. It prints the injection that starts each core (``inject_ua`` into d1, ``inject_d5_ua`` into d5). Note that pg at 0 V turns MK fully on and stops the injection, so the off state is pg at vdd. s is left open in both copies, and its level is printed as ``sense_run_v`` and ``sense_off_v``.
+``benches/startup_block.sp`` drives two copies of the block. In the first, pg sits on a diode-connected copy of the core's mirror unit (32/16 um, two fingers) carrying 2 uA, and d1 and d5 are both held at 0.3 V, where MI and MI2 leak most. That is below their lowest running levels, which were 0.388 V on d1 and 0.330 V on d5 at fast_hot and 125 C, 50 us after the end of the supply ramp, in a transient of the whole reference on the schematic. The copy prints the residual injection into d1 (``residual_d1_na``), into d5 (``residual_d5_na``) and their sum (``residual_na``). The row holds the sum, because both currents flow into the core once it runs. In the second copy, pg is pulled to vdd, as the core leaves it with no current, and d1 and d5 are held at 0 V. It prints the injection that starts each core (``inject_ua`` into d1, ``inject_d5_ua`` into d5). Note that pg at 0 V turns MK fully on and stops the injection, so the off state is pg at vdd. pd is tied to vss in both copies, and the outputs pd_n, pd_late, hold and run are left open. s is internal, and its level is printed as ``sense_run_v`` and ``sense_off_v``.
+
+The deck solves its operating points by gmin stepping with 1 TOhm from every node to ground. On the extracted block, a floats between MD and the cut-off MI and MI2 at slow_cold and -40 C. There gmin and source stepping failed, and the transient fallback gave a false residual of 17 nA, against 0.0003 nA on the schematic. The shunts add about 1 pA at a and 0.3 pA at d1 and d5.
 
 The results below come from ``signoff run signoff/startup.toml -j 2`` on the extracted block, at each corner at -40 and 125 C, and from ``make rules``.
 
@@ -108,13 +119,13 @@ The results below come from ``signoff run signoff/startup.toml -j 2`` on the ext
      - 0 violations, every N+ area within 0.525 um of a tie
    * - Residual injection into d1 and d5, core running
      - at most 10 nA
-     - 3.79 nA at fast_hot, 125 C (2.47 nA into d1, 1.32 nA into d5)
+     - 3.81 nA at fast_hot, 125 C (2.48 nA into d1, 1.33 nA into d5)
    * - Injection into d1, core off
      - reported
-     - 1.27 uA (slow_cold, -40 C) to 12.2 uA (fast_hot, -40 C)
+     - 0.67 uA (slow_cold, -40 C) to 3.41 uA (fast_hot, -40 C)
    * - Injection into d5, core off
      - reported
-     - 0.67 uA (slow_cold, -40 C) to 6.45 uA (fast_hot, -40 C)
+     - 0.35 uA (slow_cold, -40 C) to 1.83 uA (fast_hot, -40 C)
    * - s, core running
      - reported
      - within 44 mV of vdd (fast_hot, -40 C)

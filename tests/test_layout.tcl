@@ -88,9 +88,9 @@ namespace eval layout_tests {
         return [split [string trim $output] \n]
     }
 
-    test startup-devices {mk, md, mi and mi2 in the nwell, the two mb devices outside it, and a label for each port} -body {
+    test startup-devices {mk, md, mi, mi2, mds, the three mu devices, mhc and the pmos of the three inverters in the nwell, the two mb devices, msc and the inverters' nmos outside it, ch, and a label for each port} -body {
         devices startup
-    } -result {{nmos 2} {pmos 4} {rppd 0} {mim 0} {labels d1 d5 pg s vdd vss}}
+    } -result {{nmos 6} {pmos 12} {rppd 0} {mim 1} {labels d1 d5 hold pd pd_late pd_n pg run vdd vss}}
 
     proc built {name layer} {
         variable root
@@ -119,6 +119,10 @@ namespace eval layout_tests {
         list [llength $gates] [llength [lsort -unique [lmap gate $gates {lindex $gate 1}]]] \
             [llength [lsort -unique $pitches]]
     }
+
+    test startup-ch {ch is one mim of 20 by 20 um} -body {
+        lmap cap [built startup 36/0] {lrange $cap 2 3}
+    } -result {{20.000 20.000}}
 
     test ptat-core-devices {m1, m2, mc, mf, ms and the four floor sink fingers with 84 dummy fingers, nine mirror fingers, r1 with 4 dummy units, c1, and a label for each port} -body {
         devices ptat_core

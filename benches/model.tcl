@@ -8,6 +8,7 @@ namespace eval ::model_bench {
     variable sources {benches/model_sweep.sv model/kulsumref.sv model/kulsumref_core.sv rtl/trim_decode.sv}
     variable mirror_unit "w=32u l=16u ng=2 m=1"
     variable line_supplies {1.08 1.32}
+    variable release_code 14
 }
 
 proc ::model_bench::block_deck {settings title body control} {
@@ -163,25 +164,45 @@ proc ::model_bench::line {settings code} {
         top_level [::measure::mean [lmap row $rows {lindex $row 2}]]]
 }
 
-# the whole circuit after a 10 us supply ramp, trim pins following the supply
-proc ::model_bench::startup {settings code} {
-    set lines [list "kulsumref start-up at the trimmed code" \
+# the whole circuit in a transient with a 10p load and pd through 1k, trim pins following the
+# supply through 1k
+proc ::model_bench::transient_deck {settings title code supply pd control} {
+    set lines [list $title \
         ".include [dict get $settings SIGNOFF_HEADER]" \
         ".include [dict get $settings SIGNOFF_NETLIST]" \
         ".include $::bench::top" "" \
-        "vsupply supply 0 pwl(0 0 10u {vdd})" "rsupply supply vdd 1" "vground vss 0 dc 0" "cload vref vss 10p"]
+        "vsupply supply 0 $supply" "rsupply supply vdd 1" "vground vss 0 dc 0" "cload vref vss 10p"]
     set pins {}
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "etrim$bit drive$bit vss supply 0 [expr {($code >> $bit) & 1}]" "rtrim$bit drive$bit trim$bit 1k"
         lappend pins trim$bit
     }
-    lappend lines "rtrim_en supply trim_en 1k" "vpd pdrive vss 0" "rpd pdrive pd 1k" \
+    lappend lines "rtrim_en supply trim_en 1k" "vpd pdrive vss $pd" "rpd pdrive pd 1k" \
         "xdut vdd vss vref $pins trim_en pd kulsumref" \
         "* KLU, as in the start-up bench" ".options method=gear klu" \
-        ".control" "set wr_singlescale" "save v(vdd) v(vref)" "tran 200n 40u" \
-        "wrdata startup.txt v(vdd) v(vref)" ".endc" ".end"
-    ::bench::run $settings startup [join $lines \n] {startup.txt}
+        ".control" "set wr_singlescale" {*}$control ".endc" ".end"
+    return [join $lines \n]
+}
+
+# the whole circuit after a 10 us supply ramp at the trimmed code
+proc ::model_bench::startup {settings code} {
+    set deck [transient_deck $settings "kulsumref start-up at the trimmed code" $code "pwl(0 0 10u {vdd})" 0 \
+        [list "save v(vdd) v(vref)" "tran 200n 40u" "wrdata startup.txt v(vdd) v(vref)"]]
+    ::bench::run $settings startup $deck {startup.txt}
     return [rows $settings startup.txt {0 1 2}]
+}
+
+# the whole circuit at code 14, supply settled, released from power-down at 30 us
+proc ::model_bench::release_deck {settings} {
+    variable release_code
+    return [transient_deck $settings "kulsumref release from power-down" $release_code "dc {vdd}" \
+        "pwl(0 {vdd} 30u {vdd} 30.1u 0)" \
+        [list "save v(pd) v(vref)" "tran 200n 70u" "wrdata release.txt v(pd) v(vref)"]]
+}
+
+proc ::model_bench::release {settings} {
+    ::bench::run $settings release [release_deck $settings] {release.txt}
+    return [rows $settings release.txt {0 1 2}]
 }
 
 # the model in Icarus at one code and supply over the sweep
@@ -237,7 +258,8 @@ proc ::model_bench::run {} {
     set blocks [ladder $settings $code [dict get $cores isum]]
     set tables [dict create cores [dict get $cores table] \
         ladder [dict get $blocks ladder] ladder_tc [dict get $blocks ladder_tc] \
-        buffer [buffer $settings [dict get $cores ptat]] line [dict get $line table] startup [startup $settings $code]]
+        buffer [buffer $settings [dict get $cores ptat]] line [dict get $line table] \
+        startup [startup $settings $code] release [release $settings]]
     set parameters [::fit::model $tables $code $vdd]
     set model [simulate $settings $parameters $code $vdd]
 
@@ -265,7 +287,9 @@ proc ::model_bench::figures {result} {
         model_offset_uv %.2f [expr {[dict get $p OFFSET_V0] * 1e6}] \
         model_line_mv_per_v %.3f [expr {[dict get $p LINE_V_PER_V] * 1000.0}] \
         model_startup_delay_us %.3f [expr {[dict get $p STARTUP_DELAY_S] * 1e6}] \
-        model_startup_tau_us %.3f [expr {[dict get $p STARTUP_TAU_S] * 1e6}]]
+        model_startup_tau_us %.3f [expr {[dict get $p STARTUP_TAU_S] * 1e6}] \
+        model_release_delay_us %.3f [expr {[dict get $p RELEASE_DELAY_S] * 1e6}] \
+        model_release_tau_us %.3f [expr {[dict get $p RELEASE_TAU_S] * 1e6}]]
 }
 
 proc ::model_bench::report {result} {

@@ -6,6 +6,7 @@ module tb_model_sweep;
     real temperature = 27.0;
     logic [4:0] trim = 5'd0;
     logic trim_en = 1'b1;
+    logic pd = 1'b0;
     real vref;
 
     int code_first = 0, code_last = 31;
@@ -19,6 +20,7 @@ module tb_model_sweep;
         .temperature(temperature),
         .trim(trim),
         .trim_en(trim_en),
+        .pd(pd),
         .vref(vref)
     );
 

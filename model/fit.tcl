@@ -157,25 +157,36 @@ proc ::fit::rising {rows column level} {
     return $times
 }
 
-# start-up from rows of {time vdd vref}: delay after vdd passes vdd_on and the time constant of
-# 1 - exp(-(t - delay) / tau), through the last rise past 50 % of the final output and the next
-# rise past 90 %. the core can lift the output for a while during the ramp and let it fall
-# back, and the fit follows the rise that stays.
-proc ::fit::startup {rows} {
-    variable vdd_on
-    set rows [::measure::rows $rows 3 10 "start-up waveform"]
-    ::measure::ascending $rows "start-up waveform"
+# interpolated times at which the waveform falls through level
+proc ::fit::falling {rows column level} {
+    set times {}
+    set previous {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        set value [lindex $row $column]
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            if {$v0 > $level && $value <= $level} {
+                lappend times [expr {$t0 + ($level - $v0) * ($t - $t0) / ($value - $v0)}]
+            }
+        }
+        set previous [list $t $value]
+    }
+    return $times
+}
+
+# delay after the event at time start and the time constant of 1 - exp(-(t - delay) / tau), from
+# the output in column 2, through the last rise past 50 % of the final output and the next rise
+# past 90 %. the core can lift the output for a while and let it fall back, and the fit follows
+# the rise that stays.
+proc ::fit::rise {rows start what} {
     set final [lindex $rows end 2]
     if {$final <= 0} {
-        fail VALUE "start-up waveform ends at $final V"
-    }
-    set on [lindex [rising $rows 1 $vdd_on] 0]
-    if {$on eq ""} {
-        fail NEVER "the supply of the start-up waveform never rises through $vdd_on V"
+        fail VALUE "$what ends at $final V"
     }
     set half [lindex [rising $rows 2 [expr {0.5 * $final}]] end]
     if {$half eq ""} {
-        fail NEVER "the start-up waveform never rises through half its final value"
+        fail NEVER "$what never rises through half its final value"
     }
     set ninety {}
     foreach t [rising $rows 2 [expr {0.9 * $final}]] {
@@ -185,11 +196,43 @@ proc ::fit::startup {rows} {
         }
     }
     if {$ninety eq ""} {
-        fail NEVER "the start-up waveform never rises through 90 % of its final value"
+        fail NEVER "$what never rises through 90 % of its final value"
     }
     set tau [expr {($ninety - $half) / log(5.0)}]
-    set delay [expr {$half - $on - $tau * log(2.0)}]
-    return [dict create on_s $on delay_s $delay tau_s $tau final_v $final]
+    set delay [expr {$half - $start - $tau * log(2.0)}]
+    return [dict create half_s $half delay_s $delay tau_s $tau final_v $final]
+}
+
+# start-up from rows of {time vdd vref}, timed from vdd passing vdd_on
+proc ::fit::startup {rows} {
+    variable vdd_on
+    set rows [::measure::rows $rows 3 10 "start-up waveform"]
+    ::measure::ascending $rows "start-up waveform"
+    set on [lindex [rising $rows 1 $vdd_on] 0]
+    if {$on eq ""} {
+        fail NEVER "the supply of the start-up waveform never rises through $vdd_on V"
+    }
+    return [dict merge [rise $rows $on "start-up waveform"] [dict create on_s $on]]
+}
+
+# release from power-down from rows of {time pd vref}, timed from pd falling through half the
+# level that it starts at
+proc ::fit::release {rows} {
+    set rows [::measure::rows $rows 3 10 "release waveform"]
+    ::measure::ascending $rows "release waveform"
+    set high [lindex $rows 0 1]
+    if {$high <= 0} {
+        fail VALUE "pd starts at $high V in the release waveform, so it is never released"
+    }
+    set edge [lindex [falling $rows 1 [expr {0.5 * $high}]] 0]
+    if {$edge eq ""} {
+        fail NEVER "pd never falls in the release waveform"
+    }
+    set result [rise $rows $edge "release waveform"]
+    if {[dict get $result half_s] <= $edge} {
+        fail ORDER "the release waveform is past half its final value before pd falls"
+    }
+    return [dict merge $result [dict create edge_s $edge]]
 }
 
 # dc line sensitivity from rows of {vdd vref}
@@ -205,13 +248,19 @@ proc ::fit::line {rows} {
 #   cores: {celsius v(s2) vgs5 top_p top_n floor}, the currents that each core's copy puts into
 #   the ladder top and the floor sink's current into node x
 #   ladder: {code vtap isum} at 27 C; ladder_tc: {celsius vtap isum} at the trimmed code
-#   buffer: {celsius out in}; line: {vdd vref}; startup: {time vdd vref}
+#   buffer: {celsius out in}; line: {vdd vref}; startup: {time vdd vref}; release: {time pd vref}
 proc ::fit::model {tables code vdd} {
     variable reference_c
     variable widlar_n
     variable r1_units
     variable r2_units
     variable vdd_on
+
+    foreach name {cores ladder ladder_tc buffer line startup release} {
+        if {![dict exists $tables $name]} {
+            fail MISSING "the fit has no $name table"
+        }
+    }
 
     set taps $::ladder::taps
     set cores [::measure::rows [dict get $tables cores] 6 8 "core table"]
@@ -309,6 +358,9 @@ proc ::fit::model {tables code vdd} {
     set startup [startup [dict get $tables startup]]
     dict set p STARTUP_DELAY_S [dict get $startup delay_s]
     dict set p STARTUP_TAU_S [dict get $startup tau_s]
+    set release [release [dict get $tables release]]
+    dict set p RELEASE_DELAY_S [dict get $release delay_s]
+    dict set p RELEASE_TAU_S [dict get $release tau_s]
     dict set p T0_C $reference_c
     dict set p WIDLAR_N $widlar_n
     dict set p R1_UNITS $r1_units

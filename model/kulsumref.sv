@@ -5,6 +5,7 @@ module kulsumref (
     input  real        temperature,
     input  logic [4:0] trim,
     input  logic       trim_en,
+    input  logic       pd,
     output real        vref
 );
 
@@ -23,6 +24,7 @@ module kulsumref (
     kulsumref_core core (
         .vdd(vdd),
         .temperature(temperature),
+        .pd(pd),
         .sel_coarse(sel_coarse),
         .sel_coarse_n(sel_coarse_n),
         .sel_fine(sel_fine),

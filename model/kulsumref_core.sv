@@ -3,6 +3,7 @@
 module kulsumref_core (
     input  real        vdd,
     input  real        temperature,
+    input  logic       pd,
     input  logic [3:0] sel_coarse,
     input  logic [3:0] sel_coarse_n,
     input  logic [7:0] sel_fine,
@@ -18,7 +19,10 @@ module kulsumref_core (
     localparam real STEP_NS = 20.0;
 
     logic powered = 1'b0;
-    real powered_at_ns = 0.0;
+    logic running = 1'b0;
+    real running_at_ns = 0.0;
+    real delay_s = 0.0;
+    real tau_s = 1.0;
     int tap;
     real settled;
 
@@ -83,24 +87,21 @@ module kulsumref_core (
         return 8 * group + position;
     endfunction
 
-    // supply detector
-    always @(vdd) begin
-        if (vdd >= VDD_ON && !powered) begin
-            powered = 1'b1;
-            powered_at_ns = $realtime;
-        end else if (vdd < VDD_ON) begin
-            powered = 1'b0;
-        end
-    end
-
-    // first-order rise after the start-up delay
+    // first-order rise after the delay
     function automatic real started(input real target);
         real since_s;
-        since_s = ($realtime - powered_at_ns) * 1e-9 - STARTUP_DELAY_S;
-        if (!powered || since_s <= 0.0)
+        since_s = ($realtime - running_at_ns) * 1e-9 - delay_s;
+        if (!running || since_s <= 0.0)
             return 0.0;
-        return target * (1.0 - $exp(-since_s / STARTUP_TAU_S));
+        return target * (1.0 - $exp(-since_s / tau_s));
     endfunction
+
+    task automatic start(input real delay, input real tau);
+        running = 1'b1;
+        running_at_ns = $realtime;
+        delay_s = delay;
+        tau_s = tau;
+    endtask
 
     task automatic update();
         tap = selected_tap(sel_coarse, sel_coarse_n, sel_fine, sel_fine_n);
@@ -108,7 +109,27 @@ module kulsumref_core (
         vref = started(settled);
     endtask
 
-    always @(vdd or temperature or sel_coarse or sel_coarse_n or sel_fine or sel_fine_n) update();
+    // supply detector and power-down
+    // the supply coming up with pd low starts the core with the start-up timing, and pd falling
+    // with the supply up with the release timing. an unknown pd counts as power-down, so that a
+    // floating pin reads 0 V rather than a plausible output.
+    always @(vdd or pd) begin
+        if (vdd < VDD_ON) begin
+            powered = 1'b0;
+            running = 1'b0;
+        end else if (!powered) begin
+            powered = 1'b1;
+            if (pd === 1'b0)
+                start(STARTUP_DELAY_S, STARTUP_TAU_S);
+        end else if (pd !== 1'b0) begin
+            running = 1'b0;
+        end else if (!running) begin
+            start(RELEASE_DELAY_S, RELEASE_TAU_S);
+        end
+        update();
+    end
+
+    always @(temperature or sel_coarse or sel_coarse_n or sel_fine or sel_fine_n) update();
 
     initial forever begin
         #(STEP_NS);

@@ -98,6 +98,68 @@ namespace eval fit_tests {
         error_code {::fit::startup {{0 0 0} {1e-6 1.2 0.3} {2e-6 1.2 0.6}}}
     } -result SHORT
 
+    # release from power-down
+
+    proc release_waveform {delay tau {high 1.2} {low 0.0}} {
+        set rows {}
+        for {set i 0} {$i <= 1400} {incr i} {
+            set t [expr {$i * 0.05e-6}]
+            set pd [expr {$t <= 30e-6 ? $high : ($t >= 30.1e-6 ? $low : $high + ($low - $high) * ($t - 30e-6) / 0.1e-6)}]
+            set start [expr {30.05e-6 + $delay}]
+            set v [expr {$t > $start ? 0.6 * (1 - exp(-($t - $start) / $tau)) : 0.0}]
+            lappend rows [list $t $pd $v]
+        }
+        return $rows
+    }
+
+    proc release_us {rows} {
+        set result [::fit::release $rows]
+        return [list [format %.2f [expr {[dict get $result delay_s] * 1e6}]] [format %.2f [expr {[dict get $result tau_s] * 1e6}]]]
+    }
+
+    test release-known {a delay of 6 us and a time constant of 0.5 us after the pd edge come back} -body {
+        release_us [release_waveform 6e-6 0.5e-6]
+    } -result {6.00 0.50}
+
+    test release-other {a delay of 3 us and a time constant of 1 us come back, so neither is fixed} -body {
+        release_us [release_waveform 3e-6 1e-6]
+    } -result {3.00 1.00}
+
+    test release-from-edge {timed from the middle of the pd edge, not from the start of the waveform} -body {
+        set rows [release_waveform 6e-6 0.5e-6]
+        format %.3f [expr {[dict get [::fit::release $rows] edge_s] * 1e6}]
+    } -result 30.050
+
+    test release-bump {a lift of the output after the edge that falls back is passed over for the rise that stays} -body {
+        set rows [lmap row [release_waveform 6e-6 0.5e-6] {
+            lassign $row t pd v
+            list $t $pd [expr {$t > 31e-6 && $t < 33e-6 ? 0.4 : $v}]
+        }]
+        release_us $rows
+    } -result {6.00 0.50}
+
+    test release-rising-pd {pd that rises in place of falling is never released} -body {
+        error_code {::fit::release [release_waveform 6e-6 0.5e-6 0.0 1.2]}
+    } -result VALUE
+
+    test release-never-held {an output already up before pd falls fails} -body {
+        set rows [lmap row [release_waveform 6e-6 0.5e-6] {lassign $row t pd v; list $t $pd [expr {$t > 10e-6 ? 0.6 : 0.0}]}]
+        error_code {::fit::release $rows}
+    } -result ORDER
+
+    test release-garbled {a word among the numbers of the release table fails} -body {
+        error_code {::fit::release [case_rows fit_release_garbled.txt]}
+    } -result NUMBER
+
+    test release-missing {a missing release table fails} -body {
+        variable cases
+        error_code {::fit::release [::measure::read_rows [file join $cases fit_release_absent.txt] 3]}
+    } -result MISSING
+
+    test release-columns {a release table without the pd column fails} -body {
+        error_code {::fit::release [lmap row [release_waveform 6e-6 0.5e-6] {lrange $row 0 end-1}]}
+    } -result TABLE
+
     # the whole fit on tables made from known coefficients
 
     proc synthetic {} {
@@ -129,7 +191,7 @@ namespace eval fit_tests {
             incr k
         }
         set tables [dict create cores $cores ladder $ladder ladder_tc $ladder_tc buffer $buffer \
-            line {{1.08 0.598} {1.32 0.602}} startup [waveform 2e-6 1e-6]]
+            line {{1.08 0.598} {1.32 0.602}} startup [waveform 2e-6 1e-6] release [release_waveform 6e-6 0.5e-6]]
         return [list $truth $tables]
     }
 
@@ -145,6 +207,17 @@ namespace eval fit_tests {
         lappend wrong [format %.4f [lindex [dict get $fitted TAP_UNITS] 31]] \
             [format %.3f [expr {[dict get $fitted LINE_V_PER_V] * 1000}]]
     } -result [list [format %.4f [expr {[lindex $::ladder::taps 31] + 0.031}]] 16.667]
+
+    test model-release {the release delay and time constant reach the fitted parameters} -body {
+        lassign [synthetic] truth tables
+        set fitted [::fit::model $tables 15 1.2]
+        list [format %.2f [expr {[dict get $fitted RELEASE_DELAY_S] * 1e6}]] [format %.2f [expr {[dict get $fitted RELEASE_TAU_S] * 1e6}]]
+    } -result {6.00 0.50}
+
+    test model-no-release {tables without the release transient fail} -body {
+        lassign [synthetic] truth tables
+        error_code {::fit::model [dict remove $tables release] 15 1.2}
+    } -result MISSING
 
     test model-core-columns {a core table without the floor sink's current fails} -body {
         lassign [synthetic] truth tables
@@ -185,7 +258,7 @@ namespace eval fit_tests {
         set text [::fit::svh [::fit::model $tables 15 1.2] "test"]
         list [regexp -all {localparam real} $text] [regexp -all {\d+: return} $text] \
             [regexp {localparam real B_COPY = 0\.997;} $text]
-    } -result {26 32 1}
+    } -result {28 32 1}
 
     # the bench's comparison
     source [file join $root benches model.tcl]
@@ -195,6 +268,13 @@ namespace eval fit_tests {
         catch {::model_bench::top_instance xnone} message
         list [lindex $fields 0] [lindex $fields end] [string match "*has no instance xnone" $message]
     } -result {xstart startup 1}
+
+    test release-deck {the release deck holds pd high from the start on a settled supply and lets it fall at 30 us, at code 14} -body {
+        set lines [split [::model_bench::release_deck {SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice}] \n]
+        list [lsearch -inline $lines vsupply*] [lsearch -inline $lines vpd*] \
+            [lmap line [lsearch -all -inline $lines etrim*] {lindex $line end}] \
+            [lsearch -inline $lines .options*] [lsearch -inline $lines tran*]
+    } -result {{vsupply supply 0 dc {vdd}} {vpd pdrive vss pwl(0 {vdd} 30u {vdd} 30.1u 0)} {0 1 1 1 0} {.options method=gear klu} {tran 200n 70u}}
 
     proc sweeps {name} {
         set rows [case_rows $name]

@@ -10,12 +10,17 @@ module tb_trim_decode;
     // a wrong tap is at least one step (0.79 %) away, the ladder as built within 0.01 %
     localparam real TOLERANCE = 1e-3;
 
+    localparam real RELEASE_WITHIN_V = 1e-3;
+    localparam real RELEASE_MARGIN_NS = 1000.0;
+
     real vdd = 0.0;
     real temperature = 27.0;
     logic       trim_en;
     logic [4:0] trim;
+    logic       pd = 1'b0;
     real vref;
     real reference;
+    real vref_before;
 
     logic [4:0] disabled_pins [7] = '{5'd0, 5'd31, 5'd14, 5'd15, 5'd13, 5'b10101, 5'b01010};
 
@@ -27,6 +32,7 @@ module tb_trim_decode;
         .temperature(temperature),
         .trim(trim),
         .trim_en(trim_en),
+        .pd(pd),
         .vref(vref)
     );
 
@@ -63,6 +69,45 @@ module tb_trim_decode;
         end
     endtask
 
+    // the fitted delay and rise to within 1 mV, and a margin
+    function automatic real release_ns();
+        return (dut.core.RELEASE_DELAY_S
+                + dut.core.RELEASE_TAU_S * $ln(expected_vref(DEFAULT_CODE) / RELEASE_WITHIN_V)) * 1e9
+            + RELEASE_MARGIN_NS;
+    endfunction
+
+    // held for longer than a release takes, so that a pd read as low would show
+    task automatic power_down(input logic level);
+        pd = level;
+        #(release_ns());
+        vectors++;
+        if (vref != 0.0) begin
+            failures++;
+            $display("vref with pd %b: %.3f mV, expected 0", level, vref * 1e3);
+        end
+    endtask
+
+    // still at 0 V short of the fitted delay, then back to the output from before power-down
+    task automatic resume(input real settled);
+        real delay_ns;
+        delay_ns = dut.core.RELEASE_DELAY_S * 1e9;
+        pd = 1'b0;
+        #(0.9 * delay_ns);
+        vectors++;
+        if (vref != 0.0) begin
+            failures++;
+            $display("vref %.0f ns after release: %.3f mV, expected 0 before the delay of %.0f ns",
+                     0.9 * delay_ns, vref * 1e3, delay_ns);
+        end
+        #(release_ns() - 0.9 * delay_ns);
+        vectors++;
+        if (!(vref > settled - RELEASE_WITHIN_V && vref < settled + RELEASE_WITHIN_V)) begin
+            failures++;
+            $display("vref %.0f ns after release: %.3f mV, expected %.3f mV within %.1f mV",
+                     release_ns(), vref * 1e3, settled * 1e3, RELEASE_WITHIN_V * 1e3);
+        end
+    endtask
+
     initial begin
         // power up and settle; the reference is the model's own output at the default code,
         // taken past the decoder so that a decoder fault cannot move it
@@ -87,7 +132,15 @@ module tb_trim_decode;
         apply(1'b1, 5'd3);
         apply(1'b1, 5'd14);
 
-        if (vectors != 32 + $size(disabled_pins) + 2) begin
+        // power-down, an unknown pd read as power-down, and release
+        vref_before = vref;
+        power_down(1'b1);
+        power_down(1'bx);
+        power_down(1'bz);
+        power_down(1'b1);
+        resume(vref_before);
+
+        if (vectors != 32 + $size(disabled_pins) + 2 + 4 + 2) begin
             $display("bench applied %0d vectors, not the planned set", vectors);
             failures++;
         end

@@ -269,22 +269,22 @@ Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DR
      - 1,386
    * - ptat_core
      - 265.3
-     - 102.8
-     - 27,288
+     - 105.8
+     - 28,084
    * - ntat_core
-     - 253.7
+     - 257.2
      - 37.3
-     - 9,465
+     - 9,594
    * - sum_trim
      - 162.0
      - 72.3
      - 11,714
 
-The four drawn blocks cover 49,853 um2. The buffer is not drawn. The trim logic has been placed and routed on its own by the kit's OpenROAD flow, with 526 um2 of standard cells (`Trim logic`_), but not inside the macro, so the area of the whole macro is not known yet.
+The four drawn blocks cover 50,778 um2. The buffer is not drawn. The trim logic has been placed and routed on its own by the kit's OpenROAD flow, with 526 um2 of standard cells (`Trim logic`_), but not inside the macro, so the area of the whole macro is not known yet.
 
 .. figure:: layout_ptat_core.png
 
-   PTAT core, with the mirror row (M3, M4, MA, MB5) at the top, the Widlar array with the floor sink in the middle, and R1, MC, MS, MF and C1 in the bottom row.
+   PTAT core, with the mirror row (M3, M4, MA, MB5) at the top, the Widlar array with the floor sink in the middle, and R1, MC, MS, MF, the power-down devices, the detector MDET and C1 in the bottom row.
 
 .. figure:: layout_startup.png
 
@@ -292,7 +292,7 @@ The four drawn blocks cover 49,853 um2. The buffer is not drawn. The trim logic 
 
 .. figure:: layout_ntat_core.png
 
-   NTAT generator, with the PMOS row of MPN and MBN over R2, and M6, M5 and C1 to the right.
+   NTAT generator, with the PMOS row of MPN and MBN over R2, the power-down device MPNC beside the row, and M6, M5, the power-down device MD5C and C1 to the right.
 
 .. figure:: layout_sum_trim.png
 

@@ -3,7 +3,7 @@ Layout
 
 Blocks 1 to 4 are drawn by one Magic Tcl script each, ``layout/<cell>.tcl``. A script places the kit's device generators (``magic::gencell sg13g2::sg13_lv_pmos``, ``sg13_lv_nmos``, ``rppd``), each with its own guard ring, and wires them with ``box`` and ``paint``. The device sizes sit in a short table at the top of the script, with the reason for each size as given in the schematic. Placement is computed from that table and from each generated cell's ``FIXED_BBOX``, and every wire starts from a terminal label of the generator (``goto mk/D``), so a change of size moves the wiring with the device. The buffer is not drawn and stays a schematic.
 
-The helpers that more than one script needs are kept in ``layout/draw.tcl``, which every script sources. They cover painting (``rect``, ``wire``, ``square``), cuts and vias (``cut``, ``via``), terminal lookup (``pin``), device generation and placement (``generate``, ``place``, ``shift``), the metal1 strap from a terminal to its guard ring (``ring_strap``) and the port label (``port_label``). A block script keeps only the helpers of its own routing.
+The helpers that more than one script needs are kept in ``layout/draw.tcl``, which every script sources. They cover painting (``rect``, ``wire``, ``square``), cuts and vias (``cut``, ``via``), terminal lookup (``pin``), device generation and placement (``generate``, ``place``, ``shift``), the metal1 strap from a terminal to its guard ring (``ring_strap``), the metal added over the pads and gate straps of a small device (``fill_pads``, ``grow_gates``) and the port label (``port_label``). A block script keeps only the helpers of its own routing.
 
 Drawing
 -------
@@ -46,9 +46,15 @@ The following rules needed care.
    * - M1.b, Metal1 space 0.18 um
      - a 0.15 um wide device with full-length gate straps
      - ``polycov 50 viagate 50`` keeps the gate straps to the middle half
+   * - M1.b, Metal1 space 0.18 um
+     - the gate contacts of a 0.15/0.5 um device, which the generator places 0.14 um from the drain and source metal1
+     - ``gate_to_polycont 0.34`` moves the gate contacts out
    * - M1.d and M2.d, Metal1 and Metal2 area
-     - drain and source pads of a 0.15 um wide device
-     - metal1 and metal2 painted over the pads
+     - drain and source pads of a 0.15 or 0.3 um wide device
+     - ``fill_pads`` paints metal1 and metal2 over the pads
+   * - M2.d, Metal2 area
+     - gate straps of a 0.5 um long device
+     - ``grow_gates`` draws both straps on past the guard ring
    * - M2.b, Metal2 notch
      - a wire that overlaps a strap's edge by 5 nm
      - wires on a strap start at the strap's centre line
@@ -124,13 +130,13 @@ The planted fault that ties MI's gate to vdd leaves the PTAT core off at -40 C. 
 PTAT core
 ---------
 
-The PTAT core is 27,288 um2, 265.3 by 102.8 um. It contains every copy of its mirror and of its Widlar gate that sets vref, because the ratios that set vref are mirror ratios (M4 to MA and to MB5 in the PMOS mirror, and M1's gate to the floor sink MFL). The mirror gate pg also leaves the block for two copies whose currents do not set vref, the start-up's sense device MK and the buffer's bias copy M8 (`Matching read from the GDS`_). The mirror row runs along the top, the Widlar array with the floor sink fills the middle, and R1, MC, MS, MF and C1 share the bottom row. The Widlar array sets the width of the block. Nets run on metal3 across and on metal4 down, and a channel of seven metal3 tracks (d1, ng, d2, s2, pg, vdd, floor) under the array carries them to the bottom row and to the left edge.
+The PTAT core is 28,084 um2, 265.3 by 105.8 um. It contains every copy of its mirror and of its Widlar gate that sets vref, because the ratios that set vref are mirror ratios (M4 to MA and to MB5 in the PMOS mirror, and M1's gate to the floor sink MFL). The mirror gate pg also leaves the block for two copies whose currents do not set vref, the start-up's sense device MK and the buffer's bias copy M8 (`Matching read from the GDS`_). The mirror row runs along the top, the Widlar array with the floor sink fills the middle, and R1, MC, MS, MF, the power-down devices MCS, MPC, MD1C and MNGC, the detector MDET and C1 share the bottom row. The Widlar array sets the width of the block. Nets run on metal3 across and on metal4 down, and a channel of ten metal3 tracks (d1, ng, d2, s2, pg, vdd, floor, pd_n, pd_late, hold) under the array carries them to the bottom row and to the left edge.
 
 .. image:: layout_ptat_core.png
 
 The Widlar pair is a 5 by 5 array of units on shared guard rings, every unit drawn in one orientation with eight 10 um fingers at 8 um length. M1 is the centre unit and M2's eight units surround it, so both have their centroid at the centre of the array. The outer ring of the array holds 16 dummies, full units above and below and two-finger units at the sides and corners, with their sources, drains and gates tied to their rings on metal1 and so to vss. Drains and sources of each row are collected on metal3 lines 2.5 um above and below the unit centres.
 
-The floor sink is drawn inside the array. Between M1's column and each of M2's side columns stands a column two fingers wide of 10/4 um fingers, each finger in its own ring of the array's height and in the array's orientation. In M1's row the four places hold the two series stacks, MFL[0] and MFLS[0] left of M1 and MFLS[1] and MFL[1] right of it, so that MFL sits 42.13 um and MFLS 36.73 um either side of M1's centre and both have their centroid at M1's. The other four rows of these columns hold 16 dummies of the same finger, tied like the array's dummies. Every sink finger has the same 0.34 um of diffusion beyond its gate on each side. Each MFL source is joined to the MFLS drain of its stack on metal3, the MFLS sources are strapped to their rings, and the two MFL drains drop on metal4 to the floor track. In M1's row the metal2 gate strap runs through the sink fingers and so gives them ng. In the rows of M2 it would short the dummies' gates to ng, so there it steps up to metal3 over the sink columns.
+The floor sink is drawn inside the array. Between M1's column and each of M2's side columns stands a column two fingers wide of 10/4 um fingers, each finger in its own ring of the array's height and in the array's orientation. In M1's row the four places hold the two series stacks, MFL[0] and MFLS[0] left of M1 and MFLS[1] and MFL[1] right of it, so that MFL sits 42.13 um and MFLS 36.73 um either side of M1's centre and both have their centroid at M1's. The other four rows of these columns hold 16 dummies of the same finger, tied like the array's dummies. Every sink finger has the same 0.34 um of diffusion beyond its gate on each side. Each MFL source is joined to the MFLS drain of its stack on metal3, the MFLS sources are strapped to their rings, and the two MFL drains drop on metal4 to the floor track. In M1's row the metal2 gate strap runs through the sink fingers and so gives them ng. In the rows of M2 it would short the dummies' gates to ng, so there it steps up to metal3 over the sink columns. In operating points of the whole reference on the schematics of f4f5c20 at tt, 27 C and code 14, run with ngspice from a copy of the netlist that ``signoff sim signoff/kulsumref.toml idd --corner tt --schematic`` writes and with zero-volt sources on floor, top and the ladder, MFL drew 0.269 uA, 14.2 % of the PTAT current into the ladder and 5.9 % of the ladder current, so it carries about 35 mV of the 592.3 mV of vref. A 1 mV source in series with the gates of MFL and MFLS, a threshold 1 mV higher, moved vref by -0.970 mV in a second operating point (+0.995 mV for 1 mV lower), so a threshold difference between the sink and M1, whose diffusion MFL's fingers do not share, reaches vref almost one to one.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +188,9 @@ The mirror row has nine 16/16 um fingers of one unit, each with its own ring and
 
 The vdd rail runs along the row's centre over every source and on across the full width of the block. The gate of every active finger rises on metal3 to the pg line.
 
-R1 is one rppd array of 35 units. The 31 inner units are joined in series by metal1 links at alternate ends, and two dummy units at each end have both ends tied to the ring and so to vss. MC, MS and MF follow to its right. Their rings stand 1 um apart and are joined on metal1, because rings of unequal height would place their contacts off each other's grid (Cnt.b). C1 is one 12 by 12 um cap_cmim at the right edge, below the channel. The vss rail is placed 1.5 um below the lowest of C1 and the bottom row's rings.
+R1 is one rppd array of 35 units. The 31 inner units are joined in series by metal1 links at alternate ends, and two dummy units at each end have both ends tied to the ring and so to vss. MC, MCS, MS, MF, MD1C, MNGC and MDET follow to its right. Their rings stand 1 um apart and are joined on metal1, because rings of unequal height would place their contacts off each other's grid (Cnt.b). MPC follows 2 um further on, with its ring on vdd and its nwell clear of the vss rings. C1 is one 12 by 12 um cap_cmim at the right edge, below the channel. The vss rail is placed 1.5 um below the lowest of C1 and the bottom row's rings.
+
+The power-down devices and MDET sit in the bottom row, beside the arrays and outside them, so the mirror row, the Widlar array, the floor sink and R1 keep their drawing and ``make matching`` gives the same figures. The metal3 line of MC's drains runs on as pgc to the source of MCS, which is turned so that its source faces MC, and MCS's drain rises to the pg track beside its ring. The drains of MD1C and MNGC rise to the d1 and ng tracks beside their rings, and MDET's drain rises to hold and its gate to d1. MPC's source rises to the vdd track and its drain to pg. The gates of MCS and MPC reach the pd_n track, and those of MD1C and MNGC the pd_late track. The sources of the NMOS devices are strapped to their rings.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +204,7 @@ R1 is one rppd array of 35 units. The 31 inner units are joined in series by met
    * - vss
      - metal3
      - rail along the bottom edge
-   * - pg, d1, floor
+   * - pg, d1, floor, pd_n, pd_late, hold
      - metal3
      - channel tracks at the left edge
    * - top, d5
@@ -224,9 +232,9 @@ Besides the rules listed above, four more needed care in this block.
      - metal2 under the via2 where a gate strap steps up to metal3
      - metal2 extended along the 0.2 um strap instead of a square pad
 
-``benches/ptat_core_block.sp`` runs the core alone. A 1 uA current into d1 during the 10 us supply ramp starts it. MA sinks into 0.6 V at top, the level of the ladder top, MB5 into 0.5 V at d5, and the floor sink draws from 0.1 V at floor, as in the whole reference. After 100 us it prints MA's current (``ip_ua``), V(R1) and its ratio to UT ln 8 at the circuit temperature, Vds1, MB5's current (``i5_ua``) and the floor current (``floor_ua``). The bounds of the row were set from the schematic's least and greatest currents over the three corners with the earlier 24 um mirror length (1.306 and 2.884 uA), widened by 5 %. The schematic with the present mirror, measured through MA, gives 1.305 uA at slow_cold and 2.891 uA at fast_hot in ``signoff sim --schematic``, inside those bounds, so they were kept.
+``benches/ptat_core_block.sp`` runs the core alone. A 1 uA current into d1 during the 10 us supply ramp starts it. MA sinks into 0.6 V at top, the level of the ladder top, MB5 into 0.5 V at d5, and the floor sink draws from 0.1 V at floor, as in the whole reference. After 100 us it prints MA's current (``ip_ua``), V(R1) and its ratio to UT ln 8 at the circuit temperature, Vds1, MB5's current (``i5_ua``) and the floor current (``floor_ua``). The bounds of the row were set from the schematic's least and greatest currents over the three corners with the earlier 24 um mirror length (1.306 and 2.884 uA), widened by 5 %. The schematic of f4f5c20, with the present mirror and the power-down devices, gives 1.305 uA at slow_cold and 2.881 uA at fast_hot through MA in ``signoff sim --schematic``, inside those bounds, so they were kept.
 
-The results below come from ``signoff run signoff/ptat_core.toml`` on the extracted block, and from ``make rules``. The currents agree with ``signoff sim --schematic`` at the same corners to four digits.
+The results below come from ``signoff run signoff/ptat_core.toml -j 2`` on the extracted block with the power-down devices, against the schematic of f4f5c20, and from ``make rules``. The currents agree with ``signoff sim --schematic`` at the same corners to four digits.
 
 .. list-table::
    :header-rows: 1
@@ -239,28 +247,28 @@ The results below come from ``signoff run signoff/ptat_core.toml`` on the extrac
      - 0 errors
    * - LVS against the schematic
      - match
-     - 52 devices and 7 ports match
+     - 57 devices and 10 ports match
    * - Area
      - reported
-     - 27288 um2
+     - 28084 um2
    * - Wiring capacitance
      - reported
-     - 1791 fF
+     - 1840 fF
    * - PTAT current, MA into top
      - 1.24 to 3.03 uA
-     - 1.305 uA (slow_cold), 1.894 uA (tt), 2.891 uA (fast_hot)
+     - 1.305 uA (slow_cold), 1.894 uA (tt), 2.881 uA (fast_hot)
    * - MB5 current into d5
      - reported
-     - 0.654 uA (slow_cold), 0.948 uA (tt), 1.447 uA (fast_hot)
+     - 0.654 uA (slow_cold), 0.948 uA (tt), 1.442 uA (fast_hot)
    * - Floor sink current
      - reported
-     - 0.125 uA (slow_cold), 0.256 uA (tt), 0.487 uA (fast_hot)
+     - 0.125 uA (slow_cold), 0.256 uA (tt), 0.482 uA (fast_hot)
    * - V(R1) over UT ln 8
      - reported
-     - 1.046 (slow_cold), 1.081 (tt), 1.141 (fast_hot)
+     - 1.046 (slow_cold), 1.081 (tt), 1.137 (fast_hot)
    * - Vds1
      - reported
-     - 566 mV (slow_cold), 485 mV (tt), 388 mV (fast_hot)
+     - 566 mV (slow_cold), 485 mV (tt), 391 mV (fast_hot)
    * - LU.b and wide-line spacing, own measurement
      - 0 violations
      - 0 violations, farthest N+ 5.44 um from a tie
@@ -270,7 +278,7 @@ In the CI run on a fresh clone of 3ab0689, with all four blocks extracted, the P
 NTAT generator
 --------------
 
-The NTAT generator is 253.7 um wide and 37.3 um high (9465 um2). MPN and its summing copy MBN share one PMOS row of six 16/16 um fingers, ordered dummy, MPN, MBN, MBN, MPN, dummy, so that both devices have their gate centroid at the middle of the row. The ratio of MPN to MBN sets the NTAT weight of the output, and the kit's models carry no gradient or diffusion-context effect, so the row itself carries the matching. Every finger is an instance of one generated cell (nf 1, its own guard ring), placed in one orientation, so each source and drain sees the same diffusion extension (0.34 um beyond the gate on both sides of every finger) and the same ring. Neighbouring rings overlap on a shared column. Every source is strapped to the ring beside it, and the dummies have gate, drain and source on vdd. R2 is one rppd array of 80 units of 2 by 7.4 um under the row, of which the outer two are dummies with both heads on vss and the 78 inner ones are joined in series on metal1, the joints alternating between the two rows of heads. The array is turned upside down so that both ends of the chain face the floor line below it. R2 sets the width of the block, and the PMOS row stands over its left part. M6 and M5 sit to the right of the array in the same band, each in its own guard ring, and every ring of the band is joined to the array's ring, which is vss. C1 (36 by 36 um) sits at the right end with its bottom plate on the vss rail.
+The NTAT generator is 257.2 um wide and 37.3 um high (9594 um2). MPN and its summing copy MBN share one PMOS row of six 16/16 um fingers, ordered dummy, MPN, MBN, MBN, MPN, dummy, so that both devices have their gate centroid at the middle of the row. The ratio of MPN to MBN sets the NTAT weight of the output, and the kit's models carry no gradient or diffusion-context effect, so the row itself carries the matching. Every finger is an instance of one generated cell (nf 1, its own guard ring), placed in one orientation, so each source and drain sees the same diffusion extension (0.34 um beyond the gate on both sides of every finger) and the same ring. Neighbouring rings overlap on a shared column. Every source is strapped to the ring beside it, and the dummies have gate, drain and source on vdd. R2 is one rppd array of 80 units of 2 by 7.4 um under the row, of which the outer two are dummies with both heads on vss and the 78 inner ones are joined in series on metal1, the joints alternating between the two rows of heads. The array is turned upside down so that both ends of the chain face the floor line below it. R2 sets the width of the block, and the PMOS row stands over its left part. M6, M5 and MD5C sit to the right of the array in the same band, each in its own guard ring, and every ring of the band is joined to the array's ring, which is vss. MPNC stands 3 um right of the PMOS row, in its own ring on vdd. C1 (36 by 36 um) sits at the right end with its bottom plate on the vss rail.
 
 .. image:: layout_ntat_core.png
 
@@ -295,12 +303,18 @@ The NTAT generator is 253.7 um wide and 37.3 um high (9465 um2). MPN and its sum
    * - d5
      - metal3
      - right edge, below the vdd rail
+   * - pd_n
+     - metal4
+     - top edge, across the vdd rail above MPNC
+   * - pd_late
+     - metal4
+     - bottom edge, across the vss rail below MD5C
 
-The drains of MBN rise on metal3 and join the top bus, which runs on metal2 above the row so that it passes under the vdd ties at the left. The drains of MPN and the lower gate straps of all four active fingers drop on metal3 to the png bus under the row, which runs on to M6's drain. The floor line runs on metal3 under R2 from the left edge to R2's first unit, M6's source and M5's lower gate strap. d5 enters at the right edge, turns down to M6's gate and M5's drain, and reaches C1's top plate through a metal5 island beside the bottom plate and a TopVia1. Note that the kit's MIM generator clamps w and l to 30 um unless ``wmax`` and ``lmax`` are raised with them. No line above metal2 crosses a unit of R2, and ``tests/test_layout.tcl`` checks this on the built GDS.
+The drains of MBN rise on metal3 and join the top bus, which runs on metal2 above the row so that it passes under the vdd ties at the left. The drains of MPN and the lower gate straps of all four active fingers drop on metal3 to the png bus under the row, which runs on to M6's drain. The floor line runs on metal3 under R2 from the left edge to R2's first unit, M6's source and M5's lower gate strap. d5 enters at the right edge, turns down to M6's gate and M5's drain, and reaches C1's top plate through a metal5 island beside the bottom plate and a TopVia1. Note that the kit's MIM generator clamps w and l to 30 um unless ``wmax`` and ``lmax`` are raised with them. MPNC's source rises on metal3 to the vdd rail and its drain drops to the png bus, and its gate leaves upward on metal4 to the top edge. MD5C is turned so that its drain faces the d5 line, which runs down to it, and its lower gate strap leaves downward on metal4 to the bottom edge. No line above metal2 crosses a unit of R2, and ``tests/test_layout.tcl`` checks this on the built GDS.
 
 ``benches/ntat_block.sp`` loads the block as the PTAT core and the ladder do. pg sits on a copy of the core's mirror diode (32/16 um, two fingers) and ng on a copy of a Widlar unit (80/8 um, eight fingers), each fed 1.75 uA at 27 C in proportion to absolute temperature. A half-unit copy (16/16 um, one finger) on pg feeds d5, and two stacks of two 10/4 um devices on ng, as the PTAT core draws its floor sink, take the floor current from the floor node. top is held at 0.65 V by a voltage source alone, and the current into it is the NTAT current. The bench prints that current (``in_ua``), the floor current (``floor_ua``), Vgs5 (``vgs5_mv``) and Vds5 (``vds5_mv``). The floor current was 0.298 uA at tt and 27 C, 0.170 of the PTAT current.
 
-The results below come from ``signoff run signoff/ntat_core.toml`` on the extracted block, at each corner at -40, 27 and 125 C, and from ``make rules``. ``signoff sim --schematic`` at slow_cold and fast_hot gives the same currents to four digits (3.2763 and 1.6868 uA at the two ends).
+The results below come from ``signoff run signoff/ntat_core.toml -j 2`` on the extracted block with the power-down devices, against the schematic of f4f5c20, at each corner at -40, 27 and 125 C, and from ``make rules``. ``signoff sim --schematic`` at slow_cold and fast_hot gives the same currents to four digits (3.2763 and 1.6771 uA at the two ends). On that schematic the operating point at tt and 27 C does not solve, and ngspice falls back to a transient operating point that fails, while the extracted block solves there.
 
 .. list-table::
    :header-rows: 1
@@ -313,25 +327,25 @@ The results below come from ``signoff run signoff/ntat_core.toml`` on the extrac
      - 0 errors
    * - LVS against the schematic
      - match
-     - 83 devices and 5 ports match
+     - 85 devices and 7 ports match
    * - Area
      - reported
-     - 9465 um2
+     - 9594 um2
    * - Wiring capacitance
      - reported
-     - 487 fF, of which 164 fF on png
+     - 496 fF, of which 165 fF on png
    * - NTAT current into top
      - 1.5 to 3.6 uA
-     - 1.687 uA (fast_hot, 125 C) to 3.276 uA (slow_cold, -40 C), 2.653 uA at tt and 27 C
+     - 1.677 uA (fast_hot, 125 C) to 3.276 uA (slow_cold, -40 C), 2.654 uA at tt and 27 C
    * - Floor current
      - reported
-     - 0.172 uA (slow_cold, -40 C) to 0.536 uA (fast_hot, 125 C)
+     - 0.172 uA (slow_cold, -40 C) to 0.534 uA (fast_hot, 125 C)
    * - Vgs5
      - reported
-     - 81.3 mV (fast_hot, 125 C) to 262.0 mV (slow_cold, -40 C)
+     - 80.7 mV (fast_hot, 125 C) to 262.0 mV (slow_cold, -40 C)
    * - Vds5
      - reported
-     - 311 mV (fast_hot, 125 C) to 762 mV (slow_cold, -40 C)
+     - 310 mV (fast_hot, 125 C) to 762 mV (slow_cold, -40 C)
    * - LU.b and wide-line spacing, own measurement
      - 0 violations
      - 0 violations, farthest N+ 1.55 um from a tie
@@ -414,7 +428,7 @@ In the CI run on a fresh clone of 3ab0689, ``ladder`` gives a largest step of 0.
 Matching read from the GDS
 --------------------------
 
-The ratios that set vref are mirror and resistor ratios, and the kit's models carry no gradient or diffusion-context effect (the PSP cards set kuo, kvtho, web and wec to 0, and Magic's extraction writes no sa or sb). The drawing is therefore measured from the GDS. ``scripts/gds_matching.py`` reads every matched device of a block back through KLayout's Python module, picking its fingers by the instance names that the layout scripts give (``m4_*``, ``ma_*`` and so on). It prints the gate-area centroid of each device and its offset from the group's first device, the second moment of the device's gates about its own centroid, the diffusion of every finger beyond its gate on both sides up to the edge of its active area, and the share of every rppd body under each metal layer. ``make matching`` writes ``build/layout/<cell>.matching.txt`` for the three blocks. The figures below come from ``make matching`` on the GDS built from the tree of commit dddf526, and ``make matching`` at df779eb gave the same figures. ``make matching`` is not part of CI, and it holds none of its figures to a limit.
+The ratios that set vref are mirror and resistor ratios, and the kit's models carry no gradient or diffusion-context effect (the PSP cards set kuo, kvtho, web and wec to 0, and Magic's extraction writes no sa or sb). The drawing is therefore measured from the GDS. ``scripts/gds_matching.py`` reads every matched device of a block back through KLayout's Python module, picking its fingers by the instance names that the layout scripts give (``m4_*``, ``ma_*`` and so on). It prints the gate-area centroid of each device and its offset from the group's first device, the second moment of the device's gates about its own centroid, the diffusion of every finger beyond its gate on both sides up to the edge of its active area, and the share of every rppd body under each metal layer. ``make matching`` writes ``build/layout/<cell>.matching.txt`` for the three blocks. The figures below come from ``make matching`` on the GDS built from the tree of commit dddf526, and ``make matching`` at df779eb gave the same figures, and on the layouts with the power-down devices, drawn for the schematics of f4f5c20, it writes files identical to those of the layouts before them. ``make matching`` is not part of CI, and it holds none of its figures to a limit.
 
 .. list-table::
    :header-rows: 1

@@ -91,3 +91,23 @@ proc ring_strap {terminal ring} {
     set edge [expr {$x < ($left + $right) / 2.0 ? $left : $right}]
     rect metal1 $edge [expr {$y - 0.1}] $x [expr {$y + 0.1}]
 }
+
+# the drain and source pads of a narrow device are under the metal1 and metal2
+# minimum areas (M1.d, M2.d), so both metals are painted over them
+proc fill_pads {name} {
+    foreach terminal {D S} {
+        lassign [pin $name/$terminal] x y
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+    }
+}
+
+# the gate straps of a short device are under the metal2 minimum area (M2.d), so
+# both are drawn on past its ring; returns a point for a via2 beyond the upper and the lower one
+proc grow_gates {name ring} {
+    lassign [pin $name/G] x y
+    lassign $ring - bottom - top
+    rect metal2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] [expr {$top + 0.7}]
+    rect metal2 [expr {$x - 0.14}] [expr {$bottom - 0.7}] [expr {$x + 0.14}] [expr {$bottom + $top - $y}]
+    return [list [list $x [expr {$top + 0.5}]] [list $x [expr {$bottom - 0.5}]]]
+}

@@ -1,14 +1,18 @@
 # device sizes (um) of one finger, as in the schematic
 set devices {
-    mpn sg13_lv_pmos 16  16
-    mbn sg13_lv_pmos 16  16
-    m5  sg13_lv_nmos 8   2
-    m6  sg13_lv_nmos 1   1
+    mpn  sg13_lv_pmos 16   16
+    mbn  sg13_lv_pmos 16   16
+    m5   sg13_lv_nmos 8    2
+    m6   sg13_lv_nmos 1    1
+    mpnc sg13_lv_pmos 0.15 8
+    md5c sg13_lv_nmos 0.15 0.5
 }
-# mpn  diode carrying i_n plus the floor, two fingers of the mirror unit
-# mbn  ntat copy into the ladder top, two fingers of the same unit
-# m5   ntat device in weak inversion, gate on the floor node
-# m6   short narrow follower that drives the floor node
+# mpn   diode carrying i_n plus the floor, two fingers of the mirror unit
+# mbn   ntat copy into the ladder top, two fingers of the same unit
+# m5    ntat device in weak inversion, gate on the floor node
+# m6    short narrow follower that drives the floor node
+# mpnc  holds png at vdd in power-down
+# md5c  pulls d5 to vss late in power-down
 
 # pmos row in common centroid, with a dummy at both ends
 set row {dummy mpn mbn mbn mpn dummy}
@@ -57,6 +61,12 @@ foreach {name device w l} $devices {
     set size($name) [list $device w $w l $l nf 1 guard 1]
 }
 set size(dummy) $size(mpn)
+
+# the kit puts the gate contacts of a 0.15 um wide, 0.5 um long device 0.14 um from
+# its drain and source metal1 (M1.b), so md5c's are moved out; mpnc keeps its gate
+# straps to the middle half instead
+lappend size(mpnc) polycov 50 viagate 50
+lappend size(md5c) gate_to_polycont 0.34
 
 load ntat_core -silent
 
@@ -137,18 +147,37 @@ foreach name [concat $fingers(mpn) $fingers(mbn)] {
 }
 set png_left [tcl::mathfunc::min {*}$png_drops]
 
+# mpnc right of the row, source up to vdd, drain down to the png bus, gate up across
+# the vdd rail to the top edge
+lassign [generate_at mpnc mpnc 0 0 0] width height
+set ring(mpnc) [shift_box mpnc [expr {$row_right + 3.0}] \
+    [expr {($row_bottom + $row_top - $height) / 2.0}] $width $height]
+fill_pads mpnc
+ring_strap mpnc/S $ring(mpnc)
+lassign [pin mpnc/S] x y
+via via2 $x $y
+wire metal3 0.3 $x $y $x $vdd_y
+lassign [pin mpnc/D] x y
+via via2 $x $y
+wire metal3 0.3 $x $y $x $png_y
+lassign [pin mpnc/G] x y
+via via2 $x $y 0.4
+via via3 $x $y
+rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$vdd_y + 1.2}]
+port_label pd_n metal4 [expr {$x - 0.15}] [expr {$vdd_y + 0.6}] [expr {$x + 0.15}] [expr {$vdd_y + 1.2}]
+
 # lower band: r2 under the row, turned upside down so that both ends of the
-# chain face the floor line below, then m6 and m5 to its right
+# chain face the floor line below, then m6, m5 and md5c to its right
 box 0 0 0 0
 lassign [generate r2 0 [list rppd w $r2_w l $r2_l nx [expr {$r2_units + 2}] bar 0 guard 1]] llx lly urx ury
 select cell r2
 upsidedown
 select clear
 set extent(r2) [list [expr {$urx - $llx}] [expr {$ury - $lly}]]
-foreach {name flip} {m6 0 m5 1} {
+foreach {name flip} {m6 0 m5 1 md5c 1} {
     set extent($name) [generate_at $name $name 0 0 $flip]
 }
-set band [list r2 m6 m5]
+set band [list r2 m6 m5 md5c]
 set height 0
 foreach name $band {
     set height [expr {max($height, [lindex $extent($name) 1])}]
@@ -210,6 +239,20 @@ wire metal3 0.3 $x $y $d5_x $y
 wire metal3 0.3 $d5_x $d5_y $d5_x $y
 lassign [pin m5/D] x -
 via via2 $x $y
+
+# md5c, drain to the d5 line, source to its ring, gate down across the vss rail to the bottom edge
+set joint_y $y
+lassign [pin md5c/D] x y
+via via2 $x $y
+wire metal3 0.3 $x $y $d5_x $y
+wire metal3 0.3 $d5_x $joint_y $d5_x $y
+fill_pads md5c
+ring_strap md5c/S $ring(md5c)
+lassign [lindex [grow_gates md5c $ring(md5c)] 1] x y
+via via2 $x $y 0.4
+via via3 $x $y
+rect metal4 [expr {$x - 0.15}] $vss_bottom [expr {$x + 0.15}] $y
+port_label pd_late metal4 [expr {$x - 0.15}] $vss_bottom [expr {$x + 0.15}] [expr {$vss_bottom + 0.6}]
 
 # png, m6's drain up to the bus
 lassign [pin m6/D] x y

@@ -7,12 +7,20 @@ set mf     {sg13_lv_nmos w 0.5 l 16 nf 1}
 set ms     {sg13_lv_nmos w 5 l 2 nf 1}
 set r1     {rppd w 2 l 7.4}
 set c1     {cap_cmim w 12 l 12}
+set cut    {sg13_lv_nmos w 1 l 0.5 nf 1}
+set clamp  {sg13_lv_nmos w 0.15 l 0.5 nf 1}
+set detect {sg13_lv_nmos w 0.3 l 3 nf 1}
+set pullup {sg13_lv_pmos w 0.15 l 8 nf 1}
 set r1_units 31
 set r1_dummies 2
 # unit    m1 is one unit and m2 eight, each unit eight 10 um fingers
 # mirror  one finger of m3, m4, ma or mb5, two each but one of mb5
 # sink    one finger of the floor sink, mfl and mfls in series, twice
 # r1      31 units in series, 54 mV / 30.7 k
+# cut     mcs, opens mc's drain from pg in power-down
+# clamp   md1c and mngc, pull d1 and ng to vss late in power-down
+# detect  mdet, pulls hold low once d1 is up
+# pullup  mpc, holds pg at vdd in power-down
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
@@ -54,6 +62,12 @@ load ptat_core -silent
 # the gate straps of a multi-finger device come within 0.11 um of full-height
 # source and drain straps (M2.b), so those are drawn at 90 % of the finger
 set nmos {guard 1 conn_gates 1 viasrc 90 viadrn 90}
+
+# the kit puts the gate contacts of a 0.15 um wide, 0.5 um long device 0.14 um from
+# its drain and source metal1 (M1.b), so they are moved out; the long narrow devices
+# keep their gate straps to the middle half instead
+set short {guard 1 gate_to_polycont 0.34}
+set long {guard 1 polycov 50 viagate 50}
 
 # widlar array
 # m1 in the centre of m2's eight units, full dummy units above and below,
@@ -151,13 +165,13 @@ foreach role $roles {
 
 # channel below the array, one metal3 track a net
 set index 0
-foreach net {d1 ng d2 s2 pg vdd floor} {
+foreach net {d1 ng d2 s2 pg vdd floor pd_n pd_late hold} {
     set track($net) [expr {$array_bottom - 1.5 - $index}]
     incr index
 }
 
 # bottom row
-# r1, mc, ms and mf from the left, c1 at the right
+# r1, mc, mcs, ms, mf, the clamps and mdet from the left, then mpc, c1 at the right
 # rings of unequal height put their contacts off each other's grid (Cnt.b), so
 # they stand 1 um apart and are joined on metal1
 set ring [place r1 0 0 0 $r1 nx [expr {$r1_units + 2 * $r1_dummies}] bar 0 guard 1]
@@ -165,24 +179,46 @@ lassign [half_size $ring] r1_x r1_half_y
 lassign [half_size [place mc 0 0 0 $mc {*}$nmos]] mc_x mc_half_y
 lassign [half_size [place ms 0 0 0 $ms guard 1]] ms_x ms_half_y
 lassign [half_size [place mf 0 0 0 $mf guard 1]] mf_x mf_half_y
+lassign [half_size [place mcs 0 0 1 $cut guard 1]] mcs_x mcs_half_y
+lassign [half_size [place md1c 0 0 0 $clamp {*}$short]] clamp_x clamp_half_y
+lassign [half_size [place mdet 0 0 0 $detect {*}$long]] mdet_x mdet_half_y
+lassign [half_size [place mpc 0 0 0 $pullup {*}$long]] mpc_x mpc_half_y
 set bottom_half [expr {max($r1_half_y, $mc_half_y, $ms_half_y, $mf_half_y)}]
-set bottom_y [expr {$track(floor) - 1.5 - $mc_half_y}]
+set bottom_y [expr {$track(hold) - 1.5 - $mc_half_y}]
 set x $array_left
-foreach {name half} [list r1 $r1_x mc $mc_x ms $ms_x mf $mf_x] {
+foreach {name half half_y} [list r1 $r1_x $r1_half_y mc $mc_x $mc_half_y mcs $mcs_x $mcs_half_y \
+        ms $ms_x $ms_half_y mf $mf_x $mf_half_y md1c $clamp_x $clamp_half_y \
+        mngc $clamp_x $clamp_half_y mdet $mdet_x $mdet_half_y] {
     if {$x > $array_left} {
         rect metal1 $x [expr {$bottom_y - 0.1}] [expr {$x + 1.0}] [expr {$bottom_y + 0.1}]
         set x [expr {$x + 1.0}]
     }
     set center($name) [expr {$x + $half}]
-    shift $name $center($name) $bottom_y
+
+    # mngc is md1c's cell, which magic will not draw a second time at the origin
+    if {$name eq "mngc"} {
+        place mngc $center($name) $bottom_y 0 $clamp {*}$short
+    } else {
+        shift $name $center($name) $bottom_y
+    }
+    set row_ring($name) [list $x [expr {$bottom_y - $half_y}] [expr {$x + 2 * $half}] [expr {$bottom_y + $half_y}]]
     set x [expr {$x + 2 * $half}]
 }
 
-set island_y [expr {$track(floor) - 2.0}]
+# mpc's nwell stands apart from the vss rings
+set center(mpc) [expr {$x + 2.0 + $mpc_x}]
+shift mpc $center(mpc) $bottom_y
+set row_ring(mpc) [list [expr {$x + 2.0}] [expr {$bottom_y - $mpc_half_y}] \
+    [expr {$x + 2.0 + 2 * $mpc_x}] [expr {$bottom_y + $mpc_half_y}]]
+
+set island_y [expr {$track(hold) - 2.0}]
 lassign [half_size [place c1 0 0 0 $c1]] c1_half
 set c1_x [expr {$array_right - $c1_half}]
 set c1_y [expr {$island_y - 1.6 - $c1_half}]
 shift c1 $c1_x $c1_y
+if {[lindex $row_ring(mpc) 2] > $c1_x - $c1_half - 2.0} {
+    error "the bottom row runs into c1"
+}
 
 set left [expr {min($mirror_left, $array_left - 3.0)}]
 set right [expr {max($mirror_right, $array_right)}]
@@ -348,7 +384,7 @@ foreach y $ends {
 drop s2 [lindex $r1_unit_x $first] [lindex $ends 1]
 
 # mc
-# drains to pg and sources to d2 on metal3 tracks, gates to d1
+# drains to pgc and sources to d2 on metal3 tracks, gates to d1
 set x $center(mc)
 set mc_pitch [expr {[lindex [pin mc/S1] 0] - [lindex [pin mc/D0] 0]}]
 set gate [lindex [pin mc/G] 1]
@@ -359,9 +395,23 @@ foreach {offset parity} {2.5 0 -2.5 1} {
         via via2 $strip $y
     }
 }
-rise pg [expr {$x - 1.5 * $mc_pitch}] [expr {$bottom_y + 2.5}]
 rise d2 [expr {$x + 0.5 * $mc_pitch}] [expr {$bottom_y - 2.5}]
 drop d1 [expr {$x + 1.5 * $mc_pitch}] $gate
+set joint [expr {$x + $mc_x + 0.5}]
+wire metal3 0.3 [expr {$x + 2 * $mc_pitch}] [expr {$bottom_y + 2.5}] $joint [expr {$bottom_y + 2.5}]
+wire metal3 0.3 $joint [expr {$bottom_y + 2.5}] $joint $bottom_y
+
+# mcs
+# turned so that its source faces mc, drain to the pg track beside its ring, gate to pd_n
+lassign [pin mcs/S] source_x
+lassign [pin mcs/D] drain_x
+set beside [expr {$center(mcs) + $mcs_x + 0.5}]
+via via2 $source_x $bottom_y
+via via2 $drain_x $bottom_y
+wire metal3 0.3 $joint $bottom_y $source_x $bottom_y
+wire metal3 0.3 $drain_x $bottom_y $beside $bottom_y
+rise pg $beside $bottom_y
+drop pd_n {*}[lindex [grow_gates mcs $row_ring(mcs)] 0]
 
 # ms
 # diode to ng, source to its ring and down to the vss rail
@@ -388,6 +438,32 @@ drop vdd $drain_x $bottom_y
 drop ng $source_x $bottom_y
 drop d1 $center(mf) $gate
 
+# md1c and mngc
+# drains to their tracks beside the rings, sources to the rings, gates to pd_late
+foreach {name net} {md1c d1 mngc ng} {
+    lassign [pin $name/D] drain_x
+    set beside [expr {$center($name) - $clamp_x - 0.5}]
+    fill_pads $name
+    ring_strap $name/S $row_ring($name)
+    via via2 $drain_x $bottom_y
+    wire metal3 0.3 $beside $bottom_y $drain_x $bottom_y
+    rise $net $beside $bottom_y
+    drop pd_late {*}[lindex [grow_gates $name $row_ring($name)] 0]
+}
+
+# mdet
+fill_pads mdet
+ring_strap mdet/S $row_ring(mdet)
+drop hold {*}[pin mdet/D]
+drop d1 {*}[pin mdet/G]
+
+# mpc
+fill_pads mpc
+ring_strap mpc/S $row_ring(mpc)
+drop vdd {*}[pin mpc/S]
+drop pg {*}[pin mpc/D]
+drop pd_n {*}[pin mpc/G]
+
 # c1
 # top plate over TopVia1 to a metal5 island, bottom plate down to the vss rail
 set top [expr {$c1_y + $c1_half}]
@@ -403,14 +479,14 @@ via via4 $c1_x $vss_y 0.4
 via via3 $c1_x $vss_y
 
 # channel tracks, and ports at the left edge
-foreach net {d1 pg floor} {
+foreach net {d1 pg floor pd_n pd_late hold} {
     lappend reach($net) $left
 }
-foreach net {d1 ng d2 s2 pg vdd floor} {
+foreach net {d1 ng d2 s2 pg vdd floor pd_n pd_late hold} {
     set xs [lsort -real $reach($net)]
     wire metal3 0.3 [lindex $xs 0] $track($net) [lindex $xs end] $track($net)
 }
-foreach net {d1 pg floor} {
+foreach net {d1 pg floor pd_n pd_late hold} {
     port_label $net metal3 $left [expr {$track($net) - 0.15}] [expr {$left + 0.6}] [expr {$track($net) + 0.15}]
 }
 foreach net {top d5} {

@@ -120,9 +120,9 @@ namespace eval layout_tests {
             [llength [lsort -unique $pitches]]
     }
 
-    test ptat-core-devices {m1, m2, mc, mf, ms and the four floor sink fingers with 84 dummy fingers, nine mirror fingers, r1 with 4 dummy units, c1, and a label for each port} -body {
+    test ptat-core-devices {m1, m2, mc, mcs, mf, ms, md1c, mngc, mdet and the four floor sink fingers with 84 dummy fingers, nine mirror fingers and mpc, r1 with 4 dummy units, c1, and a label for each port} -body {
         devices ptat_core
-    } -result {{nmos 166} {pmos 9} {rppd 35} {mim 1} {labels d1 d5 floor pg top vdd vss}}
+    } -result {{nmos 170} {pmos 10} {rppd 35} {mim 1} {labels d1 d5 floor hold pd_late pd_n pg top vdd vss}}
 
     test ptat-core-mirror-row {two fingers each of m3, ma and m4, one of mb5 and two dummies, 16 by 16 um, in one row at one pitch} -body {
         set gates {}
@@ -141,7 +141,13 @@ namespace eval layout_tests {
     }
 
     test ptat-core-sink-columns {the floor sink and its dummies are 20 fingers of 10/4 um in the array's five rows, at the same four places in each, mirrored about the array's centre} -body {
-        set array [gates_of ptat_core 8.000]
+        # the array's 10 um fingers, without mpc's narrow gate of the same length
+        set array {}
+        foreach gate [gates_of ptat_core 8.000] {
+            if {[lindex $gate 3] > 10.0} {
+                lappend array $gate
+            }
+        }
         set centre [expr {[tcl::mathop::+ {*}[lmap gate $array {centre_x $gate}]] / [llength $array]}]
         set bottom [tcl::mathfunc::min {*}[lmap gate $array {lindex $gate 1}]]
         set places {}
@@ -163,9 +169,9 @@ namespace eval layout_tests {
 
     # ntat core, as make layout builds it
 
-    test ntat-core-devices {m5 and m6, the pmos row, r2 with its dummies, c1, and a label for each port} -body {
+    test ntat-core-devices {m5, m6 and md5c, the pmos row and mpnc, r2 with its dummies, c1, and a label for each port} -body {
         devices ntat_core
-    } -result {{nmos 2} {pmos 6} {rppd 80} {mim 1} {labels d5 floor top vdd vss}}
+    } -result {{nmos 3} {pmos 7} {rppd 80} {mim 1} {labels d5 floor pd_late pd_n top vdd vss}}
 
     test ntat-core-pmos-row {two fingers each of mpn and mbn and two dummies of 16 um gates in one row at one pitch} -body {
         row_counts [gates_of ntat_core 16.000]

@@ -52,7 +52,7 @@ proc ::model_bench::cores {settings top_level} {
     }
     set body [list \
         "vpd pd vss dc 0" \
-        "xptat vdd vss pd_n pd_late pg d1 d5 floor_sink top_p hold ptat_core" \
+        "xptat vdd vss pd_n pd pg d1 d5 floor_sink top_p hold ptat_core" \
         $start \
         "xntat vdd vss pd_n pd_late d5 floor top_n ntat_core" \
         "vfloor floor floor_sink dc 0" \
@@ -137,7 +137,7 @@ proc ::model_bench::buffer {settings ip} {
     variable mirror_unit
     set body [list "xdiode_p pg pg vdd vdd sg13_lv_pmos $mirror_unit" \
         "bbias pg vss i = $ip * (temper + 273.15) / 300.15" \
-        "vin inp vss dc 0.6" "xdut vdd vss vss pg inp out out vdd buffer" "cload out vss 10p"]
+        "vin inp vss dc 0.6" "xdut vdd vss vss pg inp out out vss vdd buffer" "cload out vss 10p"]
     set control [list op \
         "dc temp $::bench::sweep_first $::bench::sweep_last $::bench::sweep_step" "wrdata buffer.txt v(out) v(inp)"]
     set deck [block_deck $settings "kulsumref buffer offset against temperature" $body $control]

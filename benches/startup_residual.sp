@@ -9,7 +9,7 @@ cload vref vss 10p
 
 vpd pdrive vss 0
 rpd pdrive pd 1k
-xptat vdd vss pd_n pd_late pg d1 d5 floor top hold ptat_core
+xptat vdd vss pd_n pd pg d1 d5 floor top hold ptat_core
 xstart vdd vss pd pd_n pd_late pg inject inject5 hold run startup
 vinject inject d1 dc 0
 vinject5 inject5 d5 dc 0
@@ -42,7 +42,7 @@ rfine_n6 fn6 vss 1k
 rfine_n7 fn7 vdd 1k
 xsum vdd vss top c0 c1 c2 c3 cn0 cn1 cn2 cn3 f0 f1 f2 f3 f4 f5 f6 f7
 + fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 vtap sum_trim
-xbuffer vdd vss pd_late pg vtap vref vref run buffer
+xbuffer vdd vss pd_late pg vtap vref vref hold run buffer
 
 * KLU: the extracted blocks make a matrix whose factoring took most of a transient with the
 * default solver; one 50 us start-up at ss, -40 C, 1.32 V took 101 s, and 4.9 s with KLU with

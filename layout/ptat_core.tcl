@@ -165,7 +165,7 @@ foreach role $roles {
 
 # channel below the array, one metal3 track a net
 set index 0
-foreach net {d1 ng d2 s2 pg vdd floor pd_n pd_late hold} {
+foreach net {d1 ng d2 s2 pg vdd floor pd_n pd hold} {
     set track($net) [expr {$array_bottom - 1.5 - $index}]
     incr index
 }
@@ -439,7 +439,7 @@ drop ng $source_x $bottom_y
 drop d1 $center(mf) $gate
 
 # md1c and mngc
-# drains to their tracks beside the rings, sources to the rings, gates to pd_late
+# drains to their tracks beside the rings, sources to the rings, gates to pd
 foreach {name net} {md1c d1 mngc ng} {
     lassign [pin $name/D] drain_x
     set beside [expr {$center($name) - $clamp_x - 0.5}]
@@ -448,7 +448,7 @@ foreach {name net} {md1c d1 mngc ng} {
     via via2 $drain_x $bottom_y
     wire metal3 0.3 $beside $bottom_y $drain_x $bottom_y
     rise $net $beside $bottom_y
-    drop pd_late {*}[lindex [grow_gates $name $row_ring($name)] 0]
+    drop pd {*}[lindex [grow_gates $name $row_ring($name)] 0]
 }
 
 # mdet
@@ -479,14 +479,14 @@ via via4 $c1_x $vss_y 0.4
 via via3 $c1_x $vss_y
 
 # channel tracks, and ports at the left edge
-foreach net {d1 pg floor pd_n pd_late hold} {
+foreach net {d1 pg floor pd_n pd hold} {
     lappend reach($net) $left
 }
-foreach net {d1 ng d2 s2 pg vdd floor pd_n pd_late hold} {
+foreach net {d1 ng d2 s2 pg vdd floor pd_n pd hold} {
     set xs [lsort -real $reach($net)]
     wire metal3 0.3 [lindex $xs 0] $track($net) [lindex $xs end] $track($net)
 }
-foreach net {d1 pg floor pd_n pd_late hold} {
+foreach net {d1 pg floor pd_n pd hold} {
     port_label $net metal3 $left [expr {$track($net) - 0.15}] [expr {$left + 0.6}] [expr {$track($net) + 0.15}]
 }
 foreach net {top d5} {

@@ -10,12 +10,12 @@ set devices {
     msc sg13_lv_nmos 0.15 4
     mpi sg13_lv_pmos 0.3  2
     mni sg13_lv_nmos 0.15 2
-    mpl sg13_lv_pmos 0.3  2
+    mpl sg13_lv_pmos 0.15 4
     mnl sg13_lv_nmos 0.15 2
     mu2 sg13_lv_pmos 0.15 40
     mu1 sg13_lv_pmos 0.15 40
     mu0 sg13_lv_pmos 0.15 40
-    mhc sg13_lv_pmos 0.5  1
+    mhc sg13_lv_pmos 0.15 2
     mrp sg13_lv_pmos 0.3  2
     mrn sg13_lv_nmos 0.15 2
 }
@@ -180,20 +180,12 @@ rect metal3 $left [expr {$local_vdd_y - 0.3}] [expr {$lane(vdd) + 0.3}] [expr {$
 trunk $lane(vdd) $vdd_y $local_vdd_y
 
 # narrow devices' drain and source pads are under the metal1 and metal2 minimum areas
-foreach name {mb1 mb0 mu2 mu1 mu0 msc mni mnl mrn mpi mpl mrp} {
+foreach name {mb1 mb0 mu2 mu1 mu0 msc mni mnl mrn mpi mpl mrp mhc} {
     foreach terminal {D S} {
         lassign [pin $name/$terminal] x y
         rect metal1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
         rect metal2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
     }
-}
-
-# mhc's full gate straps leave no room above and below its pads, so they grow outward
-lassign [pin mhc/G] centre
-foreach terminal {mhc/D mhc/S} {
-    lassign [pin $terminal] x y
-    set side [expr {$x < $centre ? -1 : 1}]
-    rect metal2 [expr {$x - 0.1 * $side}] [expr {$y - 0.175}] [expr {$x + 0.4 * $side}] [expr {$y + 0.175}]
 }
 
 # body ties

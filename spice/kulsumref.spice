@@ -4,7 +4,7 @@
 
 * ptat core with every copy of its mirror and widlar unit: the ladder's ptat share into top,
 * m5's bias into d5 and the floor sink from node x of the ntat core
-xptat vdd vss pd_n pd_late pg d1 d5 floor top hold ptat_core
+xptat vdd vss pd_n pd pg d1 d5 floor top hold ptat_core
 
 * start-up and power sequencing: pd_n and pd_late are made here, beside the pd pin, and hold
 * keeps the output at vss until the core runs
@@ -31,6 +31,6 @@ xsum vdd vss top
 + vtap sum_trim
 
 * unity-gain buffer
-xbuffer vdd vss pd_late pg vtap vref vref run buffer
+xbuffer vdd vss pd_late pg vtap vref vref hold run buffer
 
 .ends kulsumref

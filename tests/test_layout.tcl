@@ -126,7 +126,7 @@ namespace eval layout_tests {
 
     test ptat-core-devices {m1, m2, mc, mcs, mf, ms, md1c, mngc, mdet and the four floor sink fingers with 84 dummy fingers, nine mirror fingers and mpc, r1 with 4 dummy units, c1, and a label for each port} -body {
         devices ptat_core
-    } -result {{nmos 170} {pmos 10} {rppd 35} {mim 1} {labels d1 d5 floor hold pd_late pd_n pg top vdd vss}}
+    } -result {{nmos 170} {pmos 10} {rppd 35} {mim 1} {labels d1 d5 floor hold pd pd_n pg top vdd vss}}
 
     test ptat-core-mirror-row {two fingers each of m3, ma and m4, one of mb5 and two dummies, 16 by 16 um, in one row at one pitch} -body {
         set gates {}

@@ -83,6 +83,7 @@ C {ipin.sym} -400 -460 0 0 {name=p3 lab=pg}
 C {ipin.sym} -400 -420 0 0 {name=p4 lab=inp}
 C {ipin.sym} -400 -380 0 0 {name=p5 lab=inn}
 C {opin.sym} -400 -320 0 0 {name=p6 lab=out}
+C {ipin.sym} -400 -300 0 0 {name=p9 lab=hold}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=run}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=M8
 l=4u
@@ -222,20 +223,10 @@ C {lab_pin.sym} 920 -610 0 1 {name=lh1 lab=stage1}
 C {lab_pin.sym} 880 -640 0 0 {name=lh2 lab=run}
 C {lab_pin.sym} 920 -670 0 1 {name=lh3 lab=vdd}
 C {lab_pin.sym} 920 -640 0 1 {name=lh4 lab=vdd}
-T {output hold: on after mh through a slow inverter, so that m6 is off before it pulls; weak, because 10 pF falls in under 5 us at a few microamps} 1200 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -640 0 0 {name=MOP l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -670 0 1 {name=lp9 lab=vdd}
-C {lab_pin.sym} 1180 -640 0 0 {name=lp10 lab=run}
-C {lab_pin.sym} 1220 -610 0 1 {name=lp11 lab=hold_out}
-C {lab_pin.sym} 1220 -640 0 1 {name=lp12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -540 0 0 {name=MON l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -570 0 1 {name=lp13 lab=hold_out}
-C {lab_pin.sym} 1180 -540 0 0 {name=lp14 lab=run}
-C {lab_pin.sym} 1220 -510 0 1 {name=lp15 lab=vss}
-C {lab_pin.sym} 1220 -540 0 1 {name=lp16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -600 0 0 {name=MO l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output hold from hold itself, which follows vdd from the start of a ramp; a gate behind an inverter from run lagged vdd below 0.5 V and let the output rise} 1200 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -600 0 0 {name=MO l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -630 0 1 {name=lp17 lab=out}
-C {lab_pin.sym} 1380 -600 0 0 {name=lp18 lab=hold_out}
+C {lab_pin.sym} 1380 -600 0 0 {name=lp18 lab=hold}
 C {lab_pin.sym} 1420 -570 0 1 {name=lp19 lab=vss}
 C {lab_pin.sym} 1420 -600 0 1 {name=lp20 lab=vss}
 T {power-down clamp of the bias diode, short and narrow} 1200 -460 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ T {small: the gate area on pg and ng sets the dominant pole, so more capacitance
 C {iopin.sym} -700 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -530 0 0 {name=p2 lab=vss}
 C {ipin.sym} -700 -350 0 0 {name=p9 lab=pd_n}
-C {ipin.sym} -700 -320 0 0 {name=p10 lab=pd_late}
+C {ipin.sym} -700 -320 0 0 {name=p10 lab=pd}
 C {iopin.sym} -700 -500 0 0 {name=p3 lab=pg}
 C {iopin.sym} -700 -470 0 0 {name=p5 lab=d1}
 C {iopin.sym} -700 -440 0 0 {name=p6 lab=d5}
@@ -99,15 +99,15 @@ C {lab_pin.sym} 980 -410 0 1 {name=lp5 lab=pg}
 C {lab_pin.sym} 940 -380 0 0 {name=lp6 lab=pd_n}
 C {lab_pin.sym} 980 -350 0 1 {name=lp7 lab=pgc}
 C {lab_pin.sym} 980 -380 0 1 {name=lp8 lab=vss}
-T {power-down clamps of d1 and ng: short and narrow, because an on clamp leaks through its gate} 960 -300 0 0 0.2 0.2 {}
+T {power-down clamps of d1 and ng on pd itself, so that the detector lets go of hold before mhc pulls it up; short and narrow, because an on clamp leaks through its gate} 960 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -240 0 0 {name=MD1C l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -270 0 1 {name=lp9 lab=d1}
-C {lab_pin.sym} 940 -240 0 0 {name=lp10 lab=pd_late}
+C {lab_pin.sym} 940 -240 0 0 {name=lp10 lab=pd}
 C {lab_pin.sym} 980 -210 0 1 {name=lp11 lab=vss}
 C {lab_pin.sym} 980 -240 0 1 {name=lp12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -240 0 0 {name=MNGC l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -270 0 1 {name=lp13 lab=ng}
-C {lab_pin.sym} 1140 -240 0 0 {name=lp14 lab=pd_late}
+C {lab_pin.sym} 1140 -240 0 0 {name=lp14 lab=pd}
 C {lab_pin.sym} 1180 -210 0 1 {name=lp15 lab=vss}
 C {lab_pin.sym} 1180 -240 0 1 {name=lp16 lab=vss}
 T {detector of the running core: sinks hold once d1 is up; d1, not ng, because a copy of ng leaks as much as it carries at ff and 125 C} 960 -140 0 0 0.2 0.2 {}

@@ -68,7 +68,7 @@ C {lab_pin.sym} 20 330 0 1 {name=lp37 lab=pd_n}
 C {lab_pin.sym} -20 360 0 0 {name=lp38 lab=pd}
 C {lab_pin.sym} 20 390 0 1 {name=lp39 lab=vss}
 C {lab_pin.sym} 20 360 0 1 {name=lp40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 280 0 0 {name=MPL l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 280 0 0 {name=MPL l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 250 0 1 {name=lp41 lab=vdd}
 C {lab_pin.sym} 180 280 0 0 {name=lp42 lab=pd_n}
 C {lab_pin.sym} 220 310 0 1 {name=lp43 lab=pd_late}
@@ -89,7 +89,7 @@ C {sg13g2_pr/cap_cmim.sym} 640 260 0 0 {name=CH model=cap_cmim w=20e-6 l=20e-6 m
 C {lab_pin.sym} 640 230 0 0 {name=lc1001 lab=vdd}
 C {lab_pin.sym} 640 290 0 0 {name=lc1002 lab=hold}
 T {holds the output in power-down} 560 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 400 0 0 {name=MHC l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 400 0 0 {name=MHC l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 370 0 1 {name=lp53 lab=vdd}
 C {lab_pin.sym} 620 400 0 0 {name=lp54 lab=pd_n}
 C {lab_pin.sym} 660 430 0 1 {name=lp55 lab=hold}

@@ -30,9 +30,10 @@ xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en pd kulsumref
 * default solver; one 50 us start-up at ss, -40 C, 1.32 V took 101 s, and 4.9 s with KLU with
 * the settling time and final value equal to 6 digits. the operating-point benches keep the
 * default solver, because with KLU gmin stepping failed in the NTAT loop bench
-.options method=gear klu
-* each operating point goes back to the default solver: with klu, gmin and source stepping
-* failed at slow_hot_fastres, -40 C, 1.08 V and code 14, and the default solver solves it
+.options method=gear klu rshunt=1e12
+* 1 TOhm from every node to ground, as in the noise deck: without it the operating point after
+* the transient at slow_hot_fastres, -40 C, 1.08 V and code 14 failed gmin and source stepping,
+* and the default solver took 15 minutes for one operating point of the extracted blocks
 * the 200 ns step also bounds the internal step; at 50 ns the extracted blocks took twice as
 * long for the same settling time to 0.02 us
 .control
@@ -42,9 +43,7 @@ set wr_singlescale
 * code 1
 tran 200n 50u
 wrdata startup_code1.txt v(vref)
-option sparse
 op
-option klu
 wrdata startup_op_code1.txt v(vref)
 
 * code 14
@@ -55,9 +54,7 @@ alterparam bit3=1
 reset
 tran 200n 50u
 wrdata startup_code14.txt v(vref)
-option sparse
 op
-option klu
 wrdata startup_op_code14.txt v(vref)
 
 * code 30
@@ -68,9 +65,7 @@ alterparam bit4=1
 reset
 tran 200n 50u
 wrdata startup_code30.txt v(vref)
-option sparse
 op
-option klu
 wrdata startup_op_code30.txt v(vref)
 .endc
 .end

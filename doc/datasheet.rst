@@ -20,7 +20,7 @@ Block diagram
     | startup      |----------->| ptat_core           |
     | sense MK     |<---- pg ---| Widlar M1, M2, R1   |
     | inject MI,   |            | floor sink MFL      |
-    | MI2          |            | cascode MC, MF, C1  |
+    | MI2, hold    |            | cascode MC, MF, C1  |
     +--------------+            | mirror M3, M4,      |
        |      |                 | copies MA, MB5      |
        |      |                 +---------------------+
@@ -37,13 +37,13 @@ Block diagram
        |                        +---------------------+  vtap  +---------------+
        |                        | sum_trim            |------->| buffer        |---> vref
        |                        | ladder R3           |  pg -->| Miller OTA    |    10 pF
-       |                        | 36 tap gates        |        | hold MH       |
+       |                        | 36 tap gates        |        | hold MO, MH   |
        |                        +---------------------+        +---------------+
        |                                   ^ sel_coarse, sel_fine      ^
        |                        +---------------------+                |
        |  trim[4:0], trim_en -->| trim_decode         |                |
        |                        +---------------------+                |
-       +------------------------------ s ------------------------------+
+       +-------------------------- hold, run --------------------------+
 
 .. list-table::
    :header-rows: 1
@@ -54,20 +54,20 @@ Block diagram
    * - ptat_core
      - M1 (one unit) and M2 (eight units, source on R1 of 31 rppd units) run in weak inversion. The PMOS mirror M3, M4 closes the loop. M1's drain drives the narrow long follower MF, whose source is ng, so that M1 keeps its drain-source voltage when hot, and the cascode MC keeps M2's drain from following the supply. C1 on d1 is part of the loop compensation. The copies that set vref sit here, beside their diodes. MA copies the PTAT current into the ladder top, MB5 biases M5 through d5, and the floor sink MFL draws a PTAT floor from node x of the NTAT core (floor). pg also leaves the block for the start-up's sense device MK and the buffer's bias copy M8, whose currents do not set vref.
    * - startup
-     - The diode MD feeds MI into d1 and MI2 into d5 while the sense node s is low. MK, a copy of the mirror, pulls s to vdd once pg carries current, which turns both injectors off. Two long NMOS in series pull s down while the core is off.
+     - The diode MD, fed from vdd through the switch MDS, drives MI into d1 and MI2 into d5 while the sense node s is low. MK, a copy of the mirror, pulls s to vdd once pg carries current, which turns both injectors off. Two long NMOS in series pull s down while the core is off. The block also holds the output until the core runs: hold, pulled up by three long PMOS in series and bootstrapped to vdd by the MIM capacitor CH, is pulled down by the detector MDET in the PTAT core once d1 is up, and the inverter behind it makes run. pd_n and pd_late are made here from pd.
    * - ntat_core
      - M5 (8/2 um, weak inversion) holds its gate-source voltage across R2 (78 units) through the follower M6, so that the current in the diode MPN is Vgs5 / R2 plus the floor current drawn through floor. MBN, in MPN's row, copies it into the ladder top. d5 carries M5's PTAT bias from the PTAT core, and C1 on d5 sets the dominant pole of this loop.
    * - sum_trim
      - The copies MA and MBN in the cores feed the top of the ladder R3, which has 117 whole units, one unit cut to the fraction of the base, and 31 segments each 0.79 % of the tap below. Transmission gates select one tap of a group of eight (sel_fine) and one group of four (sel_coarse) onto vtap.
    * - buffer
-     - An NMOS input pair (36/4 um) with a PMOS mirror load drives a PMOS common-source stage, compensated by a MIM capacitor of 45 by 45 um (about 3 pF) in series with an rppd zero resistor of about 30 kOhm. Its bias is a PTAT copy from pg. MH holds the first stage at vdd, so the output stage off, until s rises.
+     - An NMOS input pair (36/4 um) with a PMOS mirror load drives a PMOS common-source stage, compensated by a MIM capacitor of 45 by 45 um (about 3 pF) in series with an rppd zero resistor of about 30 kOhm. Its bias is a PTAT copy from pg. While hold is high, MO holds the output at vss and MH holds the first stage at vdd, so the output stage is off.
    * - trim_decode
      - SystemVerilog synthesised to kit cells. trim_en low selects code 14 whatever the trim pins carry, and code[4:3] and code[2:0] are decoded one-hot onto sel_coarse and sel_fine with their complements.
 
 Pins
 ~~~~
 
-The subcircuit ``kulsumref`` in ``spice/kulsumref.spice`` has the pin order ``vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en``.
+The subcircuit ``kulsumref`` in ``spice/kulsumref.spice`` has the pin order ``vdd vss vref trim0 trim1 trim2 trim3 trim4 trim_en pd``.
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +90,9 @@ The subcircuit ``kulsumref`` in ``spice/kulsumref.spice`` has the pin order ``vd
    * - trim_en
      - input, vdd levels
      - high in operation, low selects code 14 for the trim measurement
+   * - pd
+     - input, vdd levels
+     - high powers the reference down and holds vref at vss; low in operation
 
 The trim pins are static in operation. They must be valid, and trim_en high, from the start of the supply ramp, because a code change that crosses a group boundary passes through other codes for the skew of the trim logic.
 

@@ -86,7 +86,7 @@ With the larger gate area on pg and ng, a larger capacitor on d1 lowered the pha
 The start-up output followed the supply ramp
 --------------------------------------------
 
-During the ramp the buffer has no bias, because its bias mirror hangs from pg, and its output PMOS pulled vref up with the supply to 130 to 140 % of its final value. When the bias arrived the output fell to 42 to 70 % before it settled. A small PMOS MH now holds the first-stage output at vdd, and so the output stage off, until the start-up's sense node s rises. The start-up block exports s for it.
+During the ramp the buffer has no bias, because its bias mirror hangs from pg, and its output PMOS pulled vref up with the supply to 130 to 140 % of its final value. When the bias arrived the output fell to 42 to 70 % before it settled. A small PMOS MH now holds the first-stage output at vdd, and so the output stage off, until the detector of the running core releases it through run (entries below). It was released by s at first, and s was a port of the start-up block for it.
 
 The NTAT core started last
 --------------------------
@@ -137,7 +137,7 @@ Four ways of holding the output at vss were tried in scratch transients of the s
 #. A 100 kOhm rppd pull-down of hold solved the operating points and let the output fall by 33 to 58 %.
 #. hold from a mirror of the injection current (a copy of MD into a diode-connected NMOS, mirrored onto the output) fell by 27 to 47 %, because the injection does not flow early in the ramp.
 
-The design therefore keeps the start-up as it was, and the two rows stay open with their figures in the pending list. A hold that does not disturb the operating point of the whole circuit remains to be found, for example one whose DC state cannot depend on s.
+The design kept the start-up as it was at that time, with the two rows open. The hold that replaced it is described in the next entries: its DC state depends on the core's current and not on s, so it adds no operating point.
 
 CI ran past 30 minutes
 ----------------------
@@ -168,3 +168,50 @@ The start-up did not reach 10 us at the cold corners
 ----------------------------------------------------
 
 Start-up was aimed at 10 us or less. In the transients of the first way above, on the schematic at slow_cold and -40 C, it took about 14 us at either supply end. At 1.08 V the PTAT core's mirror gate pg, about 17 pF of PMOS gate, fell from 1.03 to 0.58 V between 12 and 17 us while M2 discharged it with about 1.5 uA, and after hold fell the buffer took another 6 us: 3 us for stage1 to slew from vdd down to where M6 conducts and 3 us for the output to slew to its final value, both at the tail current over the Miller capacitor. A pull-down on pg during start-up would overdrive the core (an extra sink equal to I_P drives the PTAT copy to more than twice its final value while it is on), so the output would have to wait for the core to relax as well. The 20 us limit is met, and the aim is left open.
+
+A copy of ng cannot tell a running core when hot
+------------------------------------------------
+
+The output hold was first released by a copy of the Widlar gate ng against a small fixed pull-up. On the kit's models a copy as large as one Widlar unit (80/8 um) carries 1.26 uA at ff, 125 C and 1.32 V with ng at 0 V, and 3.4 uA at the running ng of 53 mV, so the copy pulled its node low before the core ran and the hold never engaged when hot. A subthreshold copy gives a ratio of exp(Vgs / n UT) between running and stopped whatever its size, and ng runs at only 44 to 220 mV over the corners. The detector is now MDET (0.3/3 um) with its gate on d1, which sits at 0.34 to 0.58 V in operation and near 0 V with the core stopped. Its leakage at ff and 125 C is about 4 nA against a pull-up of tens of nanoamps.
+
+The hold let go when d1 dipped after the injection
+--------------------------------------------------
+
+With the detector on d1, a pull-up of one 0.15/40 um PMOS (about 100 to 200 nA) and 0.15 pF from vdd to hold, the output fell by 12.8 % at tt, -40 C and 1.32 V and by 41.8 % at ff, -40 C and 1.32 V in the start-up deck on the schematic. When s cut the injection, d1 dropped from 0.6 to 0.2 V for about 2 us while ng was still high, the detector let go, and hold rose again and pulled the output down. Three 0.15/40 um PMOS in series (about 50 to 70 nA) and 20 by 20 um of MIM from vdd to hold make hold rise slowly after a release, while the detector discharges it at microamps. The largest fall after 10 % was then 0.99 % over the twenty corner, temperature and supply cases, codes 1, 14 and 30, and start-up took 4.3 to 12.2 us after the ramp. With 28 by 28 um the start-up transient at tt, -40 C, 1.32 V and code 14 stopped with "timestep too small" at 2.88 us, and it ran with 10 by 10 um, 20 by 20 um, or with trapezoidal integration, so the capacitor stays at 20 by 20 um and the deck keeps gear integration.
+
+The hold must engage from the first millivolts of a ramp
+--------------------------------------------------------
+
+A pull-up PMOS conducts only once vdd passes its threshold, and before that the first stage was not held, so the output PMOS pulled vref to 0.24 to 0.31 V while vdd rose through 0.5 to 0.8 V at the hot corners. The MIM capacitor from vdd to hold makes hold follow the supply from 0 V, and the output stays below 27 mV through the ramp.
+
+The start-up deck's operating point failed with KLU
+---------------------------------------------------
+
+With the new hold, the operating point at code 14 that the start-up deck solves after its transient failed gmin and source stepping at slow_hot_fastres, -40 C and 1.08 V with KLU, and the transient operating point that ngspice fell back to put every node at 0 V. The default solver solved it on the schematic, but on the extracted blocks one operating point took 15 minutes with it. The deck now keeps KLU and adds 1 TOhm from every node to ground (``rshunt``), as the noise deck does, and every operating point then solves on the schematic and on the extracted blocks.
+
+A slow pd edge drew more than the running current
+-------------------------------------------------
+
+When pd rises in operation the supply current should not rise above the running current, but for a few tens of nanoseconds it does. Four versions were run in the power-down deck on the schematic, with pd driven through 1 kOhm with a 100 ns edge.
+
+#. Inverters of 1/0.5 and 0.5/0.5 um for pd_n, the NMOS clamps and a 0.3/0.5 um s clamp on pd, and MD's series switch on pd_late: 34 to 53 uA against 20 to 31 uA running. The inverters' crowbar current and the injectors, which opened as s fell while MD's switch was still closed, made the peak.
+#. The NMOS clamps on pd_late after a second inverter, and the output hold MO behind an inverter from run, so that MH turns the output stage off before MO pulls: 33 to 71 uA, because both inverters passed slowly through their crowbar region.
+#. Inverters of 0.3/2 and 0.15/2 um, a 0.15/4 um s clamp on pd_late and MD's switch on pd itself: peaks of 1.05 to 1.47 times the running current. The supply current of every PMOS that reaches vdd, saved around the peak, showed the hold pull-up MHC (0.5/1 um) fighting the detector MDET for up to 15 uA while d1 was still up, and the pd_late inverter's crowbar current. This version also broke the power-up: MO's gate behind the inverter lagged vdd below 0.5 V, and the output rose by 11 to 19 % during the ramp before it was pulled down again, so MO is back on hold.
+#. The d1 and ng clamps on pd itself, so that the detector lets go before MHC pulls hold up, MHC at 0.15/2 um and the pd_late inverter's PMOS at 0.15/4 um: peaks of 0.97 to 1.37 times the running current over every corner at both temperature and supply ends, the largest at -40 C and 1.32 V, and 1.07 at tt and 27 C. What is left is the charge that MPC and MPNC put on pg and png and the pull-up of hold, while the core still draws its full current.
+
+The fourth version is in the design, and the row stays open with its figure in the pending list.
+
+The loop-breaking sweeps fell back at ss and -40 C
+--------------------------------------------------
+
+The first point of the sweep with s forced fell back to a transient operating point at ss, -40 C and 1.08 V, with either resistor corner. Setting ``gmin=1e-13`` alone solved the wcs case but not the bcs one. With ``gmin=1e-13`` and 1 TOhm from every node to ground (``rshunt``), as in the noise deck, every sweep at the five corners, both temperature ends and both supply ends solved without a fallback.
+
+Start-up did not reach 10 us at the slow corners
+------------------------------------------------
+
+With the detector hold, start-up after the ramp takes 12.2 us at slow_cold, -40 C and 1.08 V and 10.3 us at slow_hot_fastres, -40 C and 1.08 V, and 4.3 to 9.9 us elsewhere (start-up deck on the schematic). At -40 C the core takes about 8 us to settle after the injection is cut, because pg carries about 17 pF of PMOS gate that M2 discharges with its own 1.5 uA. The 20 us limit is met, and the 10 us aim is met at every corner but these two cases.
+
+A fast supply dip moves the output through the buffer
+-----------------------------------------------------
+
+A dip of the supply from 1.32 V to 0.9 V or 0.6 V for 4 us, with 1 us edges, moved the output by 30 to 60 % down and 16 to 63 % up on its return, in scratch transients on the schematic at tt, ss and ff at -40 and 125 C. The core kept running through both dips (d1 and the tap moved by less than 2 %), so hold stayed low and the hold did not act. The output follows the supply through the output PMOS M6, whose gate stage1 lags the supply by the time the first stage needs to move the Miller capacitor, so this is the buffer's supply rejection at high frequency. Dips to 0.3 V and to 0 V stopped the core and ran the power-up sequence again, and the output then rose once (a fall of 0.26 % at most, settled in 5.7 to 17.0 us after the supply returned).

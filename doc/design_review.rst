@@ -327,3 +327,48 @@ The drawn blocks were read from their GDS (device extraction and gate centroids 
      - not adopted
      - signoff's LVS cannot see a 0.85 % unit under its 1 % tolerance, so the smallest own check stands in beside the ``tool:`` row.
      - the row above on the ladder short
+
+Review of the power sequencing
+------------------------------
+
+The design with its mirror copies in their diodes' rows was run through its power-up with the start-up and buffer nodes saved, at both temperature and supply ends of the five corners, and its matching was read from the GDS. The plan for power sequencing was then read by one reviewer against the specification and the landed netlists, with short operating points of the power-down state in which ideal switches stood in for the planned clamps, so its currents are lower bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 55
+     - An output hold released by s does not wait for the core. At ff and 125 C s stays within 49 to 67 mV of vdd once vdd passes 0.3 V, because pg lags vdd by up to 0.38 V and MK conducts before the core runs, so the output falls by 7.7 to 23.2 % after a 10 us ramp, and after a faster ramp at tt s crosses vdd/2 seven times.
+     - serious
+     - The hold comes from a detector of the running core, MDET on d1 against three long PMOS in series, with a MIM bootstrap from vdd so that hold follows the supply from 0 V. hold drives the output hold MO, and through an inverter run releases MH. s only cuts the injectors. A copy of ng, as planned, leaks as much as it carries at ff and 125 C, so the detector senses d1 (design notes).
+     - startup_rise_once and startup_excursion at both temperature and supply ends of every corner, codes 1, 14 and 30, and loop_break_hold and loop_break_s
+   * - 56
+     - The power-down current aims cannot be met with the planned clamps: with ideal clamps the power-down state draws 31.7 nA at tt and 27 C and 1.13 to 1.35 uA at ff and 125 C, through MC and M2 with the supply across them, MB's gates at vdd and the trim logic.
+     - serious
+     - MCS (1/0.5 um) cuts MC's path, MB's gates go to pd_n, and the aims are 10 nA at tt and 27 C and 1 uA at 125 C with the trim logic's share printed apart.
+     - power_down_current_typical and power_down_current_hot
+   * - 57
+     - Release at full supply overdrives the core: the injector drives d1 to 118 to 193 % of its final value, and settling takes up to 18.3 us.
+     - minor
+     - MDS (1/4 um) in series with MD limits the injection at release and at power-up alike.
+     - power_down_release and power_down_release_rise_once, with d1's peak and the crossings of s printed
+   * - 58
+     - A long NMOS clamp that is on leaks through its gate, about 0.9 nA/um2 at tt and 27 C and 10 nA/um2 at ff and 125 C.
+     - minor
+     - The NMOS clamps are 0.15/0.5 um and the PMOS clamps 0.15/8 um, and the inverters that stay on in power-down are 0.15 or 0.3 um wide.
+     - power_down_current_typical and power_down_current_hot
+   * - 59
+     - pd is missing from the port lists of the top level and of the blocks that hold a clamp.
+     - minor
+     - pd follows trim_en on the top level. startup takes pd and makes pd_n and pd_late, ptat_core takes pd and pd_n, ntat_core pd_n and pd_late, and the buffer pd_late, hold and run.
+     - the block LVS runs; the macro's pins and LEF come with the macro
+   * - 60
+     - The floor sink does not share M1's diffusion context, and the floor current is 14 % of the PTAT current.
+     - minor
+     - Left as drawn. The layout notes give MFL's share of vref and the output's sensitivity to a 1 mV shift of its threshold.
+     - the layout notes, from operating points of the whole circuit at tt on the schematic

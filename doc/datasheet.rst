@@ -213,13 +213,61 @@ The logic bench (``benches/logic/tb_trim_decode.sv``) runs the gate netlist in I
 Start-up
 --------
 
-The core has a zero-current state, which the start-up block leaves. While pg sits at vdd the sense copy MK carries no current, the two series pull-downs hold s low, and the diode MD drives MI into d1 and MI2 into d5. A high d1 turns on the follower, the cascode and both Widlar devices together, so no state with the injector on can hold, and MI2 starts the NTAT loop in parallel. Once the PTAT mirror conducts, MK pulls s to vdd and both injectors turn off, leaving a residual current that is a row of the table.
+The core has a zero-current state, which the start-up block leaves. While pg sits at vdd the sense copy MK carries no current, the two series pull-downs hold s low, and the diode MD, fed through the switch MDS, drives MI into d1 and MI2 into d5. A high d1 turns on the follower, the cascode and both Widlar devices together, so no state with the injector on can hold, and MI2 starts the NTAT loop in parallel. Once the PTAT mirror conducts, MK pulls s to vdd and both injectors turn off, leaving a residual current that is a row of the table.
 
-The buffer's bias mirror hangs from pg, so during the ramp it has no bias. The hold device MH keeps the first stage at vdd, and with it the output PMOS off, until s rises. Without the hold the output followed the supply to 130 to 140 % of its final value and then fell to 42 to 70 % of it before settling (``doc/design_notes.rst``).
+The output is held at vss until the core runs, so that it rises once. The node hold is bootstrapped to vdd by the MIM capacitor CH, so it follows the supply from the first millivolts of a ramp, and three long PMOS in series keep it high afterwards with a few tens of nanoamps. While hold is high, MO holds vref at vss and, through the inverter that makes run, MH holds the buffer's first stage at vdd, so the output PMOS is off. The detector MDET in the PTAT core pulls hold down once d1 is up, that is once the core carries current, and the buffer then drives vref from vss to the tap. The detector senses d1 because ng, the Widlar gate, moves too little when hot: a copy of ng leaks as much at ff and 125 C with the core stopped as it carries with the core running. hold rises only slowly after a release, so the dip of d1 when the injection is cut does not engage the hold again. hold feeds forward to the buffer only, so the hold adds no operating point, which the loop-breaking bench shows by forcing hold and s in turn from vss to vdd at both temperature and supply ends of every corner and counting one zero crossing of the returned current each time.
 
-The start-up rows run a 10 us ramp from 0 V to vdd with trim_en and the trim pins following the supply, at -40 and 125 C and at both supply ends, and look at codes 1, 14 and 30. The settling time runs from the end of the ramp until the output stays within 1 % of its value at 50 us. The level row holds the output at code 14 at 50 us inside a band about 600 mV, and a second row holds each code's value at 50 us within 1 mV of an operating point at the same code, so that a core that never started cannot read as settled. Two further rows hold the shape of the power-up: after the output first passes 10 % of its final value it must not fall by more than 5 % of that value, and the excursion over the whole power-up must stay within 10 %.
+The start-up rows run a 10 us ramp from 0 V to vdd with trim_en and the trim pins following the supply, at -40 and 125 C and at both supply ends, and look at codes 1, 14 and 30. The settling time runs from the end of the ramp until the output stays within 1 % of its value at 50 us. The level row holds the output at code 14 at 50 us inside a band about 600 mV, and a second row holds each code's value at 50 us within 1 mV of an operating point at the same code, so that a core that never started cannot read as settled. Two further rows hold the shape of the power-up: after the output first passes 10 % of its final value it must not fall by more than 5 % of that value, and the excursion over the whole power-up must stay within 10 %. In @@RUN@@ the output fell by at most @@FALL@@ % after passing 10 %, the largest excursion was @@EXC@@ % (the output lies a few percent below its final value while the tap settles), and start-up took @@SETTLE@@ us after the ramp at worst, at slow_cold, -40 C and 1.08 V (plot under `Plots`_). The start-up is aimed at 10 us and takes longer only at the ss corners at -40 C, where pg, about 17 pF of PMOS gate, is discharged by the core's own current after the injection stops.
 
-Note that the output is not monotonic during power-up, and those two rows are not met. In 56 of the 60 start-up waveforms of the CI run on a fresh clone of 3ab0689 (codes 1, 14 and 30, every corner, both temperature and supply ends), the output first rises to between 0.27 and 0.43 V, with its peak 5.7 to 13.8 us after the start of the ramp, and falls back by more than 50 mV (to about 0 V at -40 C, to 0.04 to 0.29 V at 125 C) before its final rise. In the other four, all at 125 C and 1.08 V, it falls by 33 to 49 mV. During the ramp the sink of the output stage has no bias, because the core has not started, so the Miller capacitor carries the rise of the held first stage onto ``vref``. When the core starts, the sink discharges ``vref`` until the start-up releases the hold device. Holding the output at vss through a second device driven from s removed the fall in simulation but made the operating points of the whole circuit fail at slow_cold, and it is not in this version (``doc/design_notes.rst``).
+Ramps of 1 us and 100 us, and supply dips to 0.3 V and to 0 V that stop the core, give the same single rise in scratch transients on the schematic (falls of 0.75 % at most). A fast dip that leaves the core running, from 1.32 to 0.9 V for 4 us with 1 us edges, moves the output with the supply by up to 35 % through the buffer's output stage, which is the buffer's supply rejection at high frequency and not a start-up event (design notes, "A fast supply dip moves the output through the buffer").
+
+Power-down
+----------
+
+pd high powers every analog block down. The trim logic stays powered and holds its selects. pd_n and pd_late are made from pd by two long, weak inverters in the start-up block, so that a slow edge on pd draws a small crowbar current and the clamps act in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Node or device
+     - State in power-down
+     - Device
+   * - pg, png
+     - at vdd, so every mirror is off
+     - MPC, MPNC, PMOS 0.15/8 um on pd_n
+   * - cascode path of M2
+     - open, so M2 and MC do not carry the supply across them
+     - MCS, NMOS 1/0.5 um in series with MC, on pd_n
+   * - d1, ng
+     - at vss
+     - MD1C, MNGC, NMOS 0.15/0.5 um on pd
+   * - d5, buffer bias nbias
+     - at vss
+     - MD5C, MBC, NMOS 0.15/0.5 um on pd_late
+   * - injection
+     - cut from vdd
+     - MDS, PMOS 1/4 um in series with MD, on pd
+   * - s
+     - at vss, so that the injectors start the core as soon as MDS closes
+     - MSC, NMOS 0.15/4 um on pd_late; MB off (gates on pd_n)
+   * - hold
+     - at vdd, so vref is held at vss and the first stage at vdd
+     - MHC, PMOS 0.15/2 um on pd_n
+   * - vref
+     - at vss
+     - MO
+   * - trim logic
+     - powered, selects unchanged
+     - 
+
+The power-down bench raises pd at 40 us, with the reference settled after a 10 us ramp, lowers it at 60 us, and reads the supply current from the transient averaged over 54 to 59 us. pd is driven through 1 kOhm with 100 ns edges. A second trim decode on a supply of its own, with the same inputs, gives the trim logic's share. The figures below come from @@RUN@@, worst of codes 1, 14 and 30.
+
+@@PDTABLE@@
+
+After pd falls the circuit runs the same sequence as at power-up, at full supply: MDS closes, the injectors start the core from a low s, and the hold releases the output once d1 is up. MDS limits the injection, so d1 peaks at @@D1PEAK@@ % of its running value. The output rose once after every release, and s crossed vdd/2 once.
+
+When pd rises in operation the output falls below 10 % of its value within @@ENTRY@@ us. For about 20 ns the supply current then rises above the running current, by up to a factor of @@RATIO@@ at -40 C and 1.32 V and @@RATIOTT@@ at tt and 27 C, while the clamps charge pg, png and hold and the core still draws its current. That row is open and listed in the pending list, with the four orders of the clamps that were tried in the design notes.
 
 Stability
 ---------

@@ -215,3 +215,8 @@ A fast supply dip moves the output through the buffer
 -----------------------------------------------------
 
 A dip of the supply from 1.32 V to 0.9 V or 0.6 V for 4 us, with 1 us edges, moved the output by 30 to 60 % down and 16 to 63 % up on its return, in scratch transients on the schematic at tt, ss and ff at -40 and 125 C. The core kept running through both dips (d1 and the tap moved by less than 2 %), so hold stayed low and the hold did not act. The output follows the supply through the output PMOS M6, whose gate stage1 lags the supply by the time the first stage needs to move the Miller capacitor, so this is the buffer's supply rejection at high frequency. Dips to 0.3 V and to 0 V stopped the core and ran the power-up sequence again, and the output then rose once (a fall of 0.26 % at most, settled in 5.7 to 17.0 us after the supply returned).
+
+The clamps' leakage lowered the drift when hot
+----------------------------------------------
+
+With the power-down devices in place the drift at fast_hot fell from 112.3 to 80.8 ppm/C, and at tt from 31.0 to 26.2 ppm/C, in the drift bench on the schematic. The clamps of d1 and d5 (MD1C and MD5C, 0.15/0.5 um NMOS) are off in operation, but at ff and 125 C their leakage takes a few nanoamps from M1's drain and from M5's bias, which lowers the output at 125 C. With MD1C left out of a scratch copy the drift at fast_hot read 100.0 ppm/C, with MD5C left out 91.0 ppm/C, and leaving out any other new device moved it by less than 1.2 ppm/C. The stretch row of 100 ppm/C is therefore met through leakage that depends on the corner, and not through a change of the PTAT and NTAT weights.

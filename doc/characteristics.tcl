@@ -25,6 +25,16 @@ namespace eval ::characteristics {
         {startup_final "Output 50 us after the ramp against the operating point" "-40 and 125 C, 1.08 and 1.32 V, worst of codes 1, 14 and 30" circuit}
         {startup_level "Output at code 14 after start-up" "50 us after the supply ramp, -40 and 125 C, 1.08 and 1.32 V" circuit}
         {startup_residual "Start-up injection left in the core (d1 and d5)" "core running, -40 and 125 C" circuit}
+        {power_down_current_typical "Power-down supply current" "pd high, 27 C, tt, trim logic included" circuit}
+        {power_down_current_hot "Power-down supply current" "pd high, 125 C, 1.08 and 1.32 V, trim logic included" circuit}
+        {power_down_vref "Output in power-down" "pd high, -40 and 125 C, 1.08 and 1.32 V" circuit}
+        {power_down_entry "Time to power down, output below 10 %" "pd rising in operation, -40 and 125 C, 1.08 and 1.32 V" circuit}
+        {power_down_entry_current "Peak supply current at power-down over the running current" "pd rising in operation, -40 and 125 C, 1.08 and 1.32 V" circuit}
+        {power_down_release "Release time to within 1 % of the final output" "pd falling with the supply settled, -40 and 125 C, 1.08 and 1.32 V, worst of codes 1, 14 and 30" circuit}
+        {power_down_release_rise_once "Release, fall after first passing 10 % of the final output" "pd falling, -40 and 125 C, 1.08 and 1.32 V, worst of codes 1, 14 and 30" circuit}
+        {power_down_release_final "Output after release against its running value" "25 us after pd falls, -40 and 125 C, 1.08 and 1.32 V" circuit}
+        {loop_break_hold "Zero crossings of the current into hold, forced from vss to vdd" "code 14, -40 and 125 C, 1.08 and 1.32 V" circuit}
+        {loop_break_s "Zero crossings of the current into s, forced from vss to vdd" "code 14, -40 and 125 C, 1.08 and 1.32 V" circuit}
         {buffer_phase_margin "Buffer phase margin" "unity gain into 10 pF, loop broken at the inverting input, code 14" buffer}
         {ntat_loop_phase_margin "NTAT loop phase margin" "loop broken at the gate of M6, code 14" circuit}
         {ptat_loop_phase_margin "PTAT core loop phase margin" "loop broken at the gate of the follower MF, code 14" circuit}

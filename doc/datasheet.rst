@@ -8,7 +8,7 @@ Description
 
 kulsumref is a trimmed 600 mV voltage reference for the 1.2 V core domain of an automotive sensor-interface chip. It is built from sg13_lv MOS devices, rppd resistors and MIM capacitors only. A subthreshold Widlar pair makes a current proportional to absolute temperature (PTAT), and the gate-source voltage of a subthreshold NMOS across a resistor makes a current that falls with temperature (NTAT). PMOS mirrors sum the two currents into a tapped rppd ladder, a 5-bit trim code selects the tap, and a two-stage Miller OTA in unity gain drives the tap voltage onto the ``vref`` pin into 10 pF. The circuit carries the 90 nm MOS-only reference described in "Chapter 1: Voltage references" (section "Voltage references in the literature") to SG13G2, with the changes listed in `Changes for SG13G2`_.
 
-In the CI run on a fresh clone of 3ab0689, with blocks 1 to 4 extracted, the reference drifted by 31.0 ppm/C at tt and by at most 112.3 ppm/C (fast_hot) from -40 to 125 C after one trim at 27 C. Line regulation was at most 27.5 mV/V, and the supply current was 23.2 uA at tt. In the 20 mismatch samples at tt, the row that the specification holds, the trimmed output stayed within 0.349 % of 600 mV. The trim range runs 20 samples at every corner and both supply ends, and at the other four corners the trimmed output in those samples reached 0.4035 % in the CI run on a fresh clone of df779eb. `Electrical characteristics`_ gives every row with its minimum, typical and maximum.
+In the CI run on a fresh clone of 5a9e7e3, with blocks 1 to 4 extracted, the reference drifted by 26.2 ppm/C at tt and by at most 82.2 ppm/C (fast_hot_lowsupply_slowres) from -40 to 125 C after one trim at 27 C. Line regulation was at most 27.7 mV/V, and the supply current was 23.2 uA at tt. In the 20 mismatch samples at tt, the row that the specification holds, the trimmed output stayed within 0.360 % of 600 mV. The trim range runs 20 samples at every corner and both supply ends, and in those samples the trimmed output reached 0.397 % (slow_cold, 1.08 V). With pd high the reference draws 8.5 nA at tt and 27 C, and after pd falls the output rises once to within 1 % in at most 14.3 us. `Electrical characteristics`_ gives every row with its minimum, typical and maximum.
 
 Block diagram
 ~~~~~~~~~~~~~
@@ -206,9 +206,9 @@ Trim logic
 
 ``rtl/trim_decode.sv`` gates the trim pins with trim_en and decodes code[4:3] one-hot onto sel_coarse and code[2:0] onto sel_fine, each with its complement for the transmission gates. Every pin is gated, so trim_en low gives code 14 even with X or Z on the trim pins. Yosys maps the RTL to the kit's standard cells (``synth/trim_decode.tcl``), and OpenROAD writes the SPICE view of that netlist with the kit's pin order (``synth/trim_decode_spice.tcl``), which the whole-circuit benches simulate as transistors.
 
-The logic bench (``benches/logic/tb_trim_decode.sv``) runs the gate netlist in Icarus inside the real-number model. It applies all 32 codes with trim_en high, seven pin patterns with trim_en low and two codes after trim_en returns high, and at each one it checks the four select buses and that ``vref`` lies within 0.1 % of the model's output at the expected code. The reset bench holds trim_en low with X on the trim pins and counts the outputs that are not 0 or 1.
+The logic bench (``benches/logic/tb_trim_decode.sv``) runs the gate netlist in Icarus inside the real-number model. It applies all 32 codes with trim_en high, seven pin patterns with trim_en low and two codes after trim_en returns high, and at each one it checks the four select buses and that ``vref`` lies within 0.1 % of the model's output at the expected code. It then holds pd high, x and z, checks that ``vref`` is 0 V each time, and checks that after pd falls ``vref`` is still 0 V at 90 % of the fitted release delay and within 1 mV of its value before power-down once the release has settled. The reset bench holds trim_en low with X on the trim pins and counts the outputs that are not 0 or 1.
 
-``make flow`` runs the RTL through the kit's stock OpenROAD flow for ihp-sg13g2 (``flow/config.mk``), and the flow bench does the same in the signoff run. trim_decode has no clock, so ``flow/trim_decode.sdc`` times the paths from the trim pins to the selects against a 20 ns virtual clock with a 5 % derate, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, and the bench fails if no path is timed. In the CI run on a fresh clone of 3ab0689 the flow bench gave a setup slack of 19.09 ns at the slow corner and a hold slack of 0.123 ns at the fast corner, and the router left no violation. The flow's time, endpoint count and area were read from the log of an earlier CI run, on a fresh clone of 0e08fd6, with the same RTL and flow configuration. There the flow took 75 s and timed 24 endpoints, with the same slacks, and after placement the design had 66 instances with 526 um2 of cells (the flow's "Design area", against 325 um2 after synthesis). Its die is 160 by 160 um, because the platform's power ring needs a core of about 100 um, and not because of the logic. The routed netlist comes from the flow's own synthesis with its port buffers, so it is not the netlist that the whole-circuit benches simulate.
+``make flow`` runs the RTL through the kit's stock OpenROAD flow for ihp-sg13g2 (``flow/config.mk``), and the flow bench does the same in the signoff run. trim_decode has no clock, so ``flow/trim_decode.sdc`` times the paths from the trim pins to the selects against a 20 ns virtual clock with a 5 % derate, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, and the bench fails if no path is timed. In the CI run on a fresh clone of 5a9e7e3 the flow bench gave a setup slack of 19.09 ns at the slow corner and a hold slack of 0.123 ns at the fast corner, and the router left no violation. In the same run the flow took 50 s and timed 24 endpoints, and after placement the design had 526 um2 of cells (the flow's "Design area", against 325 um2 after synthesis). Its die is 160 by 160 um, because the platform's power ring needs a core of about 100 um, and not because of the logic. The routed netlist comes from the flow's own synthesis with its port buffers, so it is not the netlist that the whole-circuit benches simulate.
 
 Start-up
 --------
@@ -217,7 +217,7 @@ The core has a zero-current state, which the start-up block leaves. While pg sit
 
 The output is held at vss until the core runs, so that it rises once. The node hold is bootstrapped to vdd by the MIM capacitor CH, so it follows the supply from the first millivolts of a ramp, and three long PMOS in series keep it high afterwards with a few tens of nanoamps. While hold is high, MO holds vref at vss and, through the inverter that makes run, MH holds the buffer's first stage at vdd, so the output PMOS is off. The detector MDET in the PTAT core pulls hold down once d1 is up, that is once the core carries current, and the buffer then drives vref from vss to the tap. The detector senses d1 because ng, the Widlar gate, moves too little when hot: a copy of ng leaks as much at ff and 125 C with the core stopped as it carries with the core running. hold rises only slowly after a release, so the dip of d1 when the injection is cut does not engage the hold again. hold feeds forward to the buffer only, so the hold adds no operating point, which the loop-breaking bench shows by forcing hold and s in turn from vss to vdd at both temperature and supply ends of every corner and counting one zero crossing of the returned current each time.
 
-The start-up rows run a 10 us ramp from 0 V to vdd with trim_en and the trim pins following the supply, at -40 and 125 C and at both supply ends, and look at codes 1, 14 and 30. The settling time runs from the end of the ramp until the output stays within 1 % of its value at 50 us. The level row holds the output at code 14 at 50 us inside a band about 600 mV, and a second row holds each code's value at 50 us within 1 mV of an operating point at the same code, so that a core that never started cannot read as settled. Two further rows hold the shape of the power-up: after the output first passes 10 % of its final value it must not fall by more than 5 % of that value, and the excursion over the whole power-up must stay within 10 %. In @@RUN@@ the output fell by at most @@FALL@@ % after passing 10 %, the largest excursion was @@EXC@@ % (the output lies a few percent below its final value while the tap settles), and start-up took @@SETTLE@@ us after the ramp at worst, at slow_cold, -40 C and 1.08 V (plot under `Plots`_). The start-up is aimed at 10 us and takes longer only at the ss corners at -40 C, where pg, about 17 pF of PMOS gate, is discharged by the core's own current after the injection stops.
+The start-up rows run a 10 us ramp from 0 V to vdd with trim_en and the trim pins following the supply, at -40 and 125 C and at both supply ends, and look at codes 1, 14 and 30. The settling time runs from the end of the ramp until the output stays within 1 % of its value at 50 us. The level row holds the output at code 14 at 50 us inside a band about 600 mV, and a second row holds each code's value at 50 us within 1 mV of an operating point at the same code, so that a core that never started cannot read as settled. Two further rows hold the shape of the power-up: after the output first passes 10 % of its final value it must not fall by more than 5 % of that value, and the excursion over the whole power-up must stay within 10 %. In the CI run on a fresh clone of 5a9e7e3 the output fell by at most 0.97 % after passing 10 %, the largest excursion was 4.79 % (the output lies a few percent below its final value while the tap settles), and start-up took 12.7 us after the ramp at worst, at slow_cold, -40 C and 1.08 V (plot under `Plots`_). The start-up is aimed at 10 us and takes longer only at the ss corners at -40 C, where pg, about 17 pF of PMOS gate, is discharged by the core's own current after the injection stops.
 
 Ramps of 1 us and 100 us, and supply dips to 0.3 V and to 0 V that stop the core, give the same single rise in scratch transients on the schematic (falls of 0.75 % at most). A fast dip that leaves the core running, from 1.32 to 0.9 V for 4 us with 1 us edges, moves the output with the supply by up to 35 % through the buffer's output stage, which is the buffer's supply rejection at high frequency and not a start-up event (design notes, "A fast supply dip moves the output through the buffer").
 
@@ -261,13 +261,213 @@ pd high powers every analog block down. The trim logic stays powered and holds i
      - powered, selects unchanged
      - 
 
-The power-down bench raises pd at 40 us, with the reference settled after a 10 us ramp, lowers it at 60 us, and reads the supply current from the transient averaged over 54 to 59 us. pd is driven through 1 kOhm with 100 ns edges. A second trim decode on a supply of its own, with the same inputs, gives the trim logic's share. The figures below come from @@RUN@@, worst of codes 1, 14 and 30.
+The power-down bench raises pd at 40 us, with the reference settled after a 10 us ramp, lowers it at 60 us, and reads the supply current from the transient averaged over 54 to 59 us. pd is driven through 1 kOhm with 100 ns edges. A second trim decode on a supply of its own, with the same inputs, gives the trim logic's share. The figures below come from the CI run on a fresh clone of 5a9e7e3, worst of codes 1, 14 and 30.
 
-@@PDTABLE@@
+.. list-table:: Power-down and release
+   :header-rows: 1
 
-After pd falls the circuit runs the same sequence as at power-up, at full supply: MDS closes, the injectors start the core from a low s, and the hold releases the output once d1 is up. MDS limits the injection, so d1 peaks at @@D1PEAK@@ % of its running value. The output rose once after every release, and s crossed vdd/2 once.
+   * - Corner
+     - Temperature (C)
+     - Supply (V)
+     - Power-down current (nA)
+     - Trim logic share (nA)
+     - Entry (us)
+     - Peak over running current
+     - Release to 1 % (us)
+     - d1 peak (% of running)
+   * - tt
+     - 27
+     - 1.2
+     - 8.54
+     - 2.86
+     - 0.25
+     - 1.03
+     - 9.0
+     - 133
+   * - tt
+     - -40
+     - 1.08
+     - 2.40
+     - 0.52
+     - 0.25
+     - 1.13
+     - 10.2
+     - 125
+   * - tt
+     - -40
+     - 1.32
+     - 6.25
+     - 1.31
+     - 0.17
+     - 1.35
+     - 9.6
+     - 143
+   * - tt
+     - 125
+     - 1.08
+     - 171.1
+     - 92.6
+     - 0.38
+     - 0.96
+     - 9.1
+     - 117
+   * - tt
+     - 125
+     - 1.32
+     - 206.5
+     - 110.6
+     - 0.27
+     - 1.01
+     - 9.2
+     - 139
+   * - slow_cold
+     - -40
+     - 1.08
+     - 0.82
+     - 0.15
+     - 0.33
+     - 1.12
+     - 14.3
+     - 117
+   * - slow_cold
+     - -40
+     - 1.32
+     - 1.94
+     - 0.38
+     - 0.21
+     - 1.39
+     - 12.1
+     - 139
+   * - slow_cold
+     - 125
+     - 1.08
+     - 56.6
+     - 15.0
+     - 0.49
+     - 0.97
+     - 9.9
+     - 122
+   * - slow_cold
+     - 125
+     - 1.32
+     - 68.8
+     - 18.4
+     - 0.34
+     - 0.97
+     - 9.2
+     - 143
+   * - fast_hot
+     - -40
+     - 1.08
+     - 7.56
+     - 2.17
+     - 0.19
+     - 1.12
+     - 8.7
+     - 129
+   * - fast_hot
+     - -40
+     - 1.32
+     - 19.7
+     - 4.98
+     - 0.13
+     - 1.30
+     - 7.7
+     - 152
+   * - fast_hot
+     - 125
+     - 1.08
+     - 656.1
+     - 464.2
+     - 0.29
+     - 0.96
+     - 10.7
+     - 108
+   * - fast_hot
+     - 125
+     - 1.32
+     - 782.4
+     - 548.3
+     - 0.22
+     - 1.05
+     - 9.0
+     - 107
+   * - slow_hot_fastres
+     - -40
+     - 1.08
+     - 0.82
+     - 0.15
+     - 0.29
+     - 1.02
+     - 12.0
+     - 115
+   * - slow_hot_fastres
+     - -40
+     - 1.32
+     - 1.94
+     - 0.38
+     - 0.19
+     - 1.28
+     - 9.0
+     - 137
+   * - slow_hot_fastres
+     - 125
+     - 1.08
+     - 56.7
+     - 15.0
+     - 0.45
+     - 0.98
+     - 9.3
+     - 120
+   * - slow_hot_fastres
+     - 125
+     - 1.32
+     - 68.8
+     - 18.4
+     - 0.30
+     - 0.97
+     - 8.3
+     - 131
+   * - fast_hot_lowsupply_slowres
+     - -40
+     - 1.08
+     - 7.56
+     - 2.17
+     - 0.21
+     - 1.21
+     - 9.3
+     - 132
+   * - fast_hot_lowsupply_slowres
+     - -40
+     - 1.32
+     - 19.7
+     - 4.98
+     - 0.15
+     - 1.39
+     - 7.9
+     - 157
+   * - fast_hot_lowsupply_slowres
+     - 125
+     - 1.08
+     - 655.5
+     - 464.2
+     - 0.32
+     - 0.96
+     - 12.6
+     - 108
+   * - fast_hot_lowsupply_slowres
+     - 125
+     - 1.32
+     - 781.7
+     - 548.3
+     - 0.24
+     - 1.17
+     - 10.9
+     - 113
 
-When pd rises in operation the output falls below 10 % of its value within @@ENTRY@@ us. For about 20 ns the supply current then rises above the running current, by up to a factor of @@RATIO@@ at -40 C and 1.32 V and @@RATIOTT@@ at tt and 27 C, while the clamps charge pg, png and hold and the core still draws its current. That row is open and listed in the pending list, with the four orders of the clamps that were tried in the design notes.
+After pd falls the circuit runs the same sequence as at power-up, at full supply: MDS closes, the injectors start the core from a low s, and the hold releases the output once d1 is up. MDS limits the injection, so d1 peaks at 107 to 157 % of its running value. The output rose once after every release, and s crossed vdd/2 once.
+
+When pd rises in operation the output falls below 10 % of its value within 0.50 us. For about 20 ns the supply current then rises above the running current, by up to a factor of 1.39 at -40 C and 1.32 V and 1.04 at tt and 27 C, while the clamps charge pg, png and hold and the core still draws its current. That row is open and listed in the pending list, with the four orders of the clamps that were tried in the design notes.
 
 Stability
 ---------
@@ -300,12 +500,12 @@ The margins at the five corners are in the table of electrical characteristics. 
 Noise
 -----
 
-The output noise is integrated from 10 Hz to 100 kHz by ``.noise`` at code 14 on the whole reference. In the CI run on a fresh clone of 3ab0689 it missed the stretch goal of 100 uV at every corner, with 102.8 to 134.0 uV. The noise bench also prints its five largest contributors. In the CI run on a fresh clone of df779eb, on the extracted blocks at tt, the two fingers of the PTAT mirror diode M4 gave 63.0 uV together (44.6 uV each), and each finger of the summing copy MBN and of the NTAT diode MPN gave about 24 uV, so the mirrors' noise sets the gap. The extracted netlist names its devices by number, and these were labelled by reading each device's nets and size in the extracted netlist. The bench runs one ladder unit alone as well, which gave 1.28 uVrms at tt in the CI run on a fresh clone of 3ab0689, the thermal noise of 991 Ohm, so the rppd model contributes its noise in the same run. No change has been made yet to meet the stretch goal.
+The output noise is integrated from 10 Hz to 100 kHz by ``.noise`` at code 14 on the whole reference. In the CI run on a fresh clone of 5a9e7e3 it missed the stretch goal of 100 uV at every corner, with 102.8 to 134.5 uV. The noise bench also prints its five largest contributors. In the same run, on the extracted blocks at tt, the two fingers of the PTAT mirror diode M4 gave 63.0 uV together (44.6 uV each), and each finger of the summing copy MBN and of the NTAT diode MPN gave about 24 uV, so the mirrors' noise sets the gap. The extracted netlist names its devices by number, and these were labelled by reading each device's nets and size in the extracted netlist. The bench runs one ladder unit alone as well, which gave 1.28 uVrms at tt in the CI run on a fresh clone of 5a9e7e3, the thermal noise of 991 Ohm, so the rppd model contributes its noise in the same run. No change has been made yet to meet the stretch goal.
 
 Layout and area
 ---------------
 
-Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DRC with the kit's KLayout deck and LVS by Magic extraction and netgen in their own signoff runs (``signoff run signoff/<cell>.toml``). ``make rules`` finds no LU.b or wide-line spacing violation in any of them. The Widlar pair is a 5 by 5 common-centroid array with M1 at its centre and a ring of dummies, each PMOS mirror is a common-centroid row with a dummy at each end, and each rppd array has dummy units at its edges. Every copy that sets vref is drawn in the row or array of its diode, the PMOS copies from their diode's unit, so of the currents that set vref only drain currents cross from block to block. pg also reaches MK in the start-up block and the buffer's bias copy M8 (8/4 um), whose currents do not set vref. No metal lies over any resistor unit. ``make matching``, which is not part of CI, reads the centroids and source/drain extensions back from the GDS, and at df779eb it gave a centroid offset of 0.000 um for every pair. In CI the project's tests count the rppd units of every series string in an own extraction against the schematic, because signoff's LVS compares merged series resistors only within 1 %. ``doc/layout.rst`` describes the drawing of each block, and the sizes below come from the signoff runs recorded there.
+Blocks 1 to 4 are drawn by Magic Tcl scripts (``layout/<cell>.tcl``) and pass DRC with the kit's KLayout deck and LVS by Magic extraction and netgen in their own signoff runs (``signoff run signoff/<cell>.toml``). ``make rules`` finds no LU.b or wide-line spacing violation in any of them. The Widlar pair is a 5 by 5 common-centroid array with M1 at its centre and a ring of dummies, each PMOS mirror is a common-centroid row with a dummy at each end, and each rppd array has dummy units at its edges. Every copy that sets vref is drawn in the row or array of its diode, the PMOS copies from their diode's unit, so of the currents that set vref only drain currents cross from block to block. pg also reaches MK in the start-up block and the buffer's bias copy M8 (8/4 um), whose currents do not set vref. No metal lies over any resistor unit. ``make matching``, which is not part of CI, reads the centroids and source/drain extensions back from the GDS, and at df779eb it gave a centroid offset of 0.000 um for every pair, with the same output at 13aaa0e with the power-down devices drawn. In CI the project's tests count the rppd units of every series string in an own extraction against the schematic, because signoff's LVS compares merged series resistors only within 1 %. ``doc/layout.rst`` describes the drawing of each block, and the sizes below come from the signoff runs recorded there.
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +552,7 @@ The four drawn blocks cover 51,764 um2. The buffer is not drawn. The trim logic 
 Real-number model
 -----------------
 
-``model/kulsumref.sv`` is a SystemVerilog model with real ports for vdd, temperature and vref and the logic ports trim[4:0] and trim_en. It instantiates the trim decoder's RTL (``rtl/trim_decode.sv``), and ``model/kulsumref_core.sv`` computes the output from the select lines with the equations below, where dT is the temperature above 27 C and tap(k) is the ladder in units at code k. The summing copies MA and MBN sit in the PTAT and NTAT cores and drive the ladder top directly, so a I_P and b I_N are the currents of the two copies into the ladder, with I_P the Widlar current in R1 and I_N the current in the NTAT diode MPN.
+``model/kulsumref.sv`` is a SystemVerilog model with real ports for vdd, temperature and vref and the logic ports trim[4:0], trim_en and pd. It instantiates the trim decoder's RTL (``rtl/trim_decode.sv``), and ``model/kulsumref_core.sv`` computes the output from the select lines with the equations below, where dT is the temperature above 27 C and tap(k) is the ladder in units at code k. The summing copies MA and MBN sit in the PTAT and NTAT cores and drive the ladder top directly, so a I_P and b I_N are the currents of the two copies into the ladder, with I_P the Widlar current in R1 and I_N the current in the NTAT diode MPN.
 
 .. list-table::
    :header-rows: 1
@@ -374,14 +574,16 @@ Real-number model
      - V = (a I_P + b I_N) RU(T) tap(k) + Vos0 + Vos1 dT + L (vdd - vdd_fit), with vdd_fit the supply of the corner that was fitted
    * - Start-up
      - vref = V (1 - exp(-(t - t_on - t_delay) / tau)) from t_on + t_delay and 0 V before, with t_on the time at which vdd last rose to 1.0 V
+   * - Power-down and release
+     - vref = 0 V while pd is high, x or z; after pd falls with the supply up, vref = V (1 - exp(-(t - t_pd - t_release) / tau_release)) from t_pd + t_release, with t_pd the time at which pd fell
 
 A tap is selected only when exactly one coarse and one fine select are high with their complements low, and otherwise the output is 0 V.
 
-The model bench (``benches/model.tcl``) simulates the blocks at its own corner on the netlist that signoff hands it, and ``model/fit.tcl`` fits every coefficient from those simulations. The whole reference is trimmed and swept over temperature as in the drift bench, and it is then solved at 27 C at 1.08 and 1.32 V, which gives L and the level of the ladder top. Both cores with the start-up are swept over temperature with the drains of MA and MBN held at that level by voltage sources, and the floor sink's current is read on its way into node x. V(s2) over VT ln 8 gives n(T), and the voltage of node x gives Vgs5(T). The gain a is the least-squares ratio of MA's current to I_P, with I_P computed from the fitted n(T) and RU(T), and f(T) is fitted to the floor sink's current over the same I_P. One least-squares fit of MBN's current against Vgs5(T) / (78 RU(T)) and the floor sink's current gives b as the weight of the floor current, and the other weight divided by b is s_R2. The sum and trim block alone, fed at its top with the sum of both copies' currents at 27 C, gives tap(k) at all 32 codes and RU(T) over temperature at the trimmed code. The buffer alone in unity gain at a 0.6 V input, biased from a PMOS diode that carries MA's current at 27 C scaled with absolute temperature, gives Vos0 and Vos1. A start-up transient of the whole reference after a 10 us supply ramp gives t_delay and tau from its last rise through 50 % and the next through 90 %. The coefficients are written into ``kulsumref_fit.svh``, and the model runs in Icarus over -40 to 125 C at the trimmed code. The figure error_mv is the largest difference from the transistors' temperature sweep at the same code, and model_agreement judges it at tt. If the trim refuses the part, the bench says so and runs the model at the nearest code, which no corner of the run below did.
+The model bench (``benches/model.tcl``) simulates the blocks at its own corner on the netlist that signoff hands it, and ``model/fit.tcl`` fits every coefficient from those simulations. The whole reference is trimmed and swept over temperature as in the drift bench, and it is then solved at 27 C at 1.08 and 1.32 V, which gives L and the level of the ladder top. Both cores with the start-up are swept over temperature with the drains of MA and MBN held at that level by voltage sources, and the floor sink's current is read on its way into node x. V(s2) over VT ln 8 gives n(T), and the voltage of node x gives Vgs5(T). The gain a is the least-squares ratio of MA's current to I_P, with I_P computed from the fitted n(T) and RU(T), and f(T) is fitted to the floor sink's current over the same I_P. One least-squares fit of MBN's current against Vgs5(T) / (78 RU(T)) and the floor sink's current gives b as the weight of the floor current, and the other weight divided by b is s_R2. The sum and trim block alone, fed at its top with the sum of both copies' currents at 27 C, gives tap(k) at all 32 codes and RU(T) over temperature at the trimmed code. The buffer alone in unity gain at a 0.6 V input, biased from a PMOS diode that carries MA's current at 27 C scaled with absolute temperature, gives Vos0 and Vos1. A start-up transient of the whole reference after a 10 us supply ramp gives t_delay and tau from its last rise through 50 % and the next through 90 %, and a release transient at code 14, with pd falling through 1 kOhm with a 100 ns edge 30 us after the supply settled, gives t_release and tau_release in the same way from the pd edge. The coefficients are written into ``kulsumref_fit.svh``, and the model runs in Icarus over -40 to 125 C at the trimmed code. The figure error_mv is the largest difference from the transistors' temperature sweep at the same code, and model_agreement judges it at tt. If the trim refuses the part, the bench says so and runs the model at the nearest code, which no corner of the run below did.
 
 The bench prints every fitted figure with the prefix ``model_``, as listed in the table. It prints only the constant term of each polynomial and TC1, so TC2, n1, n2, S2, f1, f2 and Vos1 are not printed and are not given here. The table lists f0, the floor sink's share of I_P at 27 C.
 
-.. list-table:: Fitted coefficients at each corner, model bench in the CI run on a fresh clone of 3ab0689, blocks 1 to 4 extracted
+.. list-table:: Fitted coefficients at each corner, model bench in the CI run on a fresh clone of 5a9e7e3, blocks 1 to 4 extracted
    :header-rows: 1
 
    * - Coefficient
@@ -414,11 +616,11 @@ The bench prints every fitted figure with the prefix ``model_``, as listed in th
      - 135.3
    * - n0
      - model_slope_n
-     - 1.08121
-     - 1.06022
-     - 1.10055
-     - 1.07687
-     - 1.08203
+     - 1.08102
+     - 1.05999
+     - 1.10035
+     - 1.07662
+     - 1.08183
    * - V0 (mV)
      - model_vgs5_mv
      - 185.0
@@ -428,46 +630,46 @@ The bench prints every fitted figure with the prefix ``model_``, as listed in th
      - 146.9
    * - S1 (uV/K)
      - model_vgs5_slope_uv_per_k
-     - -636.7
-     - -658.4
-     - -612.4
-     - -628.5
-     - -641.6
+     - -636.9
+     - -658.5
+     - -614.3
+     - -628.6
+     - -643.8
    * - f0
      - model_sink_share
      - 0.14247
      - 0.12304
      - 0.16134
      - 0.12398
-     - 0.16105
+     - 0.16106
    * - s_R2
      - model_r2_scale
      - 0.98946
      - 0.98265
-     - 0.99423
-     - 0.98651
-     - 0.99119
+     - 0.99418
+     - 0.98650
+     - 0.99111
    * - a
      - model_copy_ptat
      - 0.99973
-     - 0.99646
+     - 0.99647
      - 1.00146
-     - 0.99560
+     - 0.99561
      - 0.99894
    * - b
      - model_copy_ntat
-     - 1.00925
+     - 1.00926
      - 1.01212
-     - 1.00731
-     - 1.00757
-     - 1.00737
+     - 1.00736
+     - 1.00758
+     - 1.00745
    * - Vos0 (uV)
      - model_offset_uv
-     - -22.7
-     - -66.8
-     - 6.6
-     - -61.0
-     - -25.6
+     - -23.4
+     - -67.0
+     - 4.8
+     - -61.2
+     - -28.3
    * - L (mV/V)
      - model_line_mv_per_v
      - 15.9
@@ -477,32 +679,46 @@ The bench prints every fitted figure with the prefix ``model_``, as listed in th
      - 15.0
    * - t_delay (us)
      - model_startup_delay_us
-     - 3.55
-     - 9.47
-     - 1.15
-     - 1.75
-     - 1.57
+     - 3.52
+     - 10.90
+     - 5.01
+     - 3.27
+     - 6.40
    * - tau (us)
      - model_startup_tau_us
-     - 0.584
-     - 0.799
-     - 1.564
-     - 0.999
-     - 1.703
+     - 0.666
+     - 0.785
+     - 0.359
+     - 0.495
+     - 0.469
+   * - t_release (us)
+     - model_release_delay_us
+     - 5.752
+     - 11.794
+     - 4.843
+     - 4.661
+     - 9.074
+   * - tau_release (us)
+     - model_release_tau_us
+     - 0.514
+     - 0.811
+     - 0.528
+     - 0.591
+     - 0.441
    * - Model drift, box method (ppm/C)
      - model_tc_ppm
-     - 28.5
-     - 72.8
-     - 119.2
-     - 59.1
-     - 37.8
+     - 24.1
+     - 74.1
+     - 93.1
+     - 57.7
+     - 70.0
    * - Largest difference from the transistors (mV)
      - error_mv
-     - 0.19
      - 0.21
-     - 0.58
-     - 0.14
-     - 0.44
+     - 0.20
+     - 0.76
+     - 0.15
+     - 0.66
 
 Each corner has its own fit, made from that corner's block simulations, and is compared with the transistors at the same corner. The largest difference, 0.58 mV at fast_hot, is within the 3 mV that model_agreement holds at tt (0.19 mV there). The model bench does not print the transistors' drift, so the model's drift is not compared with it here.
 
@@ -539,7 +755,7 @@ Plots
 
    Output after trim in the same samples, stacked by corner.
 
-The two records below are drawn with the real-number model by ``make records``, which runs the model bench at each corner and then the model alone over temperature at every code and over the supply at the trimmed code, and they are model figures. Both come from ``make records`` at df779eb with blocks 1 to 4 extracted.
+The two records below are drawn with the real-number model by ``make records``, which runs the model bench at each corner and then the model alone over temperature at every code and over the supply at the trimmed code, and they are model figures. Both come from ``make records`` at 5a9e7e3 with blocks 1 to 4 extracted.
 
 .. figure:: model_codes.png
 
@@ -589,8 +805,8 @@ The original is the 90 nm reference described in "Chapter 1: Voltage references"
    * - Supply
      - reviewed against a target of at most 1 V and under 1 uW
      - 1.08 to 1.32 V, supply current in the table of electrical characteristics
-     - The reference serves the chip's 1.2 V domain. Power is not a target of this design, which drew 23.2 uA at tt in the CI run on a fresh clone of 3ab0689.
+     - The reference serves the chip's 1.2 V domain. Power is not a target of this design, which drew 23.2 uA at tt in the CI run on a fresh clone of 5a9e7e3.
    * - Trim
      - none described
      - 5 bits on pins, 32 taps at a constant ratio of 1.0079, trim_en low for the one measurement at 27 C
-     - The untrimmed output spread from -12.3 to +10.5 % over the corners, both supply ends and 3 sigma of mismatch in the CI run on a fresh clone of 3ab0689, mostly through the kit's threshold corners acting on Vgs5. A constant ratio keeps every step at 0.79 %, under the 0.8 % limit, while the 32 codes cover the spread with a code to spare.
+     - The untrimmed output spread from -12.2 to +10.5 % over the corners, both supply ends and 3 sigma of mismatch in the CI run on a fresh clone of 5a9e7e3, mostly through the kit's threshold corners acting on Vgs5. A constant ratio keeps every step at 0.79 %, under the 0.8 % limit, while the 32 codes cover the spread with a code to spare.

@@ -141,7 +141,7 @@ The planted fault that ties MI's gate to vdd leaves the PTAT core off at -40 C. 
 PTAT core
 ---------
 
-The PTAT core is 28,084 um2, 265.3 by 105.8 um. It contains every copy of its mirror and of its Widlar gate that sets vref, because the ratios that set vref are mirror ratios (M4 to MA and to MB5 in the PMOS mirror, and M1's gate to the floor sink MFL). The mirror gate pg also leaves the block for two copies whose currents do not set vref, the start-up's sense device MK and the buffer's bias copy M8 (`Matching read from the GDS`_). The mirror row runs along the top, the Widlar array with the floor sink fills the middle, and R1, MC, MS, MF, the power-down devices MCS, MPC, MD1C and MNGC, the detector MDET and C1 share the bottom row. The Widlar array sets the width of the block. Nets run on metal3 across and on metal4 down, and a channel of ten metal3 tracks (d1, ng, d2, s2, pg, vdd, floor, pd_n, pd_late, hold) under the array carries them to the bottom row and to the left edge.
+The PTAT core is 28,084 um2, 265.3 by 105.8 um. It contains every copy of its mirror and of its Widlar gate that sets vref, because the ratios that set vref are mirror ratios (M4 to MA and to MB5 in the PMOS mirror, and M1's gate to the floor sink MFL). The mirror gate pg also leaves the block for two copies whose currents do not set vref, the start-up's sense device MK and the buffer's bias copy M8 (`Matching read from the GDS`_). The mirror row runs along the top, the Widlar array with the floor sink fills the middle, and R1, MC, MS, MF, the power-down devices MCS, MPC, MD1C and MNGC, the detector MDET and C1 share the bottom row. The Widlar array sets the width of the block. Nets run on metal3 across and on metal4 down, and a channel of ten metal3 tracks (d1, ng, d2, s2, pg, vdd, floor, pd_n, pd, hold) under the array carries them to the bottom row and to the left edge.
 
 .. image:: layout_ptat_core.png
 
@@ -201,7 +201,7 @@ The vdd rail runs along the row's centre over every source and on across the ful
 
 R1 is one rppd array of 35 units. The 31 inner units are joined in series by metal1 links at alternate ends, and two dummy units at each end have both ends tied to the ring and so to vss. MC, MCS, MS, MF, MD1C, MNGC and MDET follow to its right. Their rings stand 1 um apart and are joined on metal1, because rings of unequal height would place their contacts off each other's grid (Cnt.b). MPC follows 2 um further on, with its ring on vdd and its nwell clear of the vss rings. C1 is one 12 by 12 um cap_cmim at the right edge, below the channel. The vss rail is placed 1.5 um below the lowest of C1 and the bottom row's rings.
 
-The power-down devices and MDET sit in the bottom row, beside the arrays and outside them, so the mirror row, the Widlar array, the floor sink and R1 keep their drawing and ``make matching`` gives the same figures. The metal3 line of MC's drains runs on as pgc to the source of MCS, which is turned so that its source faces MC, and MCS's drain rises to the pg track beside its ring. The drains of MD1C and MNGC rise to the d1 and ng tracks beside their rings, and MDET's drain rises to hold and its gate to d1. MPC's source rises to the vdd track and its drain to pg. The gates of MCS and MPC reach the pd_n track, and those of MD1C and MNGC the pd_late track. The sources of the NMOS devices are strapped to their rings.
+The power-down devices and MDET sit in the bottom row, beside the arrays and outside them, so the mirror row, the Widlar array, the floor sink and R1 keep their drawing and ``make matching`` gives the same figures. The metal3 line of MC's drains runs on as pgc to the source of MCS, which is turned so that its source faces MC, and MCS's drain rises to the pg track beside its ring. The drains of MD1C and MNGC rise to the d1 and ng tracks beside their rings, and MDET's drain rises to hold and its gate to d1. MPC's source rises to the vdd track and its drain to pg. The gates of MCS and MPC reach the pd_n track, and those of MD1C and MNGC the pd track. The sources of the NMOS devices are strapped to their rings.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ The power-down devices and MDET sit in the bottom row, beside the arrays and out
    * - vss
      - metal3
      - rail along the bottom edge
-   * - pg, d1, floor, pd_n, pd_late, hold
+   * - pg, d1, floor, pd_n, pd, hold
      - metal3
      - channel tracks at the left edge
    * - top, d5

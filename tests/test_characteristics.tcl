@@ -180,7 +180,7 @@ namespace eval characteristics_tests {
     } -cleanup {
         set ::characteristics::config $saved
         removeDirectory characteristics_run
-    } -result {1 {.. list-table:: Electrical characteristics, test run, two blocks extracted} 29 {{   * - Model against transistors, largest difference} {     - -40 to 125 C at the trimmed code, tt} {     -} {     - not in this run} {     -} {     - mV} {     - at most 3} {     - model}} {In this run ptat_core and sum_trim were simulated from their extracted layouts, and buffer and trim_decode from their schematics.}}
+    } -result {1 {.. list-table:: Electrical characteristics, test run, two blocks extracted} 39 {{   * - Model against transistors, largest difference} {     - -40 to 125 C at the trimmed code, tt} {     -} {     - not in this run} {     -} {     - mV} {     - at most 3} {     - model}} {In this run ptat_core and sum_trim were simulated from their extracted layouts, and buffer and trim_decode from their schematics.}}
 
     test table-bad-input {a missing value table, a missing netlist folder or an empty label fails} -setup {
         set run [makeDirectory characteristics_bad_run]

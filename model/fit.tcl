@@ -159,20 +159,8 @@ proc ::fit::rising {rows column level} {
 
 # interpolated times at which the waveform falls through level
 proc ::fit::falling {rows column level} {
-    set times {}
-    set previous {}
-    foreach row $rows {
-        set t [lindex $row 0]
-        set value [lindex $row $column]
-        if {$previous ne ""} {
-            lassign $previous t0 v0
-            if {$v0 > $level && $value <= $level} {
-                lappend times [expr {$t0 + ($level - $v0) * ($t - $t0) / ($value - $v0)}]
-            }
-        }
-        set previous [list $t $value]
-    }
-    return $times
+    set negated [lmap row $rows {lreplace $row $column $column [expr {-[lindex $row $column]}]}]
+    return [rising $negated $column [expr {-$level}]]
 }
 
 # delay after the event at time start and the time constant of 1 - exp(-(t - delay) / tau), from

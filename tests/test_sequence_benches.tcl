@@ -66,6 +66,15 @@ namespace eval sequence_bench_tests {
         return $dir
     }
 
+    # a power-down folder with one line added to one of its files; returns the bench's exit status
+    proc with_line {name file line} {
+        set dir [power_down_folder $name]
+        set channel [open [file join $dir $file] a]
+        puts $channel $line
+        close $channel
+        return [lindex [run_post post_power_down.tcl $dir] 0]
+    }
+
     test power-down-known {a known power-down gives its currents, timing and ratio} -body {
         lassign [run_post post_power_down.tcl [power_down_folder known]] status figures
         list $status \
@@ -85,11 +94,7 @@ namespace eval sequence_bench_tests {
     } -result {0 1}
 
     test power-down-garbled {a garbled row fails the bench} -body {
-        set dir [power_down_folder garbled]
-        set in [open [file join $dir power_down_code14.txt] a]
-        puts $in "9e-5 1.2 x -2e-5 -2.5e-9 0.5 1.15 0"
-        close $in
-        lindex [run_post post_power_down.tcl $dir] 0
+        with_line garbled power_down_code14.txt "9e-5 1.2 x -2e-5 -2.5e-9 0.5 1.15 0"
     } -result 1
 
     test power-down-missing {a missing code fails the bench} -body {
@@ -99,11 +104,7 @@ namespace eval sequence_bench_tests {
     } -result 1
 
     test power-down-fallback {a transient operating point in the log fails the bench} -body {
-        set dir [power_down_folder fallback]
-        set log [open [file join $dir run.log] a]
-        puts $log "Note: Transient op started"
-        close $log
-        lindex [run_post post_power_down.tcl $dir] 0
+        with_line fallback run.log "Note: Transient op started"
     } -result 1
 
     # forced sweeps: v(force) and i(sense) against the sweep variable

@@ -57,7 +57,7 @@ C {lab_pin.sym} 20 70 0 1 {name=lp29 lab=s}
 C {lab_pin.sym} -20 100 0 0 {name=lp30 lab=pd_late}
 C {lab_pin.sym} 20 130 0 1 {name=lp31 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=lp32 lab=vss}
-T {pd_n, then pd_late: long weak inverters to bound the crowbar current of a slow pd edge; the nmos clamps follow the pmos clamps} -80 200 0 0 0.2 0.2 {}
+T {pd_n, then pd_late: long weak inverters to bound the crowbar current of a slow pd edge, mpl at 4 um the weakest; the nmos clamps on pd_late follow the pmos clamps} -80 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MPI l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=lp33 lab=vdd}
 C {lab_pin.sym} -20 280 0 0 {name=lp34 lab=pd}
@@ -88,7 +88,7 @@ T {bootstrap: hold follows vdd from the first millivolts of a ramp} 560 180 0 0 
 C {sg13g2_pr/cap_cmim.sym} 640 260 0 0 {name=CH model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 230 0 0 {name=lc1001 lab=vdd}
 C {lab_pin.sym} 640 290 0 0 {name=lc1002 lab=hold}
-T {holds the output in power-down} 560 340 0 0 0.2 0.2 {}
+T {holds the output in power-down; 0.15/2 um, so that it barely fights the detector while d1 falls at pd entry} 560 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 400 0 0 {name=MHC l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 370 0 1 {name=lp53 lab=vdd}
 C {lab_pin.sym} 620 400 0 0 {name=lp54 lab=pd_n}

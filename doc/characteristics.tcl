@@ -8,9 +8,9 @@ namespace eval ::characteristics {
 
     # row, parameter, conditions, source: circuit (whole reference), buffer, logic, model or flow
     variable rows {
-        {function_typical "Output after trim, deviation from 600 mV" "27 C, tt" circuit}
-        {function_corners "Output after trim, deviation from 600 mV" "27 C, every corner at its own supply" circuit}
-        {trim_mismatch "Output after trim, deviation from 600 mV" "27 C, worst of 20 mismatch samples" circuit}
+        {function_typical "Output after trim, deviation from 600 mV" "27 C, tt, trimmed and run at 1.2 V" circuit}
+        {function_corners "Output after trim, deviation from 600 mV" "27 C, every corner, trimmed and run at its own supply" circuit}
+        {trim_mismatch "Output after trim, deviation from 600 mV" "27 C, tt, worst of 20 mismatch samples, each trimmed and run at 1.2 V" circuit}
         {untrimmed_spread "Untrimmed deviation from 600 mV at code 14" "27 C, 1.08 and 1.32 V, mean -3 sigma and +3 sigma of 20 mismatch samples" circuit}
         {trim_range "Trim codes to spare at either end" "27 C, 1.08 and 1.32 V, worst of 20 mismatch samples" circuit}
         {trim_step "Largest step between adjacent codes" "27 C, codes 0 to 31" circuit}

@@ -186,7 +186,7 @@ Most of the supply current flows in copies of the PTAT current, so it rises with
 Trim
 ----
 
-The part is trimmed once, at 27 C. With trim_en low the reference runs at code 14 whatever the trim pins carry, and ``vref`` is measured in mV. The trim procedure then predicts the output at every code from the ladder as drawn and picks the code nearest 600 mV::
+The part is trimmed once, at 27 C and at the supply at which it will run. The trimmed error holds at that supply, and a later change of supply moves the output by the line regulation. With trim_en low the reference runs at code 14 whatever the trim pins carry, and ``vref`` is measured in mV. The trim procedure then predicts the output at every code from the ladder as drawn and picks the code nearest 600 mV::
 
     $ tclsh trim/trim.tcl 640
     code = 6
@@ -809,4 +809,4 @@ The original is the 90 nm reference described in "Chapter 1: Voltage references"
    * - Trim
      - none described
      - 5 bits on pins, 32 taps at a constant ratio of 1.0079, trim_en low for the one measurement at 27 C
-     - The untrimmed output spread from -12.2 to +10.5 % over the corners, both supply ends and 3 sigma of mismatch in the CI run on a fresh clone of 5a9e7e3, mostly through the kit's threshold corners acting on Vgs5. A constant ratio keeps every step at 0.79 %, under the 0.8 % limit, while the 32 codes cover the spread with a code to spare.
+     - The untrimmed output spread from -12.2 to +10.5 % over the corners, both supply ends and 3 sigma of mismatch in the CI run on a fresh clone of 5a9e7e3, mostly through the kit's threshold corners acting on Vgs5. A constant ratio keeps every step at 0.79 %, under the 0.8 % limit, while the 32 codes cover the spread. Codes 1 to 30, which the procedure uses, reach the low edge of the band at fast_hot_lowsupply_slowres and 1.08 V (-12.18 %) with no code to spare, and the procedure refuses a part beyond it.

@@ -331,7 +331,7 @@ The drawn blocks were read from their GDS (device extraction and gate centroids 
 Review of the power sequencing
 ------------------------------
 
-The design with its mirror copies in their diodes' rows was run through its power-up with the start-up and buffer nodes saved, at both temperature and supply ends of the five corners, and its matching was read from the GDS. The plan for power sequencing was then read by one reviewer against the specification and the landed netlists, with short operating points of the power-down state in which ideal switches stood in for the planned clamps, so its currents are lower bounds.
+The design with its mirror copies in their diodes' rows was run through its power-up with the start-up and buffer nodes saved, at both temperature and supply ends of the five corners, and its matching was read from the GDS. The plan for power sequencing was then read by one reviewer against the specification and the landed netlists, with short operating points of the power-down state in which ideal switches stood in for the planned clamps, so its currents are lower bounds. Row 61 comes from a reading of the datasheet's trim statements against the trim bench and the trim code table.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +372,8 @@ The design with its mirror copies in their diodes' rows was run through its powe
      - minor
      - Left as drawn. The layout notes give MFL's share of vref and the output's sensitivity to a 1 mV shift of its threshold.
      - the layout notes, from operating points of the whole circuit at tt on the schematic
+   * - 61
+     - The trim supply was unnamed, and a spare code was claimed at the spread's low edge.
+     - minor
+     - Trim at the supply of use; codes 1 to 30 just reach -12.18 %.
+     - the datasheet's Trim section and trim code table

@@ -81,7 +81,7 @@ The mismatch figures are run as follows. The trimmed error in 20 fixed-seed samp
 | trim_en | input | low selects the default code 14 whatever the trim pins carry |
 | pd | input | high powers the reference down and holds vref at vss, low in operation |
 
-trim_en low is the measurement mode. The part is measured once at 27 C with trim_en low, the trim procedure (`tclsh trim/trim.tcl MEASURED_MV`) picks the code, and in operation trim_en is held high with the trim pins valid through the supply ramp. The ladder steps by 0.79 % a code, and the procedure takes the ratio of each code from `trim/ladder_taps.tcl`, which the ladder's generator writes from the segment lengths it draws.
+trim_en low is the measurement mode. The part is measured once at 27 C with trim_en low and at the supply at which it will run. The trim procedure (`tclsh trim/trim.tcl MEASURED_MV`) picks the code, and in operation trim_en is held high with the trim pins valid through the supply ramp. The trimmed error holds at that supply, and a later change of supply moves the output by the line regulation. The ladder steps by 0.79 % a code, and the procedure takes the ratio of each code from `trim/ladder_taps.tcl`, which the ladder's generator writes from the segment lengths it draws.
 
 ## Use
 

@@ -373,7 +373,7 @@ The design with its mirror copies in their diodes' rows was run through its powe
      - Left as drawn. The layout notes give MFL's share of vref and the output's sensitivity to a 1 mV shift of its threshold.
      - the layout notes, from operating points of the whole circuit at tt on the schematic
    * - 61
-     - The trim supply was unnamed, and a spare code was claimed at the spread's low edge.
+     - The trim supply was unnamed, and a spare code was claimed at the low edge.
      - minor
-     - Trim at the supply of use; codes 1 to 30 just reach -12.18 %.
-     - the datasheet's Trim section and trim code table
+     - Trim at the supply of use; codes 1 to 30 reach -12.18 % (CI run at 5a9e7e3).
+     - the datasheet's Trim section and code table
